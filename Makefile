@@ -1,0 +1,45 @@
+# Rakel-Halfline: build, design runs and the sign-off.
+# Every figure that counts comes from `signoff run` (see README.md); the targets below only
+# prepare its inputs or run one bench at one corner while designing.
+
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CORNER  ?= tt
+
+.PHONY: all gen check-gen test main bench signoff pending ci clean
+
+all: gen
+
+# regenerate the typed levels (cells/gen) and the macro benches (benches/gen)
+gen:
+	$(PYTHON) cells/gen/gen_levels.py
+	$(PYTHON) benches/gen/gen_benches.py
+
+# the committed generated files must equal what their generators write now
+check-gen: gen
+	git diff --exit-code -- cells benches
+
+# the project's own tests (measurement and generator code)
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole macro writes and reads every word at 100 MHz at one corner
+main: gen
+	$(SIGNOFF) sim signoff/rakel.toml function --corner $(CORNER)
+
+# any bench at one corner: make bench BENCH=read CORNER=ss
+bench: gen
+	$(SIGNOFF) sim signoff/rakel.toml $(BENCH) --corner $(CORNER)
+
+signoff: gen
+	$(SIGNOFF) run signoff/rakel.toml
+
+pending:
+	@echo "--- signoff/pending: what is not met or not built yet ---"
+	@cat signoff/pending
+
+# what .ci/run calls
+ci: check-gen test signoff pending
+
+clean:
+	rm -rf build

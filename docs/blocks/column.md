@@ -1,0 +1,217 @@
+# Column periphery: rk_preq, rk_sa, rk_sad, rk_wdrv, rk_dout
+
+All figures below come from the **schematic** (cells/*.spice, kit models, no layout parasitics), run
+with `scripts/spsim <deck> <corner>` at the corner's own VDD and temperature (tt 0.80 V 27 C, ss 0.75 V
+0 C, sf 0.75 V 0 C, ff 0.85 V 85 C, fs 0.85 V 85 C). Status: second cut of rk_wdrv and rk_dout. The
+read path (preq, sa, sad, dout) works at all five corners. rk_wdrv now writes a real rk_cell5t: a 0 at
+all five corners, a 1 at ff and fs only (**not at tt**, nor at ss/sf, where even an ideal line does not
+flip the cell). **Both blocks are over their hold-leakage targets** (rk_wdrv about 9 nA against 1.5,
+rk_dout 4.7-4.9 nA against 3): see Failures 3-6.
+
+## Blocks
+
+| Block | Ports | What it does |
+|---|---|---|
+| rk_preq | BLT BLB PRE VHALF VSS | 3 nMOS 0.3/0.13 on PRE (VPP): BLT-VHALF, BLB-VHALF, BLT-BLB |
+| rk_sa | BLT BLB ISO SAT SAB SPL SNL VPP VSS | ISO nMOS 0.3/0.13; latch pMOS 0.8/0.13 (SPL, bulk VPP), nMOS 0.6/0.13 (SNL) |
+| rk_sad | SAE SPL SNL VPP VHALF VSS | VPP inverters SAE->SAEB->SAED; stacked pMOS pull SPL to VPP on SAEB, stacked nMOS pull SNL to VSS on SAED (two inverter delays later); nMOS holds to VHALF on SAEB |
+| rk_wdrv | D A3 WEN BLT BLB VDD VSS | DB, A3B inverters; complex gates PT = not(WEN and X), PB = not(WEN and not X) (X = D xor A3) on one shared WEN nMOS; per line one pull-up pMOS 3/0.35 (gate PT or PB) and a pull-down pair, enable nMOS on WEN next to the line over a data nMOS on PT (BLT) or PB (BLB) next to VSS, 3/0.13 each |
+| rk_dout | SAT SAB A3 OLE Q VDD VSS | dynamic SB/RB held high while OLE = 0; nMOS stacks (OLE, data, A3 select) pull SB (set) or RB (reset); Q driven up by pMOS 2/0.25 on SB, down by nMOS on not RB; weak stacked keeper holds Q |
+
+Levels and polarity: PRE, ISO, SAE 0..VPP; D, A3, WEN, OLE 0..VDD. BLT above BLB resolves SAT = VPP.
+Q = A3 ? SAB : SAT, so a read 1 of either half gives Q = 1 (checked in col_sense, below).
+
+## Benches (benches/blocks/)
+
+- `col_sense.sp`: one column, bit lines 12 fF each, 3 fF extra on SAT and SAB, Q into sg13g2_buf_1 plus
+  10 fF. PRE/ISO/SAE are VPP PWL through 2 kOhm; A3, OLE, WEN, D through sg13g2_buf_1 on a bench supply.
+  The split is set by bench switches (10 kOhm): selected line to VHALF +-80 mV and the reference line to
+  VHALF while PRE is off, released 0.1 ns before ISO falls (ISO falls 0.2 ns before SAE rises; OLE rises
+  0.6 ns after SAE, PWL). Five reads: A3=0 -80 mV (sets Q=0 after power-up), A3=0 +80, A3=0 -80,
+  A3=1 +80 on BLB, A3=1 -80 on BLB. Prints split, resolve time (SAE 50 % to the later of the high node at
+  90 % of VPP and the low node at 10 %), Q delay (OLE 50 % to Q 50 %), Q held after OLE, and both lines
+  1.5 ns after PRE rises.
+- `col_write.sp`: four copies of the column side by side, one per (D,A3) = (1,0) (0,0) (1,1) (0,1), each
+  with rk_preq, rk_sa, rk_sad, rk_wdrv, 12 fF per line and one real rk_cell5t on each line. The selected
+  cell starts from the value opposite to D (.ic on its N1/N2: a forced start, the point is the write);
+  its word line (PWL to VPP through 2 kOhm) rises 0.15-0.3 ns after WEN (by corner) and falls at
+  3.85-3.9 ns, before WEN. WEN from one kit buffer per copy, 2 ns pulse (50 % at about 2.0-2.2 and
+  4.0-4.2 ns). Prints WEN's times, the times the high line reaches VDD - 30 mV and the low line 30 mV,
+  both lines at 3.84 ns (end of the word line) and 3.98 ns (end of WEN), `tflip` (the written cell's N2
+  crossing VSL + VDD/2; absent = no flip), the cell's N1 at 6.5 ns, and the precharge settle. Every
+  measure has a from/to window. (The first version used one WEN buffer for all four copies: at ss its
+  edge took 1 ns, which is a bench artefact, not the block.)
+- `col_hold.sp`: idle column at ff 0.85 V 85 C, each block on its own supply source, average current
+  over the last 10 ns of a 40 ns transient. D and A3 are constant from t = 0 (an input edge at 1 ns left
+  floating stack nodes charging through nA currents for microseconds, which the first version counted as
+  leakage). rk_wdrv's lines pass through 0 V sources (VLT, VLB) so its draw from the lines is printed;
+  Q starts at `qval` by .ic.
+
+## Figures
+
+### Sense (rk_sa + rk_sad + rk_dout), col_sense.sp, schematic
+
+| Corner | split set (mV) | resolve SAE->rails (ns) | OLE->Q rise (ns) | OLE->Q fall (ns) | Q values |
+|---|---|---|---|---|---|
+| ss 0.75 V 0 C | +-79.6..79.9 | 0.52-0.55 | 0.57 | 0.67 | 0,1,0,1,0 correct |
+| sf 0.75 V 0 C | +-79.6..80.3 | 0.39-0.41 | 0.38 | 0.48 | correct |
+| tt 0.80 V 27 C | +-79.7..79.9 | 0.43-0.44 | 0.29 | 0.32 | correct |
+| fs 0.85 V 85 C | +-79.8..79.9 | 0.46-0.47 | 0.24 | 0.23 | correct |
+| ff 0.85 V 85 C | +-79.8..79.9 | 0.35-0.36 | 0.18 | 0.18 | correct |
+
+The table above is the first cut. **Second cut of rk_dout** (leakage changes only, same structure),
+col_sense.sp, schematic, OLE 50 % to Q 50 %, Q values and Q held 3.4 ns after OLE falls:
+
+| Corner | OLE->Q rise (ns) | OLE->Q fall (ns) | Q values / held |
+|---|---|---|---|
+| ss 0.75 V 0 C | 0.61 | 0.70 | 0,1,0,1,0 correct, held (0.756 V / 0.0 V) |
+| sf 0.75 V 0 C | 0.42 | 0.50 | correct, held |
+| tt 0.80 V 27 C | 0.33 | 0.34 | correct, held |
+| fs 0.85 V 85 C | 0.29 | 0.26 | correct, held |
+| ff 0.85 V 85 C | 0.22 | 0.20 | correct, held |
+
+The resolve times are unchanged (ss 0.52-0.55 ns). At ss the Q rise (0.61 ns) is at the "about 0.6 ns"
+aim and the fall (0.70 ns) 0.1 ns over it, as in the first cut (0.67). OLE must stay high at least 1 ns
+at ss (the bench uses 1.1 ns) or Q's last part is done by the weak keeper.
+
+### Precharge (rk_preq)
+
+- After a read (80 mV split plus the latch's charge returned through ISO), col_sense.sp, 1.5 ns after
+  PRE rises: ss: both lines within 0.8 mV of each other and 2.0-3.5 mV above VHALF (375 mV);
+  tt: within 0.4 mV of each other and 0.1-0.3 mV of VHALF.
+- After a write (second-cut rk_wdrv, real cells), col_write.sp, PRE 50 % at 4.46 ns to both lines within
+  5 mV of VHALF: ss 1.71-1.73 ns (**over the 1.5 ns aim**; at 6.0 ns, 1.5 ns after PRE, both lines are
+  1.2-1.4 mV above VHALF), sf 0.93 ns, tt 0.79-0.80 ns, fs 0.73-0.74 ns, ff 0.58-0.59 ns. At ss the high
+  line is the one that settles last; with the cell writing only partly at ss the lines are not at full
+  swing there.
+- The 300 mV read-split case was **not run** (no deck yet); only 80 mV was.
+
+### Write (rk_wdrv, second cut), col_write.sp, schematic, each line 12 fF + one rk_cell5t
+
+Line levels in V at the end of the word-line pulse (3.84 ns) and of the 2 ns WEN pulse (3.98 ns);
+high = driven line to VDD, low = driven line to 0; flip = the written cell's state at 6.5 ns, with
+`tflip` after WEN 50 %. Same figures for (1,0) and (1,1), and for (0,0) and (0,1), within 10 mV except
+where given.
+
+| Corner | write 1: high line at WL end / WEN end | write 1 flips? | write 0: low line at WL end / WEN end | write 0 flips? (tflip) | WEN -> low line 30 mV |
+|---|---|---|---|---|---|
+| ss 0.75 V 0 C | 0.55-0.62 / 0.66-0.70 | **no** (cell limit) | 0.021 / -0.006 | yes (1.32 ns) | 1.02 ns (0,x), 0.47 ns (1,x) |
+| sf 0.75 V 0 C | 0.70 / 0.73 | **no** (cell limit) | 0.034 / -0.014 | yes (0.93 ns) | 0.72 ns, 0.30 ns |
+| tt 0.80 V 27 C | 0.74-0.75 / 0.77 | **no** | 0.029 / -0.018 | yes (0.92 ns) | 0.21 ns |
+| fs 0.85 V 85 C | 0.85 / 0.83 | yes (1.20-1.27 ns) | 0.025 / -0.027 | yes (0.98 ns) | 0.16 ns |
+| ff 0.85 V 85 C | 0.85 / 0.83 | yes (0.82-0.88 ns) | 0.025 / -0.051 | yes (0.89 ns) | 0.12 ns |
+
+- High line within 30 mV of VDD: reached only after the cell has flipped (ff 0.58-0.94 ns after WEN,
+  fs 0.74-1.33 ns) or, where it does not flip, as the word line falls (tt 0.88-1.94 ns, ss/sf late or
+  never). While the word line is up the cell sinks 16-28 uA from the line (Md against Ma, measured with
+  an ideal line: 25.6 uA at tt, 16.2 uA at ss, 22-26 uA at fs/ff), not the 10 uA assumed; holding the
+  line within 30 mV of VDD would need about 1.2 kOhm at tt, far beyond the leakage budget (Failure 3).
+- The low line does not reach 0 while the cell's word line is up after a write 0: the flipped cell's
+  Md holds N1 at VSL and pulls the line up through Ma (20-35 mV at WL end); it drops to 0 after WL falls.
+- With an ideal VDD line the cell flips at tt 1.37 ns after its word line rises (1.52 ns through
+  3 kOhm, 2.19 ns through 8 kOhm) and never at ss/sf (N1 stops at 0.57-0.62 V): a one-cell deck, not a
+  bench in the repository. In col_write the word line is up for 1.55 ns, so at tt the write of 1 needs a
+  longer word line or a stronger cell, not only a stronger driver.
+- The XOR polarity is right in all four cases at every corner (BLT = D xor A3, BLB its complement).
+
+### rk_wdrv first cut at ss, for the record (col_write with 125 kOhm fights, first-cut deck)
+
+High line 0.685-0.722 V, low line 0.038-0.233 V after 2 ns. Cause of the 0.23 V low line found
+(Failure 2b): X settled 1.5-2 ns after D at ss.
+
+### SA offset (first estimate by calculation, not simulated)
+
+scripts/spsim does not load the corner file's `mos_*_mismatch` sections, so this is computed from the
+kit's mismatch parameters (sg13g2_moslv_mismatch.lib: delvto sigma = 3.9 mV um (nMOS), 2.2 mV um (pMOS),
+divided by sqrt(W L / um^2)):
+
+| Pair | W x L (um) | sigma Vth each | sigma dVth of the pair |
+|---|---|---|---|
+| pMOS XMPT/XMPB | 0.8 x 0.13 | 6.8 mV | 9.6 mV |
+| nMOS XMNT/XMNB | 0.6 x 0.13 | 14.0 mV | 19.8 mV |
+
+The pMOS pair regenerates first (SPL to VPP, SNL still at VHALF), so the nMOS pair's share is divided by
+the gain built before SNL falls; if it counted in full the input offset would be about 22 mV sigma,
+which is not "well under 20 mV". The factuo (beta) terms and the capacitance mismatch are not included.
+Next step: a mismatch run with the mismatch section loaded, and the nMOS pair widened (1.5 x 0.13 um
+gives 12.5 mV for the pair) if the run shows the nMOS share matters.
+
+### Hold leakage, col_hold.sp, ff 0.85 V 85 C, schematic
+
+Second cut, two runs: D=0/A3=0 with Q = 0, and D=1/A3=1 with Q = 1 (the other two D/A3 combinations
+were not run). rk_wdrv's draw from the lines is current that VHALF (rk_preq) supplies.
+
+| Block | Supply | D=0, A3=0, Q=0 | D=1, A3=1, Q=1 | Target |
+|---|---|---|---|---|
+| rk_wdrv | VDD | 5.59 nA | 5.92 nA | |
+| rk_wdrv | from BLT + BLB (VHALF) | 3.30 nA | 3.30 nA | |
+| rk_wdrv | total | **8.9 nA** | **9.2 nA** | 1.5 nA |
+| rk_dout | VDD | **4.86 nA** | **4.67 nA** | 3 nA |
+| rk_sad | VPP | 1.82 nA | 1.82 nA | |
+| rk_sa | VPP | 0.01 nA | 0.01 nA | |
+| rk_preq | VHALF | 3.29 nA (feeds rk_wdrv's pull-downs) | 3.29 nA | |
+| rk_sad | VHALF | -1.09 nA (absorbs) | -1.09 nA | |
+
+First cut, same deck before its input-edge fix: rk_wdrv 4.5/5.5 nA (VDD only; the line draw was not
+measured), rk_dout 7.8 nA. Intermediate sizing of the second cut (pull-up 1/0.35, pull-downs 0.6/0.13,
+WEN stack of two): rk_wdrv 1.70-1.86 nA VDD + 0.27 nA from the lines, but it did not write a 1 at tt or
+ff and not a 0 at tt (Failure 3). An rk_dout with a shared OLE foot stack measured 1.5-1.8 nA but was
+too slow at ss (Failure 5).
+
+## Failures
+
+1. **rk_dout, first version too slow** (three-high clocked inverters with OLE/OLEB and A3 select on SAT/SAB,
+   then an inverter): OLE->Q 1.0 ns (rise) and 2.8 ns (fall, Q changed only when OLE fell) at ss.
+   Cause: at ss 0.75 V 0 C Vtn + |Vtp| is above VDD, so three stacked pMOS and the OLEB inverter are
+   slow. Second version (nMOS set/reset of a ratioed latch): 0.71/1.22 ns. Present version (dynamic
+   SB/RB with nMOS stacks whose data gates see 1.2 V, Q driven directly by one pMOS and one nMOS):
+   0.57/0.67 ns.
+2. **rk_wdrv X logic too slow** (first cut): first sizes (minimum XOR gates) left X at 0.58 V 2 ns after
+   D changed. Fix then: XOR gates widened.
+2b. **rk_wdrv first cut, low line at 0.23 V at ss** (the case not understood before): in the (0,0)
+   case X still sat at 0.70 V 1 ns after D fell, 0.26 V at 1.5 ns, 0.09 V at 2 ns (ss). The NOR2 output
+   NR rose through two series pMOS 0.6/0.2 and then drove the AOI21's only 0.3 um branch, so X (and MT)
+   stayed high: the driver first pulled BLT up, then turned round, and the 2 ns pulse ended with BLT
+   still falling. With D changing 1 ns before WEN (the old bench) the wrong drive was seen as a weak low
+   level. The high line's 0.69-0.72 V was the three pMOS in series (header, driver, switch; VV 0.72-0.74,
+   MT 0.69-0.71 V at ss). Fix: second cut (below), no NOR/AOI chain, one device from each line to its rail.
+3. **rk_wdrv: write strength against hold leakage** (open; the block is over its leakage target).
+   Measured first: the cell sinks 16-28 uA from a line held at VDD while Md fights Ma (one-cell deck),
+   and needs the line within about 3 kOhm of VDD at tt to flip in time. Device survey (one-device decks):
+   the pMOS on-resistance at ss times its off-current at ff 85 C (VDS = VDD - VHALF) is about 5 kOhm nA at
+   best (L 0.35-0.7, wide fingers); stacks do not improve it at this low VDS (factor 2.3 off, 2 on).
+   So a pull-up of 3 kOhm at ss costs about 1.7 nA per line, alone more than the block's 1.5 nA.
+   Tried: (a) pull-up 1.0/0.35 per line, WEN stack of two in PT/PB, pull-downs 0.6/0.13: 1.97-2.11 nA
+   in all, but the write of 1 failed at tt and ff (high line sagged to 0.45-0.55 V) and PT/PB fell in
+   about 1 ns once the pull-up gates were large. (b) pull-up 3/0.35: write 1 at ff and fs; write 0 at
+   tt needed the pull-down moved off the NT/NB inverters (they lagged PB by 1 ns) onto WEN directly.
+   (c) at ss, PT/PB through four nMOS in series (two data, two WEN) fell in 1 ns and the write of 0
+   stalled at 0.3-0.4 V against the cell's Ml; part of it was a bench fault (one WEN buffer for four
+   columns: a 1 ns WEN edge at ss, fixed), the rest was fixed by one 2.4 um WEN device (three in series)
+   and pull-down pairs of 3/0.13. Result: writes of 0 at all corners, writes of 1 at ff and fs, about
+   9 nA of hold current. To reach 1.5 nA something outside this block must give: a cell with a smaller
+   write fight (Ma:Md), a longer word-line pulse at tt, or a larger rk_wdrv budget. Inside the block the
+   next steps are a pull-up header shared by the two lines (one line pulls up at a time: about a third
+   less leakage for the same on-resistance, estimated, not simulated), a WEN stack with a pre-discharged
+   middle node, and pull-downs sized to draw no more from the lines than the pull-ups leak into them.
+4. **rk_wdrv write of 1 fails at tt** (open): high line 0.74-0.75 V at the end of a 1.55 ns word line;
+   with an ideal line the cell needs 1.37 ns, through the driver's about 3 kOhm more than 1.55 ns. At ss
+   and sf it fails with any driver (cell limit; the cell is not resized here).
+5. **rk_dout with a shared OLE foot too slow** (abandoned): one stack of two OLE nMOS under both the set
+   and reset networks (four in series) gave 1.5-1.8 nA but OLE->Q 1.09 ns at ss, Q not held. Cause: the
+   A3 select gates sat in the middle of the discharge path, and as their channels fell the coupling
+   pulled A3B from 0.75 to 0.66 V through its weak long pMOS; with four devices in series SB fell in
+   0.6 ns. Back to the first-cut structure (OLE device at the top of each stack).
+6. **rk_dout hold leakage 4.7-4.9 nA against 3 nA** (open, was 7.8). Done: XMQP 2/0.25 in 1 um fingers,
+   XMIP 0.8/0.25 (was L 0.2), keeper with stacked 0.15/0.13 nMOS and 0.15/0.5 pMOS (a longer nMOS leaks
+   more here). Tried and undone: XMQN as a stack of two 1.2 um (0.6 nA less) slowed the ss Q fall from
+   0.70 to 0.93 ns. Left: the two 1 um OLE enable nMOS (single off devices at about VDD, about 2.6 nA)
+   and XMQN. Next step: a stack of two OLE devices per network with wider data/select devices and a
+   stronger A3B inverter, checked at ss.
+
+## Not run / not done
+
+- Precharge after a 300 mV read split (no deck).
+- col_hold for D/A3 = 1/0 and 0/1, and both Q values for each D/A3 (two runs done).
+- rk_wdrv/rk_dout at 0 C and 85 C away from their corners, and at the other VDD end.
+- SA offset by simulation with the mismatch models (only the calculation above).

@@ -1,0 +1,54 @@
+# rk_cell5t: the multi-power 5T cell
+
+After Itoh, Shaik, Amara, "0.5-V sub-ns open-BL SRAM array with mid-point-sensing multi-power 5T
+cell" (ISCAS 2015), section II. Schematic: `cells/rk_cell5t.spice`. Both inverters run VDH
+(VDD + 0.2 V) to VSL (0.2 V); the access nMOS Ma joins N1 to the bit line under a 1.2 V word line;
+bit lines rest at VDD/2 and a read is sensed against the other half's line at VDD/2.
+
+## Sizes (W/L in um)
+
+| Device | Role | Size | Why |
+|---|---|---|---|
+| Ma | access | 1.0/0.35 | write of 1: lifts N1 past I2's trip against Md; L 0.35 for a lower threshold under 0.6 V of back-bias |
+| Md | I1 pull-down | 0.15/0.13 | weakest and least leaky nMOS: fights the write of 1 |
+| Ml | I1 pull-up | 0.4/0.35 | holds N1 against Ma in a read of 1; long for leakage |
+| Mdb | I2 pull-down | 2 x 0.15/0.18 | lower threshold: I2 turns N2 over sooner in a write |
+| Mlb | I2 pull-up | 0.15/1.0 | weak and long: low leakage, lowers I2's trip |
+
+The kit has one thin-oxide threshold flavour, and its nMOS threshold falls with channel length
+(docs/devices.md): the reference design's higher-threshold Md, Mlb and Mdb (section II-B) are not
+available, so their roles are taken by sizing alone.
+
+## One-cell figures (schematic)
+
+Run: `scripts/onecell "wa=1u" CORNER` (the cut's sizes) on `benches/cell/onecell.sp`: ideal 200 ps
+word-line ramp at 1.0 ns, written line through 1.5 kohm, 12 fF lines. tw1/tw0: time from t = 0 to
+N1 past 90% of its swing (subtract about 1.1 ns for the time from the word line's 50% point).
+r1min: N1's lowest point in a read of 1; r0max: its highest in a read of 0; bl1/bl0: the read line
+1 ns after the word line.
+
+| Corner | tw1 ns | tw0 ns | r1min V | r0max V | bl1 V | bl0 V |
+|---|---|---|---|---|---|---|
+| tt 0.80 V 27 C | 2.78 | 1.16 | 0.708 | 0.400 | 0.789 | 0.203 |
+| ss 0.75 V 0 C | no flip | 1.16 | 0.650 | 0.423 | 0.723 | 0.235 |
+| sf 0.75 V 0 C | no flip | 1.16 | 0.670 | 0.414 | 0.749 | 0.218 |
+| ff 0.85 V 85 C | 1.68 | 1.16 | 0.776 | 0.382 | 0.868 | 0.201 |
+| fs 0.85 V 85 C | 1.91 | 1.16 | 0.752 | 0.389 | 0.842 | 0.201 |
+
+I2's trip (VM, from a DC sweep of the cut's I2 alone, `scripts/spsim` on the DC deck's sizes):
+0.545 V tt, 0.559 V ss, 0.582 V sf, 0.487 V ff, 0.489 V fs.
+
+Hold current per cell at ff 0.85 V 85 C (two cells, one in each state, WL at 0, line at VDD/2, from a
+20 ns transient after .ic): 0.24 nA storing 1, 1.07 nA storing 0.
+
+## What it means
+
+- Reads are strong at every corner: a read of 0 takes the line to VSL (the whole 175 mV at
+  0.75 V) and a read of 1 lifts it by 300 mV or more within 1 ns.
+- **A write of 1 does not complete at ss or sf, 0.75 V, 0 C** (docs/attempts/write_t90.md): N1
+  stalls near 0.58-0.67 V, where I2's pull-down is below threshold. This is the cell's limit in this
+  cut; the rows that need a written 1 at those corners (function_all, pattern_075, write_t90, tcq,
+  bl_split at ss) stay pending.
+- Read-0 disturb is set by the word line's rise kicking N1 through Ma's gate (N1 reaches 0.38-0.42 V
+  from VSL) against I2's trip, which is lowest at ff 85 C (0.487 V): about 100 mV of margin before
+  mismatch.
