@@ -10,10 +10,14 @@ CORNER  ?= tt
 
 all: gen
 
-# regenerate the typed levels (cells/gen) and the macro benches (benches/gen)
+# regenerate the typed netlists (cells/gen) and benches (benches/gen, benches/blocks/gen)
 gen:
 	$(PYTHON) cells/gen/gen_levels.py
+	$(PYTHON) cells/gen/gen_rowdec.py
+	$(PYTHON) cells/gen/gen_ctrl.py
 	$(PYTHON) benches/gen/gen_benches.py
+	$(PYTHON) benches/blocks/gen/gen_dff_timing.py
+	$(PYTHON) benches/blocks/gen/gen_col_sense.py
 
 # the committed generated files must equal what their generators write now
 check-gen: gen
