@@ -45,7 +45,37 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the **schematic** (no block is drawn or extracted yet), from one run:
+`bash .ci/run` in a clean clone of commit 2c742f7 (`signoff run signoff/rakel.toml`, signoff 1.6c,
+ngspice 45, IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C,
+fs 0.85 V 85 C). Its verdict: **SIGNOFF OPEN** (lock and faults passed; 3 of 19 rows met, the rest on
+`signoff/pending`). Details of each run: build/signoff/rakel/spec/BENCH/CORNER/run.log after a run.
+
+| Row | Limit | Figure (schematic) | Status |
+|---|---|---|---|
+| function_tt | 0 bits wrong, 100 MHz, tt | **0 bits**; SE 4.46 ns after CLK in three consecutive reads | met |
+| function_all | 0 bits, every corner at its supply | tt 0, ff 0, fs 0; ss 125, sf 137 (voided: an SE time not measured) | unmet |
+| pattern_075 | 0 bits at 0.75 V, every corner | ff 0; tt 152, fs 152, sf 152, ss 136 | unmet |
+| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | 0 C: no value; 85 C: Q rise 5.79 ns, no Q fall | unmet |
+| bl_split | at least 80 mV, 40 runs, ss | no value (SE outside the read's cycle) | unmet |
+| read_disturb | at least 100 mV, 40 runs, ff 85 C | **145.2 mV** worst (80 values 145-285 mV) | met |
+| write_t90 | at most 2 ns, 40 runs, ss 0 C | no value (write cycle overruns); write of 1 at 2.70-3.97 ns in the logs | unmet |
+| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | no value (transient stopped at 0.8 ns) | unmet |
+| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.148 mW** (VDD 80 uW, VPP 61 uW, VDH 5.6 uW, VSL 1.6 uW) | met |
+| model_access, bist_*, flow_* | see the lock | not built yet | pending |
+| speed_200 (stretch) | 0 bits at 200 MHz, tt | 137 bits wrong (voided: an SE time not measured) | stretch, unmet |
+| pattern_070 (stretch) | 0 bits at 0.7 V | ff 0; ss 128; tt, fs, sf 152 | stretch, unmet |
+
+Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's half select swapped)
+turns function_tt from met to failed: faults check passed.
+
+What holds it back, in order (docs/failures.md, docs/attempts/write_t90.md, docs/blocks/):
+1. The controller is slow (about 40 minimum-size stages; CLK to word line 2.0 ns at tt, about 5 ns
+   at ss): at 0.75 V a read does not finish inside the 10 ns cycle, which fails every 0.75 V row.
+2. The cell's write of 1 at ss 0 C takes 2.7-4.0 ns (limit 2 ns): one threshold flavour of thin-oxide
+   device leaves I2 in weak inversion there.
+3. The column periphery leaks over its share (write driver about 9 nA, output stage about 5 nA a
+   column at ff 85 C), and the hold deck does not converge with a 1 ns step limit.
 
 ## Use
 
@@ -65,4 +95,11 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
 While designing: `make bench BENCH=write CORNER=ss` runs one sign-off bench at one corner through
 `signoff sim`; `scripts/spsim DECK CORNER` runs any deck (block benches) with the corner's models.
 
-RUNTIMES
+## Run times
+
+Measured in the CI run above on this machine (8 cores, one ngspice thread per run): the whole of
+`.ci/run` took 3391 s (the spec check 2652 s, the planted fault 736 s). One whole-macro deck
+(`function`, 350 ns, about 3,500 transistors) takes 15-17 minutes on one thread, against the
+design-review target of 3 minutes (DR8); a one-column deck (`split`, `write`, `disturb`, 70 ns) takes
+about 40-60 s, against 20 s. Convergence needed a 50 ps step limit on the whole-macro decks
+(docs/failures.md, 11); a machine with 2 cores would take about four times as long.

@@ -45,10 +45,11 @@ Hold current per cell at ff 0.85 V 85 C (two cells, one in each state, WL at 0, 
 
 - Reads are strong at every corner: a read of 0 takes the line to VSL (the whole 175 mV at
   0.75 V) and a read of 1 lifts it by 300 mV or more within 1 ns.
-- **A write of 1 does not complete at ss or sf, 0.75 V, 0 C** (docs/attempts/write_t90.md): N1
-  stalls near 0.58-0.67 V, where I2's pull-down is below threshold. This is the cell's limit in this
-  cut; the rows that need a written 1 at those corners (function_all, pattern_075, write_t90, tcq,
-  bl_split at ss) stay pending.
+- **A write of 1 is too slow at ss and sf, 0.75 V, 0 C** (docs/attempts/write_t90.md): in the
+  one-cell bench N1 stalls near 0.58-0.67 V within a 2.8 ns word line, where I2's pull-down is below
+  threshold; in the column bench the flip completes in 35 of 40 runs at ss, 2.7-4.0 ns after the word
+  line rose (limit 2 ns). This is the cell's limit in this cut; the rows that need it stay pending.
 - Read-0 disturb is set by the word line's rise kicking N1 through Ma's gate (N1 reaches 0.38-0.42 V
-  from VSL) against I2's trip, which is lowest at ff 85 C (0.487 V): about 100 mV of margin before
-  mismatch.
+  from VSL in the one-cell bench's 200 ps ramp) against I2's trip, which is lowest at ff 85 C
+  (0.487 V). With the real word-line driver the kick is smaller: the read_disturb row is met, worst
+  145.2 mV over 40 mismatch runs at ff 85 C (`benches/disturb.sp`, CI run of commit 2c742f7).

@@ -35,11 +35,21 @@ notes (docs/blocks/) hold the details; figures are from the schematic unless mar
     ngspice takes a source's DC value for the operating point, so the ramp became a step from the DC
     value down to 0 at t = 0 (timestep too small at 0.8 ns). Fix: supplies written as PWL alone; the
     disturb deck sets their DC value with `alter` only for its DC sweep.
-11. **Whole-macro transient stopped ('timestep too small', node vdd) at 31-262 ns** with gear
-    integration at reltol 1e-3 to 3e-4. Fix: see the run notes in README (integration method chosen
-    from a 40 ns test at four settings).
+11. **Whole-macro transient stopped ('timestep too small', node vdd) at 31-312 ns** with a 200 ps
+    step limit, under gear and trapezoidal integration alike, with or without KLU, tighter reltol,
+    itl4 = 100, rshunt, or a softer supply network; with trapezoidal integration the input sources'
+    currents alternated in sign from step to step (numerical ringing) before the collapse. Fix: a 50 ps
+    step limit (gear, reltol 1e-3, KLU), which ran the whole function bench at tt to the end in two
+    tests and in CI. The hold deck, with a 1 ns step limit to reach 3 us, still stops at power-up
+    (open).
 12. **A transient that stopped early still printed `errors = 0`** (the read checks found nothing
     to count). Fix: every macro deck ends with an error exit when the transient did not reach its
     stop time.
 13. **Measures across plots**: vectors of a transient are not visible after a DC analysis in the
     same control block (the disturb deck's margins were empty). Fix: values carried as variables.
+14. **Two word lines in the first read after a write to the other half** (function at tt: word 0 read
+    back as the inverse of word 8). Cause: the shared A3 line carried about 10 fF a column of the
+    write driver's branch devices and settled 2 ns after CLK, so the decoder's predecode still held
+    the old half when WLEN rose, and the reference line was read through a second cell. Fix: a
+    local A3 buffer in rk_wdrv and rk_dout (the line now sees about 1.5 fF a column) and a larger A3
+    driver in rk_ctrl; function_tt then read 0 bits wrong.

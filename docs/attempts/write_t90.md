@@ -1,8 +1,13 @@
 # write_t90 at ss, 0 C, 0.75 V: attempts
 
 Row: write, both values: storage node past 90% of its VSL-to-VDH swing within 2 ns of word-line
-rise, worst mismatch run, slow corner, 0 C. Status: **unmet** (a written 1 does not complete at ss
-0.75 V 0 C with the cut below; the sign-off figure is `write.t90_ns` from `benches/write.sp`).
+rise, worst mismatch run, slow corner, 0 C. Status: **unmet**. Sign-off figure (`write.t90_ns`,
+`benches/write.sp` on the one-column slice, schematic, 40 mismatch runs at ss 0 C, the CI run of
+the commit that added this line): a written 1 reaches 90% in 35 of 40 runs, 2.70 to 3.97 ns after the
+word line rose (mostly after the word line has fallen again: N1 was left past I2's trip and the cell
+finished the flip by itself); in 5 runs not within the cycle. A written 0: 0.52-0.73 ns where the
+controller had finished the previous access, and not within the cycle where it had not (the
+controller overruns its cycle at ss, docs/blocks/rk_ctrl.md).
 
 All attempts below are one-cell runs (schematic) of `benches/cell/onecell.sp` through
 `scripts/onecell "SIZES" ss` (word line an ideal 200 ps ramp to 1.2 V at 1.0 ns, pulse 2.8 ns; the

@@ -215,3 +215,10 @@ too slow at ss (Failure 5).
 - col_hold for D/A3 = 1/0 and 0/1, and both Q values for each D/A3 (two runs done).
 - rk_wdrv/rk_dout at 0 C and 85 C away from their corners, and at the other VDD end.
 - SA offset by simulation with the mismatch models (only the calculation above).
+
+## Changed after the figures above
+
+In the whole macro the shared A3 line was too slow (docs/failures.md, 14): rk_wdrv now buffers A3
+locally (A3B and A3I inverters, 1.2/0.35 pMOS and stacked 0.6 um nMOS each) and rk_dout takes a
+local copy A3I for its two A3 select devices. The block figures in this note were not rerun since;
+the macro figures in README.md include the change.
