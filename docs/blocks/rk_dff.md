@@ -30,7 +30,7 @@ All on the final netlist. Setup and hold are pass/fail scans in 50 ps steps (cap
 later), measured between VDD/2 crossings at the pins; the scan resolution is 50 ps. With the output
 nMOS still stacked, Q falling took 1.46 ns.
 
-Not run: dff_timing at the other corners; VDD 0.70 V (the brief asks 0.70 to 0.85 V at every corner:
+Not run: dff_timing at the other corners; VDD 0.70 V (the target is 0.70 to 0.85 V at every corner:
 not yet shown).
 
 ## Failures

@@ -32,8 +32,8 @@ Cell: `cells/rk_rowdec.spice`. Ports, in order:
   (0.7 um). HR carries three NAND2 gate loads. The driver scale and the load count are trims
   chosen so that RWL tracks a WL.
 
-### How this differs from the brief's structure, and why
-The structure first written followed the brief exactly: a NAND3(WLEN, address) and an inverter at
+### How this differs from the planned structure, and why
+The structure first written followed the architecture's plan exactly: a NAND3(WLEN, address) and an inverter at
 VDD feeding a cross-coupled shifter with current limiters, and the row drivers with two pMOS in
 series. At ss, 0.75 V, 0 C it reached WL 1.84 ns after WLEN rose and went below 0.1 V 1.66 ns after
 WLEN fell. At that corner a VDD FO4 is 190 ps (measured), and the two VDD gates plus their slow
