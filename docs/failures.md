@@ -51,5 +51,5 @@ notes (docs/blocks/) hold the details; figures are from the schematic unless mar
     back as the inverse of word 8). Cause: the shared A3 line carried about 10 fF a column of the
     write driver's branch devices and settled 2 ns after CLK, so the decoder's predecode still held
     the old half when WLEN rose, and the reference line was read through a second cell. Fix: a
-    local A3 buffer in rk_wdrv and rk_dout (the line now sees about 1.5 fF a column) and a larger A3
+    local A3 buffer in rk_wdrv and rk_dout (the line now sees an estimated 1.5 fF a column) and a larger A3
     driver in rk_ctrl; function_tt then read 0 bits wrong.

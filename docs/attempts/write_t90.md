@@ -2,8 +2,8 @@
 
 Row: write, both values: storage node past 90% of its VSL-to-VDH swing within 2 ns of word-line
 rise, worst mismatch run, slow corner, 0 C. Status: **unmet**. Sign-off figure (`write.t90_ns`,
-`benches/write.sp` on the one-column slice, schematic, 40 mismatch runs at ss 0 C, the CI run of
-the commit that added this line): a written 1 reaches 90% in 35 of 40 runs, 2.70 to 3.97 ns after the
+`benches/write.sp` on the one-column slice, schematic, 40 mismatch runs at ss 0 C, from the run logs of
+the CI run of commit 2c742f7; signoff printed no value, since a measure of the overrun cycle failed): a written 1 reaches 90% in 35 of 40 runs, 2.70 to 3.97 ns after the
 word line rose (mostly after the word line has fallen again: N1 was left past I2's trip and the cell
 finished the flip by itself); in 5 runs not within the cycle. A written 0: 0.52-0.73 ns where the
 controller had finished the previous access, and not within the cycle where it had not (the
