@@ -149,15 +149,17 @@ def check_reads(seq, reads, nq=COLS):
 
 
 def se_times(seq, first_access, n=3):
-    """SE time after CLK for n consecutive accesses (DR1): -1 where SE did not fire."""
+    """SE time after CLK for n consecutive accesses (DR1), a diagnostic: an SE that does not fire
+    within its cycle prints se_accessN_missing = 1 and no time (the measures se0.. are the bench's
+    may_fail in signoff/rakel.toml; they never feed the judged figure, errors)."""
     s = []
     for i in range(n):
         acc = first_access + i
         k = acc_cycle(seq, acc)
-        s.append(f"let se{i} = -1e-9\n")
+        s.append(f"let se{i} = -1\n")
         s.append(f"meas tran se{i} when v(xm.se)=vh rise=1 from={seq.edge(k):.4g} to={seq.edge(k + 1):.4g}\n")
-        s.append(f"let se{i}_ns = (se{i} - {seq.edge(k):.4g})*1e9\n")
-        s.append(f'echo "se_access{acc}_ns = $&se{i}_ns"\n')
+        s.append(f"if se{i} > 0\n  let se{i}_ns = (se{i} - {seq.edge(k):.4g})*1e9\n"
+                 f'  echo "se_access{acc}_ns = $&se{i}_ns"\nelse\n  echo "se_access{acc}_missing = 1"\nend\n')
     return "".join(s)
 
 
@@ -171,8 +173,19 @@ def acc_cycle(seq, acc):
     raise ValueError(acc)
 
 
-def tran(seq, step="50p"):
-    return f".tran {step} {seq.end():.4g}\n.save all\n"
+# TMAX 100 ps: with a free step (0.5-2 ns) the transient stops ('timestep too small') during
+# power-up or at a clock edge, and so did a one-column deck with 200 ps; a 50 ps limit costs about
+# 40% more Newton iterations than 100 ps (docs/failures.md, 15). Only the nodes a deck reads are saved.
+TMAX = "100p"
+
+
+def tran(seq, save, t_end=None, tmax=TMAX):
+    t_end = seq.end() if t_end is None else t_end
+    return f".tran 100p {t_end:.4g} 0 {tmax}\n.save {' '.join(save)}\n"
+
+
+SAVE_SUPPLIES = ["v(vdd)", "v(vdh)", "v(vsl)", "v(vpp)"]
+SAVE_Q = [f"v(q{j})" for j in range(COLS)]
 
 
 def completed(t_stop):
@@ -191,7 +204,7 @@ def function_deck(period, name, title):
         seq.read(w)
         reads.append((len(seq.cycles) - 1, w, own_data(w)))
     s = harness(seq, title=title)
-    s.append(tran(seq))
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"]))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append(check_reads(seq, reads))
     s.append(se_times(seq, 17, 3))
@@ -211,7 +224,7 @@ def pattern_deck():
             seq.read(r)
             reads.append((len(seq.cycles) - 1, r, (0x5555 if (r % 2) ^ inv else 0xAAAA)))
     s = harness(seq, title="Checkerboard and its inverse on four rows per half, 100 MHz")
-    s.append(tran(seq))
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append(check_reads(seq, reads))
     s.append(".endc\n.end\n")
@@ -230,37 +243,54 @@ def read_deck():
     k_r = acc_cycle(seq, 4)
     k_f = acc_cycle(seq, 5)
     s = harness(seq, title="Clock to Q, reads giving Q 0->1 and 1->0")
-    s.append(tran(seq, "100p"))
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(clk)", "v(xm.sae)", "v(xm.xcol0.sat)", "v(xm.xcol0.sab)"]))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append("let vh = v(vdd)[length(v(vdd))-1]/2\n")
     s.append("let vpp_ = v(vpp)[length(v(vpp))-1]\n")
     s.append("let lvl = 0.8*vpp_\n")
+    s.append("let tcq_ns = -1\nlet missing = 0\n")
+    # Every Q edge must come within its 10 ns cycle: a bit whose edge is not found there is counted in
+    # tcq_TAG_missing_bits, and that edge's figure is then the bound, the rest of the cycle after CLK
+    # (Q took longer), which can only fail the limit. The measures that may fail are sentinel-set
+    # first and listed in the bench's may_fail.
     for tag, k, edge in (("rise", k_r, "rise"), ("fall", k_f, "fall")):
         t0, t1 = seq.edge(k), seq.edge(k + 1)
         s.append(f"meas tran tclk_{tag} when v(clk)=vh rise=1 from={t0 - 1e-9:.4g} to={t1:.4g}\n")
-        worst = []
+        s.append(f"let tq_{tag} = -1\nlet miss_{tag} = 0\n")
         for j in range(COLS):
+            s.append(f"let tq_{tag}_{j} = -1\n")
             s.append(f"meas tran tq_{tag}_{j} when v(q{j})=vh {edge}=1 from={t0:.4g} to={t1:.4g}\n")
-            worst.append(f"tq_{tag}_{j}")
-        s.append(f"let tq_{tag} = tq_{tag}_0\n")
-        for w in worst[1:]:
-            s.append(f"if {w} > tq_{tag}\n  let tq_{tag} = {w}\nend\n")
-        s.append(f"let tcq_{tag}_ns = (tq_{tag} - tclk_{tag})*1e9\n")
-        s.append(f'echo "tcq_{tag}_ns = $&tcq_{tag}_ns"\n')
-        # SA resolve: SAE rising to the latch split reaching 80% of VPP, column 0
+            s.append(f"if tq_{tag}_{j} < 0\n  let miss_{tag} = miss_{tag} + 1\n"
+                     f"else\n  if tq_{tag}_{j} > tq_{tag}\n    let tq_{tag} = tq_{tag}_{j}\n  end\nend\n")
+        s.append(f'echo "tcq_{tag}_missing_bits = $&miss_{tag}"\nlet missing = missing + miss_{tag}\n')
+        s.append(f"if miss_{tag} = 0\n  let tcq_{tag}_ns = (tq_{tag} - tclk_{tag})*1e9\n"
+                 f"else\n  let tcq_{tag}_ns = ({t1:.4g} - tclk_{tag})*1e9\nend\n"
+                 f'echo "tcq_{tag}_ns = $&tcq_{tag}_ns"\n'
+                 f"if tcq_{tag}_ns > tcq_ns\n  let tcq_ns = tcq_{tag}_ns\nend\n")
+        # SA resolve (DR3), a diagnostic: SAE rising to the latch split reaching 80% of VPP, column 0
+        s.append(f"let tsae_{tag} = -1\nlet tres_{tag} = -1\n")
         s.append(f"meas tran tsae_{tag} when v(xm.sae)=vh rise=1 from={t0:.4g} to={t1:.4g}\n")
         s.append("let dsa = abs(v(xm.xcol0.sat) - v(xm.xcol0.sab))\n")
         s.append(f"meas tran tres_{tag} when dsa=lvl rise=1 from={t0:.4g} to={t1:.4g}\n")
-        s.append(f"let sa_resolve_{tag}_ns = (tres_{tag} - tsae_{tag})*1e9\n")
-        s.append(f'echo "sa_resolve_{tag}_ns = $&sa_resolve_{tag}_ns"\n')
-    s.append("let tcq_ns = tcq_rise_ns\nif tcq_fall_ns > tcq_ns\n  let tcq_ns = tcq_fall_ns\nend\n")
+        s.append(f"if tsae_{tag} > 0 and tres_{tag} > tsae_{tag}\n"
+                 f"  let sa_resolve_{tag}_ns = (tres_{tag} - tsae_{tag})*1e9\n"
+                 f'  echo "sa_resolve_{tag}_ns = $&sa_resolve_{tag}_ns"\nend\n')
     s.append('echo "tcq_ns = $&tcq_ns"\n')
     s.append(".endc\n.end\n")
     return "".join(s)
 
 
+def read_may_fail():
+    """The read deck's measures that may fail (sentinel-set, never used unguarded)."""
+    names = []
+    for tag in ("rise", "fall"):
+        names += [f"tq_{tag}_{j}" for j in range(COLS)] + [f"tsae_{tag}", f"tres_{tag}"]
+    return names
+
+
 VNODE = {"vdd": "vdd_s", "vdh": "vdh_s", "vsl": "vsl_s", "vpp": "vpp_s", "vhalf": "vhl_s"}
 SUPPLIES = (("vdd", "VDDs"), ("vdh", "VDHs"), ("vsl", "VSLs"), ("vpp", "VPPs"), ("vhalf", "VHLs"))
+SAVE_SOURCES = [f"i({src.lower()})" for _, src in SUPPLIES] + [f"v({n})" for n in VNODE.values()]
 
 
 def supply_power(t0, t1, tag):
@@ -287,7 +317,7 @@ def hold_deck():
     t_end = seq.edge(n) + 3e-6
     s = harness(seq, title="Hold leakage: writes, then the clock stops; currents averaged from a transient")
     # the clock stops low after the last (ME=0) cycle
-    s.append(f".tran 1n {t_end:.4g}\n.save all\n")
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_SOURCES, t_end))
     s.append(".control\nrun\n" + completed(t_end))
     t0, t1 = t_end - 1e-6, t_end
     s.append(supply_power(t0, t1, "hold"))
@@ -315,7 +345,7 @@ def power_deck():
             seq.read(((k - 1) * 5) % 16)
     last = len(seq.cycles)
     s = harness(seq, title="Power at 100 MHz, alternating read and write, whole cycles")
-    s.append(tran(seq))
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + SAVE_SOURCES))
     s.append(".control\nrun\n" + completed(seq.end()))
     t0, t1 = seq.edge(first), seq.edge(last)
     s.append(supply_power(t0, t1, "pw"))
@@ -342,7 +372,7 @@ def split_deck():
     """Bit-line split at SE for a read of 1 (row 0, top half) and of 0 (row 8, bottom half)."""
     seq = slice_seq([("w", 0, 1), ("w", 8, 0), ("r", 0), ("r", 8)])
     s = harness(seq, dut="slice", title="Bit-line split at sense enable, one column, both values")
-    s.append(tran(seq, "100p"))
+    s.append(tran(seq, SAVE_SUPPLIES + ["v(xm.se)", "v(xm.blt)", "v(xm.blb)"]))
     s.append(".control\nrun\n" + completed(seq.end()) + "let vh = v(vdd)[length(v(vdd))-1]/2\n")
     for tag, acc, sel, ref in (("read1", 3, "blt", "blb"), ("read0", 4, "blb", "blt")):
         k = acc_cycle(seq, acc)
@@ -367,7 +397,8 @@ Vprobe vprobe 0 DC 0.5
 Rp1 vprobe xm.xc0.n1 1e12
 Rp0 vprobe xm.xc8.n1 1e12
 """)
-    s.append(tran(seq, "100p"))
+    s.append(tran(seq, SAVE_SUPPLIES + [f"v({n})" for n in VNODE.values()]
+                  + ["v(xm.xc0.n1)", "v(xm.xc8.n1)", "v(xm.xc0.n2)", "v(xm.xc8.n2)"]))
     s.append(".control\nrun\n" + completed(seq.end()) + "let vh = v(vdd)[length(v(vdd))-1]/2\n")
     k1, k0 = acc_cycle(seq, 3), acc_cycle(seq, 4)
     s.append(f"meas tran n1min min v(xm.xc0.n1) from={seq.edge(k1):.4g} to={seq.edge(k1 + 1):.4g}\n")
@@ -418,7 +449,7 @@ def write_deck():
     """Write time: WL rise to N1 past 90% of its VSL-to-VDH swing, writing 1 (row 0) and 0 (row 8)."""
     seq = slice_seq([("w", 0, 0), ("w", 8, 1), ("w", 0, 1), ("w", 8, 0)])
     s = harness(seq, dut="slice", title="Write time t90, one column, both values, and the word-line pulse")
-    s.append(tran(seq, "100p"))
+    s.append(tran(seq, SAVE_SUPPLIES + ["v(xm.wl0)", "v(xm.wl8)", "v(xm.xc0.n1)", "v(xm.xc8.n1)"]))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append("""let vdh_ = v(vdh)[length(v(vdh))-1]
 let vsl_ = v(vsl)[length(v(vsl))-1]
@@ -430,15 +461,22 @@ let wlh = vpp_/2
     for tag, acc, wl, node, lvl, edge in (("write1", 3, "wl0", "xm.xc0.n1", "hi90", "rise"),
                                           ("write0", 4, "wl8", "xm.xc8.n1", "lo90", "fall")):
         k = acc_cycle(seq, acc)
-        t0, t1 = seq.edge(k), seq.edge(k + 1)
-        s.append(f"meas tran twl_{tag} when v(xm.{wl})=wlh rise=1 from={t0:.4g} to={t1:.4g}\n")
+        # the word line's rise is searched in its own cycle; its fall and the node's 90% point up to
+        # the end of the next cycle (the next write is to the other half), so that a write which
+        # overruns its cycle still prints its figure (and fails the 2 ns limit plainly). A node that
+        # never passes 90% prints t90_TAG_missing = 1 and no t90.
+        t0, t1 = seq.edge(k), min(seq.edge(k + 2), seq.end())
+        s.append(f"meas tran twl_{tag} when v(xm.{wl})=wlh rise=1 from={t0:.4g} to={seq.edge(k + 1):.4g}\n")
+        s.append(f"let twlf_{tag} = -1\nlet tn_{tag} = -1\n")
         s.append(f"meas tran twlf_{tag} when v(xm.{wl})=wlh fall=1 from={t0:.4g} to={t1:.4g}\n")
-        s.append(f"* not crossed by the end of the cycle: the figure is the whole rest of the cycle (a bound)\n")
-        s.append(f"let tn_{tag} = {t1:.4g}\n")
         s.append(f"meas tran tn_{tag} when v({node})={lvl} {edge}=1 from={t0:.4g} to={t1:.4g}\n")
-        s.append(f"let t90_{tag} = (tn_{tag} - twl_{tag})*1e9\n")
-        s.append(f'echo "t90_ns = $&t90_{tag}"\n')
-        s.append(f"let pw_{tag} = (twlf_{tag} - twl_{tag})*1e9\necho \"wl_pulse_{tag}_ns = $&pw_{tag}\"\n")
+        # not passed by the window's end: the figure printed is that bound (the node took longer),
+        # which can only fail the limit; t90_TAG_missing says so
+        s.append(f"if tn_{tag} > 0\n  let t90_{tag} = (tn_{tag} - twl_{tag})*1e9\n"
+                 f"else\n  let t90_{tag} = ({t1:.4g} - twl_{tag})*1e9\n"
+                 f'  echo "t90_{tag}_missing = 1"\nend\necho "t90_ns = $&t90_{tag}"\n')
+        s.append(f"if twlf_{tag} > 0\n  let pw_{tag} = (twlf_{tag} - twl_{tag})*1e9\n"
+                 f'  echo "wl_pulse_{tag}_ns = $&pw_{tag}"\nend\n')
     s.append(".endc\n.end\n")
     return "".join(s)
 

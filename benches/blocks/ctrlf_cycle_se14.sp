@@ -1,0 +1,210 @@
+rk_ctrlf cycle bench (SE stand-in 1.4 ns after RWL): write, read, write (other half), no-op, driving the real rk_rowdec and rk_replica
+* Supplies ramp from 0 in 0.3 ns (defined power-up); CLK edge at 0.4 ns with ME=0 sets the controller
+* idle. CLK rises at 2 ns (write A=5, top half), 12 ns (read A=10, bottom), 22 ns (write A=12,
+* bottom), 32 ns (ME=0: no operation); high 5 ns. Inputs come from PWL sources through kit buffers
+* on the bench supply VB and change 5.5 ns after each edge, i.e. right after CLK falls (the latches
+* must stay closed while an access still runs). SE is the real replica's, on the real decoder's RWL.
+* Loads (16 columns, estimated from the cells' gates plus 9.6 fF of Metal3 each):
+*  PRE 30 fF (3 x 0.3 um preq gates a column), ISO 40 fF (2 x 0.3 um isolation gates and their
+*  overlap to the bit lines), SAE 55 fF (rk_sad input 2.2 um of gate a column), WEN 260 fF (rk_wdrv,
+*  16 fF a column), OLE 30 fF (rk_dout), AL3 60 fF on top of the decoder's own gates (rk_wdrv and
+*  rk_dout A3 inverters), WAT/WAB 20 fF, LCK: one real rk_dlat plus 20 fF for the other 15,
+*  WL 30 fF each, RWL 10 fF.
+.option method=gear reltol=1e-4
+VDDC vddc 0 PWL(0 0 0.3n {vdd})
+VPPC vppc 0 PWL(0 0 0.3n {vpp})
+VDHC vdhc 0 PWL(0 0 0.3n {vdd+dvdh})
+VSLC vslc 0 PWL(0 0 0.3n {vsl})
+VB vb 0 PWL(0 0 0.3n {vdd})
+VCLK clk_s 0 PWL(0 0 0.4n 0 0.45n {vdd} 0.75n {vdd} 0.8n 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 12n 0 12.05n {vdd} 17n {vdd} 17.05n 0 22n 0 22.05n {vdd} 27n {vdd} 27.05n 0 32n 0 32.05n {vdd} 37n {vdd} 37.05n 0)
+XBCLK clk_i clk_s vb 0 sg13g2_buf_1
+VME me_s 0 PWL(0 0 1.1n 0 1.15n {vdd} 27.5n {vdd} 27.55n 0)
+XBME me_i me_s vb 0 sg13g2_buf_1
+VWE we_s 0 PWL(0 {vdd} 7.5n {vdd} 7.55n 0 17.5n 0 17.55n {vdd} 27.5n {vdd} 27.55n 0)
+XBWE we_i we_s vb 0 sg13g2_buf_1
+VTSE tse_s 0 PWL(0 0 1n 0)
+XBTSE tse_i tse_s vb 0 sg13g2_buf_1
+* A = 5 (0101), then 10 (1010), then 12 (1100), then 3 (0011)
+VA0 a0_s 0 PWL(0 {vdd} 7.5n {vdd} 7.55n 0 17.5n 0 17.55n 0 27.5n 0 27.55n {vdd})
+XBA0 a0_i a0_s vb 0 sg13g2_buf_1
+VA1 a1_s 0 PWL(0 0 7.5n 0 7.55n {vdd} 17.5n {vdd} 17.55n 0 27.5n 0 27.55n {vdd})
+XBA1 a1_i a1_s vb 0 sg13g2_buf_1
+VA2 a2_s 0 PWL(0 {vdd} 7.5n {vdd} 7.55n 0 17.5n 0 17.55n {vdd} 27.5n {vdd} 27.55n 0)
+XBA2 a2_i a2_s vb 0 sg13g2_buf_1
+VA3 a3_s 0 PWL(0 0 7.5n 0 7.55n {vdd} 17.5n {vdd} 17.55n {vdd} 27.5n {vdd} 27.55n 0)
+XBA3 a3_i a3_s vb 0 sg13g2_buf_1
+VD d_s 0 PWL(0 {vdd} 7.5n {vdd} 7.55n 0 17.5n 0 17.55n {vdd})
+XBD d_i d_s vb 0 sg13g2_buf_1
+XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck vddc vppc 0 rk_ctrlf
+XDEC al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddc vppc 0 rk_rowdec
+* replica stand-in (bench only): RWL delayed by the WL->SE budget (1.4 ns) sets a latch of kit NOR
+* gates that PRE resets, through a kit buffer: SE tracks the word line and falls after PRE rises
+ESEW sew 0 rwl 0 1
+TSED sew 0 sed 0 Z0=50 TD=1.3n
+RSED sed 0 50
+ESED sedx 0 sed 0 1.33
+EPRS prs 0 pre 0 1
+XNS1 seq prs seqb vb 0 sg13g2_nor2_1
+XNS2 seqb sedx seq vb 0 sg13g2_nor2_1
+XBSE se seq vb 0 sg13g2_buf_1
+XDL d_i lck dl vddc 0 rk_dlat
+CLdl dl 0 10f
+CLpre pre 0 30f
+CLiso iso 0 40f
+CLsae sae 0 55f
+CLwen wen 0 260f
+CLole ole 0 30f
+CLal3 al3 0 60f
+CLwat wat 0 20f
+CLwab wab 0 20f
+CLlck lck 0 20f
+CLse se 0 10f
+CLrwl rwl 0 10f
+CW0 wl0 0 30f
+CW1 wl1 0 30f
+CW2 wl2 0 30f
+CW3 wl3 0 30f
+CW4 wl4 0 30f
+CW5 wl5 0 30f
+CW6 wl6 0 30f
+CW7 wl7 0 30f
+CW8 wl8 0 30f
+CW9 wl9 0 30f
+CW10 wl10 0 30f
+CW11 wl11 0 30f
+CW12 wl12 0 30f
+CW13 wl13 0 30f
+CW14 wl14 0 30f
+CW15 wl15 0 30f
+.save v(clk_i) v(pre) v(wlen) v(se) v(sae) v(iso) v(wen) v(ole) v(wat) v(wab) v(wl5) v(wl10) v(wl12) v(lck) v(dl) v(vddc) v(vppc) v(xc.act)
+.tran 10p 42n 0 200p
+.control
+run
+let vdf = v(vddc)[length(v(vddc))-1]
+let vpf = v(vppc)[length(v(vppc))-1]
+let vh = vdf/2
+let vph = vpf/2
+let v10 = vdf*0.1
+let vp10 = vpf*0.1
+let wh = vpf/2
+* cycle k: CLK crossing at the pin after tk0; every event searched from that crossing
+foreach k 1 2 3
+  if $k = 1
+    let t0 = 1.9n
+    let tw = 1
+  end
+  if $k = 2
+    let t0 = 11.9n
+    let tw = 0
+  end
+  if $k = 3
+    let t0 = 21.9n
+    let tw = 1
+  end
+  let tclk = 0
+  meas tran tclk when v(clk_i)=$&vh rise=1 from=$&t0
+  let ta = 0
+  meas tran ta when v(pre)=$&vph fall=1 from=$&tclk
+  let clk_to_pre_fall_ns = (ta - tclk)*1e9
+  print clk_to_pre_fall_ns
+  let tb = 0
+  meas tran tb when v(wlen)=$&vh rise=1 from=$&tclk
+  let clk_to_wlen_ns = (tb - tclk)*1e9
+  print clk_to_wlen_ns
+  let tp10 = 0
+  meas tran tp10 when v(pre)=$&vp10 fall=1 from=$&tclk
+  let tw10 = 0
+  meas tran tw10 when v(wlen)=$&v10 rise=1 from=$&tclk
+  let pre10_to_wlen10_ns = (tw10 - tp10)*1e9
+  print pre10_to_wlen10_ns
+  let tpr = 0
+  meas tran tpr when v(pre)=$&vph rise=1 from=$&tb
+  let cycle_done_ns = (tpr - tclk)*1e9
+  print cycle_done_ns
+  let tse = 0
+  meas tran tse when v(se)=$&vh rise=1 from=$&tclk
+  let clk_to_se_ns = (tse - tclk)*1e9
+  print clk_to_se_ns
+  if tw = 1
+    let twlf = 0
+    meas tran twlf when v(wlen)=$&vh fall=1 from=$&tb
+    let wlen_pulse_write_ns = (twlf - tb)*1e9
+    print wlen_pulse_write_ns
+    let tws = 0
+    meas tran tws when v(wen)=$&vh rise=1 from=$&tclk
+    let clk_to_wen_ns = (tws - tclk)*1e9
+    print clk_to_wen_ns
+    let twe = 0
+    meas tran twe when v(wen)=$&vh fall=1 from=$&tws
+    let wen_fall_after_wlen_fall_ns = (twe - twlf)*1e9
+    print wen_fall_after_wlen_fall_ns
+  else
+    let tsa = 0
+    meas tran tsa when v(sae)=$&vph rise=1 from=$&tse
+    let se_to_sae_ns = (tsa - tse)*1e9
+    print se_to_sae_ns
+    let tis = 0
+    meas tran tis when v(iso)=$&vph fall=1 from=$&tclk
+    let se_to_iso_fall_ns = (tis - tse)*1e9
+    print se_to_iso_fall_ns
+    let tol = 0
+    meas tran tol when v(ole)=$&vh rise=1 from=$&tse
+    let sae_to_ole_ns = (tol - tsa)*1e9
+    print sae_to_ole_ns
+    let tof = 0
+    meas tran tof when v(ole)=$&vh fall=1 from=$&tol
+    let ole_width_ns = (tof - tol)*1e9
+    print ole_width_ns
+    let tsf = 0
+    meas tran tsf when v(sae)=$&vph fall=1 from=$&tsa
+    let ole_fall_to_sae_fall_ns = (tsf - tof)*1e9
+    print ole_fall_to_sae_fall_ns
+  end
+end
+* word lines of the three accesses (VPP level)
+meas tran w5r when v(wl5)=$&wh rise=1 from=2n
+meas tran w5f when v(wl5)=$&wh fall=1 from=2n
+let clk_to_wl_write_ns = (w5r - 2.05n)*1e9
+let wl_pulse_write_ns = (w5f - w5r)*1e9
+print wl_pulse_write_ns
+meas tran w10r when v(wl10)=$&wh rise=1 from=12n
+meas tran w10f when v(wl10)=$&wh fall=1 from=12n
+let wl_pulse_read_ns = (w10f - w10r)*1e9
+print wl_pulse_read_ns
+meas tran w12r when v(wl12)=$&wh rise=1 from=22n
+meas tran w12f when v(wl12)=$&wh fall=1 from=22n
+let wl_pulse_write2_ns = (w12f - w12r)*1e9
+print wl_pulse_write2_ns
+meas tran c1 when v(clk_i)=$&vh rise=1 from=1.9n
+meas tran c2 when v(clk_i)=$&vh rise=1 from=11.9n
+meas tran c3 when v(clk_i)=$&vh rise=1 from=21.9n
+let clk_to_wl_w_ns = (w5r - c1)*1e9
+let clk_to_wl_r_ns = (w10r - c2)*1e9
+print clk_to_wl_w_ns clk_to_wl_r_ns
+* write assist: WAT in the first write (top), WAB in the second (bottom)
+meas tran watr when v(wat)=$&vh rise=1 from=2n
+meas tran watf when v(wat)=$&vh fall=1 from=2n
+let wat_rise_after_wl_ns = (watr - w5r)*1e9
+let wat_fall_after_wl_ns = (watf - w5r)*1e9
+print wat_rise_after_wl_ns wat_fall_after_wl_ns
+meas tran wabr when v(wab)=$&vh rise=1 from=22n
+meas tran wabf when v(wab)=$&vh fall=1 from=22n
+let wab_fall_after_wl_ns = (wabf - w12r)*1e9
+print wab_fall_after_wl_ns
+meas tran wat_max_elsewhere max v(wat) from=11n to=42n
+meas tran ole_max_read max v(ole) from=12n to=22n
+meas tran wat_max_cyc1 max v(wat) from=2n to=11n
+meas tran wab_max_cyc3 max v(wab) from=22n to=31n
+meas tran wab_max_elsewhere max v(wab) from=0.6n to=21n
+* no-op cycle (ME=0 at 32 ns): nothing moves
+meas tran noop_wlen_max max v(wlen) from=32n to=42n
+meas tran noop_pre_min min v(pre) from=32n to=42n
+meas tran noop_sae_max max v(sae) from=32n to=42n
+meas tran noop_wen_max max v(wen) from=32n to=42n
+meas tran noop_ole_max max v(ole) from=32n to=42n
+* the column data latch: D changes at 7.5 ns (5.5 ns after the edge); it must hold while LCK is high
+meas tran dl_at_4n find v(dl) at=4n
+meas tran dl_at_11n find v(dl) at=11n
+meas tran dl_at_21n find v(dl) at=21n
+.endc
+.end

@@ -1,0 +1,40 @@
+* rk_dlat: level-sensitive data latch of one column (also the controller's input latches).
+* Ports: D LCK DL VDD VSS (all 0..VDD).
+* LCK low: transparent (TG1 on, the clocked keeper off), DL follows D through two inverters.
+* LCK high: TG1 off, the clocked keeper I2 closes the loop A -> B -> A; DL holds.
+* LCK = CLK or ACT (rk_ctrl): closed from CLK's rising edge to the end of the access.
+* Structure: LCKB = not LCK (local, so only one LCK gate pair per latch sits on the shared line);
+*   TG1 D -> A (pMOS gate LCK, nMOS gate LCKB); I1 A -> B; I2 B -> A clocked (on while LCK = 1);
+*   I3 B -> DL, the output.
+* Hold (idle, LCK = 0, ff 0.85 V 85 C): every inverter that idles with a rail across an off device
+*   has that device stacked (two in series); TG1 is on and the clocked keeper is off through two series
+*   devices on each side, so no single off device joins the rails.
+* Timing: set-up = TG1 + I1 (D must reach B before LCK rises); hold = one inverter (LCKB turns TG1's
+*   nMOS off one stage after LCK). Not on the clock's critical path.
+.subckt rk_dlat D LCK DL VDD VSS
+* --- local LCK inverter, stacked 2+2 (idles with LCK low: its nMOS pair is the off side)
+XMCN1 LCKB LCK ncn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum, stacked for leakage
+XMCN2 ncn  LCK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ second of the stack
+XMCP1 LCKB LCK ncp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ 0.3 um: LCKB rises within one gate of LCK falling (opens TG1's nMOS)
+XMCP2 ncp  LCK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ second of the stack
+* --- TG1: D -> A while LCK = 0
+XT1N A LCKB D VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum pass nMOS (passes the 0)
+XT1P A LCK  D VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ pass pMOS, 0.3 um: passes the 1 at ss as fast as the nMOS the 0
+* --- I1: A -> B, stacked 2+2 (A and B take either level in hold: both sides stacked)
+XI1N1 B A n11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ 0.3 um each, stacked: set-up within one gate at ss
+XI1N2 n11 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ second of the stack
+XI1P1 B A p11 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ 0.45 um each, stacked
+XI1P2 p11 A VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ second of the stack
+* --- I2: clocked keeper B -> A, on while LCK = 1 (LCKB = 0). Not minimum-weak: it must also resolve
+*     a mid-level left by power-up within a cycle at ss, 0 C (a 0.15/0.3 um keeper held A at mid-level
+*     for over 15 ns); it never fights TG1, being off while the latch is open
+XI2P1 A LCKB p21 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ clock device next to A (keeps the charge of p21 off A)
+XI2P2 p21 B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ data device, 0.3 um: regenerates at ss
+XI2N1 A LCK n21 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ clock device
+XI2N2 n21 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ data device
+* --- I3: B -> DL, the output (drives a write driver's data gates or a row-decoder input, 10-15 fF), stacked 2+2
+XI3N1 DL B n31 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ 0.6 um each, stacked: 15 fF in about 0.2 ns at ss
+XI3N2 n31 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ second of the stack
+XI3P1 DL B p31 VDD sg13_lv_pmos w=1.0u l=0.13u ng=1  $ 1.0 um each, stacked
+XI3P2 p31 B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1  $ second of the stack
+.ends rk_dlat

@@ -53,3 +53,31 @@ Hold current per cell at ff 0.85 V 85 C (two cells, one in each state, WL at 0, 
   from VSL in the one-cell bench's 200 ps ramp) against I2's trip, which is lowest at ff 85 C
   (0.487 V). With the real word-line driver the kick is smaller: the read_disturb row is met, worst
   145.2 mV over 40 mismatch runs at ff 85 C (`benches/disturb.sp`, CI run of commit 2c742f7).
+
+## With the write assist (rk_railsw), present sizes unchanged
+
+The cell was **not re-sized** in this step: the sizes above are the ones measured with the assist.
+Bench: `benches/blocks/wa_write.sp` (schematic): one top half of one column, 8 rk_cell5t on BLT on
+the switched rails VDHX/VSLX (each rail also 0.38 pF for the other 120 cells, n-well and wire), the
+rails from rk_railsw, BLT/BLB from rk_wdrv (second cut, unchanged), word lines from a bench VPP
+driver (1.5 ns), WA through sg13g2_buf_1 + sg13g2_buf_8, rising with the word line at ss and
+falling about 1.0 ns after it; WEN 1.5 ns ahead of the word line (rk_wdrv needs about 1 ns at ss to
+drive its line; with WEN 0.5 ns ahead the line was still at 0.22 V 0.66 ns after the word line and
+the write of 1 failed). Times from the word line's 50 %:
+
+| Run | t90 write 1 | flip (N2 mid-rail) | t90 write 0 | WA rise / fall after WL | VDHX shift / return after WA | other rows |
+|---|---|---|---|---|---|---|
+| ss 0.75 V 0 C | 1.76 ns | 1.19 ns | 0.06 ns | -0.02 / 1.01 ns | 0.55 / 0.77 ns | 1 kept (min 0.749 V = VDD while shifted), 0 kept (max 0.2003 V) |
+| sf 0.75 V 0 C | 1.30 ns | 0.41 ns | 0.04 ns | -0.32 / 0.69 ns | 0.41 / 0.57 ns | kept |
+| ss 0.85 V 0 C | 1.16 ns | 0.84 ns | 0.05 ns | -0.41 / 0.60 ns | 0.32 / 0.58 ns | kept |
+| ff 0.85 V 85 C | 0.74 ns | 0.11 ns | 0.04 ns | -0.64 / 0.36 ns | 0.20 / 0.36 ns | kept |
+| ss 0.75 V 0 C, mismatch seeds 1-4 | 1.80, 2.31, 2.87, 1.78 ns | 1.09, 1.36, 1.37, 0.98 ns | 0.06 ns | as ss | 0.53-0.56 / 0.76-0.80 ns | seeds 2 and 3: the first write of 1 (row 1) did not complete within its pulse |
+
+Mismatch runs: the deck spsim wrote for ss with `.lib ... mos_ss_mismatch` and `set rndseed=N` in
+its start-up file (build/spsim/wa_write/ss_mm_seedN). **Write t90 fails over mismatch at ss
+(2 of 4 runs over 2 ns, 2 of 8 cell writes incomplete)**: the flip itself takes 1.0-1.4 ns because
+the rails are shifted only 0.55 ns after WA (aim 0.2 ns) and return 0.77 ns after it falls.
+
+Not done in this step: the re-sizing for read stability and leakage (Mdb at L = 0.13 um, VM(I2)
+>= VDD/2 + 0.15 V, read disturb >= 150 mV at ff 85 C, hold <= 0.55 nA); it needs the rails to move
+in 0.2 ns first, since each sizing step trades away write margin that the slow shift already uses.

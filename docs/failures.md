@@ -53,3 +53,55 @@ notes (docs/blocks/) hold the details; figures are from the schematic unless mar
     the old half when WLEN rose, and the reference line was read through a second cell. Fix: a
     local A3 buffer in rk_wdrv and rk_dout (the line now sees an estimated 1.5 fF a column) and a larger A3
     driver in rk_ctrl; function_tt then read 0 bits wrong.
+15. **Macro decks took 15-17 minutes** (schematic, tt, one thread). Cause, from ngspice's run
+    statistics (`rusage all`, power deck, first 30 ns at tt): about 25 ms a Newton iteration (about
+    3,900 PSP transistors, about 6.5 us each; matrix factor and solve are under 5% of the time), and
+    650 time points with 2,242 iterations under the 50 ps step limit. A free step (0.5-2 ns) stops
+    the transient during power-up ('timestep too small', node vdd, step 1e-21 s: a Newton failure at
+    any step, not a stiff node), and a 200 ps limit stopped the one-column split deck at 49 ns and the
+    hold deck at 88 ns. Fix: a 100 ps limit (`.tran 100p STOP 0 100p`), which cuts the iterations by
+    about 30% (1,559 in the same 30 ns) and ran the function deck at tt whole (0 bits wrong, SE
+    4.52-4.54 ns after CLK against 4.46 ns under 50 ps) in 592 s, and the split deck in 24 s with the
+    same figures; `.save` only the nodes a deck reads. What remains is the device count and the number
+    of events a cycle (the controller's long chains): the lean periphery and the short controller.
+16. **A diagnostic measure voided a run**: an SE that did not fire in its cycle (ss, sf) left its
+    `meas` failed, and signoff voids a run whose failed measure other lines use, so the error count of
+    function_all at ss and sf was not judged. Fix: diagnostics are sentinel-set, printed only when
+    found, and listed by full name in the bench's `may_fail` (signoff matches names exactly: a
+    pattern such as `tq_*` is not taken). The read deck printed a stale tcq when the fall edge was not
+    found: each Q edge is now counted as missing and its figure is the bound (the rest of the cycle).
+
+## Write assist (rk_railsw, built and benched alone; not yet in the macro)
+17. **Rails never moved at ss**: a cross-coupled shifter's 1.2 um nMOS (gate at VDD) lost to a 0.3 um
+    pMOS at full 1.2 V drive. Fix: the pull-up starved by a series pMOS gated by WA.
+18. **Shift 0.82 ns at ss**: the shifter's slow rise and two VPP inverters onto 30 um switches. Fix:
+    GD driven straight from WA by one 16 um nMOS, GH from GD through one VPP inverter.
+19. **GD fell 1.07 ns after WA at ss**: three VDD inverters buffering WA, about 0.3 ns each at ss 0 C
+    (the two thresholds add up to more than VDD). Fix: no VDD stage on the shift path.
+20. **Shift 0.8 ns with WA from one sg13g2_buf_1**: WA carries about 40 fF. The block bench drives WA
+    through sg13g2_buf_8, standing in for the controller's driver (open: the controller's WA driver).
+21. **A written 1 failed at ss in the column bench**: the write driver's line was still at 0.22 V
+    0.66 ns after the word line (its enable goes through three series nMOS). The bench raises WEN
+    1.5 ns ahead of the word line; the lean write driver is open.
+22. **Stacking GD's pull-down and GH's pull-up for leakage** (two wider devices each): the shift at ss
+    missed the 1 ns WA pulse and VPP's hold current rose from 55 to 75 nA (ff 85 C). Undone; VPP hold
+    55 nA a switch is open (budget: the VPP domain 80 nA in all).
+
+
+## Controller, second cut (rk_ctrlf, built and benched alone; not yet in the macro)
+23. **A stale end-of-access signal blocked the first access**: symmetric long-channel delay chains
+    powered up at random levels and decayed slowly. Fix: delay pairs that delay a rising edge and pass
+    a falling one in two short stages.
+24. **The write timing chain would flush before the access ended**: it was started from WLEN, which its
+    own end signal pulls low. Fix: started from ACTW and PRE sensed low, which last to the access's end.
+25. **OLE collapsed to 0.1 ns and 0.2 V**: its width chain started from a slow-edged node and overlapped
+    the end pulse. Fix: two kit inverters sharpen that node before the width chain.
+26. **ACTW 0.7 ns late at tt**: ACT was buffered before the write split. Fix: a NAND2 straight from ACT
+    and a sized inverter.
+27. **Latches closed by LCK sat at mid-level for over 15 ns after the supply ramp at ss 0 C**
+    (regeneration in weak inversion). Fix: the ME latch is closed by CLK alone, so the first ME=0 edge
+    resets ACT; rk_dlat's keeper 0.3 um long.
+28. **Measures written with `{vdd}` in `.control` failed silently**. Fix: thresholds taken from the
+    supplies' final values.
+Open (docs/blocks/rk_ctrlf.md): at ss CLK to WLEN 1.38 ns and SE to SAE 0.8 ns; no word line in the read
+of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; idle VDD 188 nA.

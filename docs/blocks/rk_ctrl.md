@@ -95,40 +95,12 @@ benches/blocks/ctrl_powerup_ramp.sp (plain 200 ns supply ramp, no .ic) at tt 0.8
 
 So the first cut also fails the write with the real WEN load: its WEN driver is far too small.
 
-## Second cut (started, not yet working; cells/rk_ctrl.spice was not regenerated)
+## Second cut (dropped)
 
-cells/gen/gen_ctrl_fast.py types build/rk_ctrl_fast.spice (subcircuit rk_ctrl_fast, outside cells/,
-so no deck includes it). What it does differently:
-
-- Start from a pulse on CLK rising (CLK and CLK through 7 inverters) gated by the ME pin; no ME
-  flip-flop. ME=0 at an edge resets ACT (the power-up reset is kept).
-- WE is taken by the same pulse into a set-reset latch WR (write access running), reset at the end of
-  the access and at any edge without a write; no WE flip-flop. A0..A3, TSE keep rk_dff.
-- PRE and ISO are the outputs of current-limited cross-coupled shifters whose pull-down stacks are
-  driven at VDD: one stage from the logic to the VPP line.
-- WLEN = NOR(PRE, wlblk) and WEN = NOR(ISO, wenblk), the series pMOS gated by PRE or ISO at VPP:
-  WLEN cannot rise before PRE is low, WEN not before ISO is low, and both pull-ups are reverse-biased
-  in idle (no leakage from these drivers).
-- SAE from the SE latch through ISO sensed low, in the SAE shifter's pull-down stack.
-- Write pulse: SEL plus a chain of slow stages (stacked minimum nMOS, 0.5 um pMOS, a MOS gate load).
-
-Where it stood at tt 0.80 V 27 C (ctrl_cycle_se06 run on build/rk_ctrl_fast.spice, schematic,
-waveform read by hand, 0.1 ns steps): PRE 50% about 0.95 ns after CLK, WLEN 50% about 1.45 ns (target
-0.8 ns); the read ran (ISO off 0.8 ns after SE, SAE 1.5 ns after SE: target 0.35 ns); in the write
-WEN took about 2 ns to rise into 260 fF and the word-line pulse was 5.5 ns (6 slow stages; about 4
-would give 3 ns). No other corner, no hold or power-up run was made on it. The hold and power-up
-decks have the new loads but were not rerun on the first cut either; the cycle decks were rerun only
-at tt and ss.
-
-Measured lessons for the next round:
-- VDD-gated devices at 0.8 V are far weaker than first guessed: 2 x 2.4 um pMOS in series took
-  0.2 ns to lift 10 fF; WEN (260 fF in about 0.3 ns) needs about 6 um of single pMOS, that is two 12 um
-  in series behind the ISO gate, and a WEN-block gate to drive them.
-- The PRE pull-down gate (act) arrives 0.7 ns after CLK through startb, the ACT latch and two
-  buffers: the PRE and ISO pull-down stacks need their own driver from the latch rather than one ACT
-  net fanned out to about 10 um of gate.
-- ISO falling through a 2 x 3 um stack at VDD gate drive took 0.5 ns on 40 fF: the SE -> SAE target
-  of 0.35 ns needs a larger ISO pull-down (or its gate at VPP) and fewer stages between SE and it.
+A second cut typed by a script (cells/gen/gen_ctrl_fast.py) was started and never worked; it was
+removed. Its ideas (start the access from CLK gated by ME, WLEN gated by the sensed PRE, WEN by the
+sensed ISO) go into the hand-written controller that the architecture's revision asks for: input
+latches closed by LCK = CLK or ACT, CLK to WLEN in at most four VDD stages.
 
 ## Failures (second cut)
 
