@@ -6,6 +6,13 @@ rk_ctrl, docs/blocks/rk_ctrl.md). It works at tt and ff in its block bench and m
 ff 85 C against 35 nA). Figures below are from the schematic, block benches
 benches/blocks/ctrlf_cycle.sp, ctrlf_cycle_se14.sp and ctrlf_hold.sp run with scripts/spsim.
 
+Why the read at ss gets no word line in time (`scripts/spsim benches/blocks/ctrlf_cycle_se14.sp ss`,
+0.75 V 0 C, schematic, commit 442476e's netlist): the write before it is too long. Its WLEN pulse is
+6.13 ns and the cycle is done only 8.86 ns after CLK (WEN rises 4.79 ns after CLK), so the read's
+edge comes while the write still runs: that read's WLEN rises 11.4 ns after its CLK. The second write
+in the same run: WLEN pulse 4.69 ns, done at 7.33 ns. The write's timing chain (long-channel delay
+pairs) slows at ss far more than the cell's flip does; it is the first thing to shorten.
+
 Ports: `CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK VDD VPP VSS`.
 PRE, ISO, SAE at VPP; all others at VDD. Idle: PRE = ISO = VPP, WLEN = SAE = WEN = OLE = WAT = WAB = 0, LCK = 0.
 Companion: `rk_dlat` (D LCK DL VDD VSS), the column data latch, also used for six of the controller's inputs.
