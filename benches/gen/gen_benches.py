@@ -248,7 +248,7 @@ def read_deck():
     s.append("let vh = v(vdd)[length(v(vdd))-1]/2\n")
     s.append("let vpp_ = v(vpp)[length(v(vpp))-1]\n")
     s.append("let lvl = 0.8*vpp_\n")
-    s.append("let tcq_ns = -1\nlet missing = 0\n")
+    s.append("let tcq_ns = -1\n")
     # Every Q edge must come within its 10 ns cycle: a bit whose edge is not found there is counted in
     # tcq_TAG_missing_bits, and that edge's figure is then the bound, the rest of the cycle after CLK
     # (Q took longer), which can only fail the limit. The measures that may fail are sentinel-set
@@ -262,7 +262,7 @@ def read_deck():
             s.append(f"meas tran tq_{tag}_{j} when v(q{j})=vh {edge}=1 from={t0:.4g} to={t1:.4g}\n")
             s.append(f"if tq_{tag}_{j} < 0\n  let miss_{tag} = miss_{tag} + 1\n"
                      f"else\n  if tq_{tag}_{j} > tq_{tag}\n    let tq_{tag} = tq_{tag}_{j}\n  end\nend\n")
-        s.append(f'echo "tcq_{tag}_missing_bits = $&miss_{tag}"\nlet missing = missing + miss_{tag}\n')
+        s.append(f'echo "tcq_{tag}_missing_bits = $&miss_{tag}"\n')
         s.append(f"if miss_{tag} = 0\n  let tcq_{tag}_ns = (tq_{tag} - tclk_{tag})*1e9\n"
                  f"else\n  let tcq_{tag}_ns = ({t1:.4g} - tclk_{tag})*1e9\nend\n"
                  f'echo "tcq_{tag}_ns = $&tcq_{tag}_ns"\n'
@@ -278,14 +278,6 @@ def read_deck():
     s.append('echo "tcq_ns = $&tcq_ns"\n')
     s.append(".endc\n.end\n")
     return "".join(s)
-
-
-def read_may_fail():
-    """The read deck's measures that may fail (sentinel-set, never used unguarded)."""
-    names = []
-    for tag in ("rise", "fall"):
-        names += [f"tq_{tag}_{j}" for j in range(COLS)] + [f"tsae_{tag}", f"tres_{tag}"]
-    return names
 
 
 VNODE = {"vdd": "vdd_s", "vdh": "vdh_s", "vsl": "vsl_s", "vpp": "vpp_s", "vhalf": "vhl_s"}
@@ -463,8 +455,7 @@ let wlh = vpp_/2
         k = acc_cycle(seq, acc)
         # the word line's rise is searched in its own cycle; its fall and the node's 90% point up to
         # the end of the next cycle (the next write is to the other half), so that a write which
-        # overruns its cycle still prints its figure (and fails the 2 ns limit plainly). A node that
-        # never passes 90% prints t90_TAG_missing = 1 and no t90.
+        # overruns its cycle still prints its figure (and fails the 2 ns limit plainly).
         t0, t1 = seq.edge(k), min(seq.edge(k + 2), seq.end())
         s.append(f"meas tran twl_{tag} when v(xm.{wl})=wlh rise=1 from={t0:.4g} to={seq.edge(k + 1):.4g}\n")
         s.append(f"let twlf_{tag} = -1\nlet tn_{tag} = -1\n")

@@ -61,7 +61,7 @@ fs 0.85 V 85 C). Its verdict: **SIGNOFF OPEN** (faults passed; 3 of 19 rows met,
 | bl_split | at least 80 mV, 40 runs, ss | no value: in all 40 runs SE of the read of 1 did not come within its cycle | unmet |
 | read_disturb | at least 100 mV, 40 runs, ff 85 C | **145.2 mV** worst (80 values 145-285 mV) | met |
 | write_t90 | at most 2 ns, 40 runs, ss 0 C | 35 runs printed; in 32 the written 1 did not pass 90% within two cycles (bound 6.9-14.0 ns printed); 5 runs gave no value (the word line did not rise within its cycle) | unmet |
-| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | error in CI: the deck (3.2 us under a 100 ps step limit) passed signoff's 30-minute limit under full load. The same deck alone (`scripts/spsim benches/hold.sp ff`, 1,781 s): **2.23 nA/bit**; VDD 289 nA, VDH 168 nA (the cells), VPP 77 nA, VHALF 37 nA, VSL absorbs 169 nA; array 168 nA, periphery 403 nA | unmet |
+| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | error in CI: the deck (3.2 us under a 100 ps step limit) ran over signoff's 30-minute limit under full load. The same deck alone (`scripts/spsim benches/hold.sp ff`, 1,781 s): **2.23 nA/bit**; VDD 289 nA, VDH 168 nA (the cells), VPP 77 nA, VHALF 37 nA, VSL absorbs 169 nA; array 168 nA, periphery 403 nA | unmet |
 | power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.148 mW** | met |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
 | speed_200 (stretch) | 0 bits at 200 MHz, tt | 137 bits wrong | stretch, unmet |
