@@ -14,9 +14,7 @@ all: gen
 gen:
 	$(PYTHON) cells/gen/gen_levels.py
 	$(PYTHON) cells/gen/gen_rowdec.py
-	$(PYTHON) cells/gen/gen_ctrl.py
 	$(PYTHON) benches/gen/gen_benches.py
-	$(PYTHON) benches/blocks/gen/gen_dff_timing.py
 	$(PYTHON) benches/blocks/gen/gen_col_sense.py
 
 # the committed generated files must equal what their generators write now

@@ -7,24 +7,22 @@
 *   TG1 D -> A (pMOS gate LCK, nMOS gate LCKB); I1 A -> B; I2 B -> A clocked (on while LCK = 1);
 *   I3 B -> DL, the output.
 * Hold (idle, LCK = 0, ff 0.85 V 85 C): every inverter that idles with a rail across an off device
-*   has that device stacked (two in series); TG1 is on and the clocked keeper is off through two series
+*   has that device stacked (two in series), except I1 (single devices, for the set-up at ss); TG1 is on and the clocked keeper is off through two series
 *   devices on each side, so no single off device joins the rails.
 * Timing: set-up = TG1 + I1 (D must reach B before LCK rises); hold = one inverter (LCKB turns TG1's
 *   nMOS off one stage after LCK). Not on the clock's critical path.
 .subckt rk_dlat D LCK DL VDD VSS
 * --- local LCK inverter, stacked 2+2 (idles with LCK low: its nMOS pair is the off side)
-XMCN1 LCKB LCK ncn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum, stacked for leakage
-XMCN2 ncn  LCK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ second of the stack
-XMCP1 LCKB LCK ncp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ 0.3 um: LCKB rises within one gate of LCK falling (opens TG1's nMOS)
-XMCP2 ncp  LCK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ second of the stack
+XMCN1 LCKB LCK ncn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ stacked for leakage; 0.3 um: LCKB falls within a gate of LCK rising at ss
+XMCN2 ncn  LCK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ second of the stack
+XMCP1 LCKB LCK ncp VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ 0.6 um: LCKB rises within one gate of LCK falling at ss (opens TG1's nMOS)
+XMCP2 ncp  LCK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ second of the stack
 * --- TG1: D -> A while LCK = 0
-XT1N A LCKB D VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum pass nMOS (passes the 0)
-XT1P A LCK  D VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ pass pMOS, 0.3 um: passes the 1 at ss as fast as the nMOS the 0
-* --- I1: A -> B, stacked 2+2 (A and B take either level in hold: both sides stacked)
-XI1N1 B A n11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ 0.3 um each, stacked: set-up within one gate at ss
-XI1N2 n11 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ second of the stack
-XI1P1 B A p11 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ 0.45 um each, stacked
-XI1P2 p11 A VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ second of the stack
+XT1N A LCKB D VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ pass nMOS (passes the 0), 0.3 um: set-up at ss
+XT1P A LCK  D VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ pass pMOS, 0.6 um: passes a 1 as soon as LCK falls (no wait for LCKB) at ss
+* --- I1: A -> B, single devices (the latch's set-up at ss, 0 C; stacked, it passed D 2.3 ns after LCK fell)
+XI1N1 B A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ single, 0.6 um: set-up at ss (a stacked 0.3 um pair took over 0.5 ns); leaks in hold, see the header
+XI1P1 B A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ single, 1.2 um: B rises into I3's 6 um of gate within about 0.3 ns at ss (a stacked pair took 0.8 ns)
 * --- I2: clocked keeper B -> A, on while LCK = 1 (LCKB = 0). Not minimum-weak: it must also resolve
 *     a mid-level left by power-up within a cycle at ss, 0 C (a 0.15/0.3 um keeper held A at mid-level
 *     for over 15 ns); it never fights TG1, being off while the latch is open
@@ -33,8 +31,8 @@ XI2P2 p21 B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ data device, 0.3 um: re
 XI2N1 A LCK n21 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ clock device
 XI2N2 n21 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ data device
 * --- I3: B -> DL, the output (drives a write driver's data gates or a row-decoder input, 10-15 fF), stacked 2+2
-XI3N1 DL B n31 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ 0.6 um each, stacked: 15 fF in about 0.2 ns at ss
-XI3N2 n31 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ second of the stack
-XI3P1 DL B p31 VDD sg13_lv_pmos w=1.0u l=0.13u ng=1  $ 1.0 um each, stacked
-XI3P2 p31 B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1  $ second of the stack
+XI3N1 DL B n31 VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ 1 um each, stacked: 15 fF within about 0.3 ns at ss
+XI3N2 n31 B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ second of the stack
+XI3P1 DL B p31 VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ 2 um each, stacked
+XI3P2 p31 B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ second of the stack
 .ends rk_dlat

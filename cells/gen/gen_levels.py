@@ -3,12 +3,12 @@
 
 Writes, beside the leaf blocks in cells/:
   rk_array8x16.spice   one open half: 8 rows x 16 columns of rk_cell5t, with bit- and word-line wire loads
-  rk_column.spice      one column's periphery: D register, write driver, equalizer, sense amplifier,
+  rk_column.spice      one column's periphery: D latch, write driver, equalizer, sense amplifier,
                        its driver and the output latch, with the short wires between them
   rk_sram16x16.spice   the macro: controller, row decoder, replica, two halves and sixteen columns
-  rk_slice1.spice      a one-column macro (same controller, decoder and replica, one column, its 16 cells)
-                       whose word lines carry the other fifteen cells as estimated gate loads; the
-                       column benches (split, disturb, write) use it
+  rk_slice1.spice      one column with the macro's row decoder and replica and its 16 cells, no
+                       controller (the column benches split, disturb and write drive its control
+                       lines); its word lines carry the other fifteen cells as estimated gate loads
 Run: python3 cells/gen/gen_levels.py   (no arguments; the outputs are committed beside this script
 and say in their first line that they are generated).
 
@@ -52,15 +52,16 @@ def array8x16():
     return "".join(out)
 
 
-COLUMN_PORTS = "CLK D A3 WEN PRE ISO SAE OLE Q BLT BLB VDD VPP VHALF VSS"
+COLUMN_PORTS = "LCK D A3 WEN PRE ISO SAE OLE Q BLT BLB VDW VDD VPP VHALF VSS"
 
 
 def column():
     return HEAD + f"""* rk_column: one column's periphery between its two open halves.
-* D is registered on CLK by an rk_dff; BLT/BLB run to the top and bottom halves.
+* D is held by an rk_dlat, closed by LCK (CLK or an access running); BLT/BLB run to the top and
+* bottom halves; VDW is the write pull-ups' supply from the shared header rk_wdhdr (one per macro).
 .subckt rk_column {COLUMN_PORTS}
-Xdff   D CLK DR VDD VSS rk_dff
-Xwdrv  DR A3 WEN BLT BLB VDD VSS rk_wdrv
+Xdlat  D LCK DR VDD VSS rk_dlat
+Xwdrv  DR A3 WEN BLT BLB VDW VDD VSS rk_wdrv
 Xpreq  BLT BLB PRE VHALF VSS rk_preq
 Xsa    BLT BLB ISO SAT SAB SPL SNL VPP VSS rk_sa
 Xsad   SAE SPL SNL VPP VHALF VSS rk_sad
@@ -69,10 +70,15 @@ Xdout  SAT SAB A3 OLE Q VDD VSS rk_dout
 """
 
 
+# the write drivers' shared pull-up header and its VDW wire across the sixteen columns
+WDHDR = ("Xwdhdr WEN VDW VDD VPP VSS rk_wdhdr\n"
+         + wire("Cvdw", "VDW", "VSS", COLS * CELL_W_UM, f"VDW across {COLS} column pitches, Metal1"))
+
+
 def control_wires(prefix, n_cols):
     """Horizontal control lines across the column periphery, one column pitch each."""
     out = []
-    for sig in ("PRE", "ISO", "SAE", "WEN", "OLE", "AL3", "CLK"):
+    for sig in ("PRE", "ISO", "SAE", "WEN", "OLE", "AL3", "LCK"):
         out.append(wire(f"C{prefix}{sig.lower()}", sig, "VSS", n_cols * CELL_W_UM,
                         f"{sig} across {n_cols} column pitches, Metal3"))
     return "".join(out)
@@ -88,13 +94,15 @@ def sram16x16():
     blb = " ".join(f"BLB{j}" for j in range(COLS))
     out = [HEAD, "* rk_sram16x16: Rakel-Halfline, 16 words x 16 bits, multi-power 5T cell, open bit lines.\n",
            f".subckt rk_sram16x16 CLK ME WE A0 A1 A2 A3 {d} TSE {q} VDD VDH VSL VPP VHALF VSS\n",
-           "Xctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE VDD VPP VSS rk_ctrl\n",
+           "Xctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK RWL "
+           "VDD VPP VSS rk_ctrl\n",
            f"Xdec AL0 AL1 AL2 AL3 WLEN {wls} RWL VDD VPP VSS rk_rowdec\n",
            "Xrep RWL TSEL PRE SE VDD VDH VSL VPP VSS rk_replica\n",
            f"Xtop {blt} {wlt} VDH VSL VSS rk_array8x16\n",
            f"Xbot {blb} {wlb} VDH VSL VSS rk_array8x16\n"]
     for j in range(COLS):
-        out.append(f"Xcol{j} CLK D{j} AL3 WEN PRE ISO SAE OLE Q{j} BLT{j} BLB{j} VDD VPP VHALF VSS rk_column\n")
+        out.append(f"Xcol{j} LCK D{j} AL3 WEN PRE ISO SAE OLE Q{j} BLT{j} BLB{j} VDW VDD VPP VHALF VSS rk_column\n")
+    out.append(WDHDR)
     out.append(control_wires("", COLS))
     out.append(wire("Crwl", "RWL", "VSS", COLS * CELL_W_UM, "replica word line, routed beside the word lines"))
     out.append(".ends rk_sram16x16\n")
@@ -103,12 +111,13 @@ def sram16x16():
 
 def slice1():
     wls = " ".join(f"WL{i}" for i in range(2 * ROWS))
-    out = [HEAD, "* rk_slice1: a one-column macro for the column benches (split, disturb, write).\n",
-           "* Same controller, decoder and replica as rk_sram16x16; one column with its 8 + 8 cells.\n",
-           "* Each word line also carries the other fifteen cells' access gates and the full word-line\n",
-           f"* wire as estimated loads ({C_MA_GATE_FF} fF of gate per cell).\n",
-           ".subckt rk_slice1 CLK ME WE A0 A1 A2 A3 D0 TSE Q0 VDD VDH VSL VPP VHALF VSS\n",
-           "Xctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE VDD VPP VSS rk_ctrl\n",
+    out = [HEAD, "* rk_slice1: one column with its row decoder and replica, for the column benches (split,\n",
+           "* disturb, write). No controller: its outputs (AL0..AL3, WLEN, TSEL, PRE, ISO, SAE, WEN, OLE) are\n",
+           "* ports, driven by the bench; SE (the replica's) is a port too. Decoder, replica, cells and\n",
+           "* column periphery are those of rk_sram16x16. Each word line also carries the other fifteen\n",
+           f"* cells' access gates and the full word-line wire as estimated loads ({C_MA_GATE_FF} fF of gate per\n",
+           "* cell); each control line its wire across sixteen columns.\n",
+           ".subckt rk_slice1 LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE SE Q0 VDD VDH VSL VPP VHALF VSS\n",
            f"Xdec AL0 AL1 AL2 AL3 WLEN {wls} RWL VDD VPP VSS rk_rowdec\n",
            "Xrep RWL TSEL PRE SE VDD VDH VSL VPP VSS rk_replica\n"]
     for i in range(2 * ROWS):
@@ -119,7 +128,8 @@ def slice1():
         out.append(f"* word line {i}: 15 access gates + Metal1 across {COLS} cell widths\nCwl{i} WL{i} VSS {c:.2f}f\n")
     out.append(wire("Cblt", "BLT", "VSS", ROWS * CELL_H_UM, "bit line, Metal2 over 8 cell heights"))
     out.append(wire("Cblb", "BLB", "VSS", ROWS * CELL_H_UM, "bit line, Metal2 over 8 cell heights"))
-    out.append("Xcol0 CLK D0 AL3 WEN PRE ISO SAE OLE Q0 BLT BLB VDD VPP VHALF VSS rk_column\n")
+    out.append("Xcol0 LCK D0 AL3 WEN PRE ISO SAE OLE Q0 BLT BLB VDW VDD VPP VHALF VSS rk_column\n")
+    out.append(WDHDR)
     out.append(control_wires("", COLS))
     out.append(wire("Crwl", "RWL", "VSS", COLS * CELL_W_UM, "replica word line, routed beside the word lines"))
     out.append(".ends rk_slice1\n")

@@ -1,41 +1,45 @@
-rk_ctrlf cycle bench: write, read, write (other half), no-op, driving the real rk_rowdec and rk_replica
-* Supplies ramp from 0 in 0.3 ns (defined power-up); CLK edge at 0.4 ns with ME=0 sets the controller
-* idle. CLK rises at 2 ns (write A=5, top half), 12 ns (read A=10, bottom), 22 ns (write A=12,
-* bottom), 32 ns (ME=0: no operation); high 5 ns. Inputs come from PWL sources through kit buffers
-* on the bench supply VB and change 5.5 ns after each edge, i.e. right after CLK falls (the latches
-* must stay closed while an access still runs). SE is the real replica's, on the real decoder's RWL.
+rk_ctrl cycle bench: write, read, write (other half), no-op, driving the real rk_rowdec and rk_replica
+* Supplies ramp from 0 in 0.3 ns (defined power-up); CLK stays low 1.2 ns (at ss, 0 C the nodes left
+* at mid-level by the ramp need about 1 ns), then a CLK pulse at 1.25-2.0 ns with ME=0 sets the
+* controller idle (a 0.3 ns pulse right after the ramp arrived as a runt at ss); ME rises at 1.7 ns
+* (while CLK is high: the ME latch is closed; at ss it needs about 2.5 ns from CLK's fall to pass ME).
+* CLK rises at 5 ns (write A=5, top half), 15 ns (read A=10, bottom), 25 ns (write A=12, bottom),
+* 35 ns (ME=0: no operation); high 5 ns, 10 ns apart (100 MHz). Inputs come from PWL sources through kit buffers
+* on the bench supply VB and change right after CLK falls (10.5, 20.5, 30.5 ns) (the latches
+* must stay closed while an access still runs). SE is the real replica's, on the real decoder's RWL;
+* RWL also goes to the controller (its write timer).
 * Loads (16 columns, estimated from the cells' gates plus 9.6 fF of Metal3 each):
 *  PRE 30 fF (3 x 0.3 um preq gates a column), ISO 40 fF (2 x 0.3 um isolation gates and their
 *  overlap to the bit lines), SAE 55 fF (rk_sad input 2.2 um of gate a column), WEN 260 fF (rk_wdrv,
 *  16 fF a column), OLE 30 fF (rk_dout), AL3 60 fF on top of the decoder's own gates (rk_wdrv and
 *  rk_dout A3 inverters), WAT/WAB 20 fF, LCK: one real rk_dlat plus 20 fF for the other 15,
 *  WL 30 fF each, RWL 10 fF.
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 VDDC vddc 0 PWL(0 0 0.3n {vdd})
 VPPC vppc 0 PWL(0 0 0.3n {vpp})
 VDHC vdhc 0 PWL(0 0 0.3n {vdd+dvdh})
 VSLC vslc 0 PWL(0 0 0.3n {vsl})
 VB vb 0 PWL(0 0 0.3n {vdd})
-VCLK clk_s 0 PWL(0 0 0.4n 0 0.45n {vdd} 0.75n {vdd} 0.8n 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 12n 0 12.05n {vdd} 17n {vdd} 17.05n 0 22n 0 22.05n {vdd} 27n {vdd} 27.05n 0 32n 0 32.05n {vdd} 37n {vdd} 37.05n 0)
+VCLK clk_s 0 PWL(0 0 1.2n 0 1.25n {vdd} 2.0n {vdd} 2.05n 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0 15n 0 15.05n {vdd} 20n {vdd} 20.05n 0 25n 0 25.05n {vdd} 30n {vdd} 30.05n 0 35n 0 35.05n {vdd} 40n {vdd} 40.05n 0)
 XBCLK clk_i clk_s vb 0 sg13g2_buf_1
-VME me_s 0 PWL(0 0 1.1n 0 1.15n {vdd} 27.5n {vdd} 27.55n 0)
+VME me_s 0 PWL(0 0 1.7n 0 1.75n {vdd} 30.5n {vdd} 30.55n 0)
 XBME me_i me_s vb 0 sg13g2_buf_1
-VWE we_s 0 PWL(0 {vdd} 7.5n {vdd} 7.55n 0 17.5n 0 17.55n {vdd} 27.5n {vdd} 27.55n 0)
+VWE we_s 0 PWL(0 {vdd} 10.5n {vdd} 10.55n 0 20.5n 0 20.55n {vdd} 30.5n {vdd} 30.55n 0)
 XBWE we_i we_s vb 0 sg13g2_buf_1
 VTSE tse_s 0 PWL(0 0 1n 0)
 XBTSE tse_i tse_s vb 0 sg13g2_buf_1
 * A = 5 (0101), then 10 (1010), then 12 (1100), then 3 (0011)
-VA0 a0_s 0 PWL(0 {vdd} 7.5n {vdd} 7.55n 0 17.5n 0 17.55n 0 27.5n 0 27.55n {vdd})
+VA0 a0_s 0 PWL(0 {vdd} 10.5n {vdd} 10.55n 0 20.5n 0 20.55n 0 30.5n 0 30.55n {vdd})
 XBA0 a0_i a0_s vb 0 sg13g2_buf_1
-VA1 a1_s 0 PWL(0 0 7.5n 0 7.55n {vdd} 17.5n {vdd} 17.55n 0 27.5n 0 27.55n {vdd})
+VA1 a1_s 0 PWL(0 0 10.5n 0 10.55n {vdd} 20.5n {vdd} 20.55n 0 30.5n 0 30.55n {vdd})
 XBA1 a1_i a1_s vb 0 sg13g2_buf_1
-VA2 a2_s 0 PWL(0 {vdd} 7.5n {vdd} 7.55n 0 17.5n 0 17.55n {vdd} 27.5n {vdd} 27.55n 0)
+VA2 a2_s 0 PWL(0 {vdd} 10.5n {vdd} 10.55n 0 20.5n 0 20.55n {vdd} 30.5n {vdd} 30.55n 0)
 XBA2 a2_i a2_s vb 0 sg13g2_buf_1
-VA3 a3_s 0 PWL(0 0 7.5n 0 7.55n {vdd} 17.5n {vdd} 17.55n {vdd} 27.5n {vdd} 27.55n 0)
+VA3 a3_s 0 PWL(0 0 10.5n 0 10.55n {vdd} 20.5n {vdd} 20.55n {vdd} 30.5n {vdd} 30.55n 0)
 XBA3 a3_i a3_s vb 0 sg13g2_buf_1
-VD d_s 0 PWL(0 {vdd} 7.5n {vdd} 7.55n 0 17.5n 0 17.55n {vdd})
+VD d_s 0 PWL(0 {vdd} 10.5n {vdd} 10.55n 0 20.5n 0 20.55n {vdd})
 XBD d_i d_s vb 0 sg13g2_buf_1
-XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck vddc vppc 0 rk_ctrlf
+XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck rwl vddc vppc 0 rk_ctrl
 XDEC al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddc vppc 0 rk_rowdec
 XREP rwl tsel pre se vddc vdhc vslc vppc 0 rk_replica
 XDL d_i lck dl vddc 0 rk_dlat
@@ -68,7 +72,7 @@ CW13 wl13 0 30f
 CW14 wl14 0 30f
 CW15 wl15 0 30f
 .save v(clk_i) v(pre) v(wlen) v(se) v(sae) v(iso) v(wen) v(ole) v(wat) v(wab) v(wl5) v(wl10) v(wl12) v(lck) v(dl) v(vddc) v(vppc) v(xc.act)
-.tran 10p 42n 0 200p
+.tran 10p 45n 0 100p
 .control
 run
 let vdf = v(vddc)[length(v(vddc))-1]
@@ -81,15 +85,15 @@ let wh = vpf/2
 * cycle k: CLK crossing at the pin after tk0; every event searched from that crossing
 foreach k 1 2 3
   if $k = 1
-    let t0 = 1.9n
+    let t0 = 4.9n
     let tw = 1
   end
   if $k = 2
-    let t0 = 11.9n
+    let t0 = 14.9n
     let tw = 0
   end
   if $k = 3
-    let t0 = 21.9n
+    let t0 = 24.9n
     let tw = 1
   end
   let tclk = 0
@@ -153,49 +157,51 @@ foreach k 1 2 3
   end
 end
 * word lines of the three accesses (VPP level)
-meas tran w5r when v(wl5)=$&wh rise=1 from=2n
-meas tran w5f when v(wl5)=$&wh fall=1 from=2n
-let clk_to_wl_write_ns = (w5r - 2.05n)*1e9
+meas tran w5r when v(wl5)=$&wh rise=1 from=5n
+meas tran w5f when v(wl5)=$&wh fall=1 from=5n
+let clk_to_wl_write_ns = (w5r - 5.05n)*1e9
 let wl_pulse_write_ns = (w5f - w5r)*1e9
 print wl_pulse_write_ns
-meas tran w10r when v(wl10)=$&wh rise=1 from=12n
-meas tran w10f when v(wl10)=$&wh fall=1 from=12n
+meas tran w10r when v(wl10)=$&wh rise=1 from=15n
+meas tran w10f when v(wl10)=$&wh fall=1 from=15n
 let wl_pulse_read_ns = (w10f - w10r)*1e9
 print wl_pulse_read_ns
-meas tran w12r when v(wl12)=$&wh rise=1 from=22n
-meas tran w12f when v(wl12)=$&wh fall=1 from=22n
+meas tran w12r when v(wl12)=$&wh rise=1 from=25n
+meas tran w12f when v(wl12)=$&wh fall=1 from=25n
 let wl_pulse_write2_ns = (w12f - w12r)*1e9
 print wl_pulse_write2_ns
-meas tran c1 when v(clk_i)=$&vh rise=1 from=1.9n
-meas tran c2 when v(clk_i)=$&vh rise=1 from=11.9n
-meas tran c3 when v(clk_i)=$&vh rise=1 from=21.9n
+meas tran c1 when v(clk_i)=$&vh rise=1 from=4.9n
+meas tran c2 when v(clk_i)=$&vh rise=1 from=14.9n
+meas tran c3 when v(clk_i)=$&vh rise=1 from=24.9n
 let clk_to_wl_w_ns = (w5r - c1)*1e9
 let clk_to_wl_r_ns = (w10r - c2)*1e9
 print clk_to_wl_w_ns clk_to_wl_r_ns
 * write assist: WAT in the first write (top), WAB in the second (bottom)
-meas tran watr when v(wat)=$&vh rise=1 from=2n
-meas tran watf when v(wat)=$&vh fall=1 from=2n
+meas tran watr when v(wat)=$&vh rise=1 from=5n
+meas tran watf when v(wat)=$&vh fall=1 from=5n
 let wat_rise_after_wl_ns = (watr - w5r)*1e9
 let wat_fall_after_wl_ns = (watf - w5r)*1e9
 print wat_rise_after_wl_ns wat_fall_after_wl_ns
-meas tran wabr when v(wab)=$&vh rise=1 from=22n
-meas tran wabf when v(wab)=$&vh fall=1 from=22n
+meas tran wabr when v(wab)=$&vh rise=1 from=25n
+meas tran wabf when v(wab)=$&vh fall=1 from=25n
 let wab_fall_after_wl_ns = (wabf - w12r)*1e9
 print wab_fall_after_wl_ns
-meas tran wat_max_elsewhere max v(wat) from=11n to=42n
-meas tran ole_max_read max v(ole) from=12n to=22n
-meas tran wat_max_cyc1 max v(wat) from=2n to=11n
-meas tran wab_max_cyc3 max v(wab) from=22n to=31n
-meas tran wab_max_elsewhere max v(wab) from=0.6n to=21n
-* no-op cycle (ME=0 at 32 ns): nothing moves
-meas tran noop_wlen_max max v(wlen) from=32n to=42n
-meas tran noop_pre_min min v(pre) from=32n to=42n
-meas tran noop_sae_max max v(sae) from=32n to=42n
-meas tran noop_wen_max max v(wen) from=32n to=42n
-meas tran noop_ole_max max v(ole) from=32n to=42n
-* the column data latch: D changes at 7.5 ns (5.5 ns after the edge); it must hold while LCK is high
-meas tran dl_at_4n find v(dl) at=4n
-meas tran dl_at_11n find v(dl) at=11n
-meas tran dl_at_21n find v(dl) at=21n
+meas tran wat_max_elsewhere max v(wat) from=14n to=45n
+meas tran ole_max_read max v(ole) from=15n to=25n
+meas tran wat_max_cyc1 max v(wat) from=5n to=14n
+meas tran wab_max_cyc3 max v(wab) from=25n to=34n
+meas tran wab_max_elsewhere max v(wab) from=2.5n to=24n
+* no-op cycle (ME=0 at 35 ns): nothing moves
+meas tran noop_wlen_max max v(wlen) from=35n to=45n
+meas tran noop_pre_min min v(pre) from=35n to=45n
+meas tran noop_sae_max max v(sae) from=35n to=45n
+meas tran noop_wen_max max v(wen) from=35n to=45n
+meas tran noop_ole_max max v(ole) from=35n to=45n
+* the column data latch: D changes at 10.5 ns (after CLK falls); it must hold while LCK is high
+meas tran dl_at_8n find v(dl) at=8n
+meas tran dl_at_14n find v(dl) at=14n
+meas tran dl_at_24n find v(dl) at=24n
+* D (1 since 20.5 ns) must have passed the column latch by the third edge (set-up after the read's end)
+meas tran dl_at_clk3 find v(dl) when v(clk_i)=$&vh rise=1 from=24.9n
 .endc
 .end

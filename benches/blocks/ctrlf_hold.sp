@@ -1,52 +1,0 @@
-rk_ctrlf hold bench: idle VDD and VPP currents of the controller and its 7 input latches, from a transient
-* Supplies ramp from 0 in 0.3 ns; a ME=0 CLK edge at 0.5 ns sets the controller idle; then a read
-* (ME=1, A=10) at 2 ns so the idle state is the one an access leaves; CLK then stays low.
-* Currents are averaged over 20-40 ns (CLK low, no access running), the controller's own supplies only
-* (VDDC, VPPC); bench buffers and the loads sit on VB and VX. SE comes from a kit buffer on VB: a pulse
-* standing for the replica (rises 3 ns after CLK, falls after PRE is back).
-.option method=gear reltol=1e-4
-VDDC vddc 0 PWL(0 0 0.3n {vdd})
-VPPC vppc 0 PWL(0 0 0.3n {vpp})
-VB vb 0 PWL(0 0 0.3n {vdd})
-VCLK clk_s 0 PWL(0 0 0.5n 0 0.55n {vdd} 1.0n {vdd} 1.05n 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0)
-XBCLK clk_i clk_s vb 0 sg13g2_buf_1
-VME me_s 0 PWL(0 0 0.7n 0 0.75n {vdd} 10n {vdd} 10.05n 0)
-XBME me_i me_s vb 0 sg13g2_buf_1
-VWE we_s 0 PWL(0 0)
-XBWE we_i we_s vb 0 sg13g2_buf_1
-VTSE tse_s 0 PWL(0 0)
-XBTSE tse_i tse_s vb 0 sg13g2_buf_1
-VA0 a0_s 0 PWL(0 0)
-XBA0 a0_i a0_s vb 0 sg13g2_buf_1
-VA1 a1_s 0 PWL(0 {vdd})
-XBA1 a1_i a1_s vb 0 sg13g2_buf_1
-VA2 a2_s 0 PWL(0 0)
-XBA2 a2_i a2_s vb 0 sg13g2_buf_1
-VA3 a3_s 0 PWL(0 {vdd})
-XBA3 a3_i a3_s vb 0 sg13g2_buf_1
-VSE se_s 0 PWL(0 0 5n 0 5.05n {vdd} 12n {vdd} 12.05n 0)
-XBSE se_i se_s vb 0 sg13g2_buf_1
-XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se_i al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck vddc vppc 0 rk_ctrlf
-CLpre pre 0 30f
-CLiso iso 0 40f
-CLsae sae 0 55f
-CLwen wen 0 260f
-CLole ole 0 30f
-CLal3 al3 0 90f
-CLwlen wlen 0 18f
-CLwat wat 0 20f
-CLwab wab 0 20f
-CLlck lck 0 35f
-.save v(pre) v(wlen) v(ole) v(sae) i(VDDC) i(VPPC)
-.tran 10p 40n 0 200p
-.control
-run
-meas tran i_vdd_hold_a avg i(VDDC) from=20n to=40n
-meas tran i_vpp_hold_a avg i(VPPC) from=20n to=40n
-let i_vdd_hold_nA = -i_vdd_hold_a*1e9
-let i_vpp_hold_nA = -i_vpp_hold_a*1e9
-print i_vdd_hold_nA i_vpp_hold_nA
-meas tran ole_max max v(ole) from=2n to=12n
-meas tran pre_idle find v(pre) at=20n
-.endc
-.end

@@ -37,7 +37,7 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 | `cells/rk_cell5t.spice` | the 5T cell (hand-written; sizes and reasons in docs/cell.md) |
 | `cells/rk_replica.spice` | replica timing (hand-written) |
 | `cells/rk_preq.spice`, `rk_sa`, `rk_sad`, `rk_wdrv`, `rk_dout`, `rk_dff` | column periphery and flip-flop (hand-written) |
-| `cells/rk_rowdec.spice`, `cells/rk_ctrl.spice` | decoder and controller, typed by `cells/gen/gen_rowdec.py`, `gen_ctrl.py` |
+| `cells/rk_rowdec.spice` | decoder, typed by `cells/gen/gen_rowdec.py` |
 | `cells/rk_railsw.spice`, `cells/rk_ctrlf.spice`, `cells/rk_dlat.spice` | hand-written, benched alone and **not yet in the macro**: the write-assist rail switch, the second-cut controller with its input latch (docs/blocks/rk_railsw.md, rk_ctrlf.md) |
 | `cells/rk_array8x16`, `rk_column`, `rk_sram16x16`, `rk_slice1` | levels above, with wire-load estimates, typed by `cells/gen/gen_levels.py` |
 | `benches/*.sp` | the sign-off benches, typed by `benches/gen/gen_benches.py`; `benches/blocks/` block benches (hand-written, or typed by `benches/blocks/gen/`); `benches/devices.sp` device survey; `benches/cell/onecell.sp` one-cell sizing bench |

@@ -105,3 +105,84 @@ notes (docs/blocks/) hold the details; figures are from the schematic unless mar
     supplies' final values.
 Open (docs/blocks/rk_ctrlf.md): at ss CLK to WLEN 1.38 ns and SE to SAE 0.8 ns; no word line in the read
 of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; idle VDD 188 nA.
+
+
+## Column benches without the controller (split, disturb, write)
+29. **The column decks inherited the controller's overrun**: with rk_ctrl inside rk_slice1, a read at
+    ss got no SE within its cycle, so bl_split had no value at ss (40 of 40 runs voided) and each run
+    carried 630 devices of controller and decoder. Fix: rk_slice1 without the controller; the bench
+    drives the control lines with fixed times through kit buffers and gates, the replica's SE ends the
+    read (17.5 s a run at ss against about 45 s).
+30. **Bit lines 83 mV apart before the next word line (ss)**: the bench's ISO and SAE followed SE,
+    which falls only once the replica line has recharged, 2 ns after PRE rose; ISO then reconnected the
+    latch at full swing just before PRE fell again. Fix: SE gated by the access (ACT), so ISO and SAE
+    return with PRE, as in the controller.
+31. **Two word lines high in one read (ss)**: the bench changed the address half a cycle before the
+    next edge, while the read's word line was still up (the decoder has no latch of its own). Fix: the
+    bench holds address and data through each access and changes them 1.5 ns before the next edge.
+
+## Controller, second cut at the slow corner (rk_ctrlf; block benches ctrlf_cycle*.sp)
+32. **The read after a write got no word line (ss 0 C)**: the write ended 8.9 ns after CLK and its end
+    signal stayed on while the delay pairs flushed (0.5-0.7 ns each at ss); at the read's edge the
+    set and reset of the access latch fought, DONE (set by the end) blocked the start, and LCK (a kit
+    or2_2 on a buffered ACT) fell 1.8 ns after ACT, so the read was latched as a write. Fix: the
+    write timed from the replica word line RWL (a new port), the end pulls ACT down directly, DONE set
+    at the start, LCK from a NOR on ACT itself, faster latches.
+33. **A 0.3 ns ME=0 clock pulse right after the supply ramp reached the pin as a 0.53 V runt** through
+    the kit buffer (ss) and left the ME latch at mid-level. Fix (bench): the first edge at 5 ns, a
+    0.75 ns pulse.
+34. **Power-up deadlock**: the write timer's node powers up low, which asserted "write done"; through
+    ACT's reset this is negative feedback and settled at mid-level at ss. Fix: "write done" also
+    requires a write access in progress.
+35. **Kit cells too slow at ss 0.75 V 0 C**: and3_1 about 1 ns, the or2_2 LCK gate 1.8 ns, nor2_2 gave
+    OLE a 0.39 V runt. Fix: own sized gates.
+36. **The bench's SE stand-in fired 2.5-2.7 ns after RWL at ss instead of 1.4** (kit gates in the
+    stand-in). Fix: its line delay cut; it now measures and prints 1.64 ns.
+37. **rk_dlat of stacked minimum devices took 2.3 ns from LCK to its output at ss**, so a read's
+    address arrived after its edge. Fix: upsized, single devices in its first inverter (its idle
+    current rose).
+38. **The assist window ended after the word line (ss)**: WAT came through a heavily loaded inverter.
+    Fix: WAT's gate driven from the timer node directly.
+
+## Replica, second cut (rk_replica; block bench replica_track.sp)
+39. **SE about 5 ns after the word line at ss** (the detector's first pMOS saw only VDD - VSL): a first
+    stage on VDH gated by PRE gave 1.55 ns with K = 3 but changed 2.05x between 0.75 and 0.85 V. Fix:
+    the detector's first stage on VPP, tripping at mid-swing with 1.0 V of drive.
+40. **Cell-style dummies fired too early away from ss** (107-115 mV at tt, ff; 89 mV at sf): they run
+    near threshold at ss 0 C and speed up 2.5-4x elsewhere. Fix: the dummy path is Ma over a long
+    nMOS gated by RWL, whose drive hardly depends on VDD or corner (K = 1).
+41. **The test step (TSE) gave 1-5%** through a drain-side CMOS switch, 0% with TSEL on a dummy's gate.
+    Fix: an enable to VSS under a weak long device: 19-28% earlier.
+42. **The dummy pair ending at VSS leaked 2.9 nA at ff 85 C** (long nMOS leak more on this kit). Fix:
+    its source on VSL: 0.01 nA.
+43. **The first stage's output floated to 1.51 V when PRE rose.** Fix: a header on top and a reset on
+    PRE (peak 1.24 V).
+44. **SE's timing depended on the previous access** (1.32 against 1.23 ns): RWL's fall kicked the
+    dummy's inner node to -0.32 V. Fix: that node reset to VSL on PRE.
+45. **Idle current read from a window right after PRE rose caught decaying transients.** Fix: hold
+    taken from the state before the first access, the post-access window shown beside it.
+
+## Lean column periphery (rk_wdrv with the shared header rk_wdhdr, rk_dout; block benches col_*.sp)
+46. **A footed-domino crossbar in the write driver was too slow**: PT/PB took 1.3 ns to fall at ss,
+    the crossbar's inner nodes resting near VDD - Vt. Fix: the WEN stacks on top, the crossbar to
+    VSS (0.5 ns).
+47. **The header's level shifter stuck**: its node sat at 0.9 V at ss (0.15/0.35 pMOS against 0.6 um
+    nMOS); with a 0.15/1 pMOS it never came back after a write. Fix: a 2 um nMOS stack against
+    0.15/0.5, and two VPP inverters so that the shifter's load stays small.
+48. **The pull-down's data gate on NT = not PB** (R13 taken literally) rose 0.9 ns after WEN at ss and
+    the write of 0 failed. Fix: two WEN nMOS over a data nMOS on PT/PB.
+49. **VDW collapsed to 0.27-0.38 V** when PT/PB fell before the header was on; an nMOS capacitor made
+    it worse (its gate current held VDW low in hold). Fix: a 1 pF MIM capacitor on VDW.
+50. **A 64 um header left the written-1 line 62 mV lower at ss.** Fix: 128 um and 3.5 um pull-ups.
+51. **rk_dout's Q rose 1.17 ns after OLE at ss** (XMQP 1.5/0.35, one keeper nMOS). Fix: XMQP 2/0.25 and
+    a stacked keeper nMOS: 0.79 ns (budget 0.7: open).
+
+## The second-cut controller, lean column and new replica in the macro
+52. **No Q edge in any read at tt (whole-macro read deck)**: OLE, from a NOR sized for 30 fF, reached
+    only 0.28-0.5 V into sixteen output stages. Fix: a two-inverter OLE buffer.
+53. **A written 1 fell back at tt in the macro**: the write word line (1.5 ns, timed from RWL) ended
+    before the sixteen-column WEN had lifted the bit line (WEN rises with the word line, and the
+    driver first pulls both lines down). Fix: the write timer's device 3 um long (word line 3.1 ns at
+    tt in the block bench).
+54. **Q fell only to 0.25-0.32 V in a read of 0 with the lean output stage**: the OLE pulse (one short
+    delay pair) was too short for its reset stack. Fix: that pair 0.2 um long.

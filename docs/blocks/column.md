@@ -2,11 +2,102 @@
 
 All figures below come from the **schematic** (cells/*.spice, kit models, no layout parasitics), run
 with `scripts/spsim <deck> <corner>` at the corner's own VDD and temperature (tt 0.80 V 27 C, ss 0.75 V
-0 C, sf 0.75 V 0 C, ff 0.85 V 85 C, fs 0.85 V 85 C). Status: second cut of rk_wdrv and rk_dout. The
+0 C, sf 0.75 V 0 C, ff 0.85 V 85 C, fs 0.85 V 85 C). Status: **third cut of rk_wdrv and rk_dout, with the shared
+write header rk_wdhdr** (section "Third cut" below; the sections after it are the second cut's record).
+Second-cut status follows. The
 read path (preq, sa, sad, dout) works at all five corners. rk_wdrv now writes a real rk_cell5t: a 0 at
 all five corners, a 1 at ff and fs only (**not at tt**, nor at ss/sf, where even an ideal line does not
 flip the cell). **Both blocks are over their hold-leakage targets** (rk_wdrv about 9 nA against 1.5,
 rk_dout 4.7-4.9 nA against 3): see Failures 3-6.
+
+## Third cut: lean rk_wdrv, rk_wdhdr, lean rk_dout
+
+Aim: fewer devices per column (the macro decks' time grows with the device count) and less hold
+current (review R3, R13). Devices per column periphery: rk_wdrv 34 -> 26, rk_dout 30 -> 19 (110 -> 91
+a column, about 300 fewer in the macro); rk_wdhdr adds 14 once. The column level carries VDW
+(cells/gen/gen_levels.py: rk_column gets a VDW port, rk_sram16x16 and rk_slice1 one rk_wdhdr instance
+with a 48 um VDW wire; in rk_slice1 the header drives one column, so its write of 1 is a little
+stronger there than in the macro).
+
+All figures from the **schematic**, `scripts/spsim <deck> <corner>`. "Before" = the second-cut blocks
+(with the local A3 buffers) run in copies of the same decks with `.option method=gear reltol=1e-3 klu`
+(the new decks' options) and the old blocks inlined; "after" = the decks in benches/blocks/.
+
+### Write, col_write.sp (sixteen columns on one header: four measured copies and twelve load columns all writing a 1)
+
+Times in ns after WEN 50 % (WEN from one kit buffer per column); levels in V at the end of the word
+line (3.84 ns). Same figures for (1,0) and (1,1), and for (0,0) and (0,1).
+
+| Corner | | WEN 50 % (abs) | write 1: written line at WL end | write 1 flips? | write 0: written line at WL end | write 0 flip (N2 crossing) | reference line to 30 mV |
+|---|---|---|---|---|---|---|---|
+| ss 0.75 V 0 C | before | 2.23 | 0.608-0.612 | no (cell limit, no assist in this bench) | 0.021 | 1.32 | 0.47 |
+| ss 0.75 V 0 C | after | 2.32 | 0.637 | no | 0.032 | 1.68 (after the word line fell; written at 6.5 ns) | 0.87 |
+| tt 0.80 V 27 C | before | 2.02 | 0.748 | no | 0.029 | 0.92 | 0.21 |
+| tt 0.80 V 27 C | after | 2.06 | 0.774 | no | 0.053 | 0.99 | 0.40 |
+
+- VDW's lowest level while the word line is up: ss 0.654 V (VDD 0.75), tt 0.569 V (a short dip as
+  the sixteen pull-ups start before the header is on; the 1 pF reservoir limits it).
+- **The write of 0 is slower** (ss +0.36 ns to the flip), mostly because WEN arrives later: the new
+  driver loads WEN with about 35 fF a column (two WEN stacks of 1.5 um, four pull-down enables of
+  3 um) against about 18 fF. With a kit buf_4 per column instead of buf_1 (bench copy, not kept) the
+  ss flip is at 1.41 ns after WEN against 1.16 ns for the second cut, and the written 1 line 0.695 V
+  against 0.649 V. rk_ctrl's WEN driver was sized for 16 fF a column (260 fF): it must be re-sized.
+
+### Read, col_sense.sp (OLE 50 % to Q 50 %, Q into a kit buffer and 10 fF)
+
+| Corner | | OLE->Q rise | OLE->Q fall | resolve SAE->rails | Q values, held 3.4 ns after OLE |
+|---|---|---|---|---|---|
+| ss 0.75 V 0 C | before | 0.61 | 0.70 | 0.52-0.55 | 0,1,0,1,0 correct, held |
+| ss 0.75 V 0 C | after | **0.79-0.80** | 0.66 | 0.53-0.56 | correct, held (0.757 V / 0.061 V) |
+| tt 0.80 V 27 C | before | 0.33 | 0.34 | 0.43-0.44 | correct, held |
+| tt 0.80 V 27 C | after | 0.44 | 0.30 | 0.43-0.45 | correct, held |
+
+The ss rise is over the 0.7 ns budget: Q's pull-up also charges the reset stack's inner nodes while
+OLE is high (about 5 fF on 13 fF), and XMQP is kept at 2/0.25 for its leakage.
+
+### Hold, col_hold.sp, ff 0.85 V 85 C (currents from the supply, nA)
+
+| Block | D,A3,Q = 0,0,1 | 1,0,0 | 0,1,1 | 1,1,0 | before (0,0,1 / 1,1,0) | target |
+|---|---|---|---|---|---|---|
+| rk_wdrv, VDD | 1.55 | 1.63 | 1.66 | 1.74 | 6.36 / 6.51 | |
+| rk_wdrv, from BLT + BLB (VHALF) | 1.70 | 1.70 | 1.70 | 1.70 | 3.30 / 3.30 | |
+| rk_wdhdr (one per 16 columns), VDD + VPP | 0.66 + 3.69 | same | same | same | - | |
+| rk_wdrv + a sixteenth of rk_wdhdr | **3.5** | 3.6 | 3.6 | 3.7 | 9.7 / 9.8 | 1.9 (30 nA / 16) |
+| rk_dout, VDD | 1.83 | **2.84** | 1.58 | **2.59** | 4.84 / 5.06 | 1.56 (25 nA / 16) |
+
+Sixteen write drivers with the header: 56-59 nA (target 30, second cut 155); sixteen outputs 25-45 nA
+by the stored data (target 25, second cut 77-81). VDW rests at 0.689 V (ff). Both blocks are still over
+their targets: in rk_wdrv the two pull-down stacks (about 0.9 nA each from the lines) and the two WEN
+stacks under PT/PB; in rk_dout the Q pull-up (about 1.3 nA while Q = 0) and the two OLE stacks.
+
+### Failures met in the third cut
+
+1. A shared WEN foot under the PT/PB crossbar (footed domino) took 1.3 ns to discharge PT/PB at ss:
+   the crossbar's inner nodes rest near VDD - Vt and must discharge one after the other, and at 0.75 V
+   the upper devices have almost no drive left. Fix: the WEN devices on top (a stack of two per node),
+   the crossbar to VSS: its inner nodes rest at VSS (0.5 ns).
+2. The header's cross-coupled shifter with 0.15/0.35 pMOS and 0.6 um nMOS held A at 0.9 V at ss, and
+   with 0.15/1 pMOS A did not return after the write (header left on). Fix: 2 um nMOS stack against a
+   0.15/0.5 pMOS, and two VPP inverters A -> C -> G so the shifter drives only a small load.
+3. Pull-down data device on NT = not PB (the form in R13): NT rose about 0.9 ns after WEN at ss (PB,
+   then an inverter), the selected cell pulled its line to 0.7 V meanwhile, and the write of 0 failed
+   at ss. NT's inverter on VDW waited for the header; on VDD (0.6/0.35) it was still too slow.
+   Fix: two WEN nMOS (both off in idle) over a data nMOS on PT/PB, which is on in idle.
+4. VDW collapse: PT/PB fall about 0.2 ns before the header is on, and the sixteen pull-ups pulled VDW
+   to 0.27-0.38 V. An nMOS capacitor of 100 um^2 on VDW made it worse (0.29 V: its gate current held
+   VDW low in hold); a 26 x 26 um MIM capacitor keeps VDW above 0.65 V at ss.
+5. With a 64 um header the written 1 line was 0.546 V at ss (0.062 V below the second cut): the header
+   dropped about 80 mV with sixteen pull-ups fighting cells. Fix: 128 um header, pull-up 3.5/0.13.
+6. rk_dout first lean sizes (XMQP 1.5/0.35, keeper nMOS 0.15/0.13 single): Q rose 1.17 ns after OLE
+   at ss. 1.5/0.25 and a stacked keeper nMOS: 0.82 ns; 2/0.25: 0.79 ns (still over 0.7).
+
+### Not done in the third cut
+
+- OLE -> Q rise at ss (0.79 ns) over the 0.7 ns budget; hold of both blocks over target.
+- rk_wdrv has 26 devices (aim 20), rk_dout 19.
+- WEN load doubled (about 35 fF a column): rk_ctrl's WEN driver and the controller benches assume 16 fF.
+- rk_wdhdr is not yet in signoff/rakel.toml's library.cells, which the macro decks need.
+- col_write, col_sense, col_hold were run at ss, tt and ff only; sf/fs not run; macro decks not run.
 
 ## Blocks
 
@@ -15,8 +106,9 @@ rk_dout 4.7-4.9 nA against 3): see Failures 3-6.
 | rk_preq | BLT BLB PRE VHALF VSS | 3 nMOS 0.3/0.13 on PRE (VPP): BLT-VHALF, BLB-VHALF, BLT-BLB |
 | rk_sa | BLT BLB ISO SAT SAB SPL SNL VPP VSS | ISO nMOS 0.3/0.13; latch pMOS 0.8/0.13 (SPL, bulk VPP), nMOS 0.6/0.13 (SNL) |
 | rk_sad | SAE SPL SNL VPP VHALF VSS | VPP inverters SAE->SAEB->SAED; stacked pMOS pull SPL to VPP on SAEB, stacked nMOS pull SNL to VSS on SAED (two inverter delays later); nMOS holds to VHALF on SAEB |
-| rk_wdrv | D A3 WEN BLT BLB VDD VSS | DB, A3B inverters; complex gates PT = not(WEN and X), PB = not(WEN and not X) (X = D xor A3) on one shared WEN nMOS; per line one pull-up pMOS 3/0.35 (gate PT or PB) and a pull-down pair, enable nMOS on WEN next to the line over a data nMOS on PT (BLT) or PB (BLB) next to VSS, 3/0.13 each |
-| rk_dout | SAT SAB A3 OLE Q VDD VSS | dynamic SB/RB held high while OLE = 0; nMOS stacks (OLE, data, A3 select) pull SB (set) or RB (reset); Q driven up by pMOS 2/0.25 on SB, down by nMOS on not RB; weak stacked keeper holds Q |
+| rk_wdrv | D A3 WEN BLT BLB VDW VDD VSS | third cut, 26 devices: DB, A3B inverters; dynamic PT = not(WEN and X), PB = not(WEN and not X) (X = D xor A3), held at VDD by pMOS on WEN, discharged through a stack of two WEN nMOS over a D/DB-A3B/A3 crossbar; per line a pull-up pMOS 3.5/0.13 from VDW (gate PT or PB) and a pull-down of two WEN nMOS over a data nMOS on PT (BLT) or PB (BLB), 3/0.13 each |
+| rk_wdhdr | WEN VDW VDD VPP VSS | one per macro, 14 devices: shared pMOS header 128/0.13 from VDD to VDW, gate G at VPP in hold and 0 while WEN is high (WENB inverter, cross-coupled VDD->VPP shifter, two VPP inverters), 1 pF MIM reservoir on VDW |
+| rk_dout | SAT SAB A3 OLE Q VDD VSS | third cut, 19 devices: SB held at VDD by a pMOS on OLE; a stack of two OLE nMOS pulls SB (set) and another pulls Q itself (reset) through a SAT/SAB-A3B/A3 crossbar; Q up by pMOS 2/0.25 on SB; weak keeper (inverter and stacked feedback) holds Q |
 
 Levels and polarity: PRE, ISO, SAE 0..VPP; D, A3, WEN, OLE 0..VDD. BLT above BLB resolves SAT = VPP.
 Q = A3 ? SAB : SAT, so a read 1 of either half gives Q = 1 (checked in col_sense, below).

@@ -1,151 +1,105 @@
-# rk_ctrl: input registers and the self-timed cycle
+# rk_ctrl: input latches and the self-timed cycle (hand-written)
 
-Ports, in order: `CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE VDD VPP VSS`.
-Levels: CLK, ME, WE, A, TSE, SE in at VDD; AL0..AL3, TSEL, WLEN, WEN, OLE out at VDD; PRE, ISO, SAE
-out at VPP. Idle: PRE=ISO=1 (VPP), WLEN=WEN=SAE=OLE=0.
+**Second cut of the controller, in the macro** (it replaced the first cut, a netlist typed by a
+script; its record is in docs/failures.md). Every access of its block benches runs at tt, ff, ss 0 C
+and ss 85 C (write, read, write of the other half, no-op). At ss, 0.75 V, 0 C it still misses: CLK to
+WLEN 1.46-1.60 ns (budget 0.6), SE to SAE 0.75 ns (0.3), the read's cycle 7.57 ns (7), and idle VDD
+current 224 nA at ff 85 C (share 35 nA). Figures below are from the schematic, block benches
+benches/blocks/ctrl_cycle.sp, ctrl_cycle_se14.sp and ctrl_hold.sp run with scripts/spsim, before the
+four changes made when it went into the macro (next paragraph); those changes are not yet rerun in the
+block benches.
 
-## How it works
+Changes made in the macro (whole-macro `read` deck at tt, `scripts/spsim benches/read.sp tt`): OLE gets
+a two-inverter buffer (the NOR alone gave a 0.5 V runt into 16 output stages); the write timer's
+device XWTA is 3 um long (at 0.5 um the 1.5 ns write word line ended before the 16-column WEN had
+lifted the bit line, and a written 1 fell back); the OLE width pair is 0.2 um long (the lean output
+stage needs a longer OLE to pull Q down); WEN's driver is doubled for the lean write drivers (about
+600 fF). With them the macro's read at tt gives Q 4.13 ns (rise) and 4.00 ns (fall) after CLK.
 
-- Seven rk_dff capture ME, WE, A0..A3, TSE on CLK rising; AL0..AL3 and TSEL are buffered (AL3 wider,
-  30 fF).
-- A pulse P starts 8 inverter delays after CLK (longer than the flip-flops' clock-to-Q, so MEq is
-  settled) and lasts 5 stacked stages. With MEq=1 it sets the access latch ACT; with MEq=0 it resets
-  it. That reset is the power-up reset: any ME=0 cycle returns the controller to idle.
-- PRE = not ACT through a current-limited VDD->VPP shifter, a VPP buffer and a stacked-nMOS driver.
-  WLEN = ACT and PRE sensed low (a VDD inverter on the PRE net) and not the word-line end: PRE and
-  WLEN cannot overlap.
-- SE is latched (SEL, set-reset, held reset while ACT=0, so SE staying high until the replica is
-  precharged again is ignored).
-- Read: SEL ends WLEN and turns ISO off; SAE rises once ISO is sensed low; OLE rises after SAE is
-  sensed high plus one delay stage; OLE delayed sets DONE, OLE falls, two stages later ACT is reset
-  (SAE falls, PRE and ISO rise).
-- Write: ISO falls with ACT; WEN rises once ISO and PRE are both sensed low; SELw = SEL delayed by 10
-  inverters ends WLEN; two stages later DONE is set, WEN falls, then ACT is reset.
-- OLE, WEN, SAE are gated by ACT, so none outlasts the access.
-- Shifters: cross-coupled pMOS (0.3/0.2 um) in series with a limiter pMOS whose gate is the VDD input
-  (weak when its side is pulled down), nMOS 0.3 um. VPP drivers stack the device that is off in idle.
+278 transistors (298 in the first version of this cut), rk_dlat 16 (was 18).
 
-The netlist is flat (255 devices), each device commented with its role.
+Ports: `CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK RWL VDD VPP VSS`.
+PRE, ISO, SAE at VPP; RWL is an input at VPP (rk_rowdec's replica word line, the net that also
+drives rk_replica); all others at VDD. Idle: PRE = ISO = VPP, WLEN = SAE = WEN = OLE = WAT = WAB = 0,
+LCK = 0. RWL was added so that the write is timed from the word line itself (see Write below).
+Companion: `rk_dlat` (D LCK DL VDD VSS), the column data latch, also used for seven of the controller's inputs.
 
-## Figures of the first cut (all from the schematic, spsim; times after CLK rises at the pin, ns)
+## The cycle
 
-These were made with the earlier loads (PRE 60 fF, WEN 30 fF) and the .op start; see below for the
-first cut with the present decks.
+- Idle (CLK low, ACT = 0): LCK = CLK or ACT is low, the latches of WE, A0..A3, TSE (and the 16 column
+  data latches) are open. The ME latch is closed by CLK alone (ME is used only while CLK is high).
+- Start: EN = MEL and not DONE is settled while CLK is low; SETB = NAND2(CLK, EN) (stage 1); the
+  access latch ACT (NAND pair, stage 2) pulls PRE down through a stacked VDD-gated nMOS (R12);
+  WLEN = NOR(PRE, WLB) (stage 3) whose series pMOS is gated by PRE itself: WLEN rises only once PRE
+  is sensed low (one sensed edge). ACT latched sets DONE, which ends the SETB pulse, so SETB is high
+  long before the access ends and the end pulls ACT down directly (one nMOS).
+- LCK = NOR(CLK, ACT) and a driver: the latches reopen one gate pair after ACT falls.
+- Read: SE drives, in parallel, the ISO pull-down stack and SAEB_H (VPP NAND), then SAE (VPP
+  inverter); SE also ends WLEN (WLOK). SAE sensed -> OLE after one short delay pair; OLE width one more
+  short pair and two inverters (ENDR); ENDR pulls ACT down: PRE/ISO rise, SAE falls.
+- Write: ISO falls with ACTW; WEN rises once PRE is sensed low. WAT (A3 = 0) or WAB (A3 = 1) rises from
+  ACT, before the word line. The write timer node WX is held at VDD outside a write and discharged,
+  from RWL's rise, by one nMOS whose gate is RWL at 1.2 V (the drive of the cell's access device, not a
+  VDD delay; a 0.15/0.5 um nMOS at 1.2 V of gate carries 26.8 uA at ss 0 C and 35.8 uA at ff 85 C,
+  1.3 times, where a 1 um VDD-gated one goes from 41 to 168 uA, 4.1 times). WX's fall ends WAT/WAB in two gates and the word line through WEND, WLOK, WLB, WLEN and the
+  decoder, so the rails return with the word line still up. WREND = WEND and RWL low (the word line
+  is down) and ACTW: WEN falls and ACT is pulled down.
+- DONE: set once ACT is latched, cleared while CLK is low and the access is over: one access per edge.
+- No-op: CLK rises with MEL = 0: RSTB resets ACT (also the power-up reset).
 
-Cycle decks: benches/blocks/ctrl_cycle_se06.sp (SE 0.6 ns after WLEN, measured 0.53 to 0.73) and
-ctrl_cycle_se15.sp (SE 1.5 ns after WLEN, measured 1.74 to 2.15). The SE stand-in is WLEN through an
-ideal delay line (bench only) setting a latch of kit NOR gates that PRE resets. It is not a PWL at a
-fixed time, so SE tracks WLEN at every corner.
+## Figures (schematic, scripts/spsim; ns after CLK at the pin)
 
-| Figure | tt 0.80 27C (se06) | ff 0.85 85C (se06) | fs 0.85 85C (se06) | sf 0.75 0C (se15) | ss 0.75 0C (se15) |
+ctrl_cycle.sp drives the real rk_rowdec and rk_replica; ctrl_cycle_se14.sp replaces the replica by a
+bench stand-in (SE 1.64 ns after RWL at ss 0 C, 1.36 ns at ss 85 C) because the replica's SE comes
+4-7 ns after the word line at ss (R14). Both benches: CLK edges at 5, 15, 25, 35 ns (10 ns apart),
+write A=5, read A=10, write A=12, no-op; inputs change right after CLK falls.
+
+| Figure | ctrl_cycle tt 0.80 V 27 C | ctrl_cycle ff 0.85 V 85 C | ctrl_cycle_se14 ss 0.75 V 0 C | ctrl_cycle_se14 ss 0.75 V 85 C | budget (ss) |
 |---|---|---|---|---|---|
-| write t_pre_fall | 1.52 | 0.89 | 1.27 | 1.99 | 3.58 |
-| write t_iso_fall | 1.73 | 0.99 | 1.43 | 2.31 | 4.22 |
-| write t_wlen_rise | 2.22 | 1.30 | 1.84 | 2.92 | 5.03 |
-| write t_wen_rise | 2.83 | 1.60 | 2.38 | 3.65 | 6.82 |
-| write t_wlen_fall | 4.55 | 2.68 | 3.83 | 6.72 | not in cycle |
-| write t_wen_fall | 5.21 | 3.03 | 4.37 | 7.63 | not in cycle |
-| write t_pre_rise | 5.91 | 3.51 | 5.06 | 8.37 | not in cycle |
-| wl_pulse_write | 2.33 | 1.38 | 1.98 | 3.80 | - |
-| read t_pre_fall | 1.50 | 0.88 | 1.26 | 1.97 | - |
-| read t_wlen_rise | 2.21 | 1.30 | 1.83 | 2.90 | - |
-| read t_wlen_fall | 4.01 | 2.40 | 3.38 | 6.00 | - |
-| read t_iso_fall | 4.10 | 2.52 | 3.49 | 6.12 | - |
-| read t_sae_rise | 5.18 | 3.17 | 4.38 | 7.62 | - |
-| read t_ole_rise | 6.00 | 3.60 | 5.04 | 8.69 | - |
-| read t_ole_fall | 7.36 | 4.29 | 6.09 | not in cycle | - |
-| read t_sae_fall | 8.19 | 4.85 | 6.88 | not in cycle | - |
-| read t_pre_rise | 8.14 | 4.82 | 6.84 | not in cycle | - |
-| margin PRE 10% fall -> WLEN 10% rise | 0.36 | 0.12 | 0.24 | 0.55 | 0.93 |
-| margin ISO 10% fall -> WEN 10% rise | 0.66 | 0.29 | 0.53 | 0.86 | 1.78 |
-| WLEN 10% fall -> WEN 90% fall | 0.31 | 0.16 | 0.31 | 0.31 | - |
-| ISO 10% fall -> SAE 10% rise (read) | 0.72 | 0.34 | 0.52 | 1.09 | - |
-| OLE fall -> SAE fall | 0.83 | 0.56 | 0.79 | - | - |
-| SAE -> OLE | 0.82 | 0.43 | 0.66 | 1.07 | - |
-| no-op cycle (ME=0): PRE, ISO stay at VPP, WLEN/SAE/WEN/OLE stay 0 | yes | yes | yes | (read still running) | yes |
+| CLK -> PRE 50% fall (write / read / write) | 0.48 / 0.48 / 0.49 | 0.27 / 0.27 / 0.27 | 1.03 / 1.03 / 1.17 | 0.81 / 0.80 / 0.81 | - |
+| CLK -> WLEN 50% (write / read / write) | 0.69 / 0.68 / 0.69 | 0.38 / 0.38 / 0.38 | 1.49 / 1.46 / 1.60 | 1.15 / 1.13 / 1.14 | <= 0.6 |
+| PRE 10% fall -> WLEN 10% rise | 0.045 | 0.011 | 0.15 | 0.10 | > 0 |
+| CLK -> WL (write / read) | 1.21 / 1.21 | 0.76 / 0.76 | 2.30 / 2.30 | 1.89 / 1.88 | 1.5 |
+| SE -> SAE / SE -> ISO 50% fall | 0.36 / 0.44 | 0.20 / 0.23 | 0.75 / 1.02 | 0.59 / 0.81 | 0.3 |
+| SAE -> OLE / OLE width | 0.62 / 0.54 | 0.31 / 0.31 | 1.50 / 1.26 | 1.14 / 0.96 | 0.7 |
+| cycle done, PRE back (write / read / write) | 3.60 / 4.27 / 3.60 | 2.43 / 2.38 / 2.43 | 6.36 / 7.57 / 6.47 | 5.41 / 6.03 / 5.39 | 7 |
+| write word line pulse (WL5 / WL12) | 1.53 / 1.52 | 1.14 / 1.13 | 2.44 / 2.42 | 2.21 / 2.19 | >= 1.1 |
+| WAT rise / fall after WL rise (write 1) | -0.54 / 1.13 | -0.39 / 0.83 | -0.84 / 1.87 | -0.75 / 1.68 | cover WL's first ~1 ns |
+| WAB fall after WL rise (write 2) | 1.12 | 0.82 | 1.84 | 1.65 | - |
+| column latch DL at the third edge (D = 1) | 0.80 | 0.85 | 0.73 | 0.75 | VDD |
+| no-op edge: WLEN/SAE/WEN/OLE max, PRE min | < 0.1 mV, 1.20 V | same | WEN 6.7 mV, others < 0.1 mV | < 0.2 mV | nothing moves |
 
-Hold leakage (benches/blocks/ctrl_hold.sp, ff 0.85 V 85 C, after a read, clock stopped, mean of a
-1 us transient window after 2 us): **VDD 57.2 nA, VPP 11.4 nA** (limits 40 and 15 nA).
+The write's word line at ss falls 0.57 ns after WAT (rails back, then the node's last 10% with the
+word line up); at the first version's netlist it ran 4.4-4.6 ns and the read after it got no word line.
 
-Power-up: benches/blocks/ctrl_powerup_ic.sp at ss 0.75 V 0 C starts with .ic on ACT, SEL and the ME
-and WE registers all set wrongly (inside an access), then two CLK edges with ME=0: **idle_after_2 = 1**.
-benches/blocks/ctrl_powerup_ramp.sp (plain 200 ns supply ramp, no .ic) at tt 0.80 V 27 C:
-**idle_after_2 = 1**. Neither power-up deck has been run at the other corners yet.
+Hold (ctrl_hold.sp, ff 0.85 V 85 C, mean over 20-40 ns of a transient after a read): VDD 224 nA,
+VPP 37.9 nA (share: 35 nA VDD). First version: 188 nA and 38.7 nA; the rise is the faster rk_dlat
+(single-device I1, wider devices) and the wider LCK and ACT gates.
 
-## Benches changed for the second cut (they now run the first cut in cells/rk_ctrl.spice)
+## Why the read at ss got no word line (first version)
 
-- Loads in all five ctrl decks: PRE 30 fF (16 precharge units, 3 x 0.3 um gates each, and wire) and
-  WEN 260 fF (16 write drivers of about 16 fF of gate each). They were 60 and 30 fF.
-- ctrl_cycle_se06.sp and ctrl_cycle_se15.sp: the supplies now ramp from 0 in 0.3 ns and a first CLK
-  edge with ME=0 at 0.5 ns sets the controller idle (the old .op start could settle the latches at
-  mid-level). Thresholds are taken from the final supply values, and the CLK time of each cycle is its
-  first crossing after 1.9 ns and 11.9 ns. New figures: se_to_sae, wen_lead_wlen (WLEN 50% rise minus
-  WEN 50% rise), wen_fall_after_wlen, al3_lead_wlen (WLEN rise minus AL3 settling, read).
-
-### The first cut with these loads (schematic, spsim)
-
-| Figure (ns after CLK) | ctrl_cycle_se06, tt 0.80 V 27 C | ctrl_cycle_se15, ss 0.75 V 0 C |
-|---|---|---|
-| write: PRE falls / WLEN rises | 1.41 / 2.02 | 1.94 / 7.11 |
-| write: WEN | reaches 10% at 2.98 ns, never 50% (0.9 um pMOS into 260 fF) | never rises |
-| write: WLEN falls / PRE back up | 4.34 / 5.61 (pulse 2.32) | not in cycle |
-| read: WLEN rises / SAE rises / OLE rises / PRE back up | 2.02 / 4.99 / 5.80 / 7.85 | not in cycle |
-| read: SE -> SAE, SAE -> OLE, OLE width | 2.24, 0.82, 1.36 | - |
-| PRE 10% -> WLEN 10% margin; AL3 before WLEN | 0.37; 1.27 | - |
-
-So the first cut also fails the write with the real WEN load: its WEN driver is far too small.
-
-## Second cut (dropped)
-
-A second cut typed by a script (cells/gen/gen_ctrl_fast.py) was started and never worked; it was
-removed. Its ideas (start the access from CLK gated by ME, WLEN gated by the sensed PRE, WEN by the
-sensed ISO) go into the hand-written controller that the architecture's revision asks for: input
-latches closed by LCK = CLK or ACT, CLK to WLEN in at most four VDD stages.
-
-## Failures (second cut)
-
-- Start pulse of 3 inverters: too short at tt; the ACT latch stopped at mid-level (0.32 V). Fix:
-  7 inverters.
-- WR latch node loaded with about 3 um of gate: when the pulse ended, the latch sat at 0.5/0.4 V and
-  decayed; ISO never fell in the write. Fix: light latch nodes and separate buffers (wrn, wr).
-- SEL latch node loaded by the SAE stack and logic: SEL rose 0.4 ns after SE. Fix (partial): SEL
-  buffered (selx, selp); SEL itself is still slow.
-- Cycle decks started from .op: with the new latches the operating point came out at mid-levels
-  (ACT 0.41 V, DONE 0.39 V) and the first write was lost. Fix: supply ramp and an ME=0 edge first
-  (above).
+ctrl_cycle_se14 at ss, 0 C: the write before it ended late (done 8.9 ns after CLK) and its end
+signal ENDQ stayed high while its delay pairs flushed (each rkc_dly2 took 0.5-0.7 ns to pass a falling
+edge at ss); the read's edge came while ENDQ still held RSTB low, so SETB and RSTB fought (ACT at
+0.65 V), DONE (set by the end) then blocked the start. The input latches also stayed closed (LCK =
+CLK or ACT through a kit or2_2 on a buffered ACT), so the read was latched as a write. Fixed by the
+word-line-timed write (done 6.4 ns), the end pulling ACT down directly, DONE set at the start, LCK
+from ACT itself, and faster latches.
 
 ## What does not yet work
 
-- **ss 0.75 V 0 C does not fit a 10 ns cycle.** In the write, WLEN rises 5.0 ns after CLK and SE comes
-  at 7.2 ns. The access spills into the next cycle. sf 0.75 V 0 C: the write ends (PRE up) at 8.4 ns;
-  the read has not finished when the next edge comes (OLE rises at 8.7 ns). Targets were 7 ns at ss
-  and 4.5 ns at tt; tt needs 5.9 ns for the write and 8.1 ns for the read.
-  Cause: about 40 gate stages of minimum devices in series, each 0.1-0.15 ns at tt and 2-3 times that
-  at ss 0.75 V 0 C. The largest items are:
-  - CLK->start (flip-flop clock-to-Q 1-1.5 ns at ss, plus the delay that must cover it);
-  - shifter plus driver about 0.5 ns a level change at tt;
-  - the SE->ISO->sense->SAE->OLE->DONE->PRE tail, about 4 ns at tt.
-  Next steps, in order:
-  - a faster rk_dff output (or start the pulse from CLK and gate with the master node);
-  - sized gates on the critical path instead of minimum ones;
-  - SAE started from SEL in parallel with ISO (not after sensing ISO);
-  - a shorter DONE->ACT path;
-  - OLE width and SAE->OLE delay trimmed (1.36 and 0.82 ns at tt; 0.6 ns at ss was asked).
-- **VDD hold leakage 57 nA > 40 nA.**
-  - The 7 flip-flops account for about 9 nA.
-  - The rest is about 45 single-device gates and the output drivers (AL3, WLEN, WEN, OLE at 0.6/0.9 um).
-  - Fixes: stack the off side of the static gates that idle in a known state, and narrow the drivers.
-- Write pulse: 1.38 ns at ff (SE 0.53 ns after WLEN) meets >= 1.2 ns; at ss it is not reached, since
-  the cycle overruns. sf and ff at 0.85 V with the SE 0.6 ns deck at sf were not run (DR7 case).
-- Runs not made: VDD 0.70 V; both temperature ends per corner; ss with the SE 0.6 ns deck.
-
-## Failures
-
-- Start pulse built from 3 single-device inverters: too short to set the NAND access latch; the
-  cycle never started at tt. Fix: stacked pulse stages (5).
-- Access latch loaded by about 4 um of gate directly: in the read cycle ACT rose, then fell back when
-  the start pulse ended. Fix: a light latch node (actl) and a two-stage ACT buffer.
-- Stacked (2+2) delay stages everywhere: far too slow at tt and ss. Replaced by single-device
-  stages except the start pulse width.
-- PRE and ISO drivers fed from the shifter's slow (pMOS) edge: 0.5 ns more at tt. Fix: a VPP
-  inverter after the shifter node that falls through its nMOS.
+- ss, 0.75 V, 0 C: CLK -> WLEN 1.46-1.60 ns against 0.6 (CLK -> SETB 0.40, -> ACT 0.70, -> PRE
+  1.03, -> WLEN 1.46): at 0.75 V, 0 C an nMOS gives 41 uA/um and a pMOS 24 uA/um (1 um, |Vgs| = Vds =
+  0.75 V), and every stage costs 0.3-0.45 ns with these input slopes; four stages cannot make 0.6 ns.
+- ss, 0 C: SE -> SAE 0.75 ns against 0.3 (SE's own slow edge from a 1.2/0.6 um driver into about
+  25 fF, then the VDD-gated SAEB_H stack); ISO falls 0.27 ns after SAE.
+- ss, 0 C: the read is done 7.57 ns after CLK (7): SAE -> OLE 1.50 and OLE width 1.26 come from
+  minimum delay pairs that were not matched to the sense amplifier or rk_dout.
+- Input latch set-up at ss, 0 C: LCK falls 0.85 ns after ACT and DL follows D 1.3-1.65 ns after LCK
+  (AL0, AL1, the column latch); with the read done at 7.57 ns the column latch had D at 0.73 V at
+  the next edge, about 0.1 ns to spare. ME's set-up is larger (the bench raises ME
+  while CLK is high).
+- Power-up at ss, 0 C: nodes left at mid-level by the supply ramp need about 1 ns; the benches
+  wait 1.2 ns before the ME = 0 pulse.
+- Hold: VDD 224 nA against 35 nA (not yet leakage-sized).
+- OLE width at ff 0.31 ns: not checked against rk_dout.
