@@ -7,9 +7,12 @@ precharged to VDD/2 (after Itoh, Shaik, Amara, "0.5-V sub-ns open-BL SRAM array 
 multi-power 5T cell", ISCAS 2015, sections II-III). Target: correct write and read at 100 MHz down to
 VDD 0.75 V at every corner, 0 to 85 C.
 
-This is the first cut: every block is a hand-written or script-typed ngspice netlist on sg13_lv
-devices, simulated as a whole macro. **It works at the typical corner; it does not yet meet its
-specification at the slow corners** (see Results and `signoff/pending`). Nothing is drawn yet.
+Every block is a hand-written or script-typed ngspice netlist on sg13_lv devices, simulated as a whole
+macro. This cut has the second-cut controller (input latches closed by LCK), the replica that fires
+at mid-swing from VPP, and the lean column periphery (a shared write header). **It works at the
+typical corner; it does not yet meet its specification at the slow corners**, above all because a
+written 1 does not flip at ss or sf without the write assist, which is built and benched alone but not
+yet in the macro (see Results and `signoff/pending`). Nothing is drawn yet.
 
 ## Block diagram
 
@@ -19,14 +22,16 @@ specification at the slow corners** (see Results and `signoff/pending`). Nothing
    PRE(VPP) --> rk_preq --+--- equalize BLT/BLB, precharge both to VHALF
    ISO(VPP) --> rk_sa ----+    isolation gates, then a latch on SAT_j/SAB_j
    SAE(VPP) --> rk_sad ---+    SPL: VHALF -> VPP, then SNL: VHALF -> VSS
-   WEN,D_j,A3 --> rk_wdrv ---> BLT_j = D xor A3, BLB_j = not that (rk_dff registers D_j)
+   WEN,D_j,A3 --> rk_wdrv ---> BLT_j = D xor A3, BLB_j = not that (rk_dlat holds D_j, closed by LCK;
+                          |    the pull-ups run from VDW, one shared header rk_wdhdr on WEN)
    OLE,A3 --> rk_dout (SAT/SAB) --> Q_j                  (one rk_column per bit)
                           | BLB_j
         WL8..WL15 --> 8 x rk_cell5t on BLB_j           (bottom half)
 
- CLK ME WE A[3:0] TSE --> rk_ctrl --WLEN--> rk_rowdec (predecode, 8 level shifters, NAND2 + driver at VPP) --> WL0..15, RWL
-                          ^   +--PRE, ISO, SAE, WEN, OLE --> columns
-                          +-- SE <-- rk_replica (stateless dummy cells on RWL; TSE adds one)
+ CLK ME WE A[3:0] TSE --> rk_ctrl (latches on LCK = CLK or an access) --WLEN--> rk_rowdec (predecode,
+                          |      8 level shifters, NAND2 + driver at VPP) --> WL0..15, RWL
+                          ^   +--PRE, ISO, SAE, WEN, OLE, LCK --> columns; RWL --> rk_ctrl (write timer)
+                          +-- SE <-- rk_replica (dummy line, detector on VPP; TSE adds a weaker path)
 ```
 
 Top cell `rk_sram16x16`, ports `CLK ME WE A0..A3 D0..D15 TSE Q0..Q15 VDD VDH VSL VPP VHALF VSS`. On the
@@ -36,50 +41,53 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 |---|---|
 | `cells/rk_cell5t.spice` | the 5T cell (hand-written; sizes and reasons in docs/cell.md) |
 | `cells/rk_replica.spice` | replica timing (hand-written) |
-| `cells/rk_preq.spice`, `rk_sa`, `rk_sad`, `rk_wdrv`, `rk_dout`, `rk_dff` | column periphery and flip-flop (hand-written) |
+| `cells/rk_preq.spice`, `rk_sa`, `rk_sad`, `rk_wdrv`, `rk_wdhdr`, `rk_dout`, `rk_dlat` | column periphery, write header and D latch (hand-written; docs/blocks/column.md) |
+| `cells/rk_ctrl.spice` | the controller, hand-written from named gates (docs/blocks/rk_ctrl.md) |
 | `cells/rk_rowdec.spice` | decoder, typed by `cells/gen/gen_rowdec.py` |
-| `cells/rk_railsw.spice`, `cells/rk_ctrlf.spice`, `cells/rk_dlat.spice` | hand-written, benched alone and **not yet in the macro**: the write-assist rail switch, the second-cut controller with its input latch (docs/blocks/rk_railsw.md, rk_ctrlf.md) |
-| `cells/rk_array8x16`, `rk_column`, `rk_sram16x16`, `rk_slice1` | levels above, with wire-load estimates, typed by `cells/gen/gen_levels.py` |
-| `benches/*.sp` | the sign-off benches, typed by `benches/gen/gen_benches.py`; `benches/blocks/` block benches (hand-written, or typed by `benches/blocks/gen/`); `benches/devices.sp` device survey; `benches/cell/onecell.sp` one-cell sizing bench |
+| `cells/rk_railsw.spice` | the write-assist rail switch, hand-written, benched alone and **not yet in the macro** (docs/blocks/rk_railsw.md) |
+| `cells/rk_array8x16`, `rk_column`, `rk_sram16x16`, `rk_slice1` | levels above, with wire-load estimates, typed by `cells/gen/gen_levels.py` (`rk_slice1`: one column with the decoder and replica, no controller, for the column benches) |
+| `benches/*.sp` | the sign-off benches, typed by `benches/gen/gen_benches.py` from the cycle lists in `tests/cases/cycles/`; `benches/blocks/` block benches (hand-written, or typed by `benches/blocks/gen/`); `benches/devices.sp` device survey; `benches/cell/onecell.sp` one-cell sizing bench |
 | `signoff/rakel.toml` | the sign-off configuration; `signoff/rakel.limits.toml` the locked limits; `signoff/pending` what is open |
 | `docs/` | device survey, cell design, block notes, review table (DR1-DR9), failures, attempts |
 
 ## Results
 
 All figures below are from the **schematic** (no block is drawn or extracted yet), from one run:
-`bash .ci/run` in a clean clone of commit 1f0cd4c (`signoff run signoff/rakel.toml`, signoff 1.6c,
-ngspice 45, IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C,
-fs 0.85 V 85 C). Its verdict: **SIGNOFF OPEN** (faults passed; 3 of 19 rows met, the rest on
-`signoff/pending`). Details of each run: build/signoff/rakel/spec/BENCH/CORNER/run.log after a run.
+`bash .ci/run` in a clean clone of commit 7e52f09 (`signoff run signoff/rakel.toml`, ngspice 45, IHP
+SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C, fs 0.85 V 85 C).
+Its verdict: **SIGNOFF OPEN** (faults passed; 3 of 19 rows met, the rest on `signoff/pending`).
+Details of each run: build/signoff/rakel/spec/BENCH/CORNER/run.log after a run. The column benches
+(split, disturb, write) drive one column with the macro's decoder and replica from the bench, with
+fixed times in each cycle (no controller; `benches/split.sp` opens with them).
 
 | Row | Limit | Figure (schematic) | Status |
 |---|---|---|---|
-| function_tt | 0 bits wrong, 100 MHz, tt | **0 bits**; SE 4.52, 4.52, 4.54 ns after CLK in three consecutive reads | met |
-| function_all | 0 bits, every corner at its supply | tt 0, ff 0, fs 0; ss 125, sf 137 (now judged: the SE times are diagnostics; at ss SE fired in one of the three reads, at sf in two, 6.17-6.19 ns) | unmet |
-| pattern_075 | 0 bits at 0.75 V, every corner | ff 0; tt 152, fs 152, sf 152, ss 136 | unmet |
-| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | 0 C: no Q edge within the cycle (16 of 16 bits, both edges): bound 9.09 ns printed; 85 C: Q rise 5.79 ns, Q fall not within the cycle (bound 9.25 ns) | unmet |
-| bl_split | at least 80 mV, 40 runs, ss | no value: in all 40 runs SE of the read of 1 did not come within its cycle | unmet |
-| read_disturb | at least 100 mV, 40 runs, ff 85 C | **145.2 mV** worst (80 values 145-285 mV) | met |
-| write_t90 | at most 2 ns, 40 runs, ss 0 C | 35 runs printed; in 32 the written 1 did not pass 90% within two cycles (bound 6.9-14.0 ns printed); 5 runs gave no value (the word line did not rise within its cycle) | unmet |
-| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | error in CI: the deck (3.2 us under a 100 ps step limit) ran over signoff's 30-minute limit under full load. The same deck alone (`scripts/spsim benches/hold.sp ff`, 1,781 s): **2.23 nA/bit**; VDD 289 nA, VDH 168 nA (the cells), VPP 77 nA, VHALF 37 nA, VSL absorbs 169 nA; array 168 nA, periphery 403 nA | unmet |
-| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.148 mW** | met |
+| function_tt | 0 bits wrong, 100 MHz, tt | **0 bits**; SE 2.69, 2.71, 2.71 ns after CLK in three consecutive reads | met |
+| function_all | 0 bits, every corner at its supply | tt 0, ff 0, fs 0; ss 123, sf 125 (a written 1 does not flip at 0.75 V, 0 C without the write assist); SE fired in every timed read at every corner (2.08-4.51 ns after CLK) | unmet |
+| pattern_075 | 0 bits at 0.75 V, every corner | **tt 0, ff 0, fs 0**; ss 128, sf 128 (same cause) | unmet |
+| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | Q fall 7.23 ns (0 C) and 6.19 ns (85 C); Q rise: none, the 1 to be read was never written (bound 9.40 and 9.51 ns printed); SA resolve 0.57-0.59 ns | unmet |
+| bl_split | at least 80 mV, 40 runs, ss | read of 0: 33.8-136.5 mV (9 of 40 runs under 80 mV); read of 1: -141 to -56 mV (the written 1 did not flip); WL to SE 1.09-1.30 ns; both lines 353-359 mV just before the word line (VDD/2 = 375 mV) | unmet |
+| read_disturb | at least 100 mV, 40 runs, ff 85 C | **144.3 mV** worst (80 values 144-282 mV) | met |
+| write_t90 | at most 2 ns, 40 runs, ss 0 C | the written 1 never passes 90% in any run (bound 17.8-18.0 ns printed); the write of 0 finds its cell already at 0 (bound 10.8-11.0 ns); word line 1.42-1.72 ns | unmet |
+| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | **2.34 nA/bit**: VDD 345 nA, VDH 168 nA (the cells), VPP 87 nA, VSL absorbs 169 nA, VHALF absorbs 1.2 nA; array 168 nA, periphery 432 nA | unmet |
+| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.220 mW** (VDD 126 uW, VPP 89 uW, VDH 5 uW) | met |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
-| speed_200 (stretch) | 0 bits at 200 MHz, tt | 137 bits wrong | stretch, unmet |
-| pattern_070 (stretch) | 0 bits at 0.7 V | ff 0; ss 128; tt, fs, sf 152 | stretch, unmet |
+| speed_200 (stretch) | 0 bits at 200 MHz, tt | 116 bits wrong | stretch, unmet |
+| pattern_070 (stretch) | 0 bits at 0.7 V | tt 0, ff 0, fs 0; ss 128, sf 128 | stretch, unmet |
 
-Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's half select swapped)
-turns function_tt from met to failed: faults check passed.
+Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's two select devices
+take each other's gate) turns function_tt from met to failed: faults check passed.
 
 What holds it back, in order (docs/failures.md, docs/attempts/write_t90.md, docs/blocks/):
-1. The controller is slow (about 40 minimum-size stages; CLK to word line 2.0 ns at tt, about 5 ns
-   at ss): at 0.75 V a read does not finish inside the 10 ns cycle, which fails every 0.75 V row.
-   Its hand-written second cut (cells/rk_ctrlf.spice, CLK to WLEN in three stages) works at tt and ff
-   in its block bench, not yet at ss, and is not yet in the macro.
-2. The cell's write of 1 at ss 0 C does not complete without help. The write-assist rail switch
-   (cells/rk_railsw.spice) brings it to 1.76 ns at ss with no mismatch in its block bench (2 of 4
-   mismatch runs still over 2 ns); it is not yet in the macro.
-3. The periphery leaks over its share (403 nA against about 180 nA), and the hold deck is too slow for
-   signoff's time limit.
+1. The cell's write of 1 at ss and sf, 0 C does not complete without help; every failing row at
+   0.75 V traces back to it. The write-assist rail switch (cells/rk_railsw.spice) brings it to 1.76 ns
+   at ss with no mismatch in its block bench (2 of 4 mismatch runs still over 2 ns); it is not yet in
+   the macro (the controller already drives its enables WAT/WAB).
+2. The controller misses its slow-corner budgets in its block bench (CLK to WLEN 1.46-1.60 ns against
+   0.6, SE to SAE 0.75 ns against 0.3): tcq's Q fall is 7.23 ns at ss 0 C against 6.
+3. The read of 0 at ss gives about 100 mV at SE nominal, 34 mV in the worst of 40 runs: the cell's
+   read-0 current, the PRE kick and the WL to SE budget are to be traded (docs/blocks/rk_replica.md).
+4. The periphery leaks over its share (432 nA against about 180 nA), the controller most (224 nA).
 
 ## Use
 
@@ -101,26 +109,26 @@ While designing: `make bench BENCH=write CORNER=ss` runs one sign-off bench at o
 
 ## Run times
 
-Measured in the CI run above on this machine (8 cores, one ngspice thread per run): the whole of
-`.ci/run` took 3,877 s (the spec check 2,961 s, the planted fault 914 s). The runs' own times, from the
-sign-off's run folders (from each run's deck being written to its log's last write; all runs sharing
-the 8 cores; the hold run is counted at signoff's 30-minute limit):
+Measured in the CI run above on this machine (8 cores, one ngspice thread per run, all runs sharing
+the cores): the whole of `.ci/run` took 3,252 s (the spec check 2,586 s, the planted fault 662 s).
+The runs' own times, from the sign-off's run folders (from each run's deck being written to its
+log's last write):
 
 | Bench | Runs | Each (s) | Core-minutes |
 |---|---|---|---|
-| function (whole macro, 350 ns) | 5 | 687-956 | 70.7 |
-| pattern (whole macro, 350 ns) | 10 | 670-930 | 126.4 |
-| speed200 (whole macro, 178 ns) | 1 | 546 | 9.1 |
-| power (whole macro, 150 ns) | 1 | 403 | 6.7 |
-| read (whole macro, 80 ns) | 2 | 162-187 | 5.8 |
-| hold (whole macro, 3.2 us) | 1 | over 1,800 (timed out) | 30 |
-| split, disturb, write (one column, 70 ns) | 40 each | 23-38, 47-99, 25-47 | 20.2, 43.7, 24.5 |
-| faults (function at tt, patched) | 1 | 914 | 15.2 |
+| function (whole macro, 350 ns) | 5 | 794-973 | 73.2 |
+| pattern (whole macro, 350 ns) | 10 | 636-967 | 133.2 |
+| speed200 (whole macro, 178 ns) | 1 | 585 | 9.7 |
+| power (whole macro, 150 ns) | 1 | 397 | 6.6 |
+| read (whole macro, 80 ns) | 2 | 169-176 | 5.7 |
+| hold (whole macro, 3.2 us, 1 ns step limit) | 1 | 775 | 12.9 |
+| split, disturb, write (one column, 43 ns) | 40 each | 17-28, 38-52, 20-27 | 14.8, 31.2, 16.0 |
+| faults (function at tt, patched) | 1 | 660 | 11.0 |
 
-In all, about **352 core-minutes**, against the budget of 150 (down from about 445 in the run before:
-a 100 ps step limit in place of 50 ps and only the read nodes saved; docs/failures.md, 15). On a
-2-core machine this CI would take about three hours: over its 120-minute limit. One whole-macro deck
-(`function`) takes 592 s alone at tt on one thread (`scripts/spsim benches/function.sp tt`) against
-the target of 3 minutes; the one-column `split` deck 24 s against 20 s. What is left is the device
-count (about 3,900 transistors, 6.5 us each a Newton iteration) and the number of events a cycle: the
-lean periphery and the short controller (signoff/pending, sim-cost).
+In all, about **315 core-minutes**, against the budget of 150 (352 in the run before: the column
+decks lost the controller and 27 ns of transient, the hold deck runs under a 1 ns step limit in
+13 minutes instead of over 30). On a 2-core machine this CI would take about two and a half hours:
+over its 120-minute limit. A whole-macro deck takes 10-16 minutes under full load (`function` alone
+at tt about 12 minutes on this machine, `scripts/spsim benches/function.sp tt`) against the target
+of 3 minutes: about 3,100 transistors in the macro and 160 in the bench buffers (3,700 in the first cut), at about 10 us each a Newton iteration and 5 iterations a time
+point (a plain inverter chain needs 2.4), under a 100 ps step limit (signoff/pending, sim-cost).
