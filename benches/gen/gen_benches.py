@@ -390,16 +390,14 @@ T_PRE_ON = 8.0e-9         # PRE rises: the cycle ends (ISO back on, SAE off, the
 T_SETUP = 1.5e-9          # address, data and RD change 1.5 ns before the edge, after the last access ended
 
 
-class ColSeq:
-    """Column-bench cycle list: ('w', row, bit) and ('r', row), one access every 10 ns from 5 ns."""
+class ColSeq(Seq):
+    """Column-bench cycle list: ('w', row, bit) and ('r', row), one access every 10 ns from 5 ns
+    (the clock edges as Seq's; no idle cycles)."""
 
     def __init__(self, name):
+        Seq.__init__(self, COL_T)
         self.ops = cycle_list(name)
         self.about = cycle_about(name)
-        self.T = COL_T
-
-    def edge(self, k):
-        return T_START + k * self.T
 
     def end(self):
         return self.edge(len(self.ops)) + 0.3 * self.T
