@@ -233,7 +233,7 @@ def acc_cycle(seq, acc):
 # power-up or at a clock edge, and so did a one-column deck with 200 ps; a 50 ps limit costs about
 # 40% more Newton iterations than 100 ps (docs/failures.md, 15). Only the nodes a deck reads are saved.
 TMAX = "100p"
-# The hold deck's clock stops after the writes: 1 ns there ran whole (the stepped supply ramp below
+# The hold deck's clock stops after the writes: 1 ns there ran whole (the stepped supply ramp, ramp(),
 # takes the power-up in 0.1 ns breakpoints; with a plain 1 ns ramp it stopped at 0.8 ns).
 TMAX_HOLD = "1n"
 

@@ -99,8 +99,8 @@ seed in its start-up file (run folders `build/spsim/replica_track/ss_mm_seed1..8
 | read-0 split mV | 69 | 83 | 107 | 94 | 117 | 92 | 99 | 102 |
 | TSE=1 read-0 split mV | 53 | 69 | 91 | 78 | 103 | 75 | 82 | 87 |
 
-The same check in the macro's column deck: `benches/split.sp` (rk_slice1 with rk_ctrl) under
-`scripts/spsim`:
+The same check in the column deck of that time, `benches/split.sp` with the first-cut controller inside
+rk_slice1 (since replaced; the column deck now runs without a controller), under `scripts/spsim`:
 - tt: WL -> SE 0.86 ns in both reads, split 330 / 148 mV.
 - ss, 0.75 V: WL0 -> SE 1.13 ns. That deck's SE carries only the controller's gate, not 12 fF.
   The split there is -89 mV because the written 1 did not take in rk_slice1, which has no rail
@@ -136,5 +136,6 @@ VDD at ff 85 C (its 0.6-1.2 um output devices).
   not measured.
 - DBL's load is an estimate. K and Md1's length must be set again from the extracted bit line
   (R11). The 8th access drain is not copied (seven drains plus the detector's gates).
-- Checked in the macro's column deck only at tt and ss (above); read.sp and the whole macro were
-  not run. At ff the replica gives about 0.5 ns that the cell does not need.
+- In the macro since this cut: the CI run of 7e52f09 (schematic) gives WL -> SE 1.09-1.30 ns at ss
+  over 40 mismatch runs of `split`, and SE fired in every timed read of `function` at every corner
+  (README, Results). At ff the replica gives about 0.5 ns that the cell does not need.
