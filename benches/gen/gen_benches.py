@@ -184,8 +184,7 @@ def harness(seq, title=""):
         s.append(f"Xld_q{j} qo{j} Q{j} vddb 0 sg13g2_buf_1\nCq{j} Q{j} 0 10f\n")
     d = " ".join(f"D{j}" for j in range(COLS))
     q = " ".join(f"Q{j}" for j in range(COLS))
-    s.append(".include $ROOT/cells/rk_array8x16.spice\n.include $ROOT/cells/rk_column.spice\n"
-             ".include $ROOT/cells/rk_sram16x16.spice\n")
+    s.append(".include $ROOT/cells/rk_sram16x16.spice\n")
     s.append(f"Xm CLK ME WE A0 A1 A2 A3 {d} TSE {q} VDD VDH VSL VPP VHALF 0 rk_sram16x16\n")
     s.append(".option method=gear reltol=1e-3 klu\n")
     return s
@@ -280,7 +279,7 @@ def read_deck():
     k_r = acc_cycle(seq, 4)
     k_f = acc_cycle(seq, 5)
     s = harness(seq, title="Clock to Q, reads giving Q 0->1 and 1->0")
-    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(clk)", "v(xm.sae)", "v(xm.xcol0.sat)", "v(xm.xcol0.sab)"]))
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(clk)", "v(xm.sae)", "v(xm.sat0)", "v(xm.sab0)"]))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append("let vh = v(vdd)[length(v(vdd))-1]/2\n")
     s.append("let vpp_ = v(vpp)[length(v(vpp))-1]\n")
@@ -307,7 +306,7 @@ def read_deck():
         # SA resolve (DR3), a diagnostic: SAE rising to the latch split reaching 80% of VPP, column 0
         s.append(f"let tsae_{tag} = -1\nlet tres_{tag} = -1\n")
         s.append(f"meas tran tsae_{tag} when v(xm.sae)=vh rise=1 from={t0:.4g} to={t1:.4g}\n")
-        s.append("let dsa = abs(v(xm.xcol0.sat) - v(xm.xcol0.sab))\n")
+        s.append("let dsa = abs(v(xm.sat0) - v(xm.sab0))\n")
         s.append(f"meas tran tres_{tag} when dsa=lvl rise=1 from={t0:.4g} to={t1:.4g}\n")
         s.append(f"if tsae_{tag} > 0 and tres_{tag} > tsae_{tag}\n"
                  f"  let sa_resolve_{tag}_ns = (tres_{tag} - tsae_{tag})*1e9\n"
@@ -386,6 +385,9 @@ T_WLEN_ON = 0.5e-9        # WLEN rises 0.3 ns after PRE began to fall (never ove
 T_WLEN_RD_OFF = 7.5e-9    # a read's WLEN ends here at the latest (SE ends it first)
 T_WL_WRITE = 2.0e-9       # a write's WLEN pulse: the 2 ns the write row allows after the word line
 T_WEN_OFF = T_WLEN_ON + T_WL_WRITE + 0.5e-9   # WEN outlasts the word line's fall
+T_WA_ON = T_PRE_OFF       # a write's half-rail switch (WAT or WAB) on with the access, before the word line
+T_WA_OFF = 2.8e-9         # and off (the rails return) about 0.8 ns after the word line's rise at ss, with
+                          # the word line still up
 T_PRE_ON = 8.0e-9         # PRE rises: the cycle ends (ISO back on, SAE off, the replica line recharges)
 T_SETUP = 1.5e-9          # address, data and RD change 1.5 ns before the edge, after the last access ended
 
@@ -405,7 +407,8 @@ class ColSeq(Seq):
     def inputs(self):
         """Steps (time, level) of each bench source; levels are 0/1 of VDD or of VPP (marked)."""
         T = self.T
-        sig = {n: [] for n in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "PRE", "WR")}
+        sig = {n: [] for n in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "PRE", "WR",
+                               "WAT", "WAB")}
         sig["WLENB"].append((0.2e-9, 1))      # idle levels, set during the supply ramp
         sig["PRE"].append((0.2e-9, 1))
         for k, op in enumerate(self.ops):
@@ -425,15 +428,17 @@ class ColSeq(Seq):
             if op[0] == "w":
                 sig["WEN"] += [(t0 + T_WLEN_ON, 1), (t0 + T_WEN_OFF, 0)]
                 sig["WR"] += [(t0 + T_PRE_OFF, 1), (t0 + T_PRE_ON, 0)]
+                sig["WAT" if row < 8 else "WAB"] += [(t0 + T_WA_ON, 1), (t0 + T_WA_OFF, 0)]
         return sig
 
 
 def col_harness(seq, title):
     s = [f"{title}\n", GEN, seq.about]
-    s.append(f"""* One column (rk_slice1: the macro's row decoder and replica, 8 + 8 cells, the column periphery),
-* no controller: the bench drives its control lines with fixed times in each 10 ns cycle (PRE off at
-* +{T_PRE_OFF*1e9:.1f} ns, WLEN at +{T_WLEN_ON*1e9:.1f} ns, a write's WLEN pulse {T_WL_WRITE*1e9:.1f} ns, WEN until +{T_WEN_OFF*1e9:.1f} ns, PRE back at
-* +{T_PRE_ON*1e9:.1f} ns; address and data {T_SETUP*1e9:.1f} ns before the edge); the replica's SE ends a read's WLEN,
+    s.append(f"""* One column (rk_slice1: one rk_slice with its data latch and output stage, the macro's row decoder,
+* replica and two rail switches), no controller: the bench drives its control lines with fixed times
+* in each 10 ns cycle (PRE off at +{T_PRE_OFF*1e9:.1f} ns, WLEN at +{T_WLEN_ON*1e9:.1f} ns, a write's WLEN pulse {T_WL_WRITE*1e9:.1f} ns, WEN until
+* +{T_WEN_OFF*1e9:.1f} ns, the written half's rail switch from +{T_WA_ON*1e9:.1f} to +{T_WA_OFF*1e9:.1f} ns, PRE back at +{T_PRE_ON*1e9:.1f} ns; address and
+* data {T_SETUP*1e9:.1f} ns before the edge); the replica's SE ends a read's WLEN,
 * and (gated by the access, ACT) turns ISO off and raises SAE through kit gates until PRE rises.
 """)
     s.append(SUPPLIES_TEXT)
@@ -443,6 +448,10 @@ def col_harness(seq, title):
     for p in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT"):
         s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")
         s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_1\n")
+    s.append("* the rail switches' inputs (about 40 fF of gate each, and their wire) through kit buf_4\n")
+    for p in ("WAT", "WAB"):
+        s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")
+        s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_4\n")
     for p in ("PRE", "WR"):
         s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p], '{vpp}')})\n")
         s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vppb 0 sg13g2_buf_2\n")
@@ -458,9 +467,8 @@ Xbuf_sae SAE SEA vppb 0 sg13g2_buf_2
 Vtsel TSEL 0 0
 Vole OLE 0 0
 Cq0 Q0 0 10f
-.include $ROOT/cells/rk_column.spice
 .include $ROOT/cells/rk_slice1.spice
-Xm LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE SE Q0 VDD VDH VSL VPP VHALF 0 rk_slice1
+Xm LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB SE Q0 VDD VDH VSL VPP VHALF 0 rk_slice1
 .option method=gear reltol=1e-3 klu
 """)
     return s
@@ -470,14 +478,14 @@ def split_deck():
     """Bit-line split at SE for a read of 1 (row 0, top half) and of 0 (row 8, bottom half)."""
     seq = ColSeq("split")
     s = col_harness(seq, "Bit-line split at sense enable, one column, both values")
-    s.append(tran(seq, SAVE_SUPPLIES + ["v(se)", "v(xm.blt)", "v(xm.blb)", "v(xm.wl0)", "v(xm.wl8)"]))
+    s.append(tran(seq, SAVE_SUPPLIES + ["v(se)", "v(xm.xs0.blt)", "v(xm.xs0.blb)", "v(xm.wl0)", "v(xm.wl8)"]))
     s.append(".control\nrun\n" + completed(seq.end()) + "let vh = v(vdd)[length(v(vdd))-1]/2\n"
              "let wlh = v(vpp)[length(v(vpp))-1]/2\n")
-    for tag, k, sel, ref, wl in (("read1", 2, "blt", "blb", "wl0"), ("read0", 3, "blb", "blt", "wl8")):
+    for tag, k, sel, ref, wl in (("read1", 2, "xs0.blt", "xs0.blb", "wl0"), ("read0", 3, "xs0.blb", "xs0.blt", "wl8")):
         t0, t1 = seq.edge(k), seq.edge(k + 1)
         # R15: both lines just before the word line rises (WLEN rises at +0.5 ns)
-        s.append(f"meas tran bt_{tag} find v(xm.blt) at={t0 + T_WLEN_ON:.4g}\n")
-        s.append(f"meas tran bb_{tag} find v(xm.blb) at={t0 + T_WLEN_ON:.4g}\n")
+        s.append(f"meas tran bt_{tag} find v(xm.xs0.blt) at={t0 + T_WLEN_ON:.4g}\n")
+        s.append(f"meas tran bb_{tag} find v(xm.xs0.blb) at={t0 + T_WLEN_ON:.4g}\n")
         s.append(f"let bt_{tag}_mv = bt_{tag}*1e3\nlet bb_{tag}_mv = bb_{tag}*1e3\n"
                  f'echo "blt_before_wl_{tag}_mv = $&bt_{tag}_mv"\necho "blb_before_wl_{tag}_mv = $&bb_{tag}_mv"\n')
         s.append(f"meas tran twl_{tag} when v(xm.{wl})=wlh rise=1 from={t0:.4g} to={t1:.4g}\n")
@@ -505,15 +513,15 @@ def disturb_deck():
     s = col_harness(seq, "Read disturb, one column, both stored values, VM from a DC sweep")
     s.append("""* probes for the DC sweep of each read cell's I2: open (1 Tohm) in the transient, 1 ohm in the sweep
 Vprobe vprobe 0 DC 0.5
-Rp1 vprobe xm.xc0.n1 1e12
-Rp0 vprobe xm.xc8.n1 1e12
+Rp1 vprobe xm.xs0.xc0.n1 1e12
+Rp0 vprobe xm.xs0.xc8.n1 1e12
 """)
     s.append(tran(seq, SAVE_SUPPLIES + [f"v({n})" for n in VNODE.values()]
-                  + ["v(xm.xc0.n1)", "v(xm.xc8.n1)", "v(xm.xc0.n2)", "v(xm.xc8.n2)"]))
+                  + ["v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)", "v(xm.xs0.xc0.n2)", "v(xm.xs0.xc8.n2)"]))
     s.append(".control\nrun\n" + completed(seq.end()) + "let vh = v(vdd)[length(v(vdd))-1]/2\n")
     k1, k0 = 2, 3
-    s.append(f"meas tran n1min min v(xm.xc0.n1) from={seq.edge(k1):.4g} to={seq.edge(k1 + 1):.4g}\n")
-    s.append(f"meas tran n0max max v(xm.xc8.n1) from={seq.edge(k0):.4g} to={seq.edge(k0 + 1):.4g}\n")
+    s.append(f"meas tran n1min min v(xm.xs0.xc0.n1) from={seq.edge(k1):.4g} to={seq.edge(k1 + 1):.4g}\n")
+    s.append(f"meas tran n0max max v(xm.xs0.xc8.n1) from={seq.edge(k0):.4g} to={seq.edge(k0 + 1):.4g}\n")
     s.append("""let vdh_ = v(vdh)[length(v(vdh))-1]
 let vsl_ = v(vsl)[length(v(vsl))-1]
 let mid = (vdh_ + vsl_)/2
@@ -535,12 +543,12 @@ set n1min_v = "$&n1min"
 set n0max_v = "$&n0max"
 alter rp1 = 1
 dc vprobe 0.1 1.2 0.002
-meas dc vm1 when v(xm.xc0.n2)=$midv fall=1
+meas dc vm1 when v(xm.xs0.xc0.n2)=$midv fall=1
 set vm1_v = "$&vm1"
 alter rp1 = 1e12
 alter rp0 = 1
 dc vprobe 0.1 1.2 0.002
-meas dc vm0 when v(xm.xc8.n2)=$midv fall=1
+meas dc vm0 when v(xm.xs0.xc8.n2)=$midv fall=1
 set vm0_v = "$&vm0"
 let m_read1 = ($n1min_v - $vm1_v)*1e3
 let m_read0 = ($vm0_v - $n0max_v)*1e3
@@ -560,7 +568,7 @@ def write_deck():
     """Write time: WL rise to N1 past 90% of its VSL-to-VDH swing, writing 1 (row 0) and 0 (row 8)."""
     seq = ColSeq("write")
     s = col_harness(seq, "Write time t90, one column, both values, and the word-line pulse")
-    s.append(tran(seq, SAVE_SUPPLIES + ["v(xm.wl0)", "v(xm.wl8)", "v(xm.xc0.n1)", "v(xm.xc8.n1)"]))
+    s.append(tran(seq, SAVE_SUPPLIES + ["v(xm.wl0)", "v(xm.wl8)", "v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)"]))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append("""let vdh_ = v(vdh)[length(v(vdh))-1]
 let vsl_ = v(vsl)[length(v(vsl))-1]
@@ -569,8 +577,8 @@ let hi90 = vsl_ + 0.9*(vdh_ - vsl_)
 let lo90 = vsl_ + 0.1*(vdh_ - vsl_)
 let wlh = vpp_/2
 """)
-    for tag, k, wl, node, lvl, edge in (("write1", 2, "wl0", "xm.xc0.n1", "hi90", "rise"),
-                                        ("write0", 3, "wl8", "xm.xc8.n1", "lo90", "fall")):
+    for tag, k, wl, node, lvl, edge in (("write1", 2, "wl0", "xm.xs0.xc0.n1", "hi90", "rise"),
+                                        ("write0", 3, "wl8", "xm.xs0.xc8.n1", "lo90", "fall")):
         # the word line's rise is searched in its own cycle; its fall and the node's 90% point up to
         # the end of the next cycle (the next write is to the other half), so that a node that is
         # slow to settle still prints its figure (and fails the 2 ns limit plainly).
