@@ -29,12 +29,15 @@ test:
 main: gen
 	$(SIGNOFF) sim signoff/rakel.toml function --corner $(CORNER)
 
-# any bench at one corner: make bench BENCH=read CORNER=ss
+# any bench at one corner: make bench BENCH=read CORNER=ss (CONFIG=slice for the slice's bench)
+CONFIG ?= rakel
 bench: gen
-	$(SIGNOFF) sim signoff/rakel.toml $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
 
+# the macro, then the column slice alone (signoff/slice.toml)
 signoff: gen
 	$(SIGNOFF) run signoff/rakel.toml
+	$(SIGNOFF) run signoff/slice.toml
 
 pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"

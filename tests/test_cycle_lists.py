@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "gen"))
 import gen_benches as g  # noqa: E402
 
-NAMES = ["function", "pattern", "read", "hold", "power", "split", "disturb", "write"]
+NAMES = ["function", "pattern", "read", "hold", "power", "split", "disturb", "write", "slicerw"]
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -41,3 +41,14 @@ def test_missing_list_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(g, "CYCLES", str(tmp_path))
     with pytest.raises(FileNotFoundError):
         g.cycle_list("absent")
+
+
+def test_slicerw_list_writes_and_reads_both_values_in_both_halves():
+    ops = g.cycle_list("slicerw")
+    mem, seen = {}, set()
+    for op in ops:
+        if op[0] == "w":
+            mem[op[1]] = op[2]
+        elif op[0] == "r":
+            seen.add((op[1] >= 8, mem[op[1]]))
+    assert seen == {(False, 0), (False, 1), (True, 0), (True, 1)}

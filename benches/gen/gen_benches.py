@@ -598,6 +598,105 @@ let wlh = vpp_/2
     return "".join(s)
 
 
+# ---- The slice bench (signoff/slice.toml): the column slice rk_slice alone ----
+# The bench drives every control line of the slice through real drivers: kit buffers at VDD for WEN,
+# DL, A3 and the rail switches' WA; kit buffers on a bench VPP supply for PRE, ISO, SAE and the two
+# word lines used (the other fourteen are held at 0). The write pull-ups' supply VDW comes from the
+# macro's header rk_wdhdr, the half rails from one rk_railsw per half. No replica: SE is a fixed time.
+T_SE = 2.3e-9             # a read's SE (ISO off, SAE on, word line off): 1.8 ns after the word line's source
+
+
+def slicerw_inputs(seq):
+    """Steps (time, level) of each source of the slice bench; PRE, ISO, SAE, WL* at VPP."""
+    rows = sorted({op[1] for op in seq.ops})
+    names = ["WEN", "DL", "A3", "WAT", "WAB", "PRE", "ISO", "SAE"] + [f"WL{r}" for r in rows]
+    sig = {n: [] for n in names}
+    sig["PRE"].append((0.2e-9, 1))
+    sig["ISO"].append((0.2e-9, 1))
+    for k, op in enumerate(seq.ops):
+        t0 = seq.edge(k)
+        ts = max(t0 - T_SETUP, 1.5e-9)
+        row = op[1]
+        sig["A3"].append((ts, 1 if row >= 8 else 0))
+        if op[0] == "w":
+            sig["DL"].append((ts, op[2]))
+        sig["PRE"] += [(t0 + T_PRE_OFF, 0), (t0 + T_PRE_ON, 1)]
+        if op[0] == "w":
+            sig[f"WL{row}"] += [(t0 + T_WLEN_ON, 1), (t0 + T_WLEN_ON + T_WL_WRITE, 0)]
+            sig["WEN"] += [(t0 + T_WLEN_ON, 1), (t0 + T_WEN_OFF, 0)]
+            sig["ISO"] += [(t0 + T_PRE_OFF, 0), (t0 + T_PRE_ON, 1)]
+            sig["WAT" if row < 8 else "WAB"] += [(t0 + T_WA_ON, 1), (t0 + T_WA_OFF, 0)]
+        else:
+            sig[f"WL{row}"] += [(t0 + T_WLEN_ON, 1), (t0 + T_SE, 0)]
+            sig["ISO"] += [(t0 + T_SE, 0), (t0 + T_PRE_ON, 1)]
+            sig["SAE"] += [(t0 + T_SE, 1), (t0 + T_PRE_ON, 0)]
+    return sig
+
+
+def slicerw_deck():
+    """The slice alone writes and reads 0 and 1 in a cell of each half; errors = reads that differ."""
+    seq = ColSeq("slicerw")
+    s = [f"Column slice alone: write and read of 0 and 1 in each half, 100 MHz timing\n", GEN, seq.about]
+    s.append(f"""* The column slice rk_slice alone, at every corner on its own supply. Each 10 ns cycle: PRE off at
+* +{T_PRE_OFF*1e9:.1f} ns, the word line's source at +{T_WLEN_ON*1e9:.1f} ns; a write holds it {T_WL_WRITE*1e9:.1f} ns with WEN until +{T_WEN_OFF*1e9:.1f} ns and the
+* written half's rail switch from +{T_WA_ON*1e9:.1f} to +{T_WA_OFF*1e9:.1f} ns; a read ends its word line, turns ISO off and starts
+* SAE at +{T_SE*1e9:.1f} ns (a fixed SE: the slice has no replica); PRE back, SAE off at +{T_PRE_ON*1e9:.1f} ns. DL and A3 change
+* {T_SETUP*1e9:.1f} ns before the edge. A read is right when the selected half's latch node (SAT for the top
+* half, SAB for the bottom) is above the other by at least half of VDD at +{T_PRE_ON*1e9 - 0.5:.1f} ns, the right way.
+""")
+    s.append(SUPPLIES_TEXT)
+    s.append(f"* bench VPP supply of the VPP-level drivers (PRE, ISO, SAE, word lines)\nVPBs vppb 0 {ramp('vpp')}\n")
+    sig = slicerw_inputs(seq)
+    s.append("* --- bench drivers: PWL sources through kit buffers ---\n")
+    for p in ("WEN", "DL", "A3"):
+        s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")
+        s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_1\n")
+    s.append("* the rail switches' inputs (about 40 fF of gate each) through kit buf_4\n")
+    for p in ("WAT", "WAB"):
+        s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")
+        s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_4\n")
+    s.append("* VPP-level lines through kit buffers on the bench VPP supply\n")
+    wl_used = [n for n in sig if n.startswith("WL")]
+    for p in ["PRE", "ISO", "SAE"] + wl_used:
+        s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p], '{vpp}')})\n")
+        s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vppb 0 sg13g2_buf_2\n")
+    s.append("* the other word lines held at 0\n")
+    for i in range(16):
+        if f"WL{i}" not in wl_used:
+            s.append(f"Vwl{i} WL{i} 0 0\n")
+    wls = " ".join(f"WL{i}" for i in range(16))
+    s.append(f"""* the macro's write header (VDW) and one rail switch per half
+Xwdhdr WEN VDW VDD VPP 0 rk_wdhdr
+XrswT WAT VDHT VSLT VDD VDH VSL VPP 0 rk_railsw
+XrswB WAB VDHB VSLB VDD VDH VSL VPP 0 rk_railsw
+* the latch nodes carry their wire to the output stage and its input (estimate)
+Csat SAT 0 3f
+Csab SAB 0 3f
+Xs {wls} VDHT VSLT VDHB VSLB PRE ISO SAE WEN DL A3 SAT SAB VDW VDD VPP VHALF 0 rk_slice
+.option method=gear reltol=1e-3 klu
+""")
+    s.append(tran(seq, SAVE_SUPPLIES + ["v(sat)", "v(sab)"]))
+    s.append(".control\nrun\n" + completed(seq.end()))
+    s.append("let vdd_ = v(vdd)[length(v(vdd))-1]\nlet errors = 0\n")
+    mem = {}
+    for k, op in enumerate(seq.ops):
+        if op[0] == "w":
+            mem[op[1]] = op[2]
+            continue
+        row = op[1]
+        tag = f"r{k}_row{row}"
+        sel, ref = ("sat", "sab") if row < 8 else ("sab", "sat")
+        t = seq.edge(k) + T_PRE_ON - 0.5e-9
+        want = mem[row]
+        s.append(f"meas tran vs_{tag} find v({sel}) at={t:.4g}\nmeas tran vr_{tag} find v({ref}) at={t:.4g}\n")
+        s.append(f"let d_{tag} = vs_{tag} - vr_{tag}\n")
+        good = f"d_{tag} > vdd_/2" if want else f"d_{tag} < -vdd_/2"
+        s.append(f"if {good}\n  let ok_{tag} = 1\nelse\n  let ok_{tag} = 0\n  let errors = errors + 1\nend\n"
+                 f"let dmv_{tag} = d_{tag}*1e3\necho \"latch_{tag}_want{want}_mv = $&dmv_{tag}\"\n")
+    s.append('echo "errors = $&errors"\n.endc\n.end\n')
+    return "".join(s)
+
+
 def main():
     decks = {
         "read.sp": read_deck(),
@@ -609,6 +708,7 @@ def main():
         "function.sp": function_deck(10e-9, "function", "Every word written with its own data and read back, 100 MHz"),
         "speed200.sp": function_deck(5e-9, "speed200", "Every word written with its own data and read back, 200 MHz"),
         "pattern.sp": pattern_deck(),
+        "slicerw.sp": slicerw_deck(),
     }
     for name, text in decks.items():
         with open(os.path.join(BENCHES, name), "w") as f:
