@@ -1,50 +1,59 @@
 * rk_ctrl: input latches and the self-timed access cycle of the Rakel-Halfline macro (hand-written).
-* Second cut, in the macro (it replaced the first cut, a script-typed netlist); status and figures in docs/blocks/rk_ctrl.md.
+* Third cut (short control path, fast sense start, lean idle); status and figures in docs/blocks/rk_ctrl.md.
 * Ports: CLK ME WE A0 A1 A2 A3 TSE SE (in, VDD level); AL0..AL3 TSEL (latched address and test pin,
 * VDD); WLEN (VDD); PRE ISO SAE (VPP); WEN OLE (VDD); WAT WAB (write assist, VDD); LCK (VDD);
 * RWL (in, VPP level: rk_rowdec's replica word line, the same net that drives rk_replica); VDD VPP VSS.
 * Why RWL is a port: the write's word-line pulse and assist window are timed from the word line
-* itself (RWL rises within 50 ps of a WL), not from a VDD delay chain started at PRE; the long-L
-* chain that did it slowed about twice from tt to ss, far more than the cell's flip, and held
-* the word line 4.4-4.6 ns at ss. A port keeps the decoder's copy of a row's path the one reference.
+* itself (RWL rises within 50 ps of a WL), not from a VDD delay chain started at PRE.
 *
 * Cycle (edges named as in docs/blocks/rk_ctrl.md):
 *  idle  CLK low, ACT = 0: LCK = 0, the seven input latches (rk_dlat) are open; PRE = ISO = VPP,
-*        WLEN = SAE = WEN = OLE = WAT = WAB = 0.
-*  start CLK rises with EN = MEL and not DONE (settled while CLK is low): SETB = NAND2(CLK, EN)
-*        falls, the access latch ACT rises (stage 2) and pulls PRE down through a VDD-gated nMOS
-*        stack (R12). WLEN = NOR(PRE, WLB), whose series pMOS has its gate on PRE itself: WLEN rises
-*        only once PRE is sensed low (stage 3). PRE and WLEN cannot overlap (one sensed edge).
-*        ACT latched (ACTN low) sets DONE, which ends the SETB pulse: SETB is high long before the
-*        access ends, so the end resets ACT directly. LCK = CLK or ACT (NOR of ACT itself, then a
-*        driver) closes the latches at the edge and keeps them closed to the access's end.
-*  read  SE rises: ISO falls (VPP NOR) and SAEB_H falls, SAE rises (VPP inverter), both straight from
-*        SE in parallel; WLEN falls (WLOK). SAE sensed (SAS), one short delay pair: OLE rises; one
-*        more short pair and two inverters: ENDR, OLE falls (Q latched); ENDR pulls ACT down
-*        directly: SAE falls, ISO and PRE rise.
-*  write ISO falls with ACTW; WEN rises once PRE is sensed low (PRESL). WAT or WAB (by AL3) rises
-*        from ACT (before the word line). The write timer node WX (held at VDD outside a write) is
-*        discharged from RWL's rise by one nMOS whose gate is RWL at VPP; WX's fall ends WAT/WAB
-*        (two gates) and, through WEND, WLOK, WLB and WLEN, the word line (four gates and the
-*        decoder): the rails return with the word line still up. WREND = WEND, RWL low (the word
-*        line is down) and ACTW: WEN falls and ACT is pulled down directly; PRE and ISO rise.
-*  DONE  set once ACT is latched, cleared while CLK is low and ACT is low: one access per CLK edge.
-*  no-op CLK rises with MEL = 0: RSTB resets ACT whatever its state (also the power-up reset).
-* Leakage: VPP lines pulled low by stacked nMOS, VPP pull-ups that idle off stacked; the delay pairs
-*  are minimum inverters.
+*        WLEN = SAE = WEN = OLE = WAT = WAB = 0, WLB = 0. EN = MEL and not DONE is settled while CLK
+*        is low. CLK itself drives only PRE's stack, one inverter and the no-op reset (its pin is a kit
+*        buf_1's); CLKD (CLK through two inverters) drives the ME latch, SETB, LCK and DONE.
+*  start CLK rises with EN = 1: PRE falls at once through an nMOS stack gated by CLK and EN (stage 1,
+*        R12: VDD gate drive on a VPP line). WLEN = NOR(PRE, WLB) has its series pMOS gated by PRE
+*        itself, so WLEN rises only once PRE is sensed low (stage 2): one sensed edge; PRE is below
+*        5 mV when RWL reaches 10%. In parallel SETB = NAND(CLKD, EN) sets the access latch ACT,
+*        which holds PRE down after CLK falls; ACT latched sets DONE, which takes EN (and PRE's CLK
+*        branch) away: one access an edge. LCK = CLKD or ACT closes the latches to the access's end.
+*        PRESL (PRE sensed low, with WLEN) starts WEN, WAT/WAB, the read split and the write timer.
+*  read  SE rises: SAEB_H falls (VPP NAND of SE and RDACT), SAE rises (VPP inverter), ISO falls
+*        from SAE (1.2 V of gate drive), so SE carries one stack only. SAS (SAEB_H sensed low) and
+*        NAND(SAS, ENDRB) give OLE through its driver: SAE -> OLE near the sense amplifier's
+*        resolve. ENDRB, SAS through a pair whose rise is slow, ends OLE (its width: rk_dout's
+*        OLE -> Q); ENDR pulls ACT down directly: PRE rises, RDACT falls, SAE falls, ISO rises.
+*  write ISO falls with ACTW (ACT and WE). WAT or WAB (by AL3, SELT/SELB settled before the edge)
+*        rises from PRESL (with the word line). The write timer node WX (held at VDD while PRE is
+*        high) is discharged from RWL's rise by one nMOS whose gate is RWL at VPP (enabled by WE
+*        latched); WEND (WX sensed) ends WAT/WAB in three gates and, delayed by one slow pair
+*        (WENDD), the word line through WLOK, WLB and WLEN: the rails are back with it still up.
+*        WREND = WEND, RWL low (the word line is down) and ACTW: WEN falls and ACT is pulled down
+*        directly; PRE and ISO rise.
+*  DONE  set once ACT is latched, cleared while CLK is low and ACT is low.
+*  no-op CLK rises with MEL = 0: a two-nMOS stack (CLK, MELB) pulls ACT down whatever its state
+*        (also the power-up reset); EN = 0 keeps PRE's CLK branch off. After the supply ramp a
+*        small always-on sink and the high trip of ACT's feedback inverter leave ACT at 0, so no
+*        access runs before the first edge (ctrl_powerup).
+* Leakage (idle, ff 0.85 V 85 C; kit survey at W = 1 um: an off nMOS 1.4 nA/um at L 0.13 and 4.1 at
+*  L 0.2, an off pMOS 3.0 nA/um at L 0.13, 0.9 at L 0.2, 0.44 at L 0.35; drive at ss 0 C 0.75 V:
+*  nMOS 41 uA/um at L 0.13 and 58 at L 0.2, pMOS 24 uA/um at L 0.13 and 18.5 at L 0.2): pMOS that
+*  idle off have L 0.2 or more where their edge allows; nMOS stay at L 0.13 where they idle off
+*  (longer leaks more) and are narrow or stacked; L 0.2 nMOS only on timed inputs in a stack
+*  (CLK, SE). VPP lines pulled low by stacked nMOS, VPP pull-ups that idle off stacked.
 *
-* --- named gates of this block (own devices; kit cells sg13g2_* are used at VDD where they fit) ---
-* rkc_inv: VDD inverter, sizes per instance
-.subckt rkc_inv A Y VDD VSS wn=0.3u wp=0.6u
-XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down, size per instance
-XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up, size per instance
+* --- named gates of this block (own devices) ---
+* rkc_inv: VDD inverter, sizes per instance; lp: the pMOS length (0.2 where it idles off)
+.subckt rkc_inv A Y VDD VSS wn=0.3u wp=0.6u lp=0.13u ngn=1 ngp=1
+XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}  $ pull-down, size per instance
+XP Y A VDD VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ pull-up, size per instance
 .ends rkc_inv
 * rkc_nand2: VDD NAND2; A's pMOS sized apart (the input whose fall must be fast)
-.subckt rkc_nand2 A B Y VDD VSS wn=0.6u wpa=0.6u wpb=0.3u
+.subckt rkc_nand2 A B Y VDD VSS wn=0.6u wpa=0.6u wpb=0.3u lp=0.13u
 XNA Y A nn VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ stack device, A
 XNB nn B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ stack device, B
-XPA Y A VDD VDD sg13_lv_pmos w={wpa} l=0.13u ng=1  $ pull-up on A
-XPB Y B VDD VDD sg13_lv_pmos w={wpb} l=0.13u ng=1  $ pull-up on B
+XPA Y A VDD VDD sg13_lv_pmos w={wpa} l={lp} ng=1  $ pull-up on A
+XPB Y B VDD VDD sg13_lv_pmos w={wpb} l={lp} ng=1  $ pull-up on B
 .ends rkc_nand2
 * rkc_nand3: VDD NAND3, A next to the output (the late, timing input)
 .subckt rkc_nand3 A B C Y VDD VSS wn=0.9u wp=0.3u
@@ -55,45 +64,79 @@ XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on A
 XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on B
 XPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on C
 .ends rkc_nand3
-* rkc_nor2p: WLEN = NOR(P, B); P is a VPP-level line (PRE): the pMOS on P is off (gate above its
-* source) while P is high and conducts only once P is below VDD - |Vtp|: the sensed edge
-.subckt rkc_nor2p P B Y VDD VSS wn=0.6u wp=2u
-XPP np P VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pMOS on PRE, at the rail
-XPB Y B np VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pMOS on B (already low when PRE falls)
-XNP Y P VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ holds Y low while PRE is high
-XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pulls Y low when B rises (end of the word line)
+* rkc_nor2: VDD NOR2, the rising output timed (series pMOS wide)
+.subckt rkc_nor2 A B Y VDD VSS wn=0.6u wp=2u lp=0.13u
+XPB pb B VDD VDD sg13_lv_pmos w={wp} l={lp} ng=1  $ series pull-up, B (the level) at the rail
+XPA Y A pb VDD sg13_lv_pmos w={wp} l={lp} ng=1  $ series pull-up, A (the edge) at the output
+XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on A
+XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on B
+.ends rkc_nor2
+* rkc_nor3: VDD NOR3 whose rising output is timed: three series pMOS
+.subckt rkc_nor3 A B C Y VDD VSS wn=0.6u wp=2u
+XPC pc C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up, C at the rail
+XPB pb B pc VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up, B
+XPA Y A pb VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up, A (the late input) at the output
+XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on A
+XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on B
+XNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on C
+.ends rkc_nor3
+* rkc_a21oi: Y = NOT(A.B + C), small (WLOK: SE.read or WEND ends the word line)
+.subckt rkc_a21oi A B C Y VDD VSS wn=0.5u wp=1u wpa=1u
+XNA Y A na VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ A.B term, A (SE) at the output
+XNB na B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ A.B term
+XNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ C term
+XPA p1 A VDD VDD sg13_lv_pmos w={wpa} l=0.13u ng=1  $ pull-up on A, parallel with B's
+XPB p1 B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on B (on in idle: no leakage role)
+XPC Y C p1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up on C (on in idle)
+.ends rkc_a21oi
+* rkc_nor2p: Y = NOR(P, B) where P is a VPP-level line (PRE, SAEB_H): the pMOS on P is off (gate above
+* its source) while P is high and conducts only once P is below VDD - |Vtp|: the sensed edge
+.subckt rkc_nor2p P B Y VDD VSS wn=0.3u wnb=0.6u wp=2u
+XPP np P VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pMOS on P, at the rail (idle off, gate at VPP: no leakage)
+XPB Y B np VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pMOS on B (already low when P falls)
+XNP Y P VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ holds Y low while P is high; narrow, so it fights the sensed rise little
+XNB Y B VSS VSS sg13_lv_nmos w={wnb} l=0.13u ng=1  $ pulls Y low when B rises (the end)
 .ends rkc_nor2p
-* rkc_dly2: delay pair that delays a rising input and passes a falling one within two short stages
-* (a timing chain that flushes at once when its access ends): stage 1's nMOS and stage 2's pMOS are long
-.subckt rkc_dly2 A Y VDD VSS l=0.5u
-XN1 m A VSS VSS sg13_lv_nmos w=0.15u l={l} ng=1  $ long, minimum width: the slow edge (A rising)
-XP1 m A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ short: A falling passes fast
-XN2 Y m VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ short: the fast edge (Y falling)
-XP2 Y m VDD VDD sg13_lv_pmos w=0.3u l={l} ng=1  $ long: the slow edge (Y rising)
-.ends rkc_dly2
-* rkc_hinv: VPP line driver with a VDD-level input (PRE): nMOS stack pulls the line down with VDD
-* gate drive (R12); the pMOS from VPP sees only VPP - VDD with A high (nearly off, a small current
-* during the access only) and the full VPP with A low (idle): no shifter on the path
-.subckt rkc_hinv A Y VPP VSS wn=2u wp=2u
-XP Y A VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ pull-up, on in idle
-XN1 Y A nn VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ pull-down, stacked: 1.2 V across it in idle
-XN2 nn A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ second of the stack
-.ends rkc_hinv
+* rkc_nor3p: Y = NOR(P, B, H), rkc_nor2p with a third series pMOS on H, a level that is low before the
+* edge in a read (no cost there but the series device) and falls in a write once WEN is up
+.subckt rkc_nor3p P B H Y VDD VSS wn=0.3u wnb=0.6u wnh=0.3u wp=2u
+XPP np P VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pMOS on P, at the rail (idle off, gate at VPP: no leakage)
+XPH nh H np VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pMOS on H (on before the edge in a read)
+XPB Y B nh VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pMOS on B (already low when P falls)
+XNP Y P VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ holds Y low while P is high; narrow, so it fights the sensed rise little
+XNB Y B VSS VSS sg13_lv_nmos w={wnb} l=0.13u ng=1  $ pulls Y low when B rises (the end)
+XNH Y H VSS VSS sg13_lv_nmos w={wnh} l=0.13u ng=1  $ holds Y low in a write until WEN is up
+.ends rkc_nor3p
+* rkc_hpre: PRE = NOT(C.E + A) at VPP with VDD-level inputs: the CLK branch (C = CLK, E = EN, settled
+* before the edge) starts the fall, the ACT branch holds PRE down for the rest of the access.
+* Pull-up: A's pMOS at the rail in series with C's and E's in parallel; with an input at VDD a pMOS
+* from VPP sees only VPP - VDD (nearly off): a small current while PRE is low, none in idle.
+.subckt rkc_hpre C E A Y VPP VSS wnc=6u wne=10u wna=2u wpa=4u wpe=4u
+XNC Y C n1 VSS sg13_lv_nmos w={wnc} l=0.2u ng=4  $ CLK, at the output: n1 sits at VSS (EN on), so it has CLK's whole gate drive from the first instant
+*   (with EN on top, n1 idled at 0.4-0.5 V and the EN device started nearly off: 0.1 ns lost at ss); L 0.2: a lower threshold and
+*   40% more current at 0.75 V of gate (kit survey), so it conducts earlier on CLK's slow rise
+XNE n1 E VSS VSS sg13_lv_nmos w={wne} l=0.13u ng=4  $ EN, a level (on before the edge), at the rail; wide, it loads no timing input
+XNA1 Y A na VSS sg13_lv_nmos w={wna} l=0.13u ng=1  $ ACT stack: holds PRE low after the CLK branch lets go
+XNA2 na A VSS VSS sg13_lv_nmos w={wna} l=0.13u ng=1  $ second of the stack (1.2 V across it in idle)
+XPA pa A VPP VPP sg13_lv_pmos w={wpa} l=0.13u ng=2  $ pull-up on ACT, at the rail: PRE's return at the access's end
+XPE Y E pa VPP sg13_lv_pmos w={wpe} l=0.13u ng=2  $ pull-up on EN (EN is low at the end: DONE)
+XPC Y C pa VPP sg13_lv_pmos w=1u l=0.13u ng=1  $ pull-up on CLK: holds PRE in idle with EN high (ME = 1), and returns it when an access ends after CLK has fallen (EN is high again then)
+.ends rkc_hpre
 * rkc_hnand2: VPP NAND2 with VDD-level inputs (SAEB_H): parallel pMOS from VPP, nMOS stack
-.subckt rkc_hnand2 A B Y VPP VSS wn=2u wp=0.6u
+.subckt rkc_hnand2 A B Y VPP VSS wn=2u wnb=2u wp=0.6u la=0.13u
 XPA Y A VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on A, on in idle
 XPB Y B VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on B
-XNA Y A nn VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ stack device, A = SE (the edge), at the output
-XNB nn B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ stack device, B (a level)
+XNA Y A nn VSS sg13_lv_nmos w={wn} l={la} ng=2  $ stack device, A = SE (the edge), at the output
+XNB nn B VSS VSS sg13_lv_nmos w={wnb} l=0.13u ng=2  $ stack device, B (a level): wider, it loads no timing input
 .ends rkc_hnand2
-* rkc_hiso: ISO = NOT(A.B + W) at VPP with VDD-level inputs: W's pMOS in series with A's and B's in
-* parallel; the A.B and W pull-downs in parallel, W's stacked (both idle off with 1.2 V across)
-.subckt rkc_hiso A B W Y VPP VSS wn=2u wnw=1u wp=2u
-XPW Y W pw VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pull-up on W
-XPA pw A VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ pull-up on A
-XPB pw B VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ pull-up on B
-XNA Y A na VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ A = SE, at the output
-XNB na B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ B (a level)
+* rkc_hiso: ISO = NOT(S + W) at VPP; S = SAE (VPP level: its pMOS is fully off while SAE is up, its
+* nMOS has 1.2 V of drive), W = ACTW (VDD level: its pMOS from VPP is nearly off while W is up, a small
+* current during a write only). Both pull-downs stacked (idle off with 1.2 V across them).
+.subckt rkc_hiso S W Y VPP VSS wn=2u wnw=1u wp=2u
+XPW pw W VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pull-up on W, at the rail
+XPS Y S pw VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pull-up on S: ISO's return at the access's end
+XNS1 Y S ns VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ S = SAE, at the output: the read's ISO fall
+XNS2 ns S VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ second of the stack
 XNW1 Y W nw VSS sg13_lv_nmos w={wnw} l=0.13u ng=1  $ W stack (the write's ISO fall is not critical)
 XNW2 nw W VSS VSS sg13_lv_nmos w={wnw} l=0.13u ng=1  $ second of the stack
 .ends rkc_hiso
@@ -103,128 +146,90 @@ XP1 Y A np VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ pull-up, stacked (idle off wi
 XP2 np A VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ second of the stack
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down, on in idle
 .ends rkc_vinv
-* rkc_bigs: driver with a stacked pMOS (WEN: idles low, its pull-up off with VDD across)
-.subckt rkc_bigs A Y VDD VSS wn=2u wp=8u
-XP1 Y A np VDD sg13_lv_pmos w={wp} l=0.13u ng=8  $ pull-up, stacked for leakage
-XP2 np A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=8  $ second of the stack
+* rkc_bigs: driver with a stacked pMOS (LCK: idles low, the pull-up off with VDD across)
+.subckt rkc_bigs A Y VDD VSS wn=2u wp=8u lp=0.2u ngp=4
+XP1 Y A np VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ pull-up, stacked for leakage
+XP2 np A VDD VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ second of the stack
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ pull-down, on in idle
 .ends rkc_bigs
 
-* rkc_nor2: VDD NOR2, the rising output timed (series pMOS wide)
-.subckt rkc_nor2 A B Y VDD VSS wn=0.6u wp=2u
-XPB pb B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pull-up, B (the level) at the rail
-XPA Y A pb VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pull-up, A (the edge) at the output
-XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on A
-XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on B (ends the pulse)
-.ends rkc_nor2
-* rkc_nor3: VDD NOR3 whose rising output is timed: three series pMOS, wide
-.subckt rkc_nor3 A B C Y VDD VSS wn=0.6u wp=2u
-XPC pc C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pull-up, C at the rail
-XPB pb B pc VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pull-up, B
-XPA Y A pb VDD sg13_lv_pmos w={wp} l=0.13u ng=2  $ series pull-up, A (the late input) at the output
-XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on A
-XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on B
-XNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on C
-.ends rkc_nor3
-* rkc_nand4: VDD NAND4, A next to the output (the timed input), the others levels
-.subckt rkc_nand4 A B C D Y VDD VSS wn=2u wp=0.6u
-XNA Y A n1 VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ stack device, A (the edge)
-XNB n1 B n2 VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ stack device, B
-XNC n2 C n3 VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ stack device, C
-XND n3 D VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ stack device, D
-XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on A
-XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on B
-XPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on C
-XPD Y D VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on D
-.ends rkc_nand4
-* rkc_a211oi: Y = NOT(A.B + C + D) (ACT's reset: the no-op edge, or the end of a read or a write);
-* the falling output (the reset) is the timed edge: one nMOS per term, sized per instance
-.subckt rkc_a211oi A B C D Y VDD VSS wn=1u wp=1u
-XNA Y A na VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ A.B term, stack
-XNB na B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ A.B term, stack
-XNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ C term (end of read)
-XND Y D VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ D term (end of write)
-XPA p1 A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on A, parallel with B's
-XPB p1 B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on B
-XPC p2 C p1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up on C
-XPD Y D p2 VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up on D (release, not timed)
-.ends rkc_a211oi
-
 .subckt rk_ctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK RWL VDD VPP VSS
 * --- input latches, transparent while LCK = 0 (decode and set-up before the edge)
-XLME ME  CLK MEL  VDD VSS rk_dlat  $ ME: used only while CLK is high (start and no-op reset), so it is closed by CLK alone:
+XLME ME  CLKD MEL  VDD VSS rk_dlat  $ ME: used only while CLK is high (start and no-op reset), so it is closed by CLK (CLKD) alone:
 *   after power-up it is open while CLK is low whatever ACT holds, and the first ME=0 edge resets ACT
-*   (closed by LCK, a latch left at mid-level by the supply ramp stayed there for over 15 ns at ss, 0 C)
 XLWE WE  LCK WEL  VDD VSS rk_dlat  $ WE: read or write for the whole access
 XLA0 A0  LCK AL0  VDD VSS rk_dlat  $ drives the decoder's predecode gates directly (about 10 fF)
 XLA1 A1  LCK AL1  VDD VSS rk_dlat  $ same
 XLA2 A2  LCK AL2  VDD VSS rk_dlat  $ same
 XLA3 A3  LCK AL3I VDD VSS rk_dlat  $ buffered below: AL3 carries about 90 fF
 XLTS TSE LCK TSEL VDD VSS rk_dlat  $ drives the replica's test switch (about 5 fF)
-XBA3A AL3I AL3B VDD VSS rkc_inv wn=0.6u wp=1.2u  $ AL3 predriver (also the assist's half select)
-XBA3B AL3B AL3 VDD VSS rkc_inv wn=2u wp=4u  $ AL3 driver: 90 fF within the set-up time (1/2 um took 1.5 ns at ss)
+XBA3A AL3I AL3B VDD VSS rkc_inv wn=2u wp=3u lp=0.2u  $ AL3 predriver (also the assist's half select)
+XBA3B AL3B AL3 VDD VSS rkc_inv wn=4u wp=10u lp=0.2u ngn=2 ngp=4  $ AL3 driver, 90 fF within the set-up time; L 0.2 pMOS (a stacked 6/0.2 um pair took 2 ns at ss after the latch passed)
 * --- LCK = CLK or ACT: closes the latches at the edge, keeps them closed to the access's end
-XLCKB CLK ACT LCKB VDD VSS rkc_nor2 wn=1u wp=4u  $ LCK = CLK or ACT: NOR from ACT itself (a kit or2_2 on the buffered ACT reopened the latches 1.8 ns after ACT fell at ss)
-XLCKD LCKB LCK VDD VSS rkc_inv wn=3u wp=6u  $ LCK driver: 7 latches here and 16 column latches (about 45 fF)
-* --- start and the access latch ACT (critical path: CLK -> SETB -> ACT -> PRE falls -> WLEN)
-XIME MELB MEL VDD VSS sg13g2_inv_1  $ for the no-op reset
-XIWE WELB WEL VDD VSS sg13g2_inv_1  $ read select
-XSET CLK EN SETB VDD VSS rkc_nand2 wn=4u wpa=1u wpb=0.6u  $ stage 1: the edge is CLK itself; a 2-stack (a 3-stack with ME and DONE took 0.43 ns at ss)
-XDN2 DONEB DONEX VDD VSS rkc_inv wn=0.3u wp=0.6u  $ DONE while CLK is high
-XEN MELB DONEX EN VDD VSS rkc_nor2 wn=0.3u wp=1u  $ EN = MEL and not DONE, settled while CLK is low; falls after the start and ends the SETB pulse
-XRST CLK MELB ENDR WREND RSTB VDD VSS rkc_a211oi wn=1u wp=2u  $ ACT reset: no-op edge (power-up), end of read, end of write; one gate from either end
-XACT SETB ACTN ACT VDD VSS rkc_nand2 wn=3u wpa=8u wpb=0.6u  $ stage 2: ACT, 8 um pMOS on SETB drives the PRE stack, LCK's NOR, WLB and the assist gates (about 40 fF)
-XACN ACT RSTB ACTN VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=1.2u  $ latch feedback; 1.2 um on RSTB (no-op reset), 0.6 um on ACT: holds ACT low once the end pulled it down
-XACRW ACT WREND VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a write resets ACT directly (SETB is high by then: no fight with the 8 um pMOS)
-XACRR ACT ENDR VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ end of a read, the same; 4 um: ACT (about 40 fF) falls within 0.3 ns of ENDR at ss
-XAD1 ACT ACTX VDD VSS rkc_inv wn=0.3u wp=0.6u  $ ACT buffer for the read split (not timed)
-XAD2 ACTX ACTD VDD VSS rkc_inv wn=0.6u wp=1.2u  $ drives the read AND2
-* --- PRE: VPP line pulled down from ACT at VDD (R12); rises as soon as ACT falls
-XPRE ACT PRE VPP VSS rkc_hinv wn=8u wp=2u  $ 30 fF: 8 um stacked pair (VDD gate drive, R12); 2 um pull-up returns PRE within 0.2 ns
-* --- WLEN: NOR of PRE (sensed low) and WLB (low while the word line may run)
-XWLB ACT WLOK WLB VDD VSS rkc_nand2 wn=1u wpa=0.6u wpb=2u  $ low one gate after ACT, before PRE is down; 2 um on WLOK: the word line's end
-XWLOK WLOK SE WELB WEND VDD VSS sg13g2_a21oi_1  $ word line ends at SE (read) or WEND (write)
-XWLEN PRE WLB WLEN VDD VSS rkc_nor2p wn=1.5u wp=5u  $ stage 3: 5 um series pMOS pair into the decoder's 8 fF and 10 fF of wire (7 um loaded PRE more than it gained)
+XLCKB CLKD ACT LCKB VDD VSS rkc_nor2 wn=0.6u wp=5u  $ NOR from ACT itself; 0.6 um nMOS (both idle off): LCK's rise only has to beat CLK's fall
+XLCKD LCKB LCK VDD VSS rkc_bigs wn=6u wp=4u ngp=2  $ LCK driver: 7 latches here and 16 column latches (about 45 fF); stacked pMOS (idles off)
+* --- start: EN settled while CLK is low; PRE falls from CLK itself; ACT latches the access
+XIME MEL MELB VDD VSS rkc_inv wn=1u wp=1u lp=0.2u  $ for the no-op reset and EN (levels)
+XIWE WEL WELB VDD VSS rkc_inv wn=0.3u wp=0.6u lp=0.2u  $ read select (a level)
+XEN MELB DONEX EN VDD VSS rkc_nor2 wn=1u wp=4u lp=0.2u  $ EN = MEL and not DONE; falls after the start and takes PRE's CLK branch and SETB away
+XCKB CLK CLKB VDD VSS rkc_inv wn=0.8u wp=1.2u lp=0.13u  $ CLK's only other load: the pin is driven by a kit buf_1 (1.1 um pMOS), so CLK carries PRE's stack and this
+XCKD CLKB CLKD VDD VSS rkc_inv wn=1.5u wp=3u lp=0.2u  $ CLKD: the ME latch, SETB, LCK and DONE gates (about 12 um), two stages late: none of them is on the path to WLEN
+XPRE CLK EN ACT PRE VPP VSS rkc_hpre wnc=7u wne=12u wna=2u wpa=4u wpe=2u  $ stage 1: PRE (30 fF and about 20 fF of its own gates and drains) from CLK itself; 7/0.2 um on CLK (the pin is a kit buf_1's: more gate slows CLK's own edge)
+XWLEN PRE WLB WH WLEN VDD VSS rkc_nor3p wn=0.3u wnb=1u wnh=0.3u wp=7u  $ stage 2: 7 um series pMOS (three: 5 um as a pair before WH) into the decoder's 8 fF and 10 fF of wire; 0.3 um on PRE (only holds WLEN in idle)
+XWH WELB WEN WH VDD VSS rkc_nor2 wn=1u wp=1u lp=0.2u  $ WH = write and WEN not yet up: a write's word line waits for WEN (its lines need about 0.7 ns at ss 0 C) and for the half's rails (WA rises with WEN; the shift takes about 0.85 ns); a read sees WH low from before the edge
+XSET CLKD EN SETB VDD VSS rkc_nand2 wn=1u wpa=2u wpb=0.6u lp=0.13u  $ sets ACT (not on the path to WLEN); 1 um: one off nMOS in idle with ME = 1; 2 um on CLKD: SETB follows VDD up during the supply ramp, so ACT's 4 um pull-up stays off (with 0.6/0.2 um ACT came up set and ran an access before the first edge)
+XACT SETB ACTN ACT VDD VSS rkc_nand2 wn=2u wpa=4u wpb=0.3u lp=0.2u  $ ACT, about 30 fF (PRE's hold stack, LCK's NOR, the write split, DONE); idles off: L 0.2
+XACN ACT ACTN VDD VSS rkc_inv wn=0.3u wp=2u lp=0.13u  $ latch feedback (ACT is set by SETB and reset by one nMOS from the no-op reset or either end); its trip is high (2 um p, 0.3 um n): an ACT left at mid-level by the supply ramp resolves to 0 (with 0.6/1.2 um it resolved to 1 and ran an access before the first edge)
+XACRC ACT CLK acr VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ no-op edge (CLK with MEL = 0, also the power-up reset): pulls ACT down directly from CLK
+*   (through CLKD and a NAND feedback a short power-up pulse left ACT at mid-level for 5 ns after the ramp at ss)
+XACRM acr MELB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1  $ second of the stack: MELB, a level settled while CLK is low
+XACL ACT VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1  $ power-up bias: a small always-on sink (under 1 uA) that tips an ACT left at mid-level by the supply ramp to 0
+*   (the latch holds ACT = 1 against it during an access through its 0.3 um pull-up; in idle ACT = 0 and it carries nothing)
+XACRW ACT WREND VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a write resets ACT directly (SETB is high by then)
+XACRR ACT ENDR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a read, the same; ACT (about 35 fF) falls within 0.2 ns of ENDR at ss
+* --- WLB: high only while the word line must end (SE in a read, WEND in a write); low from idle on
+XWLOK SE WELB WEND WLOK VDD VSS rkc_a21oi wn=0.4u wp=1.5u wpa=0.6u  $ WLOK = not (SE.read + WEND); WEND ends WAT/WAB in three gates and the word line in four and the decoder, so the rails are back with it still up (about 0.8 ns at ss; a slow pair here kept the word line up 1.8 ns after WA at ss and the write ran to 8.8 ns); small gates on SE (its load); 1.5 um pull-ups: WLOK recovers within the flush after a write
+XWLB WLOK WLB VDD VSS rkc_inv wn=0.6u wp=2u lp=0.2u  $ WLB into WLEN's NOR; idles low (pMOS off, L 0.2), so WLEN waits for PRE alone (as NAND(ACT, WLOK) it was a third stage)
 * --- read/write split of ACT
-XAWB ACT WEL ACTWB VDD VSS rkc_nand2 wn=1u wpa=2u wpb=0.6u  $ write access, from ACT itself (a buffered ACT cost 0.7 ns at tt)
-XAW ACTWB ACTW VDD VSS rkc_inv wn=1.5u wp=3u  $ drives ISO's W stack, the WEN gate and the write timer (about 15 fF)
-XAR RDACT ACTD WELB VDD VSS sg13g2_and2_1  $ read access
+XAWB ACT WEL ACTWB VDD VSS rkc_nand2 wn=1.5u wpa=2u wpb=0.6u  $ write access, from ACT (ISO's write fall, the timer, WREND): one stage from ACT's fall at the end (from PRE sensed high the timer's reset took 3 ns at ss and the next access's WLEN waited)
+XAW ACTWB ACTW VDD VSS rkc_inv wn=2u wp=2u lp=0.2u  $ drives ISO's W stack (the write's ISO fall)
+XARB PRESL WELB RDACTB VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.6u lp=0.2u  $ read access: PRE sensed low and not WE (a level long before SE)
+XAR RDACTB RDACT VDD VSS rkc_inv wn=0.6u wp=1.5u lp=0.2u  $ RDACT: SAEB_H's stack
 * --- ISO and SAE, both straight from SE in parallel (one gate each to their VPP line)
-XISO SE RDACT ACTW ISO VPP VSS rkc_hiso wn=4u wnw=2u wp=2u  $ 40 fF: 4 um stack from SE (3 um let ISO fall 0.35 ns after SAE at ss)
-XSAB SE RDACT SAEBH VPP VSS rkc_hnand2 wn=6u wp=0.3u  $ SAE's first stage, 6 um stack from SE; 0.3 um pull-ups fight little (gate at VDD)
-XSAE SAEBH SAE VPP VSS rkc_vinv wn=1u wp=4u  $ 55 fF (16 rk_sad inputs and wire), stacked 4 um pMOS at full VPP drive (6 um loaded SAEB_H more than it gained)
-* --- OLE: SAE sensed, one delay pair (SA resolve), high for one more pair and two inverters
-XSAS SAS SAEBH VDD VSS sg13g2_inv_1  $ senses SAEB_H falling (its pMOS gate at VPP is off in idle)
-XD1 SAS OLST VDD VSS rkc_dly2 l=0.13u  $ resolve time: SAE -> OLE 0.63 ns at tt, 1.54 ns at ss
-XD1B OLSTB OLST VDD VSS sg13g2_inv_1  $ sharpens the slow chain edge
-XD1C OLSTS OLSTB VDD VSS sg13g2_inv_1  $ sharp OLST: the OLE width does not depend on D1's slope
-XD2A OLSTS endd VDD VSS rkc_dly2 l=0.2u  $ OLE width, one short pair and two inverters: Q settles before OLE falls (two l=0.25 pairs held OLE 2.9 ns at ss)
-XEB1 endd endrb VDD VSS rkc_inv wn=0.3u wp=0.6u  $ the pair's slow edge sharpened
-XEB2 endrb ENDR VDD VSS rkc_inv wn=1u wp=2u  $ ENDR drives OLE's NOR, ACT's direct reset and RSTB (about 12 fF): the pair's long pMOS alone took over 1 ns at ss
-XOLE OLSTB ENDR OLEI VDD VSS rkc_nor2 wn=1u wp=2u  $ OLE = OLST and not ENDR (a kit nor2_2 gave a 0.39 V runt at ss); drives only the buffer below
-XOLB1 OLEI OLEB VDD VSS rkc_inv wn=1.5u wp=3u  $ OLE buffer, first stage (fanout about 4)
-XOLB2 OLEB OLE VDD VSS rkc_inv wn=6u wp=12u  $ OLE buffer, output: 16 rk_dout and 48 um of wire, about 100 fF (the NOR alone gave a 0.5 V runt in the macro at tt)
+XISO SAE ACTW ISO VPP VSS rkc_hiso wn=4u wnw=2u wp=2u  $ 40 fF: a 4 um stack on SAE (1.2 V of gate drive), so SE carries only SAE's first stage
+XSAB SE RDACT SAEBH VPP VSS rkc_hnand2 wn=4u wnb=8u wp=0.3u la=0.2u  $ SAE's first stage: 4 um on SE (SE comes from a 1.2 um pMOS: its own edge is the first cost; L 0.2: lower threshold, it conducts earlier on SE's slow rise), 8 um on RDACT; 0.3 um pull-ups fight little (gate at VDD)
+XSAE SAEBH SAE VPP VSS rkc_vinv wn=1u wp=5u  $ 55 fF (16 rk_sad inputs and wire), stacked 5 um pMOS at full VPP drive
+* --- OLE: SAEB_H sensed low (SAS) and not ENDR, one NAND and the driver (a sensed NOR on SAEB_H loaded SAE's first stage)
+XSD1 SAS SASB VDD VSS rkc_inv wn=0.3u wp=0.6u  $ OLE start delay pair, first stage: SAE -> OLE past the sense amplifier's resolve at every corner (without it OLE came 0.35 ns after SAE at tt, before the latch had split, and rk_dout set Q on both values)
+XSD2 SASB SASD VDD VSS rkc_inv wn=0.6u wp=1.2u  $ second stage: SASD starts OLE and the end chain
+XOLN SASD ENDRB OLEB VDD VSS rkc_nand2 wn=3u wpa=1.5u wpb=1.5u  $ OLE = SAS and not end: SAEB_H sensed (SAS) then this gate and the driver, SAE -> OLE about the sense amplifier's resolve
+XOLD OLEB OLE VDD VSS rkc_inv wn=4u wp=8u lp=0.2u ngn=2 ngp=4  $ OLE driver: 16 rk_dout and 48 um of wire (about 100 fF); L 0.2 pMOS (idles off)
+* --- ENDR: SAS, one fast stage, one stage whose rise is slow (long pMOS), two inverters
+XSAS SAEBH SAS VDD VSS rkc_inv wn=0.6u wp=2.5u  $ senses SAEB_H falling (its pMOS gate at VPP is off in idle): starts OLE and the end
+XE1 SASD E1 VDD VSS rkc_inv wn=0.3u wp=0.3u lp=0.2u  $ fast fall; flushes the next stage at the end
+XE2 E1 E2 VDD VSS rkc_inv wn=0.3u wp=0.8u lp=0.6u  $ the OLE width: slow rise through a long pMOS (idles off), fast fall (flush); L 0.6: at L 0.2 OLE was 0.64 ns wide at tt and rk_dout's reset left Q at 0.29 V, which its keeper pulled back to 1
+XE3 E2 ENDRB VDD VSS rkc_inv wn=0.6u wp=1u lp=0.2u  $ ENDRB: ends OLE (the NAND) and drives ENDR
+XE4 ENDRB ENDR VDD VSS rkc_inv wn=1u wp=2u lp=0.2u  $ ENDR: ACT's direct reset (about 6 fF)
 * --- write: assist and word-line length, timed from the word line itself (RWL, sensed)
-XPSL PRESL PRE VDD VSS sg13g2_inv_1  $ PRE sensed low (pMOS gate at VPP: off while PRE is high)
-* write timer: WX is held at VDD by ACTW low; in a write it is discharged through XWTA, whose gate is
-* RWL at VPP (the drive of the cell's access device, not a VDD delay), from the word line's rise
-XWTP WX ACTW VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1  $ resets WX within the flush (off during a write)
-XWTA WX RWL wx1 VSS sg13_lv_nmos w=0.15u l=3u ng=1  $ the timing current: 1.2 V gate drive at every corner (tracks the cell's access device, not VDD), one device; L 3 um: at 0.5 um the 1.5 ns word line (tt) ended before the 16-column WEN had lifted the line, and a written 1 fell back in the macro
-XWTB wx1 ACTW VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ write only; wide, so XWTA alone sets the rate
-XWTK WX WEND wx1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ keeper: holds WX low once the word line is down (stacked on XWTB: never fights XWTP)
-XWEI WX WEND VDD VSS rkc_inv wn=0.6u wp=1.2u  $ senses WX: WEND ends the word line (WLOK)
-XWEB WEND WENDB VDD VSS rkc_inv wn=1u wp=2u  $ WENDB: the WEN and WREND gates (about 11 um of gate)
-XWTB1 ACT WEL AL3B WX WATB VDD VSS rkc_nand4 wn=2u wp=1u  $ top half (A3 = 0): from ACT itself (ACTW, and ACTD, came too close to the word line at ss) to WX's fall,
-*   two gates before the word line's end begins (WX -> WEND -> WLOK -> WLB -> WLEN -> decoder): the rails return with the word line still up
-XWTB2 WATB WAT VDD VSS rkc_inv wn=1u wp=2u  $ WAT, 20 fF (a kit and3_1 took about 1 ns at ss)
-XWBB1 ACT WEL AL3I WX WABB VDD VSS rkc_nand4 wn=2u wp=1u  $ bottom half (A3 = 1)
-XWBB2 WABB WAB VDD VSS rkc_inv wn=1u wp=2u  $ WAB, 20 fF
-XWRE WENDB RWL ACTWB WREND VDD VSS rkc_nor3 wn=1u wp=2u  $ write done: WEND and the word line down (RWL's pMOS, gate at VPP, conducts only once RWL is low),
-*   only within a write access: ACT's fall ends it at once (and a WX left low by power-up cannot hold ACT reset)
-XWRB WRENDB WREND VDD VSS sg13g2_inv_1  $ WEN ends with the word line down, before PRE rises
-XWNX ACTW PRESL WRENDB WENX VDD VSS rkc_nand3 wn=6u wp=4u  $ WEN gate: write, PRE low, word line not yet down
-XWEN WENX WEN VDD VSS rkc_bigs wn=6u wp=40u  $ about 600 fF (16 write drivers at about 35 fF each and the header's input): 40 um stacked pMOS, WEN up with the word line
-* --- end of access and DONE
-XDN ACTN DONEB DONE VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.3u  $ DONE set once ACT is latched (ACTN low): SETB is a pulse, high again well before the end
-XDNB DONE CLK DONEB VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.6u  $ cleared while CLK is low and the access is over: one access per CLK edge
+XPSL PRE PRESL VDD VSS rkc_inv wn=0.4u wp=2.5u  $ PRE sensed low (pMOS gate at VPP: off while PRE is high), with WLEN; starts WEN, WAT/WAB and the split
+XWTP WX PRESL VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1  $ resets WX while PRE is high; off from PRE sensed low (with WLEN), before RWL rises
+XWTA WX RWL wx1 VSS sg13_lv_nmos w=0.3u l=0.4u ng=1  $ the timing current: RWL at VPP (tracks the cell's access device, not VDD); 0.3/0.4 um: WA falls about 1.5 ns after the word line's rise at ss 0 C, after the slowest cell's assisted flip (with L 3 um: 3.05 ns, and the write's 90% point waited for it); at 0.5 um the 1.5 ns word line (tt) ended before the 16-column WEN had lifted the line
+XWTB wx1 WEL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ write only (WE latched, a level: through ACTW the timer started 1.15 ns after RWL at ss); wide, so XWTA alone sets the rate
+XWTK WX WEND wx1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ keeper: holds WX low once the word line is down
+XWEI WX WEND VDD VSS rkc_inv wn=0.6u wp=2u lp=0.2u  $ senses WX: WEND ends the word line (WLOK); its trip sets the write pulse (WX falls slowly): 1.5/0.2 um pMOS, the strength of the former 1.2/0.13 at a third of the idle leakage
+XWEB WEND WENDB VDD VSS rkc_inv wn=3u wp=2u lp=0.13u  $ WENDB: ends WAT/WAB (two NAND3) and feeds WREND, about 20 fF (0.3 um took 1 ns at ss)
+XSLT WELB AL3I SELT VDD VSS rkc_nor2 wn=0.3u wp=0.6u lp=0.2u  $ write of the top half (WE and not A3), settled before the edge
+XSLB WELB AL3B SELB VDD VSS rkc_nor2 wn=0.3u wp=0.6u lp=0.2u  $ write of the bottom half
+XWTB1 PRESL SELT WENDB WATB VDD VSS rkc_nand3 wn=4u wp=6u  $ top half: from PRE sensed low (with WLEN) to WEND (WX sensed; through WX itself the NAND's low trip ended WAT 1.2 ns after WEND at ss)
+XWTB2 WATB WAT VDD VSS rkc_inv wn=4u wp=8u lp=0.2u ngn=2 ngp=4  $ WAT: one rk_railsw (40 fF of gate, its GD node's Miller) and 50 um of wire (10 fF): up with the word line at ss 0 C; L 0.2 pMOS (idles off)
+XWBB1 PRESL SELB WENDB WABB VDD VSS rkc_nand3 wn=4u wp=6u  $ bottom half
+XWBB2 WABB WAB VDD VSS rkc_inv wn=4u wp=8u lp=0.2u ngn=2 ngp=4  $ WAB, the same
+XWRE WENDB RWL ACTWB WREND VDD VSS rkc_nor3 wn=1u wp=2u  $ write done: WEND and the word line down (RWL's pMOS, gate at VPP, conducts only once RWL is low)
+XWRB WREND WRENDB VDD VSS rkc_inv wn=0.3u wp=0.6u  $ WEN ends with the word line down, before PRE rises
+XWNX PRESL WEL WRENDB WENX VDD VSS rkc_nand3 wn=4u wp=2u  $ WEN gate: PRE low (the edge), write, word line not yet down
+XWEN WENX WEN VDD VSS rkc_inv wn=6u wp=24u lp=0.2u ngn=2 ngp=8  $ about 600 fF (16 write drivers and the header's input): one 24/0.2 um pMOS drives as a stacked 40/0.2 um pair with 30% of its gate on WENX and no slow inner node
+* --- DONE
+XDN ACTN DONEB DONE VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.3u lp=0.2u  $ DONE set once ACT is latched (ACTN low)
+XDNB DONE CLKD DONEB VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.6u  $ cleared while CLK is low and the access is over: one access per CLK edge
+XDN2 DONEB DONEX VDD VSS rkc_inv wn=0.3u wp=0.6u lp=0.2u  $ DONE while CLK is high
 .ends rk_ctrl

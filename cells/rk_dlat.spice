@@ -12,17 +12,17 @@
 * Timing: set-up = TG1 + I1 (D must reach B before LCK rises); hold = one inverter (LCKB turns TG1's
 *   nMOS off one stage after LCK). Not on the clock's critical path.
 .subckt rk_dlat D LCK DL VDD VSS
-* --- local LCK inverter, stacked 2+2 (idles with LCK low: its nMOS pair is the off side)
+* --- local LCK inverter (idles with LCK low: its nMOS pair, the off side, is stacked; its pMOS is on)
 XMCN1 LCKB LCK ncn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ stacked for leakage; 0.3 um: LCKB falls within a gate of LCK rising at ss
 XMCN2 ncn  LCK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ second of the stack
-XMCP1 LCKB LCK ncp VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ 0.6 um: LCKB rises within one gate of LCK falling at ss (opens TG1's nMOS)
-XMCP2 ncp  LCK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ second of the stack
+XMCP1 LCKB LCK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1   $ single 1 um: LCKB rises 0.1 ns after LCK falls at ss (a stacked 0.6 um pair took 0.4 ns, and the
+*   controller's address latches then passed A 1.25 ns after LCK); it is on in idle, so the stack saved no hold current
 * --- TG1: D -> A while LCK = 0
 XT1N A LCKB D VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ pass nMOS (passes the 0), 0.3 um: set-up at ss
 XT1P A LCK  D VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ pass pMOS, 0.6 um: passes a 1 as soon as LCK falls (no wait for LCKB) at ss
 * --- I1: A -> B, single devices (the latch's set-up at ss, 0 C; stacked, it passed D 2.3 ns after LCK fell)
 XI1N1 B A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ single, 0.6 um: set-up at ss (a stacked 0.3 um pair took over 0.5 ns); leaks in hold, see the header
-XI1P1 B A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ single, 1.2 um: B rises into I3's 6 um of gate within about 0.3 ns at ss (a stacked pair took 0.8 ns)
+XI1P1 B A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ single, 1.2 um: B rises into I3's 6 um of gate within about 0.3 ns at ss (a stacked pair took 0.8 ns; 1.5/0.2 um, a third of the leakage, loaded A and the controller's address latches passed 0.15 ns later)
 * --- I2: clocked keeper B -> A, on while LCK = 1 (LCKB = 0). Not minimum-weak: it must also resolve
 *     a mid-level left by power-up within a cycle at ss, 0 C (a 0.15/0.3 um keeper held A at mid-level
 *     for over 15 ns); it never fights TG1, being off while the latch is open

@@ -9,35 +9,29 @@
 *        VPP: 1.2 V of drive, against 0.75 V from a VDD gate at ss).
 * VDD gates are slow at ss 0 C (Vtn + |Vtp| > VDD: about 0.3 ns a stage at fanout 4), so the shift
 * goes WA -> GD through one nMOS gated by WA itself, then GH through one VPP inverter. GD's pull-up
-* is two pMOS in series: one gated by WA (at WA = VDD it sees only VPP - VDD of drive, which starves
-* the pull-up while the nMOS pulls GD down) and one gated by X, a small VPP node that is WA shifted
-* (X low in hold, high in write; pulled down through one small VDD inverter WAB on the return).
+* is one pMOS gated by WA too: at WA = VDD it sees only VPP - VDD of drive, which starves it while
+* the nMOS holds GD low; on the return it is on as soon as WA falls (WA -> GD -> GH, two stages).
 * Load per rail about 0.4 pF (128 cells, n-well, wire); sizes and runs in docs/blocks/rk_railsw.md.
 .subckt rk_railsw WA VDHX VSLX VDD VDH VSL VPP VSS
-* --- WAB = not WA at VDD, 2/1 um: WA sees 3 um here plus NGD and PGD1 (about 40 fF in all)
-XI1P WAB WA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* WAB nMOS
-XI1N WAB WA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* --- X: WA shifted to VPP, about 3 fF. Pull-down on WAB 2/0.13 (wins against the starved pair)
-XNX X WAB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* X pull-up, starved by WAB at VDD while X falls
-XPX1 px WAB VPP VPP sg13_lv_pmos w=0.5u l=0.13u ng=1
-* X pull-up, second: on once GD has fallen
-XPX2 X GD px VPP sg13_lv_pmos w=0.5u l=0.13u ng=1
 * --- GD: pull-down on WA, 16/0.13 (WA at 0.75 V at ss pulls about 0.25 pF of switch gates).
-* Tried for leakage with GH's pull-up also stacked (two 24 um each): the shift at ss missed the
-* 1 ns WA pulse and VPP's hold current rose (75 against 55 nA, ff 85 C): not taken
+* Off in hold with VPP across it: its leakage is most of the switch's VPP hold current. As a stack of
+* two 16 um (VPP hold 41 against 55 nA at ff) the shift took 0.83 ns at ss in railsw_step and 1.06 ns
+* in the column bench (against 0.51 and 0.71 ns): too late for a word line 0.8 ns after WA; with
+* GH's pull-up also stacked (two 24 um each) the shift missed the 1 ns WA pulse: neither taken
 XNGD GD WA VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
-* GD pull-up, first of the series pair, 12/0.13 (GD's rise on the return took 0.33 ns at 6 um, ss):
-* gate WA, starved while WA is high
-XPGD1 pgd WA VPP VPP sg13_lv_pmos w=12u l=0.13u ng=6
-* GD pull-up, second: gate X (off in write, on again once X has fallen on the return)
-XPGD2 GD X pgd VPP sg13_lv_pmos w=12u l=0.13u ng=6
+* GD pull-up, one pMOS 16/0.18 gated by WA itself: at WA = VDD it sees only VPP - VDD (0.35-0.45 V)
+* of gate drive, so it is starved while NGD holds GD low (GD stays within a few mV of VSS, no
+* measurable static current at ss or ff); when WA falls it is on at once with 1.2 V of drive, so the
+* return starts one stage after WA. The earlier pair in series with a pMOS on X (WA shifted to VPP
+* through a VDD inverter) waited about 0.36 ns for X at ss: return 0.78 ns against 0.38 ns with one
+* 8 um pMOS and 0.27 ns with 16 um (railsw_step, ss). On in hold: no leakage of its own
+XPGD GD WA VPP VPP sg13_lv_pmos w=16u l=0.18u ng=8
 * --- GH = not GD at VPP: drives MPH and MNS (about 0.25 pF). pMOS 16/0.18: the shift's second
-* edge; nMOS 8/0.13: the return (MPH and MNS)
+* edge (off in hold with VPP across it: about 17 nA at ff); nMOS 16/0.13: the return (on in hold,
+* no leakage of its own; 8 um gave 0.38 ns of return at ss against 0.27 ns)
 XGHP GH GD VPP VPP sg13_lv_pmos w=16u l=0.18u ng=8
 * GH inverter nMOS
-XGHN GH GD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XGHN GH GD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 * --- rail switches. pMOS at L = 0.18 um: about 40 mV less threshold than 0.13 um at ss, which
 * counts at 0.2-0.4 V of overdrive. Wells on their source side (MPD on VDHX, MPH on VDH): no
 * back-bias while they move the rail, and every junction reverse-biased.

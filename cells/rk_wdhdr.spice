@@ -18,12 +18,16 @@
 XMIP WENB WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * nMOS of the WENB inverter: minimum 0.15 um (off in hold at VDD: about 0.2 nA)
 XMIN WENB WEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* shifter, A pull-down on WEN: stack of two 2 um (off in hold with VPP across: stacked for leakage,
-* about 0.8 nA at ff); it must beat XMP1 (1.2 V of drive) while B is still low and pull A (about
-* 6 fF) down fast: about 38 uA at ss (1 um took 0.3 ns)
-XMN1A A WEN na VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* shifter, A pull-down on WEN: stack of two 2/0.18 (off in hold with VPP across: stacked for leakage,
+* about 1.5 nA at ff); it must beat XMP1 (1.2 V of drive) while B is still low and pull A (about
+* 6 fF) down while WEN is still rising (the column bench's WEN takes about 1 ns to pass 0.6 V at ss).
+* L 0.18 for about 70 mV less threshold than 0.13 um at ss 0 C: the header's gate then falls about
+* 0.35 ns earlier (1.2 against 1.55 ns after WEN's 50 % at ss), and the first write after power-up,
+* with VDW at 0.06 V, writes its 1 (at L 0.13 the pull-ups pulled the line down to VDW until
+* the header came on, and the cell was written with 0)
+XMN1A A WEN na VSS sg13_lv_nmos w=2u l=0.18u ng=2
 * second of the stack
-XMN1B na WEN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XMN1B na WEN VSS VSS sg13_lv_nmos w=2u l=0.18u ng=2
 * shifter, A pull-up to VPP on B: 0.15/0.5, weak so that XMN1 wins quickly at ss (0.15/0.35 against
 * a 0.6 um stack held A at 0.9 V; 0.3/0.5 slowed A's fall to 0.8 ns) yet strong enough to bring A
 * back above C's trip within about 1 ns after a write (0.15/1 left A at 0.6 V 1.7 ns after WEN fell)

@@ -6,11 +6,14 @@
 * Structure:
 *   PT = not(WEN and X), PB = not(WEN and not X): two dynamic nodes held at VDD by pMOS on WEN while
 *   WEN = 0; with WEN high one of them falls through its stack of two WEN nMOS and a crossbar of D/DB
-*   over A3B/A3 to VSS.
-*   BLT: pull-up pMOS from VDW on PT; pull-down stack of two enable nMOS on WEN (line side) over a
-*        data nMOS on PT (VSS side). BLB: the same with PB.
-* In idle WEN = 0, PT = PB = VDD: both enable devices of each pull-down stack are off, the pull-ups
-* hang on the cut-off VDW, and no gate of a device on a line moves when D or A3 change.
+*   over A3B/A3 to VSS. (A foot nMOS gated by VDW, so that no pull-up turns on into a low VDW, was
+*   tried: PT/PB, floating high while WEN is up, were kicked to 1.07 V by VDW's rise and fell 0.4 ns
+*   after it through five devices; the first write after power-up failed at ss: not taken.)
+*   BLT: pull-up pMOS from VDW on PT; pull-down: an enable nMOS on WEN (line side) over a data nMOS
+*        on NB = not PB (VSS side), so BLT is pulled down only once PB has fallen (X = 0) and the
+*        line that goes high never sees its pull-down on. BLB: the same with PB and NT = not PT.
+* In idle WEN = 0, PT = PB = VDD, NB = NT = 0: both devices of each pull-down stack are off, the
+* pull-ups hang on the cut-off VDW, and no gate of a device on a line moves when D or A3 change.
 * D and A3 must be settled before WEN rises (PT/PB are dynamic: a wrong discharge is not undone until
 * WEN falls); in the macro D comes from CLK through rk_dff and WEN only after PRE and ISO are sensed low.
 * Hold current (ff 0.85 V 85 C): at the line's VDS a stack of two off nMOS leaks about 0.3 nA/um, one
@@ -50,42 +53,50 @@ XMWB1 PB WEN PBY VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMWB2 PBY WEN PBX VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * --- crossbar: PTX-(D)-K1, PTX-(DB)-K2, PBX-(DB)-K1, PBX-(D)-K2, K1-(A3B)-VSS, K2-(A3)-VSS. PTX
 * reaches VSS for D = 1, A3 = 0 or D = 0, A3 = 1 (X = 1); PBX for the other two. PTX and PBX never
-* join (D and DB in series). 1.5 um each (1 um was too slow at ss, three high with the WEN pair)
-XMX1 PTX D K1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+* join (D and DB in series). 1.5 um each (1 um was too slow at ss, three high with the WEN pair).
+* L 0.18: about 70 mV less threshold than 0.13 um at ss 0 C (0.46 against 0.53 V), which counts
+* while WEN is still rising; these devices are not the off ones in idle (the WEN pair is), so the
+* longer channel's higher off-current costs no hold current. (The WEN pair at L 0.18 too cost
+* 0.8 nA of hold current at ff and moved the write of 1 by 20 ps: left at 0.13.)
+XMX1 PTX D K1 VSS sg13_lv_nmos w=1.5u l=0.18u ng=1
 * crossbar PTX-(DB)-K2
-XMX2 PTX DB K2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMX2 PTX DB K2 VSS sg13_lv_nmos w=1.5u l=0.18u ng=1
 * crossbar PBX-(DB)-K1
-XMX3 PBX DB K1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMX3 PBX DB K1 VSS sg13_lv_nmos w=1.5u l=0.18u ng=1
 * crossbar PBX-(D)-K2
-XMX4 PBX D K2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMX4 PBX D K2 VSS sg13_lv_nmos w=1.5u l=0.18u ng=1
 * select K1-(A3B)-VSS
-XMS1 K1 A3B VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMS1 K1 A3B VSS VSS sg13_lv_nmos w=1.5u l=0.18u ng=1
 * select K2-(A3)-VSS
-XMS2 K2 A3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* --- line devices. Pull-up pMOS from VDW: 3.5/0.13 in two fingers, about 2 kOhm at ss (the old
-* 3/0.35 was about 4 kOhm; the header's share is added to it, and 2.5 um left the written line
-* 60 mV below the old driver's at ss); L 0.13 because its off-state leakage is cut off by the header
-XMUT BLT PT VDW VDW sg13_lv_pmos w=3.5u l=0.13u ng=2
+XMS2 K2 A3 VSS VSS sg13_lv_nmos w=1.5u l=0.18u ng=1
+* --- line devices. Pull-up pMOS from VDW: 5/0.13 in two fingers, about 1.4 kOhm at ss: it holds the
+* written line within about 40 mV of VDW against the selected cell's Ma (3.5 um: 50-60 mV; the flip
+* at ss, which waits on N1's level, gained 10 ps from it); L 0.13 because its off-state leakage is
+* cut off by the header
+XMUT BLT PT VDW VDW sg13_lv_pmos w=5u l=0.13u ng=2
 * BLB pull-up, as XMUT
-XMUB BLB PB VDW VDW sg13_lv_pmos w=3.5u l=0.13u ng=2
-* BLT pull-down: two enable nMOS on WEN (next to the line) over a data nMOS on PT (next to VSS).
-* In idle both WEN devices are off (a stack of two: about 0.3 nA/um from the line at ff, against
-* 0.9 nA/um for one), and the data device, on in idle, lets the pull-down act at WEN itself: a data
-* device on NT = not PB (the pair WEN/NT) turned on only 0.9 ns after WEN at ss (PB, then NT), after
-* the selected cell had pulled its line up to 0.7 V, and the write of 0 failed at ss.
-* 3/0.13 each in ten 0.3 um fingers: about 3.5 kOhm at ss for the three (the old pair of 3 um: about
-* 2.3 kOhm). 4 um each moved the ss flip of a 0 by only 10 ps (the flip waits for WEN and the cell)
-* and added 8 fF to WEN; 1.5 um pairs stalled the line at 0.33 V against the cell's Ml
-XMLTE1 BLT WEN nlt1 VSS sg13_lv_nmos w=3u l=0.13u ng=10
-* second enable device of the BLT pull-down
-XMLTE2 nlt1 WEN nlt2 VSS sg13_lv_nmos w=3u l=0.13u ng=10
-* BLT pull-down data nMOS on PT (PT stays high while writing X = 0; it falls for X = 1, so the line
-* that goes high sees its pull-down on until PT has fallen: a short dip)
-XMLTD nlt2 PT VSS VSS sg13_lv_nmos w=3u l=0.13u ng=10
-* BLB pull-down, as the BLT one with PB
-XMLBE1 BLB WEN nlb1 VSS sg13_lv_nmos w=3u l=0.13u ng=10
-* second enable device of the BLB pull-down
-XMLBE2 nlb1 WEN nlb2 VSS sg13_lv_nmos w=3u l=0.13u ng=10
-* BLB pull-down data nMOS on PB
-XMLBD nlb2 PB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=10
+XMUB BLB PB VDW VDW sg13_lv_pmos w=5u l=0.13u ng=2
+* --- line pull-downs: BLT goes low only for X = 0, i.e. when PB falls; its data device is gated by
+* NB = not PB, so the line that is to go high never sees its pull-down on (the earlier pull-down
+* on WEN, WEN and PT was on from WEN's rise until PT had fallen: the written line first dipped from
+* 0.36 to 0.15 V at ss). In idle and read NB = NT = 0 and WEN = 0: a stack of two off nMOS per line.
+* NB = not PB: pMOS 1/0.35 (off in idle with PB at VDD: L 0.35 for leakage, about 0.4 nA at ff;
+* charges NB, about 6 fF, in about 0.2 ns at ss once PB has fallen); nMOS 0.3/0.13 (on in idle)
+XMNBP NB PB VDD VDD sg13_lv_pmos w=1u l=0.35u ng=1
+* nMOS of the NB inverter
+XMNBN NB PB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* NT = not PT, as NB (for the BLB pull-down)
+XMNTP NT PT VDD VDD sg13_lv_pmos w=1u l=0.35u ng=1
+* nMOS of the NT inverter
+XMNTN NT PT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* BLT pull-down: enable nMOS on WEN (next to the line) over the data nMOS on NB, 3/0.13 each in ten
+* 0.3 um fingers (about 2.3 kOhm at ss for the pair; the earlier stack of three 3 um devices was
+* about 3.5 kOhm). Off in idle: both devices off, about 0.3 nA/um from the line at ff
+XMLTE BLT WEN nlt VSS sg13_lv_nmos w=3u l=0.13u ng=10
+* BLT pull-down data nMOS on NB
+XMLTD nlt NB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=10
+* BLB pull-down: enable nMOS on WEN over the data nMOS on NT, as the BLT one
+XMLBE BLB WEN nlb VSS sg13_lv_nmos w=3u l=0.13u ng=10
+* BLB pull-down data nMOS on NT
+XMLBD nlb NT VSS VSS sg13_lv_nmos w=3u l=0.13u ng=10
 .ends rk_wdrv

@@ -2,7 +2,7 @@ rk_ctrl cycle bench: write, read, write (other half), no-op, driving the real rk
 * Supplies ramp from 0 in 0.3 ns (defined power-up); CLK stays low 1.2 ns (at ss, 0 C the nodes left
 * at mid-level by the ramp need about 1 ns), then a CLK pulse at 1.25-2.0 ns with ME=0 sets the
 * controller idle (a 0.3 ns pulse right after the ramp arrived as a runt at ss); ME rises at 1.7 ns
-* (while CLK is high: the ME latch is closed; at ss it needs about 2.5 ns from CLK's fall to pass ME).
+* (while CLK is high: the ME latch is closed; at ss, 0 C ME passes to EN about 2.5 ns after CLK's fall).
 * CLK rises at 5 ns (write A=5, top half), 15 ns (read A=10, bottom), 25 ns (write A=12, bottom),
 * 35 ns (ME=0: no operation); high 5 ns, 10 ns apart (100 MHz). Inputs come from PWL sources through kit buffers
 * on the bench supply VB and change right after CLK falls (10.5, 20.5, 30.5 ns) (the latches
@@ -11,9 +11,10 @@ rk_ctrl cycle bench: write, read, write (other half), no-op, driving the real rk
 * Loads (16 columns, estimated from the cells' gates plus 9.6 fF of Metal3 each):
 *  PRE 30 fF (3 x 0.3 um preq gates a column), ISO 40 fF (2 x 0.3 um isolation gates and their
 *  overlap to the bit lines), SAE 55 fF (rk_sad input 2.2 um of gate a column), WEN 260 fF (rk_wdrv,
-*  16 fF a column), OLE 30 fF (rk_dout), AL3 60 fF on top of the decoder's own gates (rk_wdrv and
-*  rk_dout A3 inverters), WAT/WAB 20 fF, LCK: one real rk_dlat plus 20 fF for the other 15,
-*  WL 30 fF each, RWL 10 fF.
+*  16 fF a column), OLE 100 fF (16 rk_dout and 48 um of wire, as in the macro), AL3 60 fF on top of
+*  the decoder's own gates (rk_wdrv and rk_dout A3 inverters), LCK: one real rk_dlat plus 20 fF for
+*  the other 15, WL 30 fF each, RWL 10 fF. WAT and WAB each drive a real rk_railsw (about 40 fF of
+*  gate) with 0.4 pF on each of its rails VDHX and VSLX (128 cells, n-well, wire), plus 10 fF of wire.
 .option method=gear reltol=1e-3 klu
 VDDC vddc 0 PWL(0 0 0.3n {vdd})
 VPPC vppc 0 PWL(0 0 0.3n {vpp})
@@ -48,10 +49,17 @@ CLpre pre 0 30f
 CLiso iso 0 40f
 CLsae sae 0 55f
 CLwen wen 0 260f
-CLole ole 0 30f
+CLole ole 0 100f
 CLal3 al3 0 60f
-CLwat wat 0 20f
-CLwab wab 0 20f
+CLwat wat 0 10f
+CLwab wab 0 10f
+* the two write-assist rail switches, each rail with the array half's 0.4 pF
+XRSWT wat vdht vslt vddc vdhc vslc vppc 0 rk_railsw
+XRSWB wab vdhb vslb vddc vdhc vslc vppc 0 rk_railsw
+CVDHT vdht 0 0.4p
+CVSLT vslt 0 0.4p
+CVDHB vdhb 0 0.4p
+CVSLB vslb 0 0.4p
 CLlck lck 0 20f
 CLse se 0 10f
 CLrwl rwl 0 10f
@@ -71,7 +79,7 @@ CW12 wl12 0 30f
 CW13 wl13 0 30f
 CW14 wl14 0 30f
 CW15 wl15 0 30f
-.save v(clk_i) v(pre) v(wlen) v(se) v(sae) v(iso) v(wen) v(ole) v(wat) v(wab) v(wl5) v(wl10) v(wl12) v(lck) v(dl) v(vddc) v(vppc) v(xc.act)
+.save v(rwl) v(vdht) v(vslt) v(vdhb) v(vslb) v(xc.saebh) v(clk_i) v(pre) v(wlen) v(se) v(sae) v(iso) v(wen) v(ole) v(wat) v(wab) v(wl5) v(wl10) v(wl12) v(lck) v(dl) v(vddc) v(vppc) v(xc.act)
 .tran 10p 45n 0 100p
 .control
 run
@@ -112,10 +120,22 @@ foreach k 1 2 3
   meas tran tw10 when v(wlen)=$&v10 rise=1 from=$&tclk
   let pre10_to_wlen10_ns = (tw10 - tp10)*1e9
   print pre10_to_wlen10_ns
+  let pre_at_wlen10 = 0
+  meas tran pre_at_wlen10 find v(pre) at=$&tw10
   let tpr = 0
   meas tran tpr when v(pre)=$&vph rise=1 from=$&tb
   let cycle_done_ns = (tpr - tclk)*1e9
   print cycle_done_ns
+  let trw = 0
+  meas tran trw when v(rwl)=$&wh rise=1 from=$&tclk
+  let clk_to_rwl_ns = (trw - tclk)*1e9
+  print clk_to_rwl_ns
+  let wlen_to_rwl_ns = (trw - tb)*1e9
+  print wlen_to_rwl_ns
+  let trw10 = 0
+  meas tran trw10 when v(rwl)=$&vp10 rise=1 from=$&tclk
+  let pre_at_rwl10 = 0
+  meas tran pre_at_rwl10 find v(pre) at=$&trw10
   let tse = 0
   meas tran tse when v(se)=$&vh rise=1 from=$&tclk
   let clk_to_se_ns = (tse - tclk)*1e9
@@ -134,6 +154,10 @@ foreach k 1 2 3
     let wen_fall_after_wlen_fall_ns = (twe - twlf)*1e9
     print wen_fall_after_wlen_fall_ns
   else
+    let tsb = 0
+    meas tran tsb when v(xc.saebh)=$&vph fall=1 from=$&tse
+    let se_to_saebh_ns = (tsb - tse)*1e9
+    print se_to_saebh_ns
     let tsa = 0
     meas tran tsa when v(sae)=$&vph rise=1 from=$&tse
     let se_to_sae_ns = (tsa - tse)*1e9
@@ -182,9 +206,17 @@ meas tran watf when v(wat)=$&vh fall=1 from=5n
 let wat_rise_after_wl_ns = (watr - w5r)*1e9
 let wat_fall_after_wl_ns = (watf - w5r)*1e9
 print wat_rise_after_wl_ns wat_fall_after_wl_ns
+* the top half's VSLX rail (VSL 0.2 V in hold, VSS while shifted): 50% of its move
+meas tran vsltf when v(vslt)=0.1 fall=1 from=5n
+meas tran vsltr when v(vslt)=0.1 rise=1 from=vsltf
+let rail_shift_after_wl_ns = (vsltf - w5r)*1e9
+let rail_return_before_wlfall_ns = (w5f - vsltr)*1e9
+print rail_shift_after_wl_ns rail_return_before_wlfall_ns
 meas tran wabr when v(wab)=$&vh rise=1 from=25n
 meas tran wabf when v(wab)=$&vh fall=1 from=25n
 let wab_fall_after_wl_ns = (wabf - w12r)*1e9
+let wab_rise_after_wl_ns = (wabr - w12r)*1e9
+print wab_rise_after_wl_ns
 print wab_fall_after_wl_ns
 meas tran wat_max_elsewhere max v(wat) from=14n to=45n
 meas tran ole_max_read max v(ole) from=15n to=25n

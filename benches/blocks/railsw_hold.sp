@@ -23,7 +23,7 @@ VA3 a3s 0 PWL(0 0 1n {aval*vdd})
 XBA A3 a3s vddb 0 sg13g2_buf_1
 Vwen wens 0 0
 XBW WEN wens vddb 0 sg13g2_buf_1
-XWD D A3 WEN bltw blbw vddw 0 rk_wdrv
+XWD D A3 WEN bltw blbw vddw vddw 0 rk_wdrv
 VLT vhl bltw 0
 VLB vhl blbw 0
 .option method=gear reltol=1e-4
@@ -31,6 +31,7 @@ VLB vhl blbw 0
 .save i(VDDs) i(VDHs) i(VSLs) i(VPPs) i(VDDW) i(VLT) i(VLB) v(VDHX) v(VSLX)
 .control
 run
+rusage all
 meas tran i_rs_vdd avg i(VDDs) from=30n to=40n
 meas tran i_rs_vdh avg i(VDHs) from=30n to=40n
 meas tran i_rs_vsl avg i(VSLs) from=30n to=40n

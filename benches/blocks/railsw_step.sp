@@ -25,7 +25,7 @@ CHL VHALF 0 100p
 VBs vddb 0 PWL(0 0 0.2n 0 1.2n {vdd})
 Vwa was 0 PWL(0 0 5n 0 5.05n {vdd} 6.2n {vdd} 6.25n 0)
 Xbwa wa1 was vddb 0 sg13g2_buf_1
-* the controller's WA line driver stands in as a kit buffer of strength 8 (WA input about 25 fF)
+* the controller's WA line driver stands in as a kit buffer of strength 8 (WA input about 55 fF)
 Xbwa8 WA wa1 vddb 0 sg13g2_buf_8
 XRS WA VDHX VSLX VDD VDH VSL VPP 0 rk_railsw
 XC0 VHALF 0 VDHX VSLX 0 rk_cell5t
@@ -40,9 +40,10 @@ CRH VDHX 0 0.38p
 CRL VSLX 0 0.38p
 .option method=gear reltol=1e-4
 .tran 10p 10n 0 20p
-.save v(WA) v(VDHX) v(VSLX) v(VDD) v(VDH) v(VSL) v(xc0.n1) v(xc4.n1) v(xrs.gd) v(xrs.gh) v(xrs.x)
+.save v(WA) v(VDHX) v(VSLX) v(VDD) v(VDH) v(VSL) v(xc0.n1) v(xc4.n1) v(xrs.gd) v(xrs.gh)
 .control
 run
+rusage all
 let vdd_ = v(vdd)[length(v(vdd))-1]
 let vdh_ = v(vdh)[length(v(vdh))-1]
 let vsl_ = v(vsl)[length(v(vsl))-1]
@@ -53,8 +54,8 @@ let hr = vdh_ - 0.03
 let lr = vsl_ - 0.03
 meas tran twar when v(wa)=wah rise=1 from=4n to=6n
 meas tran twaf when v(wa)=wah fall=1 from=6n to=8n
-meas tran tdhs when v(vdhx)=hs fall=1 from=4n to=6.5n
-meas tran tsls when v(vslx)=ls fall=1 from=4n to=6.5n
+meas tran tdhs when v(vdhx)=hs fall=1 from=4n to=7.1n
+meas tran tsls when v(vslx)=ls fall=1 from=4n to=7.1n
 meas tran tdhr when v(vdhx)=hr rise=1 from=6.4n to=10n
 meas tran tslr when v(vslx)=lr rise=1 from=6.4n to=10n
 let shift_vdh_ns = (tdhs - twar)*1e9
@@ -70,7 +71,6 @@ meas tran tgdf when v(xrs.gd)=0.6 fall=1 from=5n to=6.5n
 meas tran tghr when v(xrs.gh)=0.6 rise=1 from=5n to=6.5n
 meas tran tgdr when v(xrs.gd)=0.6 rise=1 from=6.4n to=10n
 meas tran tghf when v(xrs.gh)=0.6 fall=1 from=6.4n to=10n
-meas tran txf when v(xrs.x)=0.6 fall=1 from=6.4n to=10n
 meas tran vdhx_min min v(vdhx) from=5n to=6.5n
 meas tran vslx_min min v(vslx) from=5n to=6.5n
 meas tran vdhx_max max v(vdhx) from=5n to=10n

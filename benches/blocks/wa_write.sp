@@ -56,7 +56,9 @@ CW0 WL0 0 54.6f
 CW1 WL1 0 54.6f
 * --- the block under test
 XRS WA VDHX VSLX VDD VDH VSL VPP 0 rk_railsw
-XWD D A3 WEN BLT BLB VDD 0 rk_wdrv
+XWD D A3 WEN BLT BLB VDW VDD 0 rk_wdrv
+* the shared write header (one per macro) on the pull-ups' supply VDW
+XHD WEN VDW VDD VPP 0 rk_wdhdr
 * precharge stand-in: BLT/BLB held at VHALF through 20 kohm (a write overrides it)
 RPT BLT VHALF 20k
 RPB BLB VHALF 20k

@@ -147,6 +147,21 @@ def ramp(value):
     return f"PWL(0 0 0.2n 0 {pts})"
 
 
+# Simulator options: gear, reltol 1e-3, KLU (every deck). The whole-macro decks that step through
+# access cycles (function, speed200, read, pattern, power) add chgtol 1e-13 (default 1e-14): nodes of
+# a few fF hold less charge than 1e-14 C, so with the default their truncation-error tolerance is
+# reltol x chgtol and about 12% of the time points are rejected (611 of 5,081 in the function deck at
+# tt); with 1e-13 almost none are, for about 18% fewer Newton iterations under the same 100 ps limit.
+# With the default, the macro's function deck of the rail-switched write stopped at 228 ns at tt and
+# ss ('timestep too small', node vdd: a Newton failure inside an access, docs/failures.md); with
+# chgtol 1e-13 (or a 50 ps limit) it ran whole. It moves edges by tens of ps (SE in the function deck
+# at tt 25-40 ps later, within the 100 ps limit's own 15-29 ps against a 50 ps run). The column decks
+# keep the default (a read's N1 minimum in the disturb deck moved 6 mV), and so does the hold deck:
+# under its 1 ns limit the larger steps stopped it at 69 ns (ff) (docs/sim-cost.md).
+OPTIONS = ".option method=gear reltol=1e-3 klu\n"
+OPTIONS_MACRO = OPTIONS + ".option chgtol=1e-13\n"
+
+
 SUPPLIES_TEXT = f"""* --- supplies: corner values, 0.5 ohm and 100 pF each, ramped from 0 V in 1 ns (the transient
 * starts from every rail at 0 V: a defined power-up) ---
 VDDs  vdd_s  0 {ramp('vdd')}
@@ -169,7 +184,7 @@ VBs  vddb 0 {ramp('vdd')}
 """
 
 
-def harness(seq, title=""):
+def harness(seq, title="", options=OPTIONS):
     s = [f"{title}\n", GEN, seq.about]
     s.append(SUPPLIES_TEXT)
     sig = seq.inputs()
@@ -186,7 +201,7 @@ def harness(seq, title=""):
     q = " ".join(f"Q{j}" for j in range(COLS))
     s.append(".include $ROOT/cells/rk_sram16x16.spice\n")
     s.append(f"Xm CLK ME WE A0 A1 A2 A3 {d} TSE {q} VDD VDH VSL VPP VHALF 0 rk_sram16x16\n")
-    s.append(".option method=gear reltol=1e-3 klu\n")
+    s.append(options)
     return s
 
 
@@ -228,9 +243,11 @@ def acc_cycle(seq, acc):
     raise ValueError(acc)
 
 
-# TMAX 100 ps: with a free step (0.5-2 ns) the transient stops ('timestep too small') during
-# power-up or at a clock edge, and so did a one-column deck with 200 ps; a 50 ps limit costs about
-# 40% more Newton iterations than 100 ps (docs/failures.md, 15). Only the nodes a deck reads are saved.
+# TMAX 100 ps: during an access the truncation error itself picks steps of about 100 ps; a larger
+# limit (200 ps) or a free step moves the split 1-2 mV and, at a step of 260-400 ps inside an
+# access, a Newton attempt diverges and the transient stops ('timestep too small', node vdd) at a
+# time that depends on the step sequence (docs/sim-cost.md); a 50 ps limit costs about 40% more
+# Newton iterations than 100 ps (docs/failures.md, 15). Only the nodes a deck reads are saved.
 TMAX = "100p"
 # The hold deck's clock stops after the writes: 1 ns there ran whole (the stepped supply ramp, ramp(),
 # takes the power-up in 0.1 ns breakpoints; with a plain 1 ns ramp it stopped at 0.8 ns).
@@ -254,7 +271,7 @@ def completed(t_stop):
 
 def function_deck(period, name, title):
     seq, reads = macro_seq("function", period)
-    s = harness(seq, title=title)
+    s = harness(seq, title=title, options=OPTIONS_MACRO)
     s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"]))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append(check_reads(seq, reads))
@@ -265,7 +282,7 @@ def function_deck(period, name, title):
 
 def pattern_deck():
     seq, reads = macro_seq("pattern", 10e-9)
-    s = harness(seq, title="Checkerboard and its inverse on four rows per half, 100 MHz")
+    s = harness(seq, title="Checkerboard and its inverse on four rows per half, 100 MHz", options=OPTIONS_MACRO)
     s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append(check_reads(seq, reads))
@@ -278,7 +295,7 @@ def read_deck():
     seq, _ = macro_seq("read", 10e-9)    # its 4th and 5th accesses are timed: Q 0 -> 1, then 1 -> 0
     k_r = acc_cycle(seq, 4)
     k_f = acc_cycle(seq, 5)
-    s = harness(seq, title="Clock to Q, reads giving Q 0->1 and 1->0")
+    s = harness(seq, title="Clock to Q, reads giving Q 0->1 and 1->0", options=OPTIONS_MACRO)
     s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(clk)", "v(xm.sae)", "v(xm.sat0)", "v(xm.sab0)"]))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append("let vh = v(vdd)[length(v(vdd))-1]/2\n")
@@ -361,7 +378,7 @@ def power_deck():
     seq, _ = macro_seq("power", 10e-9)
     last = len(seq.cycles)
     first = last - 8                 # the measured cycles: the last eight of the list
-    s = harness(seq, title="Power at 100 MHz, alternating read and write, whole cycles")
+    s = harness(seq, title="Power at 100 MHz, alternating read and write, whole cycles", options=OPTIONS_MACRO)
     s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + SAVE_SOURCES))
     s.append(".control\nrun\n" + completed(seq.end()))
     t0, t1 = seq.edge(first), seq.edge(last)
@@ -383,11 +400,14 @@ COL_T = 10e-9
 T_PRE_OFF = 0.2e-9        # PRE falls: precharge off
 T_WLEN_ON = 0.5e-9        # WLEN rises 0.3 ns after PRE began to fall (never overlapping)
 T_WLEN_RD_OFF = 7.5e-9    # a read's WLEN ends here at the latest (SE ends it first)
-T_WL_WRITE = 2.0e-9       # a write's WLEN pulse: the 2 ns the write row allows after the word line
+T_WL_WRITE = 2.5e-9       # a write's WLEN pulse: the word line (up 1.56 ns after WLEN at ss) falls about 2.05 ns
+                          # after its rise, after the slowest cell has passed 90 %: a word line that fell
+                          # during a flip kicked N1 down by up to 0.3 V and undid it (docs/attempts/write_t90.md)
 T_WEN_OFF = T_WLEN_ON + T_WL_WRITE + 0.5e-9   # WEN outlasts the word line's fall
 T_WA_ON = T_PRE_OFF       # a write's half-rail switch (WAT or WAB) on with the access, before the word line
-T_WA_OFF = 2.8e-9         # and off (the rails return) about 0.8 ns after the word line's rise at ss, with
-                          # the word line still up
+T_WA_OFF = 3.0e-9         # and off (the rails return) about 1.5 ns after the word line's rise at ss (WA's
+                          # 50 % at the switch), with the word line still up: after the slowest mismatch
+                          # run's flip and early enough for the rails' return to lift N1 past 90 % in 2 ns
 T_PRE_ON = 8.0e-9         # PRE rises: the cycle ends (ISO back on, SAE off, the replica line recharges)
 T_SETUP = 1.5e-9          # address, data and RD change 1.5 ns before the edge, after the last access ended
 
@@ -541,13 +561,14 @@ alter vbs dc = $&e_vdd
 set midv = "$&mid"
 set n1min_v = "$&n1min"
 set n0max_v = "$&n0max"
+* 5 mV steps: VM by interpolation within 0.1 mV of 2 mV steps, the run (tt) 30 s instead of 36 s
 alter rp1 = 1
-dc vprobe 0.1 1.2 0.002
+dc vprobe 0.1 1.2 0.005
 meas dc vm1 when v(xm.xs0.xc0.n2)=$midv fall=1
 set vm1_v = "$&vm1"
 alter rp1 = 1e12
 alter rp0 = 1
-dc vprobe 0.1 1.2 0.002
+dc vprobe 0.1 1.2 0.005
 meas dc vm0 when v(xm.xs0.xc8.n2)=$midv fall=1
 set vm0_v = "$&vm0"
 let m_read1 = ($n1min_v - $vm1_v)*1e3
@@ -565,20 +586,37 @@ echo "n1_max_read0_v = $n0max_v"
 
 
 def write_deck():
-    """Write time: WL rise to N1 past 90% of its VSL-to-VDH swing, writing 1 (row 0) and 0 (row 8)."""
+    """Write time: WL rise to N1 past 90% of its VSL-to-VDH swing, writing 1 (row 0) and 0 (row 8).
+    Also, per value: the flip time (the written cell's N2 across VSL + VDD/2 after the word line's
+    rise), the half's rail shift (VDHX within 30 mV of VDD after WA's rise) and return (back within
+    30 mV of VDH after WA's fall), the word-line pulse, and N1 of a cell of another row of the written
+    half (row 1 for row 0, row 9 for row 8): its lowest and highest level through the write cycle and
+    whether it kept its value. The crossings (tflip_, tshift_, tret_, twaf_, twar_) are diagnostics
+    that may fail (the bench's may_fail); none feeds t90."""
     seq = ColSeq("write")
     s = col_harness(seq, "Write time t90, one column, both values, and the word-line pulse")
-    s.append(tran(seq, SAVE_SUPPLIES + ["v(xm.wl0)", "v(xm.wl8)", "v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)"]))
+    s.append(tran(seq, SAVE_SUPPLIES + ["v(xm.wl0)", "v(xm.wl8)", "v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)",
+                                        "v(xm.xs0.xc0.n2)", "v(xm.xs0.xc8.n2)", "v(xm.xs0.xc1.n1)",
+                                        "v(xm.xs0.xc9.n1)", "v(wat)", "v(wab)", "v(xm.vdht)", "v(xm.vdhb)"]))
     s.append(".control\nrun\n" + completed(seq.end()))
-    s.append("""let vdh_ = v(vdh)[length(v(vdh))-1]
+    s.append("""let vdd_ = v(vdd)[length(v(vdd))-1]
+let vdh_ = v(vdh)[length(v(vdh))-1]
 let vsl_ = v(vsl)[length(v(vsl))-1]
 let vpp_ = v(vpp)[length(v(vpp))-1]
 let hi90 = vsl_ + 0.9*(vdh_ - vsl_)
 let lo90 = vsl_ + 0.1*(vdh_ - vsl_)
 let wlh = vpp_/2
+let wah = vdd_/2
+let mid2 = vsl_ + vdd_/2
+let mid1 = (vsl_ + vdh_)/2
+let shift_lvl = vdd_ + 0.03
+let ret_lvl = vdh_ - 0.03
 """)
-    for tag, k, wl, node, lvl, edge in (("write1", 2, "wl0", "xm.xs0.xc0.n1", "hi90", "rise"),
-                                        ("write0", 3, "wl8", "xm.xs0.xc8.n1", "lo90", "fall")):
+    for tag, k, wl, node, lvl, edge, n2, n2edge, wa, vdhx, other in (
+            ("write1", 2, "wl0", "xm.xs0.xc0.n1", "hi90", "rise", "xm.xs0.xc0.n2", "fall", "wat", "xm.vdht",
+             "xm.xs0.xc1.n1"),
+            ("write0", 3, "wl8", "xm.xs0.xc8.n1", "lo90", "fall", "xm.xs0.xc8.n2", "rise", "wab", "xm.vdhb",
+             "xm.xs0.xc9.n1")):
         # the word line's rise is searched in its own cycle; its fall and the node's 90% point up to
         # the end of the next cycle (the next write is to the other half), so that a node that is
         # slow to settle still prints its figure (and fails the 2 ns limit plainly).
@@ -594,6 +632,40 @@ let wlh = vpp_/2
                  f'  echo "t90_{tag}_missing = 1"\nend\necho "t90_ns = $&t90_{tag}"\n')
         s.append(f"if twlf_{tag} > 0\n  let pw_{tag} = (twlf_{tag} - twl_{tag})*1e9\n"
                  f'  echo "wl_pulse_{tag}_ns = $&pw_{tag}"\nend\n')
+        # diagnostics (may fail): flip, the rails' shift and return, WA's edges after the word line
+        s.append(f"let tflip_{tag} = -1\nlet twar_{tag} = -1\nlet twaf_{tag} = -1\n"
+                 f"let tshift_{tag} = -1\nlet tret_{tag} = -1\n")
+        s.append(f"meas tran tflip_{tag} when v({n2})=mid2 {n2edge}=1 from={t0:.4g} to={t1:.4g}\n")
+        s.append(f"meas tran twar_{tag} when v({wa})=wah rise=1 from={t0:.4g} to={seq.edge(k + 1):.4g}\n")
+        s.append(f"meas tran twaf_{tag} when v({wa})=wah fall=1 from={t0:.4g} to={seq.edge(k + 1):.4g}\n")
+        s.append(f"if tflip_{tag} > 0\n  let fl_{tag} = (tflip_{tag} - twl_{tag})*1e9\n"
+                 f'  echo "flip_{tag}_ns = $&fl_{tag}"\nelse\n  echo "flip_{tag}_missing = 1"\nend\n')
+        s.append(f"if twar_{tag} > 0\n"
+                 f"  meas tran tshift_{tag} when v({vdhx})=shift_lvl fall=1 from=twar_{tag} to={seq.edge(k + 1):.4g}\n"
+                 f"  let wr_{tag} = (twar_{tag} - twl_{tag})*1e9\n"
+                 f'  echo "wa_rise_after_wl_{tag}_ns = $&wr_{tag}"\nend\n')
+        s.append(f"if tshift_{tag} > 0\n  let sh_{tag} = (tshift_{tag} - twar_{tag})*1e9\n"
+                 f"  let shw_{tag} = (tshift_{tag} - twl_{tag})*1e9\n"
+                 f'  echo "rail_shift_{tag}_ns = $&sh_{tag}"\n  echo "rail_shifted_after_wl_{tag}_ns = $&shw_{tag}"\n'
+                 f'else\n  echo "rail_shift_{tag}_missing = 1"\nend\n')
+        s.append(f"if twaf_{tag} > 0\n"
+                 f"  meas tran tret_{tag} when v({vdhx})=ret_lvl rise=1 from=twaf_{tag} to={seq.edge(k + 1):.4g}\n"
+                 f"  let wf_{tag} = (twaf_{tag} - twl_{tag})*1e9\n"
+                 f'  echo "wa_fall_after_wl_{tag}_ns = $&wf_{tag}"\nend\n')
+        s.append(f"if tret_{tag} > 0\n  let rt_{tag} = (tret_{tag} - twaf_{tag})*1e9\n"
+                 f'  echo "rail_return_{tag}_ns = $&rt_{tag}"\n'
+                 f'else\n  echo "rail_return_{tag}_missing = 1"\nend\n')
+        # another row of the written half: N1 through the write cycle, and its value kept
+        s.append(f"meas tran omin_{tag} min v({other}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
+                 f"meas tran omax_{tag} max v({other}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
+                 f"meas tran obef_{tag} find v({other}) at={t0:.4g}\n"
+                 f"meas tran oaft_{tag} find v({other}) at={seq.edge(k + 1) - 0.1e-9:.4g}\n"
+                 f"let okept_{tag} = 0\nif (obef_{tag} - mid1)*(oaft_{tag} - mid1) > 0\n  let okept_{tag} = 1\nend\n"
+                 f'echo "other_row_n1_min_{tag}_v = $&omin_{tag}"\necho "other_row_n1_max_{tag}_v = $&omax_{tag}"\n'
+                 f'echo "other_row_n1_before_{tag}_v = $&obef_{tag}"\necho "other_row_kept_{tag} = $&okept_{tag}"\n')
+        # the written cell's N1 at the end of its cycle (the value stays written)
+        s.append(f"meas tran nend_{tag} find v({node}) at={seq.edge(k + 1) - 0.1e-9:.4g}\n"
+                 f'echo "written_n1_end_{tag}_v = $&nend_{tag}"\n')
     s.append(".endc\n.end\n")
     return "".join(s)
 
@@ -604,6 +676,9 @@ let wlh = vpp_/2
 # word lines used (the other fourteen are held at 0). The write pull-ups' supply VDW comes from the
 # macro's header rk_wdhdr, the half rails from one rk_railsw per half. No replica: SE is a fixed time.
 T_SE = 2.3e-9             # a read's SE (ISO off, SAE on, word line off): 1.8 ns after the word line's source
+T_WL_SW = 1.6e-9          # a write's word line, from its source here (the macro's write word line rises once
+                          # WEN is up, about 1.2 ns after WA at ss): the half's rails (about 0.85 ns after WA)
+                          # and the written line (about 0.7 ns after WEN) are in place first
 
 
 def slicerw_inputs(seq):
@@ -622,8 +697,8 @@ def slicerw_inputs(seq):
             sig["DL"].append((ts, op[2]))
         sig["PRE"] += [(t0 + T_PRE_OFF, 0), (t0 + T_PRE_ON, 1)]
         if op[0] == "w":
-            sig[f"WL{row}"] += [(t0 + T_WLEN_ON, 1), (t0 + T_WLEN_ON + T_WL_WRITE, 0)]
-            sig["WEN"] += [(t0 + T_WLEN_ON, 1), (t0 + T_WEN_OFF, 0)]
+            sig[f"WL{row}"] += [(t0 + T_WL_SW, 1), (t0 + T_WL_SW + T_WL_WRITE, 0)]
+            sig["WEN"] += [(t0 + T_WLEN_ON, 1), (t0 + T_WL_SW + T_WL_WRITE + 0.5e-9, 0)]
             sig["ISO"] += [(t0 + T_PRE_OFF, 0), (t0 + T_PRE_ON, 1)]
             sig["WAT" if row < 8 else "WAB"] += [(t0 + T_WA_ON, 1), (t0 + T_WA_OFF, 0)]
         else:
@@ -638,9 +713,9 @@ def slicerw_deck():
     seq = ColSeq("slicerw")
     s = [f"Column slice alone: write and read of 0 and 1 in each half, 100 MHz timing\n", GEN, seq.about]
     s.append(f"""* The column slice rk_slice alone, at every corner on its own supply. Each 10 ns cycle: PRE off at
-* +{T_PRE_OFF*1e9:.1f} ns, the word line's source at +{T_WLEN_ON*1e9:.1f} ns; a write holds it {T_WL_WRITE*1e9:.1f} ns with WEN until +{T_WEN_OFF*1e9:.1f} ns and the
-* written half's rail switch from +{T_WA_ON*1e9:.1f} to +{T_WA_OFF*1e9:.1f} ns; a read ends its word line, turns ISO off and starts
-* SAE at +{T_SE*1e9:.1f} ns (a fixed SE: the slice has no replica); PRE back, SAE off at +{T_PRE_ON*1e9:.1f} ns. DL and A3 change
+* +{T_PRE_OFF*1e9:.1f} ns, WEN (a write) at +{T_WLEN_ON*1e9:.1f} ns and the written half's rail switch from +{T_WA_ON*1e9:.1f} to +{T_WA_OFF*1e9:.1f} ns; a write's word
+* line's source from +{T_WL_SW*1e9:.1f} ns for {T_WL_WRITE*1e9:.1f} ns, WEN 0.5 ns longer; a read's word line's source at +{T_WLEN_ON*1e9:.1f} ns: it ends, ISO turns off and
+* SAE starts at +{T_SE*1e9:.1f} ns (a fixed SE: the slice has no replica); PRE back, SAE off at +{T_PRE_ON*1e9:.1f} ns. DL and A3 change
 * {T_SETUP*1e9:.1f} ns before the edge. A read is right when the selected half's latch node (SAT for the top
 * half, SAB for the bottom) is above the other by at least half of VDD at +{T_PRE_ON*1e9 - 0.5:.1f} ns, the right way.
 """)

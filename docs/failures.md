@@ -186,3 +186,48 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     tt in the block bench).
 54. **Q fell only to 0.25-0.32 V in a read of 0 with the lean output stage**: the OLE pulse (one short
     delay pair) was too short for its reset stack. Fix: that pair 0.2 um long.
+
+## Slices, write assist in the macro, third-cut controller
+55. **The first write after power-up wrote the wrong value** (column benches and slicerw at ss, and
+    the macro's function deck at ss: all 9 wrong bits in the first word written): VDW, the write
+    pull-ups' supply from rk_wdhdr, sat at 0.06 V from power-up, the header's gate fell about 2 ns
+    after WEN, and meanwhile the pull-up pMOS conducted backwards and pulled the written line down to
+    VDW. Fix: rk_wdrv's pull-downs on WEN over NB = not PB (NT = not PT), the line going high never
+    dips, and the write's word line waits for WEN (rk_ctrl); the pull-ups still turn on before the
+    header (open: the flip then takes 1.45 ns after the word line and relies on its length).
+56. **The written line dipped before rising** (0.36 to 0.15 V at ss, 0.7 ns): its pull-down stayed on
+    until PT had fallen. Fix: as in 55.
+57. **A word line that fell during a slow flip undid it**: with a 1.57 ns pulse the falling word line
+    kicked N1 down 0.3 V in mid-flip. Fix: the write word line stays up about 2.05 ns after its rise at
+    ss (bench and controller).
+58. **Diagnostics of the write bench voided a run**: new crossings (flip, WA edges, rails) not in
+    may_fail voided the row when a write of 1 did not flip. Fix: listed in the bench's may_fail.
+59. **The rails returned 0.78 ns after WA fell** (rk_railsw, ss): the return went through a VDD
+    inverter and a shifted node. Fix: GD's pull-up one 16/0.18 um pMOS on WA, GH's nMOS 16 um: 0.27 ns.
+60. **A stacked GD pull-down in the rail switch** (tried for VPP hold: 41 nA) shifted the rails 1.06 ns
+    after WA in the column: too late. Not kept.
+61. **The word line rose with WA** in the macro's write (WA from PRE sensed, the word line one gate
+    later): the rails shift about 0.85 ns after WA, so the flip started on unshifted rails. Fix: the
+    write's WLEN waits for WEN (WH in WLEN's gate); WA then rises 1.25-1.87 ns before the word line at ss.
+62. **The controller's first try at that wait** (WA sensed through a NOR, two inverters and two
+    AOI stages into WLOK) took 2.7 ns at ss (rising AOI outputs through series pMOS at 0.75 V, 0 C)
+    and the write ran to 8.8 ns after CLK, so the next read started late. Fix: WH as one series device
+    in WLEN's own gate.
+63. **Q took the OR of every word read at tt** (function deck, 114 bits wrong with the third-cut
+    controller): OLE came 0.35 ns after SAE, before the latch had split, so rk_dout's set path
+    discharged SB on both values; and the 0.64 ns OLE pulse left a reset Q at 0.29 V, which the keeper
+    pulled back. Fix: OLE two inverters later and wider (XE2 L 0.6 um).
+64. **Loading the CLK pin slowed its own edge** (controller, ss): a wide stack on CLK made the kit
+    buf_1's edge about 0.8 ns and a power-up pulse arrived as a runt. Fix: CLK drives only PRE's
+    stack, one inverter and the no-op reset; the rest hangs on CLKD.
+65. **ACT came up set after the supply ramp** (tt, ff, sf, fs) and ran an access before the first
+    edge. Fix: a high-trip feedback inverter and a 0.15/2 um always-on sink on ACT.
+66. **A read after a write got the wrong row at ss**: the stacked AL3 driver and a slow LCK/latch path
+    passed the address too late. Fix: those drivers unstacked.
+67. **A free or 200 ps step stopped the macro decks** ('timestep too small', node vdd) after a Newton
+    failure at a 260-400 ps step inside an access, not at power-up; not the supplies (ideal ones too),
+    not KLU, not itl4 (ngspice 45 spends about 100 iterations a retry whatever itl4 says). Kept: the
+    100 ps limit (docs/sim-cost.md).
+68. **chgtol 1e-13 moved edges** (SE 24-39 ps in the function deck, disturb's N1 minimum 6 mV) and
+    stopped the hold deck at 69 ns: it is used only on the pattern and power decks (about 18% fewer
+    Newton iterations there).

@@ -1,15 +1,21 @@
 # write_t90 at ss, 0 C, 0.75 V: attempts
 
 Row: write, both values: storage node past 90% of its VSL-to-VDH swing within 2 ns of word-line
-rise, worst mismatch run, slow corner, 0 C. Status: **unmet**. Sign-off figure (`write.t90_ns`,
-`benches/write.sp` on the one-column slice, schematic, 40 mismatch runs at ss 0 C, from the run logs of
-the CI run of commit 2c742f7; signoff printed no value, since a measure of the overrun cycle failed): a written 1 reaches 90% in 35 of 40 runs, 2.70 to 3.97 ns after the
-word line rose (mostly after the word line has fallen again: N1 was left past I2's trip and the cell
-finished the flip by itself); in 5 runs not within the cycle. A written 0: 0.52-0.73 ns where the
-controller had finished the previous access, and not within the cycle where it had not (the
-controller overruns its cycle at ss, docs/blocks/rk_ctrl.md).
+rise, worst mismatch run, slow corner, 0 C. Status: **met on the schematic with the write assist**
+(attempt 7 below): `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`, benches/write.sp
+on the one-column slice (rk_slice1), schematic, 40 mismatch runs at ss 0.75 V 0 C: t90 1.70-1.86 ns
+for a written 1 (worst sample 16), 0.65-1.07 ns for a written 0; every written cell flipped and every
+other row of the written half kept its value. Not a sign-off (the macro deck with the controller is
+not run here; the controller must give the timing in attempt 7).
 
-All attempts below are one-cell runs (schematic) of `benches/cell/onecell.sp` through
+The earlier record (no assist) follows. Sign-off figure then (`write.t90_ns`, `benches/write.sp` on
+the one-column slice, schematic, 40 mismatch runs at ss 0 C, from the run logs of the CI run of commit
+2c742f7; signoff printed no value, since a measure of the overrun cycle failed): a written 1 reached
+90% in 35 of 40 runs, 2.70 to 3.97 ns after the word line rose (mostly after the word line had fallen
+again); in 5 runs not within the cycle. A written 0: 0.52-0.73 ns where the controller had finished
+the previous access, and not within the cycle where it had not.
+
+All attempts 1-3 are one-cell runs (schematic) of `benches/cell/onecell.sp` through
 `scripts/onecell "SIZES" ss` (word line an ideal 200 ps ramp to 1.2 V at 1.0 ns, pulse 2.8 ns; the
 written line driven from VDD through 1.5 kohm, 12 fF). Figures are N1, N2 and the line 2.9 ns after
 the word line rose; a write of 1 has completed when N1 is near VDH (0.95 V) and N2 near VSL (0.2 V).
@@ -50,3 +56,67 @@ the cell's ratio cannot bring N1 within reach of the trip at ss in 2 ns without 
 disturb or leakage. What is left to try: a write assist outside the cell (a bit line driven above
 VDD, or a collapsed VSL or VDH on the written column during the write), which changes the
 architecture's supplies or the write driver's rail, and is not taken in this cut.
+
+## Attempts 4-7: the write assist (rk_railsw) in the column bench
+
+All in `benches/write.sp` (rk_slice1: one column, the row decoder, both rail switches and the header;
+the bench drives the controls), schematic, ss 0.75 V 0 C. "Nominal" = `scripts/spsim benches/write.sp
+ss` (no mismatch); "40 runs" = the `signoff sim` line above. Times from the word line's 50 % rise;
+WA's times are its 50 % at the switch input (the bench's kit buf_4 adds about 0.4-0.55 ns to the
+source's edge).
+
+### Attempt 4: the assist as first wired (T_WA_OFF 2.8 ns, word-line pulse 1.57 ns)
+Nominal t90 2.14 ns. Where the time went: the header's gate fell 1.4 ns after WEN (its VDD->VPP
+shifter is slow at ss), so the written line, which first dipped from 0.36 to 0.15 V (its pull-down
+on until PT fell), reached 0.69 V only 0.8 ns after the word line; N2 crossed mid-rail 0.94 ns after
+it; WA fell 1.3 ns after it and the rails took 0.85 ns from there to 90 % (rk_railsw's return ran
+WA -> VDD inverter -> X -> GD -> GH). split.sp at ss also failed: the first write after power-up
+wrote a 0 (VDW at 0.06 V, header late, the pull-ups conducting backwards).
+
+### Attempt 5: driver without the dip, faster return (T_WA_OFF 2.8 ns, pulse 1.57 ns)
+rk_wdrv: pull-downs on NB = not PB / NT = not PT (no dip), crossbar at L 0.18, pull-ups 5 um;
+rk_wdhdr: shifter input stack at L 0.18 (gate falls about 0.35 ns earlier); rk_railsw: GD's pull-up
+one pMOS on WA (no X), GH's nMOS 16 um: return 0.30 ns in the column (from 0.46-0.85). Nominal t90
+1.71-1.75 ns; the flip 0.73 ns. 40 runs: t90 of a written 1 1.64-1.83 ns, but **in sample 28 the
+preparatory write of 1 into row 8 did not flip**, so the written 0 had nothing to write (t90 missing,
+row not measured). Flips of a 1 ranged 0.56-1.31 ns (row 0).
+
+### Attempt 6: why sample 28 failed (WA later, the same pulse)
+Rerunning that sample's deck (its mismatch draw) with WA held up longer: its row-8 cell crossed
+mid-rail 1.41 ns after the word line, and then the word line fell (1.54 ns): the falling word line
+kicked N1 down from 0.61 to 0.30 V through Ma's gate capacitance and undid the flip (the cell ended
+at 0). With WA at 1.57 ns it still failed: the cause was the word line's fall, not the rails' return.
+With the word line held up to 2.05 ns the same cell flipped even with WA falling 1.39 ns after the
+word line (not with 1.18 ns). Holding the word line up through the return also shortened t90 - WA
+fall from about 0.43 to 0.28-0.30 ns: with the word line falling while N1 rose toward 90 %, its kick
+cost 0.1-0.15 ns.
+
+### Attempt 7 (kept): word line up about 2.05 ns, WA falling about 1.5 ns after its rise
+T_WL_WRITE 2.5 ns (word line up 1.96-2.15 ns over the 40 runs), T_WA_OFF 3.0 ns (WA 50 % 1.40-1.57
+ns after the word line). 40 runs: **t90 1.70-1.86 ns (1), 0.65-1.07 ns (0)**; flip of a 1 0.52-1.26
+ns, of a 0 (N2 rising through the weak Mlb) 1.92-2.17 ns; rails back within 30 mV of VDH 0.30-0.31 ns
+after WA's fall; rails shifted 0.81-0.87 ns after WA's rise; row 1 / row 9 N1 between -0.001 and
+0.201 V (holding 0), kept. t90 - WA fall: 0.29 +- 0.01 ns, so WA may fall up to about 1.7 ns after the
+word line for 2 ns; sweep below.
+
+### Sweep of WA's fall and the word line's fall (40 runs each, ss 0 C)
+WA's fall is given as its 50 % at the switch input after the word line's 50 % rise (the bench spreads
+it over about 0.17 ns between runs, from the word line's own spread).
+
+| T_WA_OFF / T_WL_WRITE (ns) | WA falls after WL | WL up | t90 write 1 | t90 write 0 | all cells written |
+|---|---|---|---|---|---|
+| 2.7 / 2.5 | 1.10-1.27 | about 2.05 | 1.39-1.63 | - | **no**: sample 28, row 8 (write 0 voided) |
+| 3.0 / 2.5 (kept) | 1.40-1.57 | 1.96-2.15 | **1.70-1.86** | 0.65-1.07 | yes |
+| 3.15 / 2.5 | 1.55-1.72 | 1.96-2.11 | 1.90-2.22 (10 runs over 2 ns) | - | yes |
+| 3.15 / 3.0 | 1.55-1.72 | 2.46-2.62 | 1.85-2.00 (one run 2.003) | 0.65-1.07 | yes |
+
+Bounds found (sample 28's deck rerun with only the WA edge moved, word line up 2.05 ns): that run's
+slowest cell is written with WA falling 1.34 ns after the word line and not with 1.29 ns. So, at ss:
+**WA must fall between about 1.35 and 1.7 ns after the word line's rise, and the word line must fall
+no earlier than about 2.0 ns after its rise** (after the slowest cell has passed 90 %: with 3.15/2.5
+the word line fell while N1 was rising and t90 grew by about 0.2 ns). The word line's latest fall is
+set by the cycle only (WEN must outlast it). The columns' setting, 3.0/2.5, sits at WA about 1.5 ns and
+the word line about 2.05 ns after the rise: 0.15 ns from the early bound, 0.14 ns from t90's limit.
+The controller must time both from the word line's rise (or from a replica of it), not from CLK: at
+ff the bench's fixed times put WA 2.05 ns after the word line and t90 at 2.25 ns (nominal, ff 0.85 V
+85 C), which the row does not judge but a controller timed from CLK would give.

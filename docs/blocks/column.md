@@ -2,13 +2,65 @@
 
 All figures below come from the **schematic** (cells/*.spice, kit models, no layout parasitics), run
 with `scripts/spsim <deck> <corner>` at the corner's own VDD and temperature (tt 0.80 V 27 C, ss 0.75 V
-0 C, sf 0.75 V 0 C, ff 0.85 V 85 C, fs 0.85 V 85 C). Status: **third cut of rk_wdrv and rk_dout, with the shared
-write header rk_wdhdr** (section "Third cut" below; the sections after it are the second cut's record).
+0 C, sf 0.75 V 0 C, ff 0.85 V 85 C, fs 0.85 V 85 C). Status: **fourth cut of rk_wdrv and rk_wdhdr (with
+the write assist), third cut of rk_dout** (section "Fourth cut" below; the sections after it are the
+earlier cuts' record).
 Second-cut status follows. The
 read path (preq, sa, sad, dout) works at all five corners. rk_wdrv now writes a real rk_cell5t: a 0 at
 all five corners, a 1 at ff and fs only (**not at tt**, nor at ss/sf, where even an ideal line does not
 flip the cell). **Both blocks are over their hold-leakage targets** (rk_wdrv about 9 nA against 1.5,
 rk_dout 4.7-4.9 nA against 3): see Failures 3-6.
+
+## Fourth cut: rk_wdrv without the dip, rk_wdhdr's faster shifter (with the write assist)
+
+Status of this cut: with the rail switches (rk_railsw) and the column timing of benches/gen/gen_benches.py
+(word line up about 2.05 ns, WA falling about 1.5 ns after the word line's rise at ss), the write row
+is met on the schematic: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`,
+benches/write.sp, ss 0.75 V 0 C, 40 mismatch runs: t90 1.70-1.86 ns (1), 0.65-1.07 ns (0)
+(docs/attempts/write_t90.md, attempt 7). Changes (W/L in um):
+
+- rk_wdrv (26 -> 28 devices): each line's pull-down is an enable nMOS on WEN over a data nMOS on
+  NB = not PB (BLT) or NT = not PT (BLB), 3/0.13 each, with two inverters (pMOS 1/0.35, nMOS
+  0.3/0.13). The line that goes high never sees its pull-down on: the earlier stack (WEN, WEN, PT)
+  was on from WEN's rise until PT fell, and the written line dipped from 0.36 to 0.15 V at ss. The
+  crossbar and its select devices at L 0.18 (threshold 0.46 against 0.53 V at ss 0 C; they are not
+  the off devices in idle). Pull-ups 5/0.13 (from 3.5).
+- rk_wdhdr (14 devices): the shifter's input stack (XMN1A/B) at L 0.18: the header's gate falls about
+  0.35 ns earlier at ss.
+- The first write after power-up (split.sp, VDW at 0.06 V): now written. It is not yet the clean fix:
+  the pull-ups still turn on before the header (PT falls about 0.5 ns before G at ss), conduct
+  backwards and hold the written line near VDW until VDW rises; the cell then flips about 1.45 ns
+  after the word line's rise, within the longer word-line pulse (nominal ss). A foot nMOS on VDW
+  under the crossbar (no pull-up on before VDW is up) was tried and failed (PT/PB, floating while WEN
+  is up, were kicked to 1.07 V by VDW's rise and fell late through five devices; the cell kept its 0).
+
+Figures (schematic; `scripts/spsim DECK CORNER` unless said):
+
+| Deck, corner | Figure | Third cut | Fourth cut |
+|---|---|---|---|
+| split.sp ss | split, read of 1 (first write after power-up) / read of 0 | -99 / 99 mV (the 1 was written as 0) | **307** / 99 mV |
+| split.sp tt | same | - | 330 / 149 mV |
+| write.sp ss (nominal) | t90 write 1 / write 0 | 2.14 / 0.18 ns (T_WA_OFF 2.8, pulse 1.57 ns) | 1.80 / 0.81 ns |
+| write.sp ss, 40 runs | t90 write 1 / write 0 | - | 1.70-1.86 / 0.65-1.07 ns |
+| col_hold.sp ff (D/A3 all four) | rk_wdrv VDD | 1.55-1.74 nA | 2.58-2.63 nA |
+| col_hold.sp ff | rk_wdrv from BLT + BLB | 1.70 nA | 1.68 nA |
+| col_hold.sp ff | rk_wdhdr VDD + VPP | 0.66 + 3.69 nA | 0.67 + 4.76 nA |
+| col_hold.sp ff | rk_wdrv + a sixteenth of rk_wdhdr | 3.5-3.7 nA | **4.6 nA** (target 1.9) |
+| col_write.sp ss (16 columns, no assist) | written-1 line at the word line's end | 0.637 V | 0.715 V |
+| col_write.sp ss | VDW lowest while the word line is up | 0.654 V | 0.641 V |
+| col_write.sp ss | written-0 line at the word line's end; cell | 0.032 V; written | **0.30 V; not written** |
+
+Sixteen drivers with the header hold 74-75 nA at ff (third cut 56-59, target 30): the two NB/NT
+inverters' pMOS (about 0.4 nA each) and the shifter's L 0.18 stack (about 1.1 nA) are the increase.
+
+**Not working yet:** in col_write.sp (no assist, the word line only 0.05 ns after WEN's 50 %) the
+write of 0 now fails at ss: the pull-down waits for PB to fall (0.5-0.7 ns after WEN with sixteen
+columns) and then for NB (0.3-0.5 ns more), so the cell holding 1 drives the line for about 1 ns.
+With the assist and the word line about 0.75 ns after WEN's 50 % (benches/write.sp) the write of 0
+passes 90 % in 0.65-1.07 ns over 40 runs. The controller must therefore raise WEN at least about
+0.7 ns before the word line at ss; a larger NB/NT inverter (1.5/0.35 over 0.15/0.13) only moved the
+line to 0.25 V. Next: a faster NB (the pull-down data device on a node that rises with PB's fall
+without an inverter's threshold), or WEN earlier.
 
 ## Third cut: lean rk_wdrv, rk_wdhdr, lean rk_dout
 
@@ -106,8 +158,8 @@ stacks under PT/PB; in rk_dout the Q pull-up (about 1.3 nA while Q = 0) and the 
 | rk_preq | BLT BLB PRE VHALF VSS | 3 nMOS 0.3/0.13 on PRE (VPP): BLT-VHALF, BLB-VHALF, BLT-BLB |
 | rk_sa | BLT BLB ISO SAT SAB SPL SNL VPP VSS | ISO nMOS 0.3/0.13; latch pMOS 0.8/0.13 (SPL, bulk VPP), nMOS 0.6/0.13 (SNL) |
 | rk_sad | SAE SPL SNL VPP VHALF VSS | VPP inverters SAE->SAEB->SAED; stacked pMOS pull SPL to VPP on SAEB, stacked nMOS pull SNL to VSS on SAED (two inverter delays later); nMOS holds to VHALF on SAEB |
-| rk_wdrv | D A3 WEN BLT BLB VDW VDD VSS | third cut, 26 devices: DB, A3B inverters; dynamic PT = not(WEN and X), PB = not(WEN and not X) (X = D xor A3), held at VDD by pMOS on WEN, discharged through a stack of two WEN nMOS over a D/DB-A3B/A3 crossbar; per line a pull-up pMOS 3.5/0.13 from VDW (gate PT or PB) and a pull-down of two WEN nMOS over a data nMOS on PT (BLT) or PB (BLB), 3/0.13 each |
-| rk_wdhdr | WEN VDW VDD VPP VSS | one per macro, 14 devices: shared pMOS header 128/0.13 from VDD to VDW, gate G at VPP in hold and 0 while WEN is high (WENB inverter, cross-coupled VDD->VPP shifter, two VPP inverters), 1 pF MIM reservoir on VDW |
+| rk_wdrv | D A3 WEN BLT BLB VDW VDD VSS | fourth cut, 28 devices: DB, A3B inverters; dynamic PT = not(WEN and X), PB = not(WEN and not X) (X = D xor A3), held at VDD by pMOS on WEN, discharged through a stack of two WEN nMOS over a D/DB-A3B/A3 crossbar (crossbar at L 0.18); per line a pull-up pMOS 5/0.13 from VDW (gate PT or PB) and a pull-down of a WEN nMOS over a data nMOS on NB = not PB (BLT) or NT = not PT (BLB), 3/0.13 each |
+| rk_wdhdr | WEN VDW VDD VPP VSS | one per macro, 14 devices: shared pMOS header 128/0.13 from VDD to VDW, gate G at VPP in hold and 0 while WEN is high (WENB inverter, cross-coupled VDD->VPP shifter with its WEN stack at L 0.18, two VPP inverters), 1 pF MIM reservoir on VDW |
 | rk_dout | SAT SAB A3 OLE Q VDD VSS | third cut, 19 devices: SB held at VDD by a pMOS on OLE; a stack of two OLE nMOS pulls SB (set) and another pulls Q itself (reset) through a SAT/SAB-A3B/A3 crossbar; Q up by pMOS 2/0.25 on SB; weak keeper (inverter and stacked feedback) holds Q |
 
 Levels and polarity: PRE, ISO, SAE 0..VPP; D, A3, WEN, OLE 0..VDD. BLT above BLB resolves SAT = VPP.

@@ -1,105 +1,210 @@
 # rk_ctrl: input latches and the self-timed cycle (hand-written)
 
-**Second cut of the controller, in the macro** (it replaced the first cut, a netlist typed by a
-script; its record is in docs/failures.md). Every access of its block benches runs at tt, ff, ss 0 C
-and ss 85 C (write, read, write of the other half, no-op). At ss, 0.75 V, 0 C it still misses: CLK to
-WLEN 1.46-1.60 ns (budget 0.6), SE to SAE 0.75 ns (0.3), the read's cycle 7.57 ns (7), and idle VDD
-current 224 nA at ff 85 C (share 35 nA). Figures below are from the schematic, block benches
-benches/blocks/ctrl_cycle.sp, ctrl_cycle_se14.sp and ctrl_hold.sp run with scripts/spsim, before the
-four changes made when it went into the macro (next paragraph); those changes are not yet rerun in the
-block benches.
+**Third cut of the controller** (short control path, fast sense start, lean idle). It replaced the
+second cut, whose macro version (with the four changes made when it went into the macro: OLE buffer,
+write timer XWTA 3 um long, OLE width pair 0.2 um long, WEN driver doubled) is the "before" column
+below. All figures are from the schematic, run with `scripts/spsim DECK CORNER [VDD TEMP]`.
 
-Changes made in the macro (whole-macro `read` deck at tt, `scripts/spsim benches/read.sp tt`): OLE gets
-a two-inverter buffer (the NOR alone gave a 0.5 V runt into 16 output stages); the write timer's
-device XWTA is 3 um long (at 0.5 um the 1.5 ns write word line ended before the 16-column WEN had
-lifted the bit line, and a written 1 fell back); the OLE width pair is 0.2 um long (the lean output
-stage needs a longer OLE to pull Q down); WEN's driver is doubled for the lean write drivers (about
-600 fF). With them the macro's read at tt gives Q 4.13 ns (rise) and 4.00 ns (fall) after CLK.
+267 transistors, all own devices (the second cut in the macro: 282, of them 26 in kit cells);
+rk_dlat 15 (was 16: its local LCK inverter's pMOS is one device, see below).
 
-278 transistors (298 in the first version of this cut), rk_dlat 16 (was 18).
-
-Ports: `CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK RWL VDD VPP VSS`.
-PRE, ISO, SAE at VPP; RWL is an input at VPP (rk_rowdec's replica word line, the net that also
-drives rk_replica); all others at VDD. Idle: PRE = ISO = VPP, WLEN = SAE = WEN = OLE = WAT = WAB = 0,
-LCK = 0. RWL was added so that the write is timed from the word line itself (see Write below).
+Ports: `CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK RWL VDD VPP VSS`
+(unchanged). PRE, ISO, SAE at VPP; RWL is an input at VPP (rk_rowdec's replica word line); all
+others at VDD. Idle: PRE = ISO = VPP, WLEN = SAE = WEN = OLE = WAT = WAB = 0, LCK = 0.
 Companion: `rk_dlat` (D LCK DL VDD VSS), the column data latch, also used for seven of the controller's inputs.
 
 ## The cycle
 
-- Idle (CLK low, ACT = 0): LCK = CLK or ACT is low, the latches of WE, A0..A3, TSE (and the 16 column
-  data latches) are open. The ME latch is closed by CLK alone (ME is used only while CLK is high).
-- Start: EN = MEL and not DONE is settled while CLK is low; SETB = NAND2(CLK, EN) (stage 1); the
-  access latch ACT (NAND pair, stage 2) pulls PRE down through a stacked VDD-gated nMOS (R12);
-  WLEN = NOR(PRE, WLB) (stage 3) whose series pMOS is gated by PRE itself: WLEN rises only once PRE
-  is sensed low (one sensed edge). ACT latched sets DONE, which ends the SETB pulse, so SETB is high
-  long before the access ends and the end pulls ACT down directly (one nMOS).
-- LCK = NOR(CLK, ACT) and a driver: the latches reopen one gate pair after ACT falls.
-- Read: SE drives, in parallel, the ISO pull-down stack and SAEB_H (VPP NAND), then SAE (VPP
-  inverter); SE also ends WLEN (WLOK). SAE sensed -> OLE after one short delay pair; OLE width one more
-  short pair and two inverters (ENDR); ENDR pulls ACT down: PRE/ISO rise, SAE falls.
-- Write: ISO falls with ACTW; WEN rises once PRE is sensed low. WAT (A3 = 0) or WAB (A3 = 1) rises from
-  ACT, before the word line. The write timer node WX is held at VDD outside a write and discharged,
-  from RWL's rise, by one nMOS whose gate is RWL at 1.2 V (the drive of the cell's access device, not a
-  VDD delay; a 0.15/0.5 um nMOS at 1.2 V of gate carries 26.8 uA at ss 0 C and 35.8 uA at ff 85 C,
-  1.3 times, where a 1 um VDD-gated one goes from 41 to 168 uA, 4.1 times). WX's fall ends WAT/WAB in two gates and the word line through WEND, WLOK, WLB, WLEN and the
-  decoder, so the rails return with the word line still up. WREND = WEND and RWL low (the word line
-  is down) and ACTW: WEN falls and ACT is pulled down.
-- DONE: set once ACT is latched, cleared while CLK is low and the access is over: one access per edge.
-- No-op: CLK rises with MEL = 0: RSTB resets ACT (also the power-up reset).
+- Idle (CLK low, ACT = 0): the latches of WE, A0..A3, TSE (and the 16 column latches) are open
+  (LCK = 0). EN = MEL and not DONE is settled while CLK is low. WLB is low. CLK itself drives only
+  PRE's stack, one inverter (CLKB) and the no-op reset stack (the pin is a kit buf_1's, a 1.1 um
+  pMOS: every um of gate on CLK slows its own edge); CLKD (two inverters) drives the ME latch,
+  SETB, LCK and DONE, none of them on the path to the word line.
+- Start: PRE falls from CLK itself through an nMOS stack (CLK 7/0.2 um at PRE, EN 12 um at the
+  rail; R12: VDD gate drive on a VPP line). WLEN = NOR(PRE, WLB), the series pMOS gated by PRE:
+  WLEN rises only once PRE is sensed low. CLK -> WLEN is two stages (it was four: SETB, ACT, PRE,
+  WLEN). In parallel SETB = NAND(CLKD, EN) sets the access latch ACT, which holds PRE down once CLK
+  falls; ACT latched sets DONE, which takes EN (and PRE's CLK branch) away: one access an edge.
+- PRESL (PRE sensed low, an inverter whose pMOS gate is PRE) starts WEN, WAT/WAB, the read split
+  (RDACT) and releases the write timer; it falls as PRE returns.
+- Read: SE drives one stack only: SAEB_H = VPP NAND(SE, RDACT), the SE device 4/0.2 um (an L 0.2
+  nMOS has a lower threshold and 40% more current at 0.75 V, so it conducts earlier on SE's slow
+  rise). SAE = VPP inverter of SAEB_H; ISO falls from SAE (1.2 V on its stack). WLEN falls from SE
+  (WLOK, WLB). SAS (SAEB_H sensed) and NAND(SAS, ENDRB) give OLE through its driver; ENDRB, SAS
+  through a pair whose rise is slow (E2, 0.8/0.2 um pMOS), ends OLE; ENDR pulls ACT down directly:
+  PRE rises, then RDACT, SAE and ISO return.
+- Write: ISO falls with ACTW (ACT and WE). WAT (AL3 = 0) or WAB (AL3 = 1) rises from PRESL; the half
+  selects SELT/SELB = WE and A3 are settled before the edge. WX is held at VDD while PRE is high
+  (XWTP on PRESL) and discharged from RWL's rise by XWTA (0.15/3 um, gate RWL at VPP), enabled by WE
+  latched (through ACTW the timer started 1.15 ns after RWL at ss). WEND (WX sensed) ends WAT/WAB
+  (WENDB and the NAND3) and, through one slow pair (WENDD), WLOK, WLB and WLEN, the word line, so
+  the rails are back with the word line still up. WREND = WEND, RWL low and ACTW: WEN falls, ACT is
+  pulled down.
+- DONE: set once ACT is latched, cleared while CLK is low and the access is over.
+- No-op and power-up: CLK with MEL = 0 pulls ACT down through a two-nMOS stack (CLK, MELB). After
+  the supply ramp, a small always-on sink on ACT (0.15/2 um, under 1 uA) and ACT's feedback
+  inverter with a high trip (2 um p, 0.3 um n) leave ACT at 0, so no access runs before the first
+  edge.
 
 ## Figures (schematic, scripts/spsim; ns after CLK at the pin)
 
-ctrl_cycle.sp drives the real rk_rowdec and rk_replica; ctrl_cycle_se14.sp replaces the replica by a
-bench stand-in (SE 1.64 ns after RWL at ss 0 C, 1.36 ns at ss 85 C) because the replica's SE comes
-4-7 ns after the word line at ss (R14). Both benches: CLK edges at 5, 15, 25, 35 ns (10 ns apart),
-write A=5, read A=10, write A=12, no-op; inputs change right after CLK falls.
+Benches: `benches/blocks/ctrl_cycle.sp` drives the real rk_rowdec and rk_replica;
+`ctrl_cycle_se14.sp` replaces the replica by a bench stand-in (SE about 1.2-1.5 ns after RWL).
+Both: CLK edges at 5, 15, 25, 35 ns, write A=5 (top half), read A=10, write A=12 (bottom), no-op;
+inputs change right after CLK falls. Loads changed for this cut: OLE 100 fF (was 30: 16 rk_dout
+and 48 um of wire, as in the macro), WAT and WAB each drive a real rk_railsw with 0.4 pF on each of
+its rails VDHX and VSLX, plus 10 fF of wire (was 20 fF); a power-up CLK pulse at 1.25-2.0 ns and ME
+rising at 1.7 ns as before. Before = the macro's second cut in the benches as they were (OLE 30 fF,
+WAT/WAB 20 fF). Corners: tt 0.80 V 27 C, ss 0.75 V 0 C, ss 0.75 V 85 C, ff 0.85 V 85 C. Three values
+are write / read / write; RWL rises within 50 ps of the selected WL.
 
-| Figure | ctrl_cycle tt 0.80 V 27 C | ctrl_cycle ff 0.85 V 85 C | ctrl_cycle_se14 ss 0.75 V 0 C | ctrl_cycle_se14 ss 0.75 V 85 C | budget (ss) |
+ctrl_cycle (real rk_replica):
+
+| Figure | tt before / after | ss 0 C before / after | ss 85 C before / after | ff before / after | budget (ss) |
 |---|---|---|---|---|---|
-| CLK -> PRE 50% fall (write / read / write) | 0.48 / 0.48 / 0.49 | 0.27 / 0.27 / 0.27 | 1.03 / 1.03 / 1.17 | 0.81 / 0.80 / 0.81 | - |
-| CLK -> WLEN 50% (write / read / write) | 0.69 / 0.68 / 0.69 | 0.38 / 0.38 / 0.38 | 1.49 / 1.46 / 1.60 | 1.15 / 1.13 / 1.14 | <= 0.6 |
-| PRE 10% fall -> WLEN 10% rise | 0.045 | 0.011 | 0.15 | 0.10 | > 0 |
-| CLK -> WL (write / read) | 1.21 / 1.21 | 0.76 / 0.76 | 2.30 / 2.30 | 1.89 / 1.88 | 1.5 |
-| SE -> SAE / SE -> ISO 50% fall | 0.36 / 0.44 | 0.20 / 0.23 | 0.75 / 1.02 | 0.59 / 0.81 | 0.3 |
-| SAE -> OLE / OLE width | 0.62 / 0.54 | 0.31 / 0.31 | 1.50 / 1.26 | 1.14 / 0.96 | 0.7 |
-| cycle done, PRE back (write / read / write) | 3.60 / 4.27 / 3.60 | 2.43 / 2.38 / 2.43 | 6.36 / 7.57 / 6.47 | 5.41 / 6.03 / 5.39 | 7 |
-| write word line pulse (WL5 / WL12) | 1.53 / 1.52 | 1.14 / 1.13 | 2.44 / 2.42 | 2.21 / 2.19 | >= 1.1 |
-| WAT rise / fall after WL rise (write 1) | -0.54 / 1.13 | -0.39 / 0.83 | -0.84 / 1.87 | -0.75 / 1.68 | cover WL's first ~1 ns |
-| WAB fall after WL rise (write 2) | 1.12 | 0.82 | 1.84 | 1.65 | - |
-| column latch DL at the third edge (D = 1) | 0.80 | 0.85 | 0.73 | 0.75 | VDD |
-| no-op edge: WLEN/SAE/WEN/OLE max, PRE min | < 0.1 mV, 1.20 V | same | WEN 6.7 mV, others < 0.1 mV | < 0.2 mV | nothing moves |
+| CLK -> PRE 50% fall | 0.49 / 0.19 | 1.05-1.26 / 0.41-0.42 | 0.82-0.83 / 0.32-0.33 | 0.27 / 0.11 | - |
+| CLK -> WLEN 50% | 0.68-0.69 / 0.38-0.39 | 1.49-1.69 / 0.83-0.85 | 1.16-1.18 / 0.67-0.68 | 0.38 / 0.22 | - |
+| WLEN -> RWL (rk_rowdec) | - / 0.53-0.56 | - / 0.82-0.88 | - / 0.77-0.79 | - / 0.38-0.40 | - |
+| CLK -> WL (write WL5 / read WL10) | 1.21 / 1.21 ; 0.90 / 0.91 | 2.33 / 3.42 ; 1.63 / 1.71 | 1.92 / 1.99 ; 1.41 / 1.43 | 0.76 / 0.76 ; 0.59 / 0.59 | 1.5 |
+| CLK -> RWL (after) | 0.92-0.94 | 1.66-1.72 | 1.45-1.47 | 0.60-0.62 | 1.5 |
+| PRE 10% fall -> WLEN 10% rise | 0.04 / 0.00 | 0.12-0.15 / 0.06-0.07 | 0.07-0.09 / 0.03 | 0.01 / -0.02 | > 0 |
+| PRE when RWL reaches 10% (after) | 2 mV | 1 mV | 3 mV | 5 mV | precharge off |
+| SE -> SAE / SE -> ISO 50% fall | 0.40 / 0.52 ; 0.33 / 0.44 | 0.75 / 1.03 ; 0.57 / 0.71 | 0.62 / 0.87 ; 0.50 / 0.64 | 0.22 / 0.29 ; 0.21 / 0.30 | 0.3 |
+| SAE -> OLE / OLE width | 0.86 / 0.59 ; 0.35 / 0.64 | 2.00 / 1.21 ; 0.74 / 1.40 | 1.50 / 0.98 ; 0.59 / 1.09 | 0.43 / 0.33 ; 0.19 / 0.35 | 0.6 / OLE->Q 0.7 |
+| CLK -> SE | 2.43 ; 2.05 | 3.82 ; 3.08-3.13 | 3.57 ; 2.95 | 1.90 ; 1.68 | - |
+| cycle done, PRE back (w / r / w) | 5.20 / 4.14 / 5.21 ; 4.50 / 3.25 / 4.51 | 8.44 / 7.36 / 8.59 ; 7.22 / 5.46 / 7.19 | 7.89 / 6.37 / 7.87 ; 6.69 / 4.86 / 6.68 | 3.93 / 2.84 / 3.93 ; 3.30 / 2.42 / 3.31 | 7 |
+| write word line (WL5 / WL12) | 3.12 / 3.11 ; 2.91 / 2.91 | 4.42 / 4.39 ; 4.41 / 4.37 | 4.61 / 4.58 ; 4.34 / 4.31 | 2.63 / 2.62 ; 2.26 / 2.25 | >= 1.1 |
+| CLK -> WEN (writes) | 1.42-1.44 ; 1.02 | 3.06-3.15 ; 2.03-2.06 | 2.35-2.41 ; 1.67-1.68 | 0.82 ; 0.61 | with WL |
+| WAT / WAB rise after WL rise | -0.54 / - ; -0.08 / -0.09 | -0.85 / - ; 0.03 / 0.04 | -0.78 / - ; -0.05 / -0.06 | -0.39 / - ; -0.11 / -0.11 | before or with WL |
+| WAT / WAB fall after WL rise | 2.80 / 2.79 ; 2.06 / 2.05 | 3.95 / 3.93 ; 3.05 / 3.01 | 4.21 / 4.19 ; 3.06 / 3.03 | 2.40 / 2.39 ; 1.64 / 1.63 | before WL's fall |
+| rails (VSLX 50%): shift after WL rise / back before WL fall (after) | 0.27 / 0.41 | 0.61 / 0.62 | 0.47 / 0.65 | 0.14 / 0.32 | back with WL up |
+| column latch DL at the third edge (D = 1) | 0.80 ; 0.80 | 0.75 ; 0.75 | 0.75 ; 0.75 | 0.85 ; 0.85 | VDD |
+| no-op edge: WLEN/SAE/OLE max, PRE min | < 0.1 mV, 1.20 ; < 0.3 mV, 1.18 | WEN 0.71 V (write's tail) ; WLEN 8 mV, WEN 0.14 V (the third write's tail), 1.19 | < 6 mV ; < 1 mV, 1.19 | < 0.1 mV ; < 0.1 mV, 1.18 | nothing moves |
 
-The write's word line at ss falls 0.57 ns after WAT (rails back, then the node's last 10% with the
-word line up); at the first version's netlist it ran 4.4-4.6 ns and the read after it got no word line.
+ctrl_cycle_se14 (replica stand-in):
 
-Hold (ctrl_hold.sp, ff 0.85 V 85 C, mean over 20-40 ns of a transient after a read): VDD 224 nA,
-VPP 37.9 nA (share: 35 nA VDD). First version: 188 nA and 38.7 nA; the rise is the faster rk_dlat
-(single-device I1, wider devices) and the wider LCK and ACT gates.
+| Figure | tt before / after | ss 0 C before / after | ss 85 C before / after | ff before / after | budget (ss) |
+|---|---|---|---|---|---|
+| CLK -> PRE 50% fall | 0.48 / 0.19 | 1.03-1.04 / 0.40-0.41 | 0.80-0.81 / 0.32-0.33 | 0.26-0.27 / 0.10 | - |
+| CLK -> WLEN 50% | 0.67-0.68 / 0.38 | 1.46-1.49 / 0.82-0.83 | 1.13-1.15 / 0.66-0.67 | 0.37-0.38 / 0.21 | - |
+| CLK -> WL (write / read) | 1.19 / 1.20 ; 0.89 / 0.90 | 2.29 / 3.28 ; 1.61 / 1.65 | 1.89 / 1.90 ; 1.40 / 1.41 | 0.75 / 0.75 ; 0.58 / 0.58 | 1.5 |
+| CLK -> RWL (after) | 0.89-0.90 | 1.65-1.67 | 1.41-1.42 | 0.57-0.58 | 1.5 |
+| PRE 10% -> WLEN 10% | 0.05 / 0.02 | 0.13-0.16 / 0.08-0.09 | 0.09-0.10 / 0.05-0.06 | 0.02 / -0.01..0.00 | > 0 |
+| SE -> SAE / SE -> ISO fall | 0.36 / 0.45 ; 0.31 / 0.42 | 0.75 / 1.02 ; 0.57 / 0.71 | 0.59 / 0.81 ; 0.48 / 0.62 | 0.19 / 0.24 ; 0.19 / 0.28 | 0.3 |
+| SAE -> OLE / OLE width | 0.81 / 0.57 ; 0.34 / 0.63 | 1.96 / 1.19 ; 0.73 / 1.39 | 1.47 / 0.95 ; 0.59 / 1.09 | 0.43 / 0.33 ; 0.19 / 0.34 | 0.6 / OLE->Q 0.7 |
+| RWL -> SE (stand-in) | 0.90 ; 0.83 | 1.63 ; 1.47 | 1.36 ; 1.23 | 0.64 ; 0.58 | - |
+| cycle done (w / r / w) | 5.09 / 3.68 / 5.08 ; 4.39 / 2.92 / 4.38 | 8.28 / 7.37 / 8.26 ; 7.06 / 5.46 / 7.09 | 7.74 / 5.94 / 7.74 ; 6.56 / 4.58 / 6.56 | 3.85 / 2.27 / 3.85 ; 3.21 / 1.88 / 3.21 | 7 |
+| write word line (WL5 / WL12) | 3.08 / 3.06 ; 2.86 / 2.84 | 4.35 / 4.33 ; 4.35 / 4.31 | 4.54 / 4.52 ; 4.27 / 4.26 | 2.60 / 2.59 ; 2.22 / 2.20 | >= 1.1 |
+| WAT / WAB rise after WL rise | -0.52 ; -0.09 / -0.09 | -0.83 ; 0.02 / 0.02 | -0.75 ; -0.06 / -0.07 | -0.38 ; -0.11 / -0.11 | before or with WL |
+| rails shift after WL / back before WL fall (after) | 0.27 / 0.42 | 0.61 / 0.62 | 0.46 / 0.64 | 0.14 / 0.31 | back with WL up |
 
-## Why the read at ss got no word line (first version)
+ctrl_cycle after, at sf 0.75 V 0 C and fs 0.85 V 85 C: CLK -> RWL 1.17-1.18 / 0.80-0.83 ns, SE ->
+SAE 0.40 / 0.28, read done 3.86 / 3.12, writes done 5.13-5.14 / 4.26-4.27, WAT/WAB up 0.03-0.13 ns
+before the word line, rails back 0.47 / 0.39 ns before it falls, the no-op edge moves nothing.
 
-ctrl_cycle_se14 at ss, 0 C: the write before it ended late (done 8.9 ns after CLK) and its end
-signal ENDQ stayed high while its delay pairs flushed (each rkc_dly2 took 0.5-0.7 ns to pass a falling
-edge at ss); the read's edge came while ENDQ still held RSTB low, so SETB and RSTB fought (ACT at
-0.65 V), DONE (set by the end) then blocked the start. The input latches also stayed closed (LCK =
-CLK or ACT through a kit or2_2 on a buffered ACT), so the read was latched as a write. Fixed by the
-word-line-timed write (done 6.4 ns), the end pulling ACT down directly, DONE set at the start, LCK
-from ACT itself, and faster latches.
+The read at ss 0 C before: CLK -> WL10 3.28-3.42 ns because the write before it ended at 8.3-8.6 ns
+and the address latches had not passed A (and AL3 its buffer) when CLK rose; after, the write ends
+at 7.1-7.2 ns and AL3's buffer is stronger (0.77 ns from the latch at ss, 0.9 with the sizes first
+tried): WL10 rises with RWL (se14) or 0.05 ns after it (real replica).
+
+Read at ss 0 C (real replica, ctrl_cycle): CLK -> SE 3.08 + SE -> SAE 0.57 + SAE -> OLE 0.74, so
+CLK -> OLE 4.39 ns (before 3.82 + 0.75 + 2.00 = 6.57). With rk_dout's OLE -> Q of 0.7 ns that would
+put Q near 5.1 ns (limit 6): an estimate, the macro's read deck was not run.
+
+Hold (`benches/blocks/ctrl_hold.sp`, ff 0.85 V 85 C, controller supplies only, mean of a transient
+after a read; WAT/WAB drive real rk_railsw on their own supplies):
+
+| | VDD | VPP |
+|---|---|---|
+| before (bench as it was, ME = 0, 20-40 ns) | 283 nA | 38.0 nA |
+| after, ME = 1 (standby as in the macro's hold deck), 20-40 ns | 139 nA | 75.2 nA |
+| after, ME = 0, 50-70 ns | 125 nA | 44.9 nA |
+
+Share: 35 nA VDD. Largest idle currents after (per device, the transient's 25-40 ns mean):
+PRE's CLK device (7/0.2 um, 1.2 V across it while EN is high: about 39 nA of VPP with ME = 1; at
+L 0.13 and 9 um it was 55 nA of VPP in all but CLK -> RWL went 0.1 ns later at ss), WEN's 24/0.2 um
+pMOS (17 nA), the gate-induced drain leakage of WLEN's PRE-sensing pMOS (gate at VPP, drain near
+VSS: about 12 nA for 5 um), the seven input latches (about 5 nA each), WAT/WAB drivers (6-7 nA
+each), LCK's driver and NOR (8-14 nA), SAE's and ISO's VPP stacks. Stacks with wide devices did
+not reach their DC level within the bench's window (their inner node settles over microseconds),
+so single L 0.2 pMOS were used where they drive as well.
+
+Power-up (`benches/blocks/ctrl_powerup.sp`): every supply ramps from 0 V to its value in 1 ns,
+`.tran ... uic` (no operating point at full supply), ME = WE = A = D = TSE = 0, CLK edges at 5 and
+15 ns, real rk_rowdec, rk_replica and two rk_railsw. At 24.5 ns PRE and ISO are at VPP and WLEN,
+SAE, WEN, OLE, WAT, WAB, LCK low (all_idle = 1) at tt, ss, ff, sf and fs; RWL stays below 5 mV from
+1.2 ns on (no word line fires); WLEN's highest value from 1.2 ns on, 0.01-0.42 V, is at
+1.2 ns, the ramp's mid-level settling. Before the sink on ACT, ACT came up set after the ramp at tt, ff, sf and fs and an
+access ran (a word line fired) before the first edge.
+
+## Changes for the macro's assisted write and its output stage (after the figures above)
+
+The tables above are the third cut as first built. Five changes were made when it went into the macro
+with the assisted write (rail switches rk_railsw, the lean rk_wdrv) and the lean rk_dout; the figures
+below are from `benches/blocks/ctrl_cycle.sp` (real replica) with them, schematic, `scripts/spsim`.
+
+1. **A write's word line waits for WEN** (WH = NOR(WELB, WEN), a third series pMOS and a hold nMOS in
+   WLEN's gate, rkc_nor3p): the column write bench (benches/write.sp) needs WA about 0.85 ns and WEN
+   about 0.7 ns ahead of the word line at ss 0 C (the rails' shift; the written line's pull-down).
+   With WLEN from PRE sensed alone the word line rose with WA. A read sees WH low from before the edge.
+2. **WA falls about 1.5 ns after the word line's rise at ss** (the window the write bench allows is
+   about 1.35-1.7 ns): the write timer XWTA is 0.3/0.4 um (was 0.15/3 um: 3.05 ns), WEND's sensing
+   inverter, WENDB and the WAT/WAB NAND3 pull-ups are stronger.
+3. **The slow pair between WEND and WLOK is gone**: WEND ends WA in three gates and the word line in
+   four gates and the decoder, so the rails are back 0.3-0.7 ns before the word line falls; with the
+   pair the word line stayed up 1.8 ns after WA at ss and the write ran to 8.8 ns after CLK.
+4. **OLE starts two inverters later** (XSD1, XSD2 on SAS): at tt OLE came 0.35 ns after SAE, before the
+   latch had split, and rk_dout set Q on both values (the macro's function deck at tt read the OR of
+   all earlier words: 114 bits wrong).
+5. **OLE is wider** (XE2's pMOS L 0.6 um, was 0.2): at tt the 0.64 ns pulse left Q at 0.29 V on a
+   reset, and rk_dout's keeper pulled it back to 1.
+
+| Figure (ctrl_cycle, real replica) | tt 0.80 V 27 C | ss 0.75 V 0 C | ff 0.85 V 85 C | budget (ss) |
+|---|---|---|---|---|
+| CLK -> WL, read | 0.99 | 1.87 | 0.64 | 1.5 |
+| CLK -> RWL, read / write | 0.99 / 2.04-2.05 | 1.75 / 3.87-3.90 | 0.65 / 1.28 | - |
+| CLK -> WEN (writes) | 1.08-1.09 | 2.13-2.15 | 0.65 | - |
+| WAT/WAB rise after WL rise | -1.08 | -1.87 / -1.25 | -0.70 | <= -0.85 |
+| WAT/WAB fall after WL rise | 0.85-0.86 | 1.55-1.57 | 0.57 | about 1.5 |
+| rails back before WL falls | 0.41 | 0.68 | 0.30 | > 0 |
+| write word line | 1.43-1.44 | 2.43-2.46 | 1.02-1.03 | >= 2.05 |
+| SE -> SAE / SE -> ISO fall | 0.33 / 0.44 | 0.57 / 0.71 | 0.21 / 0.30 | 0.3 |
+| SAE -> OLE / OLE width | 0.59 / 1.02 | 1.30 / 1.99 | 0.32 / 0.64 | - |
+| cycle done (write / read / write) | 4.14 / 3.88 / 4.14 | 7.47 / 6.45 / 7.41 | 2.73 / 2.82 / 2.73 | 7 |
+
+Hold (ctrl_hold.sp, ff 0.85 V 85 C): VDD 156 nA and VPP 78 nA with ME = 1, VDD 136 nA and VPP 46 nA
+with ME = 0. Power-up (ctrl_powerup.sp): idle after two ME = 0 edges at ss and ff (all_idle = 1).
+At ss the read after a write starts 0.1-0.2 ns later than in the tables above (CLK -> RWL 1.75 ns):
+the write ends at 7.4-7.5 ns and its latches reopen late.
 
 ## What does not yet work
 
-- ss, 0.75 V, 0 C: CLK -> WLEN 1.46-1.60 ns against 0.6 (CLK -> SETB 0.40, -> ACT 0.70, -> PRE
-  1.03, -> WLEN 1.46): at 0.75 V, 0 C an nMOS gives 41 uA/um and a pMOS 24 uA/um (1 um, |Vgs| = Vds =
-  0.75 V), and every stage costs 0.3-0.45 ns with these input slopes; four stages cannot make 0.6 ns.
-- ss, 0 C: SE -> SAE 0.75 ns against 0.3 (SE's own slow edge from a 1.2/0.6 um driver into about
-  25 fF, then the VDD-gated SAEB_H stack); ISO falls 0.27 ns after SAE.
-- ss, 0 C: the read is done 7.57 ns after CLK (7): SAE -> OLE 1.50 and OLE width 1.26 come from
-  minimum delay pairs that were not matched to the sense amplifier or rk_dout.
-- Input latch set-up at ss, 0 C: LCK falls 0.85 ns after ACT and DL follows D 1.3-1.65 ns after LCK
-  (AL0, AL1, the column latch); with the read done at 7.57 ns the column latch had D at 0.73 V at
-  the next edge, about 0.1 ns to spare. ME's set-up is larger (the bench raises ME
-  while CLK is high).
-- Power-up at ss, 0 C: nodes left at mid-level by the supply ramp need about 1 ns; the benches
-  wait 1.2 ns before the ME = 0 pulse.
-- Hold: VDD 224 nA against 35 nA (not yet leakage-sized).
-- OLE width at ff 0.31 ns: not checked against rk_dout.
+- CLK -> WL at ss, 0 C: 1.61-1.72 ns against 1.5 (ss 85 C: 1.40-1.47, met). rk_rowdec takes
+  0.79-0.88 ns of it (WLEN -> RWL), which leaves 0.62-0.71 ns for CLK -> WLEN; it is 0.82-0.85:
+  CLK's own edge from the kit buf_1 (10-90% about 0.8 ns at ss with the stack's 7 um on it; a wider
+  stack slowed CLK as much as it gained), PRE's fall to the pMOS threshold (0.41 ns to 50%, then
+  PRE must reach about 0.25 V before WLEN can rise), and WLEN's rise. Not tried: a VPP-level EN
+  (the EN device at 1.2 V of gate), a smaller PRE load inside the block (PRESL and WLEN's sense
+  pMOS are about 12 fF of PRE's 50 fF).
+- SE -> SAE at ss 0 C: 0.57 ns against 0.3 (ISO 0.71). SE's own rise is 0.8 ns 10-90% at ss (a
+  1.1-1.2 um pMOS into 10 fF of wire and about 9 fF of this block's gates), and SAEB_H waits for it;
+  0.3 needs a stronger SE driver in rk_replica (or less wire).
+- PRE 10% -> WLEN 10% is -0.02 ns at ff and 0.00 at tt with the real replica (PRE at 0.19 V and
+  0.12 V when WLEN reaches 10%): at 85 C the sensing pMOS conducts from PRE at about 0.5 V. The
+  precharge devices (gate PRE, source VHALF 0.40-0.43 V) are off then, and PRE is below 5 mV when
+  RWL reaches 10% at every corner.
+- Writes at ss 0 C end at 7.1-7.2 ns (7). The word line is 4.3-4.4 ns (XWTA 3 um as in the macro).
+  WEN rises 0.4 ns after the word line at ss and 0.12 ns after at tt (before: 0.75 and 0.23); from
+  WEN up to the word line's fall at tt is 2.79 ns (before 2.89): the macro's write at tt, which
+  needed XWTA 3 um, should be rerun.
+- OLE width at ff 0.35 ns: not checked against rk_dout at ff. SAE -> OLE at ss 0.73-0.74 (0.6).
+- Hold: VDD 125-139 nA against 35 nA; VPP 75 nA with ME = 1 (PRE's CLK device).
+- ME's set-up at ss 0 C: MEL follows ME about 1.2 ns after CLKD falls and EN 0.5 ns later; the
+  benches raise ME while CLK is high. Input latch (rk_dlat) D -> DL about 1.2 ns after LCK at ss.
+
+## Why the read at ss got no word line (first version)
+
+ctrl_cycle_se14 at ss, 0 C: the write before it ended late and its end signal held the reset while
+the next edge came, so SETB and the reset fought and DONE blocked the start; the input latches also
+stayed closed. Fixed in the second cut by the word-line-timed write, the end pulling ACT down
+directly, DONE set at the start, LCK from ACT itself, and faster latches.

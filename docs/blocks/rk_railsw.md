@@ -5,7 +5,7 @@ VDH (through pMOS MPH) and VSLX at VSL (nMOS MNL); while WA (0..VDD) is high VDH
 (pMOS MPD) and VSLX to VSS (nMOS MNS). Both rails move together: the half's cells keep VDD across
 them, Md and Mdb lose their 0.2 V of back-bias and I2's trip falls, so a written 1 flips at ss.
 
-## Structure and sizes (W/L in um)
+## Structure and sizes (W/L in um), second cut
 
 | Device | Size | Gate | Why |
 |---|---|---|---|
@@ -14,45 +14,50 @@ them, Md and Mdb lose their 0.2 V of back-bias and I2's trip falls, so a written
 | MNS (VSLX to VSS) | 12/0.13 | GH (VPP) | 1.2 V of drive |
 | MNL (VSL to VSLX) | 12/0.13 | GD (VPP) | 1.0-1.2 V of drive |
 | NGD (GD pull-down) | 16/0.13, gate WA | WA | the shift's first edge, straight from the input (no VDD stage) |
-| PGD1, PGD2 (GD pull-up pair) | 12/0.13 each | WA, X | WA at VDD leaves PGD1 only VPP - VDD of drive: starved while NGD pulls (little contention, no separate shifter); X turns it off in write |
-| GH inverter (VPP) | p 16/0.18, n 8/0.13 | GD | GH = not GD |
-| WAB inverter (VDD) | p 2, n 1 | WA | drives X's pull-down only (return path) |
-| X (WA at VPP) | n 2, p 0.5 + 0.5 in series | WAB, GD | small: holds PGD2 off in write |
+| PGD (GD pull-up) | 16/0.18 | WA | WA at VDD leaves it only VPP - VDD of drive: starved while NGD pulls; on with 1.2 V of drive as soon as WA falls, so the return is WA -> GD -> GH |
+| GH inverter (VPP) | p 16/0.18, n 16/0.13 | GD | GH = not GD; the nMOS is the return's second edge |
 
-GD = VPP in hold (MPD off at Vgs = VPP - VDH > 0, MNL on), 0 in write. Path of the shift:
-WA -> GD (one nMOS) -> GH (one VPP inverter). Path of the return: WA -> WAB (VDD) -> X -> GD -> GH.
-VDD gates are slow at ss 0 C (Vtn + |Vtp| > VDD, about 0.3 ns a stage at fanout 4, measured in the
-second attempt below), which is why the shift keeps WA on one nMOS. WA's input is about 40 fF: the
-controller's WA line needs a driver (the benches use sg13g2_buf_1 into sg13g2_buf_8).
+8 devices (first cut 13). GD = VPP in hold (MPD off at Vgs = VPP - VDH > 0, MNL on), 0 in write.
+Shift: WA -> GD (one nMOS) -> GH (one VPP inverter). Return: WA -> GD (PGD) -> GH (nMOS). The first
+cut's GD pull-up was two pMOS in series, one on WA and one on X (WA shifted to VPP through a VDD
+inverter WAB): the return waited about 0.36 ns for X at ss. One pMOS on WA is enough: while WA is up
+it is starved, GD stays within a few mV of VSS, and no static current is seen at ss or ff. WA's input
+is about 55 fF (NGD and PGD): the controller's WA line needs a driver (the benches use sg13g2_buf_1
+into sg13g2_buf_8, the column bench a buf_4).
 
 ## Figures (schematic)
 
 `benches/blocks/railsw_step.sp` (WA through buf_1 + buf_8; each rail 0.38 pF plus 8 real
-rk_cell5t, word lines at 0; times from WA's 50 % to the rail within 30 mV of its target):
+rk_cell5t, word lines at 0; times from WA's 50 % to the rail within 30 mV of its target; the shift
+window now runs to 7.1 ns):
 
 | Run | VDHX shift | VSLX shift | VDHX return | VSLX return |
 |---|---|---|---|---|
-| ss 0.75 V 0 C | 0.55 ns | 0.54 ns | 0.78 ns | 0.75 ns |
-| sf 0.75 V 0 C | 0.41 ns | 0.42 ns | 0.57 ns | 0.55 ns |
-| ss 0.85 V 0 C | 0.32 ns | 0.36 ns | 0.58 ns | 0.56 ns |
-| ff 0.85 V 85 C | 0.20 ns | 0.24 ns | 0.36 ns | 0.35 ns |
+| ss 0.75 V 0 C, first cut | 0.55 ns | 0.54 ns | 0.78 ns | 0.75 ns |
+| ss 0.75 V 0 C, second cut | 0.58 ns | 0.58 ns | **0.27 ns** | 0.27 ns |
+| ff 0.85 V 85 C, first cut | 0.20 ns | 0.24 ns | 0.36 ns | 0.35 ns |
+| ff 0.85 V 85 C, second cut | 0.21 ns | 0.25 ns | 0.18 ns | 0.19 ns |
 
-Split at ss 0.75 V: GD falls 0.29 ns after WA, GH rises 0.16 ns later, the rails settle about 0.1 ns
-after GH. Return: X falls 0.36 ns after WA (the VDD stage), GD rises 0.2 ns later, GH falls 0.1 ns
-later. **The 0.2 ns aim is not met at ss, sf or ss 0.85 V** (met at ff only).
+In the column bench (`benches/write.sp`, rk_slice1: rail 0.495 pF plus the slice's 8 cells; WA from a
+kit buf_4), ss 0 C, 40 mismatch runs: shift 0.81-0.87 ns after WA's 50 %, return 0.30-0.31 ns
+(first cut, nominal: 0.71 and 0.46 ns). The shift is the slower edge now (PGD's 16 um add to WA's
+load); in the macro WA rises about 0.8 ns before the word line at ss, so the rails are shifted
+0.0-0.1 ns after the word line's rise (within the 0.2 ns aim); in the column bench WA rises 1.1-1.3 ns
+before the word line.
 
-`benches/blocks/railsw_hold.sp` at ff 0.85 V 85 C (rails 0.4 pF, no cells; averages 30-40 ns;
-the same deck holds one rk_wdrv, D = A3 = WEN = 0):
+`benches/blocks/railsw_hold.sp` at ff 0.85 V 85 C (rails 0.4 pF, no cells; averages 30-40 ns):
 
-| Supply | rk_railsw | Note |
-|---|---|---|
-| VDD | -0.8 nA (absorbed: MPD's VDHX -> VDD leakage) | counts zero |
-| VDH | 5.4 nA | passes through MPH to VDHX (MPD, MPD's well) |
-| VSL | 6.8 nA | MNS's off current to VSS |
-| VPP | **55 nA** | GD held at VPP: 36 nA (NGD off at 1.2 V and switch gates); GH's pull-up pMOS 17 nA; X 2 nA (split from a scratch copy with each group on its own VPP source) |
+| Supply | first cut | second cut | Note |
+|---|---|---|---|
+| VDD | 0.8 nA (deck prints -0.8e-9) | absorbs 2.3 nA (deck prints +2.3e-9) | MPD's VDHX -> VDD leakage; counts zero |
+| VDH | 5.4 nA | 5.4 nA | through MPH to VDHX |
+| VSL | 6.8 nA | 6.8 nA | MNS's off current to VSS |
+| VPP | 55 nA | **54 nA** | NGD off with VPP across it (about 29 nA), GH's pull-up pMOS off (about 17 nA) |
 
-VPP is over any fair share of the 80 nA VPP domain (two switches: 110 nA). rk_wdrv (unchanged
-second cut, with the local A3 buffers): VDD 19.0 nA plus 1.6 + 1.6 nA drawn from the lines.
+VPP is still over any fair share of the 80 nA VPP domain (two switches: 108 nA). A stack of two
+16 um for NGD brought it to 41 nA but slowed the shift to 0.83 ns (railsw_step) and 1.06 ns (column
+bench), too late for the word line: not kept. (The deck's rk_wdrv line now ties VDW to its VDD
+source: the driver's hold figures with the header are in docs/blocks/column.md.)
 
 ## Attempts
 
@@ -70,9 +75,15 @@ second cut, with the local A3 buffers): VDD 19.0 nA plus 1.6 + 1.6 nA drawn from
 6. NGD 32/0.13 and GH's pMOS 24/0.18: shift 0.49 ns at ss (from 0.55), return 0.84 ns (from
    0.78), VPP hold 96 nA (from 55): undone.
 
+7. Second cut (kept): X and WAB removed, GD's pull-up one pMOS on WA (8/0.18: return 0.38 ns at ss;
+   16/0.18 with GH's nMOS 16 um: 0.27 ns), NGD single 16 um. Shift 0.51 -> 0.58 ns at ss (WA's
+   larger load).
+8. NGD as a stack of two 16 um (leakage): VPP hold 41 nA, shift 0.83 ns at ss, 1.06 ns in the
+   column: undone.
+
 ## Next steps
 
-- Speed: a VPP-level WA from the controller (its shifter already exists there) would drive GD and
-  GH from one edge each; the return path's VDD stage (0.36 ns) goes with it.
+- Speed of the shift: a VPP-level WA from the controller (its shifter already exists there) would
+  drive NGD with 1.2 V; the return path's VDD stage is gone in the second cut.
 - VPP leakage: find the share of gate leakage on GD (MPD's 14 um^2 of gate at 1.2 V); a smaller MPD
   with its gate driven below ground is not available; a longer-channel NGD leaks more on this kit.

@@ -1,0 +1,143 @@
+# Simulation cost of the benches (what sets the time step and the Newton iterations)
+
+All figures are from the schematic (kit models, ngspice 45, one thread, `scripts/spsim DECK CORNER`
+with `rusage all` after `run`). Wall times were taken on the shared 8-core machine with 4-7 other
+ngspice runs beside them, so they vary by about 20% between runs; the iteration counts do not, and
+they are the measure compared here (a Newton iteration of a whole-macro deck costs 25-35 ms, about
+3,260 PSP transistors at 8-10 us each; matrix factor and solve are about 5% of the time).
+
+Reference settings: `.option method=gear reltol=1e-3 klu`, `.tran 100p STOP 0 100p`.
+
+## 1. The whole-macro function deck at tt, as it was
+
+`benches/function.sp` at tt (350 ns): 4,470 accepted and 611 rejected time points, 22,113 Newton
+iterations (4.3 a time point), 773 s of analysis (786 s wall); 0 bits wrong; SE 2.694, 2.712 and
+2.707 ns after CLK (accesses 17-19).
+
+## 2. What sets the step
+
+Measured on the first 60 ns of the function deck at tt (power-up, two idle cycles, three writes),
+the one-column split deck (tt) and the controller's block deck (`benches/blocks/ctrl_cycle.sp`, tt):
+
+| Deck (first 60 ns of function unless named) | Step limit, options | Accepted / rejected | Iterations | Result |
+|---|---|---|---|---|
+| function 60 ns | 100p (reference) | 786 / 86 | 3,358 | runs |
+| function 60 ns | 2n (free) | 561 / 154 | 3,971 | runs |
+| function 60 ns | 1n (free) | 334 / 81 | 6,470 | timestep too small at 38.7 ns |
+| function 60 ns | 1n, supplies ideal (1 mohm, no 100 pF) | 549 / 153 | 3,857 | runs |
+| function 60 ns | 1n, chgtol 1e-13 | 195 / 28 | 5,262 | timestep too small at 31.8 ns |
+| function 60 ns | 1n, chgtol 1e-13, supplies ideal | 224 / 40 | 6,294 | timestep too small at 39.0 ns |
+| function 60 ns | 1n, chgtol 1e-13, Sparse instead of KLU | 175 / 25 | 4,614 | timestep too small at 29.1 ns |
+| function 60 ns | 1n, chgtol 1e-13, itl4 6 | 195 / 28 | 5,262 | the same run as itl4 10 (timestep too small at 31.8 ns) |
+| function 60 ns | 200p, chgtol 1e-13 | 470 / 20 | 2,306 | runs |
+| function 350 ns | 200p, chgtol 1e-13 | 1,800 / 89 | 25,720 | timestep too small at 248 ns |
+| function 60 ns | 100p, chgtol 1e-13 | 739 / 3 | 2,869 | runs |
+| function 60 ns | 100p, chgtol 1e-12 | 734 / 2 | 2,854 | runs |
+| function 60 ns | 100p, chgtol 1e-13, abstol 1e-9 | 739 / 3 | 2,840 | runs |
+| function 60 ns | 100p, chgtol 1e-13, vntol 1e-4 | 739 / 3 | 2,797 | runs |
+| ctrl_cycle (45 ns) | 100p (its own) | 652 / 80 | 2,836 | runs; WAT fall 2.80 ns after WL |
+| ctrl_cycle (45 ns) | 1n | 478 / 119 | 2,794 | runs; WAT fall 2.73 ns after WL |
+
+What this shows:
+
+- **The 100 ps limit is close to the step the truncation error picks anyway during an access.**
+  With a free step the accepted points of an access cycle are about 100 (37, 28, 13 and 21 in its
+  four 2.5 ns quarters: after CLK rises, the access, the quiet end, after CLK falls and the inputs
+  change); only the idle cycles take far fewer (about 30). The free step saves points in quiet
+  spans but costs more iterations a point (7 against 4.3) and more rejected points, so it was no
+  cheaper even where it ran.
+- **A free step loses accuracy**: the split deck (tt) moves 1-2 mV with a 200 ps limit or a free
+  step (section 3), and the controller's timings move 30-70 ps.
+- **Why a free (or 200 ps) step stops with 'timestep too small', node vdd**: a Newton failure at a
+  step of 260-400 ps inside an access (never at power-up in these runs) that never recovers at any
+  smaller step. It is not the supply network (ideal supplies, with VDD tied to its source through
+  1 mohm and no 100 pF, stopped the same way and still named node vdd), not KLU (Sparse stopped
+  the same way), and not the iteration limit: ngspice 45 spent about 100 iterations on each retry
+  (1,313 iterations over 13 retries, step cut by 8 each time) whatever itl4 says (itl4 = 6 gave
+  the identical run). The likely mechanism (from ngspice's OSDI load routine, not traced in a run):
+  the OSDI devices (all the PSP transistors) are evaluated at the last Newton iterate, with no
+  predictor of their own; once an attempt has diverged, every retry starts from the diverged
+  values, so that even a 1e-21 s step cannot converge, and the first node the convergence test
+  meets, vdd, is the one named (vdd cannot move by a millivolt at that step unless the solution is
+  no longer finite). Where it happens depends on the step sequence
+  (31.8, 38.7, 39.0, 29.1, 248 ns in the runs above), so a deck that ran once with a larger limit
+  is no proof that the next corner will. The 100 ps limit keeps Newton close enough to converge.
+- **Rejected points**: 611 of 5,081 points of the reference run were rejected on the truncation
+  error, at nodes of a few fF, whose charge (about 1e-15 C) is below the default chgtol (1e-14 C),
+  so that their tolerance is reltol x chgtol. chgtol 1e-13 removes almost all of them (86 to 3 in
+  60 ns) and about 15% of the iterations under the same 100 ps limit; 1e-12 gains nothing more.
+- abstol and vntol do not set the iteration count (about 3.9 a point at 100 ps with chgtol 1e-13):
+  the PSP devices start each time point from the last solution without prediction.
+
+## 3. The column decks (split, tt and ss)
+
+| Deck, corner | Settings | Time points, all (of them rejected) | Iterations | Wall | Figures |
+|---|---|---|---|---|---|
+| split, tt | reference | 926 (81) | 3,622 | 23.0 s | split -148.33 / 149.40 mV; WL to SE 0.954 / 0.954 ns |
+| split, tt | chgtol 1e-13 | 759 (10) | 3,014 | 19.3 s | -148.46 / 149.51 mV; 0.953 / 0.953 ns |
+| split, tt | 200p, chgtol 1e-13 | 607 (34) | 2,845 | 14.3 s | -146.41 / 147.45 mV; 0.941 / 0.941 ns |
+| split, tt | 2n, chgtol 1e-13 | 538 (52) | 2,901 | 18.9 s | -147.05 / 148.32 mV; 0.971 / 0.970 ns |
+| split, tt | 1n, chgtol 1e-13, trtol 1 | 816 (136) | 3,613 | 19.8 s | -147.94 / 148.98 mV |
+| split, tt | 1n, chgtol 1e-13, trtol 2 | 694 (103) | 3,216 | 17.0 s | -146.78 / 147.58 mV |
+| split, tt | 1n, chgtol 1e-13, trtol 3 | 618 (75) | 3,072 | 19.5 s | -147.72 / 148.51 mV |
+| split, ss | reference | 915 (83) | 3,666 | 22.9 s | -99.79 / 99.50 mV; 1.200 / 1.205 ns |
+| split, ss | chgtol 1e-13 | 756 (12) | 3,117 | 17.1 s | -100.34 / 100.14 mV; 1.208 / 1.210 ns |
+
+Only chgtol 1e-13 under the 100 ps limit keeps the split within 1 mV (0.1 mV at tt, 0.6 mV at ss);
+no free or larger step with a tighter trtol does better than it.
+
+## 4. chgtol 1e-13 on the other decks, and what it moves
+
+| Deck, corner | Settings | Time points, all (of them rejected) | Iterations | Wall | Figures |
+|---|---|---|---|---|---|
+| function, tt | reference (100p) | 5,081 (611) | 22,113 | 786 s | 0 wrong; SE 2.694 / 2.712 / 2.707 ns |
+| function, tt | 50p, otherwise reference | 7,575 (75) | 27,782 | 974 s | 0 wrong; SE 2.679 / 2.684 / 2.677 ns |
+| function, tt | chgtol 1e-13 | 4,106 (3) | 18,008 | 628 s | 0 wrong; SE 2.733 / 2.735 / 2.731 ns |
+| function, tt | chgtol 3e-14 | 4,197 (78) | 18,427 | 663 s | 0 wrong; SE 2.732 / 2.735 / 2.731 ns |
+| disturb, tt | reference | 926 (81) | 3,622 | 36.4 s | margins -448.9 / 223.5 mV; N1 min (read 1) 96.0 mV |
+| disturb, tt | 50p | 1,287 (47) | 4,586 | 46.0 s | -458.5 / 222.3 mV; N1 min 86.4 mV |
+| disturb, tt | chgtol 1e-13 | 759 (10) | 3,014 | 39.8 s | -442.9 / 226.0 mV; N1 min 102.1 mV |
+| disturb, tt | DC sweeps in 5 mV steps (not 2 mV) | 926 (81) | 3,622 | 30.3 s | -448.9 / 223.5 mV; VM 0.54490 V (0.54492) |
+| write, tt | reference | 938 (79) | 3,655 | 20.8 s | t90 1.906 / 0.087 ns; WL pulse 1.810 / 1.809 ns |
+| write, tt | chgtol 1e-13 | 767 (8) | 3,051 | 20.6 s | t90 1.901 / 0.109 ns; WL pulse 1.808 / 1.807 ns |
+| pattern, tt | reference | 5,053 (586) | 22,028 | 712 s | 0 wrong |
+| pattern, tt | chgtol 1e-13 | 4,106 (3) | 18,061 | 611 s | 0 wrong |
+| pattern, ss (0.75 V) | reference | 4,530 (274) | 20,549 | 647 s | 128 wrong |
+| pattern, ss (0.75 V) | chgtol 1e-13 | 4,104 (2) | 18,935 | 618 s | 128 wrong |
+| power, tt | reference | 2,171 (241) | 9,169 | 311 s | 0.2201 mW (VDD 125.6, VPP 89.3, VDH 5.3 uW) |
+| power, tt | chgtol 1e-13 | 1,786 (3) | 7,652 | 245 s | 0.2210 mW (VDD 126.2, VPP 89.5, VDH 5.3 uW) |
+| hold, ff | reference (1 ns limit) | 5,660 (666) | 18,701 | 638 s | 2.344 nA/bit; VDD 345.1, VDH 168.0, VPP 86.9 nA |
+| hold, ff | chgtol 1e-13, 1 ns limit | 480 (63) | 10,272 | 382 s | timestep too small at 68.8 ns |
+| hold, ff | chgtol 1e-13, 10 ns limit | 187 (20) | 3,946 | 275 s | timestep too small at 27.7 ns |
+
+- chgtol 1e-13 cuts the Newton iterations by 17-19% on every deck at the same step limit, but it
+  is not free: the SE times of the function deck move 24-39 ps later (the 50 ps run puts them
+  15-29 ps earlier than the reference, so the reference's own error at 100 ps is of that size), and
+  the disturb deck's N1 minimum (a peak taken over the time points) moves 6 mV the favourable way
+  (the 50 ps run moves it 10 mV the other way). chgtol 3e-14 moves SE the same way.
+- The hold deck stops under chgtol 1e-13: its 1 ns limit lets the writes run at steps where a Newton
+  attempt can diverge (section 2), and the larger steps that chgtol allows found one at 69 ns. That
+  the reference hold deck runs to its end is a property of its step sequence, not a margin.
+- The disturb deck's two DC sweeps (551 points each on the one-column slice) took about 14 s of its
+  36 s; 5 mV steps give the same VM within 0.02 mV and the run 30 s.
+
+## 5. What the benches use now, and what is left
+
+- pattern and power: chgtol 1e-13 (their figures are a count of wrong bits and an average over
+  eight cycles): about 17-18% fewer iterations (pattern at tt 22,028 to 18,061, 712 to 611 s; power
+  at tt 9,169 to 7,652, 311 to 245 s; power 0.4% higher).
+- disturb: DC sweeps in 5 mV steps (36 to 30 s at tt, the same figures).
+- function, speed200, read, split, write, hold: unchanged (reference options, 100 ps limit; hold
+  1 ns). chgtol 1e-13 would cut them by the same 17-19%, at the price of section 4.
+- The bench's own parts are not what costs: ideal supplies instead of the 0.5 ohm / 100 pF
+  networks changed neither the points nor the iterations (549 / 3,857 against 561 / 3,971, free
+  step, 60 ns); the 40 kit buffers are 160 of about 3,260 transistors (at most 5% of the load
+  time; not removed: the edges at the pins and every time taken from the sources depend on them);
+  the decks already save only the nodes they read.
+- What remains is structural: about 100 time points an access cycle are needed at this accuracy
+  (the truncation error picks about that many even with a free step), about 3.9 Newton iterations
+  a point (no supply, tolerance or iteration option changed it), and 8-10 us a transistor an
+  iteration. A whole-macro deck of 35 cycles is then about 14,000-18,000 iterations, 6-10 minutes
+  on this machine; 3 minutes needs fewer transistors evaluated (the column periphery is about
+  1,300 of the 3,100) or fewer cycles a deck. In the column decks the row decoder (199
+  transistors) is about 45% of rk_slice1.
