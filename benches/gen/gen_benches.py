@@ -249,6 +249,12 @@ def acc_cycle(seq, acc):
 # time that depends on the step sequence (docs/sim-cost.md); a 50 ps limit costs about 40% more
 # Newton iterations than 100 ps (docs/failures.md, 15). Only the nodes a deck reads are saved.
 TMAX = "100p"
+# The long whole-macro decks (function, speed200, pattern, power) take 50 ps: with the rail-switched
+# write, the function deck stopped under 100 ps at 228 ns (tt, ss, default chgtol) and at 268-289 ns
+# (ss, sf, chgtol 1e-13), in each case inside a read between SAE and OLE ('timestep too small', node
+# vdd); under 50 ps it ran whole at tt, ss and sf (docs/failures.md, 69). The read deck (80 ns) ran
+# whole at ss 0 and 85 C under 100 ps and keeps it.
+TMAX_LONG = "50p"
 # The hold deck's clock stops after the writes: 1 ns there ran whole (the stepped supply ramp, ramp(),
 # takes the power-up in 0.1 ns breakpoints; with a plain 1 ns ramp it stopped at 0.8 ns).
 TMAX_HOLD = "1n"
@@ -256,7 +262,8 @@ TMAX_HOLD = "1n"
 
 def tran(seq, save, t_end=None, tmax=TMAX):
     t_end = seq.end() if t_end is None else t_end
-    return f".tran 100p {t_end:.4g} 0 {tmax}\n.save {' '.join(save)}\n"
+    tstep = tmax if tmax == TMAX_LONG else "100p"   # the print step: the step limit where it is under 100 ps
+    return f".tran {tstep} {t_end:.4g} 0 {tmax}\n.save {' '.join(save)}\n"
 
 
 SAVE_SUPPLIES = ["v(vdd)", "v(vdh)", "v(vsl)", "v(vpp)"]
@@ -272,7 +279,7 @@ def completed(t_stop):
 def function_deck(period, name, title):
     seq, reads = macro_seq("function", period)
     s = harness(seq, title=title, options=OPTIONS_MACRO)
-    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"]))
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"], tmax=TMAX_LONG))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append(check_reads(seq, reads))
     s.append(se_times(seq, 17, 3))
@@ -283,7 +290,7 @@ def function_deck(period, name, title):
 def pattern_deck():
     seq, reads = macro_seq("pattern", 10e-9)
     s = harness(seq, title="Checkerboard and its inverse on four rows per half, 100 MHz", options=OPTIONS_MACRO)
-    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q))
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q, tmax=TMAX_LONG))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append(check_reads(seq, reads))
     s.append(".endc\n.end\n")
@@ -379,7 +386,7 @@ def power_deck():
     last = len(seq.cycles)
     first = last - 8                 # the measured cycles: the last eight of the list
     s = harness(seq, title="Power at 100 MHz, alternating read and write, whole cycles", options=OPTIONS_MACRO)
-    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + SAVE_SOURCES))
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + SAVE_SOURCES, tmax=TMAX_LONG))
     s.append(".control\nrun\n" + completed(seq.end()))
     t0, t1 = seq.edge(first), seq.edge(last)
     s.append(supply_power(t0, t1, "pw"))

@@ -8,30 +8,29 @@ multi-power 5T cell", ISCAS 2015, sections II-III). Target: correct write and re
 VDD 0.75 V at every corner, 0 to 85 C.
 
 Every block is a hand-written or script-typed ngspice netlist on sg13_lv devices, simulated as a whole
-macro. This cut has the second-cut controller (input latches closed by LCK), the replica that fires
-at mid-swing from VPP, and the lean column periphery (a shared write header). **It works at the
-typical corner; it does not yet meet its specification at the slow corners**, above all because a
-written 1 does not flip at ss or sf without the write assist, which is built and benched alone but not
-yet in the macro (see Results and `signoff/pending`). Nothing is drawn yet.
+macro. This cut is sixteen column slices (`rk_slice`, the tile to be drawn) with the write assist in
+the macro (one rail switch per half), the third-cut controller (input latches closed by LCK, CLK to
+WLEN in two stages, the write's word line after WEN and the rails), the replica that fires at
+mid-swing from VPP, and the lean column periphery (a shared write header). See Results and
+`signoff/pending` for what it meets and what not yet. Nothing is drawn yet.
 
 ## Block diagram
 
 ```
-        WL0..WL7 --> 8 x rk_cell5t on BLT_j            (top half, 16 columns: rk_array8x16)
-                          | BLT_j
-   PRE(VPP) --> rk_preq --+--- equalize BLT/BLB, precharge both to VHALF
-   ISO(VPP) --> rk_sa ----+    isolation gates, then a latch on SAT_j/SAB_j
-   SAE(VPP) --> rk_sad ---+    SPL: VHALF -> VPP, then SNL: VHALF -> VSS
-   WEN,D_j,A3 --> rk_wdrv ---> BLT_j = D xor A3, BLB_j = not that (rk_dlat holds D_j, closed by LCK;
-                          |    the pull-ups run from VDW, one shared header rk_wdhdr on WEN)
-   OLE,A3 --> rk_dout (SAT/SAB) --> Q_j                  (one rk_column per bit)
-                          | BLB_j
-        WL8..WL15 --> 8 x rk_cell5t on BLB_j           (bottom half)
+   one rk_slice per bit (16): 8 x rk_cell5t on BLT_j (WL0..7, rails VDHT/VSLT), 8 on BLB_j (WL8..15,
+   rails VDHB/VSLB), and between them:
+   PRE(VPP) --> rk_preq ----- equalize BLT/BLB, precharge both to VHALF
+   ISO(VPP) --> rk_sa ------- isolation gates, then a latch on SAT_j/SAB_j
+   SAE(VPP) --> rk_sad ------ SPL: VHALF -> VPP, then SNL: VHALF -> VSS
+   WEN,DL_j,A3 --> rk_wdrv -- BLT_j = D xor A3, BLB_j = not that; pull-ups on VDW (rk_wdhdr, one header)
+   outside the slices: rk_dlat (D_j -> DL_j, closed by LCK), rk_dout (SAT/SAB, OLE, A3 -> Q_j)
 
  CLK ME WE A[3:0] TSE --> rk_ctrl (latches on LCK = CLK or an access) --WLEN--> rk_rowdec (predecode,
                           |      8 level shifters, NAND2 + driver at VPP) --> WL0..15, RWL
-                          ^   +--PRE, ISO, SAE, WEN, OLE, LCK --> columns; RWL --> rk_ctrl (write timer)
-                          +-- SE <-- rk_replica (dummy line, detector on VPP; TSE adds a weaker path)
+                          |   +--PRE, ISO, SAE, WEN, OLE, LCK --> slices; RWL --> rk_ctrl (write timer)
+                          |   +--WAT --> rk_railsw (top half: VDHT/VSLT to VDD/VSS while writing)
+                          |   +--WAB --> rk_railsw (bottom half: VDHB/VSLB)
+                          +-- SE <-- rk_replica (dummy line on VDH/VSL, detector on VPP; TSE adds a weaker path)
 ```
 
 Top cell `rk_sram16x16`, ports `CLK ME WE A0..A3 D0..D15 TSE Q0..Q15 VDD VDH VSL VPP VHALF VSS`. On the
@@ -44,10 +43,11 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 | `cells/rk_preq.spice`, `rk_sa`, `rk_sad`, `rk_wdrv`, `rk_wdhdr`, `rk_dout`, `rk_dlat` | column periphery, write header and D latch (hand-written; docs/blocks/column.md) |
 | `cells/rk_ctrl.spice` | the controller, hand-written from named gates (docs/blocks/rk_ctrl.md) |
 | `cells/rk_rowdec.spice` | decoder, typed by `cells/gen/gen_rowdec.py` |
-| `cells/rk_railsw.spice` | the write-assist rail switch, hand-written, benched alone and **not yet in the macro** (docs/blocks/rk_railsw.md) |
-| `cells/rk_array8x16`, `rk_column`, `rk_sram16x16`, `rk_slice1` | levels above, with wire-load estimates, typed by `cells/gen/gen_levels.py` (`rk_slice1`: one column with the decoder and replica, no controller, for the column benches) |
+| `cells/rk_railsw.spice` | the write-assist rail switch, one per half (hand-written; docs/blocks/rk_railsw.md) |
+| `cells/rk_slice.spice` | the column tile: 16 cells, precharge, sense amplifier and drivers, write driver, with its bit-line wires and its share of the word lines and half rails (typed by `cells/gen/gen_levels.py`; docs/blocks/rk_slice.md) |
+| `cells/rk_sram16x16`, `rk_slice1` | levels above, with the wiring outside the slices, typed by `cells/gen/gen_levels.py` (`rk_slice1`: one slice with the decoder, replica and rail switches, no controller, the other fifteen slices as loads, for the column benches) |
 | `benches/*.sp` | the sign-off benches, typed by `benches/gen/gen_benches.py` from the cycle lists in `tests/cases/cycles/`; `benches/blocks/` block benches (hand-written, or typed by `benches/blocks/gen/`); `benches/devices.sp` device survey; `benches/cell/onecell.sp` one-cell sizing bench |
-| `signoff/rakel.toml` | the sign-off configuration; `signoff/rakel.limits.toml` the locked limits; `signoff/pending` what is open |
+| `signoff/rakel.toml` | the macro's sign-off configuration; `signoff/slice.toml` the column slice alone (bench `slicerw`); `signoff/*.limits.toml` the locked limits; `signoff/pending` what is open |
 | `docs/` | device survey, cell design, block notes, review table (DR1-DR9), failures, attempts |
 
 ## Results

@@ -231,3 +231,12 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
 68. **chgtol 1e-13 moved edges** (SE 24-39 ps in the function deck, disturb's N1 minimum 6 mV) and
     stopped the hold deck at 69 ns: it is used only on the pattern and power decks (about 18% fewer
     Newton iterations there).
+69. **The function deck stopped inside a read** ('timestep too small', node vdd) under the 100 ps limit
+    once the rail switches and the third-cut controller were in: at 228 ns at tt and ss with the
+    default chgtol, at 268 ns (sf) and 289 ns (ss) with chgtol 1e-13, each time between SAE and OLE.
+    Fix: a 50 ps limit on the long whole-macro decks (function, speed200, pattern, power): the
+    function deck ran whole at tt (0 bits), ss and sf. The cause inside the read is not found.
+70. **The first word written after power-up reads back wrong at ss** (function deck, 5 bits, 50 ps):
+    VDW (rk_wdhdr) is still near 0 V when the write drivers' pull-ups turn on (failure 55): open. The
+    fix planned: the drivers' enable taken from the header once it is on (an output of rk_wdhdr), so
+    no pull-up turns on into a low VDW, after power-up or after a long hold.

@@ -139,3 +139,8 @@ VDD at ff 85 C (its 0.6-1.2 um output devices).
 - In the macro since this cut: the CI run of 7e52f09 (schematic) gives WL -> SE 1.09-1.30 ns at ss
   over 40 mismatch runs of `split`, and SE fired in every timed read of `function` at every corner
   (README, Results). At ff the replica gives about 0.5 ns that the cell does not need.
+
+Note: `benches/blocks/replica_track.sp` instantiates `rk_column`, the column periphery level that
+the macro's move to sixteen `rk_slice` tiles retired; the deck no longer runs as it stands and was not
+rerun since. Its figures above are from before that change; the replica's timing in the macro is
+printed by `split` and `read` (WL to SE, SE times).
