@@ -52,42 +52,49 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 
 ## Results
 
-All figures below are from the **schematic** (no block is drawn or extracted yet), from one run:
-`bash .ci/run` in a clean clone of commit 7e52f09 (`signoff run signoff/rakel.toml`, ngspice 45, IHP
-SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C, fs 0.85 V 85 C).
-Its verdict: **SIGNOFF OPEN** (faults passed; 3 of 19 rows met, the rest on `signoff/pending`).
-Details of each run: build/signoff/rakel/spec/BENCH/CORNER/run.log after a run. The column benches
-(split, disturb, write) drive one column with the macro's decoder and replica from the bench, with
-fixed times in each cycle (no controller; `benches/split.sp` opens with them).
+All figures below are from the **schematic** (no block is drawn or extracted yet), from the runs of
+commit 9ebf063's circuit and benches in `bash .ci/run` on a clean clone (`signoff run
+signoff/rakel.toml`, ngspice 45, IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V
+85 C, sf 0.75 V 0 C, fs 0.85 V 85 C). That run was stopped after its rows had run and before the
+stretch row pattern_070, the planted fault and the slice's configuration had finished, because a
+pending row (pattern_075) had become met and had to go: the commit after it only removes that row
+and writes these figures, and its own CI run gives the verdict (**SIGNOFF OPEN** expected: every
+failing row is on `signoff/pending`). Details of each run: build/signoff/rakel/spec/BENCH/CORNER/run.log
+after a run. The column benches (split, disturb, write) drive one slice with the macro's decoder,
+replica and rail switches from the bench, with fixed times in each cycle (no controller;
+`benches/split.sp` opens with them).
 
 | Row | Limit | Figure (schematic) | Status |
 |---|---|---|---|
-| function_tt | 0 bits wrong, 100 MHz, tt | **0 bits**; SE 2.69, 2.71, 2.71 ns after CLK in three consecutive reads | met |
-| function_all | 0 bits, every corner at its supply | tt 0, ff 0, fs 0; ss 123, sf 125 (a written 1 does not flip at 0.75 V, 0 C without the write assist); SE fired in every timed read at every corner (2.08-4.51 ns after CLK) | unmet |
-| pattern_075 | 0 bits at 0.75 V, every corner | **tt 0, ff 0, fs 0**; ss 128, sf 128 (same cause) | unmet |
-| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | Q fall 7.23 ns (0 C) and 6.19 ns (85 C); Q rise: none, the 1 to be read was never written (bound 9.40 and 9.51 ns printed); SA resolve 0.57-0.59 ns | unmet |
-| bl_split | at least 80 mV, 40 runs, ss | read of 0: 33.8-136.5 mV (9 of 40 runs under 80 mV); read of 1: -141 to -56 mV (the written 1 did not flip); WL to SE 1.09-1.30 ns; both lines 353-359 mV just before the word line (VDD/2 = 375 mV) | unmet |
-| read_disturb | at least 100 mV, 40 runs, ff 85 C | **144.3 mV** worst (80 values 144-282 mV) | met |
-| write_t90 | at most 2 ns, 40 runs, ss 0 C | the written 1 never passes 90% in any run (bound 17.8-18.0 ns printed); the write of 0 finds its cell already at 0 (bound 10.8-11.0 ns); word line 1.42-1.72 ns | unmet |
-| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | **2.34 nA/bit**: VDD 345 nA, VDH 168 nA (the cells), VPP 87 nA, VSL absorbs 169 nA, VHALF absorbs 1.2 nA; array 168 nA, periphery 432 nA | unmet |
-| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.220 mW** (VDD 126 uW, VPP 89 uW, VDH 5 uW) | met |
+| function_tt | 0 bits wrong, 100 MHz, tt | **0 bits**; SE 1.86-3.56 ns after CLK in the timed reads over the corners | met |
+| function_all | 0 bits, every corner at its supply | **tt, ff, sf, fs 0**; ss 5 bits, all in the first word written after power-up (docs/failures.md 55, 70) | unmet |
+| pattern_075 | 0 bits at 0.75 V, every corner | **0 bits at tt, ss, ff, sf, fs** | met |
+| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | **5.83 ns** (0 C), 5.26 ns (85 C) | met |
+| bl_split | at least 80 mV, 40 runs, ss | read of 0: 58.3-130.2 mV (5 of 40 runs under 80 mV); read of 1: 284-325 mV, and -132/-130 mV in 2 runs whose first write after power-up failed; WL to SE 1.09-1.31 ns; lines 354-376 mV just before the word line | unmet |
+| read_disturb | at least 100 mV, 40 runs, ff 85 C | **141.4 mV** worst (80 values 141-276 mV) | met |
+| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.86 ns** worst (write 1: flip 0.53-1.26 ns after the word line; write 0: 0.66 ns and up); word line 1.96-2.17 ns | met |
+| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.54 nA/bit: VDD 270 nA, VPP 201 nA, VDH 179 nA (the cells), VSL absorbs 155 nA; periphery 471 nA | unmet |
+| power | at most 0.25 mW, tt 0.8 V, R/W alternating | 0.278 mW (VDD 154 uW, VPP 111 uW, VDH 11 uW) | unmet |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
-| speed_200 (stretch) | 0 bits at 200 MHz, tt | 116 bits wrong | stretch, unmet |
-| pattern_070 (stretch) | 0 bits at 0.7 V | tt 0, ff 0, fs 0; ss 128, sf 128 | stretch, unmet |
+| speed_200 (stretch) | 0 bits at 200 MHz, tt | 26 bits wrong | stretch, unmet |
+| pattern_070 (stretch) | 0 bits at 0.7 V | not finished in that run | stretch |
+
+The column slice alone (`signoff run signoff/slice.toml`, bench `slicerw`): slice_rw met on the
+schematic at tt, ss, ff, sf, fs (0 bits); its row on the extracted netlist waits for the layout.
 
 Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's two select devices
-take each other's gate) turns function_tt from met to failed: faults check passed.
+take each other's gate) must turn function_tt from met to failed (checked in each CI run).
 
-What holds it back, in order (docs/failures.md, docs/attempts/write_t90.md, docs/blocks/):
-1. The cell's write of 1 at ss and sf, 0 C does not complete without help; every failing row at
-   0.75 V traces back to it. The write-assist rail switch (cells/rk_railsw.spice) brings it to 1.76 ns
-   at ss with no mismatch in its block bench (2 of 4 mismatch runs still over 2 ns); it is not yet in
-   the macro (the controller already drives its enables WAT/WAB).
-2. The controller misses its slow-corner budgets in its block bench (CLK to WLEN 1.46-1.60 ns against
-   0.6, SE to SAE 0.75 ns against 0.3): tcq's Q fall is 7.23 ns at ss 0 C against 6.
-3. The read of 0 at ss gives about 100 mV at SE nominal, 34 mV in the worst of 40 runs: the cell's
-   read-0 current, the PRE kick and the WL to SE budget are to be traded (docs/blocks/rk_replica.md).
-4. The periphery leaks over its share (432 nA against about 180 nA), the controller most (224 nA).
+What holds it back, in order (docs/failures.md, docs/attempts/, docs/blocks/):
+1. The first write after power-up (or, by the same cause, after a long hold) can fail at ss: the
+   write pull-ups turn on before the shared header has charged VDW. Planned fix: the drivers' enable
+   from the header once it is on.
+2. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum, kept for the unassisted
+   write) limits the read-0 current; widening it now trades against the assisted write's flip.
+3. Hold leakage (periphery 471 nA: the controller, two rail switches on VPP, 16 output stages and
+   write drivers) and power (0.278 mW) over their limits.
+4. The controller's slow-corner budgets (read CLK to WL 1.87 ns against 1.5, SE to SAE 0.57 ns against
+   0.3) and the simulation cost.
 
 ## Use
 
@@ -102,33 +109,32 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
   (`make main CORNER=ff` for another corner).
 - `bash .ci/run` — installs what the checks use (pytest), then runs the test command `make ci`:
   the generated netlists and benches must equal their generators' output, the project's pytest
-  cases, `signoff run signoff/rakel.toml` whole, and the pending list.
+  cases, `signoff run signoff/rakel.toml` and `signoff run signoff/slice.toml` whole, and the pending list.
 
 While designing: `make bench BENCH=write CORNER=ss` runs one sign-off bench at one corner through
 `signoff sim`; `scripts/spsim DECK CORNER` runs any deck (block benches) with the corner's models.
 
 ## Run times
 
-Measured in the CI run above on this machine (8 cores, one ngspice thread per run, all runs sharing
-the cores): the whole of `.ci/run` took 3,252 s (the spec check 2,586 s, the planted fault 662 s).
-The runs' own times, from the sign-off's run folders (from each run's deck being written to its
-log's last write):
+From the run folders of the CI run above (from each run's deck being written to its log's last
+write; 8 cores, one ngspice thread per run, all runs sharing the cores). The long whole-macro decks
+now run under a 50 ps step limit (docs/failures.md, 69):
 
 | Bench | Runs | Each (s) | Core-minutes |
 |---|---|---|---|
-| function (whole macro, 350 ns) | 5 | 794-973 | 73.2 |
-| pattern (whole macro, 350 ns) | 10 | 636-967 | 133.2 |
-| speed200 (whole macro, 178 ns) | 1 | 585 | 9.7 |
-| power (whole macro, 150 ns) | 1 | 397 | 6.6 |
-| read (whole macro, 80 ns) | 2 | 169-176 | 5.7 |
-| hold (whole macro, 3.2 us, 1 ns step limit) | 1 | 775 | 12.9 |
-| split, disturb, write (one column, 43 ns) | 40 each | 17-28, 38-52, 20-27 | 14.8, 31.2, 16.0 |
-| faults (function at tt, patched) | 1 | 660 | 11.0 |
+| function (whole macro, 350 ns, 50 ps) | 5 | 994-1053 | 85.0 |
+| pattern (whole macro, 350 ns, 50 ps) | 10 | about 1,000-1,160 (the 0.75 V runs) | about 190 (estimate: the 0.7 V runs were stopped) |
+| speed200 (whole macro, 178 ns, 50 ps) | 1 | 632 | 10.5 |
+| power (whole macro, 150 ns, 50 ps) | 1 | 473 | 7.9 |
+| read (whole macro, 80 ns, 100 ps) | 2 | 193-194 | 6.5 |
+| hold (whole macro, 3.2 us, 1 ns step limit) | 1 | 679 | 11.3 |
+| split, disturb, write (one slice, 48 ns) | 40 each | 22-32, 20-51, 19-30 | 18.8, 26.4, 16.8 |
+| faults (function at tt, patched) | 1 | about 1,000 (estimate) | about 17 |
+| slicerw (the slice alone) | 5 | about 20 | about 2 |
 
-In all, about **315 core-minutes**, against the budget of 150 (352 in the run before: the column
-decks lost the controller and 27 ns of transient, the hold deck runs under a 1 ns step limit in
-13 minutes instead of over 30). On a 2-core machine this CI would take about two and a half hours:
-over its 120-minute limit. A whole-macro deck takes 10-16 minutes under full load (`function` alone
-at tt about 12 minutes on this machine, `scripts/spsim benches/function.sp tt`) against the target
-of 3 minutes: about 3,100 transistors in the macro and 160 in the bench buffers (3,700 in the first cut), at about 10 us each a Newton iteration and 5 iterations a time
-point (a plain inverter chain needs 2.4), under a 100 ps step limit (signoff/pending, sim-cost).
+In all, about **390 core-minutes**, against the budget of 150 (about 315 in the CI run of 7e52f09,
+under a 100 ps limit). On a 2-core machine this CI would take over three hours: over its 120-minute
+limit (signoff/pending, sim-cost). Options alone do not reach the budget (docs/sim-cost.md: chgtol
+1e-13 cuts about 18% of the Newton iterations; the step limit is not the main cost): fewer simulated
+devices (the column periphery is about 1,300 of the macro's 3,100 transistors) or shorter decks are
+the levers left.
