@@ -2,6 +2,7 @@
 * Third cut (short control path, fast sense start, lean idle); status and figures in docs/blocks/rk_ctrl.md.
 * Ports: CLK ME WE A0 A1 A2 A3 TSE SE (in, VDD level); AL0..AL3 TSEL (latched address and test pin,
 * VDD); WLEN (VDD); PRE ISO SAE (VPP); WEN OLE (VDD); WAT WAB (write assist, VDD); LCK (VDD);
+* HE (VDD: the write drivers' header rk_wdhdr on while the macro is enabled or an access runs);
 * RWL (in, VPP level: rk_rowdec's replica word line, the same net that drives rk_replica); VDD VPP VSS.
 * Why RWL is a port: the write's word-line pulse and assist window are timed from the word line
 * itself (RWL rises within 50 ps of a WL), not from a VDD delay chain started at PRE.
@@ -153,7 +154,7 @@ XP2 np A VDD VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ second of the stack
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ pull-down, on in idle
 .ends rkc_bigs
 
-.subckt rk_ctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK RWL VDD VPP VSS
+.subckt rk_ctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL VDD VPP VSS
 * --- input latches, transparent while LCK = 0 (decode and set-up before the edge)
 XLME ME  CLKD MEL  VDD VSS rk_dlat  $ ME: used only while CLK is high (start and no-op reset), so it is closed by CLK (CLKD) alone:
 *   after power-up it is open while CLK is low whatever ACT holds, and the first ME=0 edge resets ACT
@@ -180,6 +181,7 @@ XWH WELB WEN WH VDD VSS rkc_nor2 wn=1u wp=1u lp=0.2u  $ WH = write and WEN not y
 XSET CLKD EN SETB VDD VSS rkc_nand2 wn=1u wpa=2u wpb=0.6u lp=0.13u  $ sets ACT (not on the path to WLEN); 1 um: one off nMOS in idle with ME = 1; 2 um on CLKD: SETB follows VDD up during the supply ramp, so ACT's 4 um pull-up stays off (with 0.6/0.2 um ACT came up set and ran an access before the first edge)
 XACT SETB ACTN ACT VDD VSS rkc_nand2 wn=2u wpa=4u wpb=0.3u lp=0.2u  $ ACT, about 30 fF (PRE's hold stack, LCK's NOR, the write split, DONE); idles off: L 0.2
 XACN ACT ACTN VDD VSS rkc_inv wn=0.3u wp=2u lp=0.13u  $ latch feedback (ACT is set by SETB and reset by one nMOS from the no-op reset or either end); its trip is high (2 um p, 0.3 um n): an ACT left at mid-level by the supply ramp resolves to 0 (with 0.6/1.2 um it resolved to 1 and ran an access before the first edge)
+XHE MELB ACTN HE VDD VSS rkc_nand2 wn=0.3u wpa=0.6u wpb=0.6u lp=0.2u  $ HE = MEL or ACT: the write header rk_wdhdr is on while ME is latched high (from the set-up before the edge) and through an access; off only in hold (ME = 0, ACT = 0), so VDW is at VDD before any pull-up turns on, also after power-up or a long hold (from WEN the header came on 1.2 ns after it at ss, after the pull-ups). A level (one edge per ME change): small; idles with both pMOS off, L 0.2
 XACRC ACT CLK acr VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ no-op edge (CLK with MEL = 0, also the power-up reset): pulls ACT down directly from CLK
 *   (through CLKD and a NAND feedback a short power-up pulse left ACT at mid-level for 5 ns after the ramp at ss)
 XACRM acr MELB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1  $ second of the stack: MELB, a level settled while CLK is low

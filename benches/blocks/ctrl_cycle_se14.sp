@@ -43,7 +43,9 @@ VA3 a3_s 0 PWL(0 0 10.5n 0 10.55n {vdd} 20.5n {vdd} 20.55n {vdd} 30.5n {vdd} 30.
 XBA3 a3_i a3_s vb 0 sg13g2_buf_1
 VD d_s 0 PWL(0 {vdd} 10.5n {vdd} 10.55n 0 20.5n 0 20.55n {vdd})
 XBD d_i d_s vb 0 sg13g2_buf_1
-XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck rwl vddc vppc 0 rk_ctrl
+XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he rwl vddc vppc 0 rk_ctrl
+* HE drives rk_wdhdr's input (two small gates and a 2 um stack) and a short wire
+Che he 0 8f
 XDEC al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddc vppc 0 rk_rowdec
 * replica stand-in (bench only): RWL delayed (0.25 ns line plus the kit gates: SE about 1.4-1.6 ns after RWL at ss) sets a latch of kit NOR
 * gates that PRE resets, through a kit buffer: SE tracks the word line and falls after PRE rises

@@ -33,7 +33,9 @@ VA3 a3_s 0 PWL(0 {vdd})
 XBA3 a3_i a3_s vb 0 sg13g2_buf_1
 VSE se_s 0 PWL(0 0 5n 0 5.05n {vdd} 12n {vdd} 12.05n 0)
 XBSE se_i se_s vb 0 sg13g2_buf_1
-XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se_i al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck 0 vddc vppc 0 rk_ctrl
+XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se_i al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he 0 vddc vppc 0 rk_ctrl
+* HE drives rk_wdhdr's input (two small gates and a 2 um stack) and a short wire
+Che he 0 8f
 CLpre pre 0 30f
 CLiso iso 0 40f
 CLsae sae 0 55f

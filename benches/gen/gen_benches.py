@@ -435,9 +435,12 @@ class ColSeq(Seq):
         """Steps (time, level) of each bench source; levels are 0/1 of VDD or of VPP (marked)."""
         T = self.T
         sig = {n: [] for n in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "PRE", "WR",
-                               "WAT", "WAB")}
+                               "WAT", "WAB", "HE")}
         sig["WLENB"].append((0.2e-9, 1))      # idle levels, set during the supply ramp
         sig["PRE"].append((0.2e-9, 1))
+        # the write header's enable (the controller's HE = ME latched or an access): on from the first
+        # access's set-up, as when ME rises T_SETUP before the first edge after power-up
+        sig["HE"].append((max(self.edge(0) - T_SETUP, 1.5e-9), 1))
         for k, op in enumerate(self.ops):
             t0 = self.edge(k)
             ts = max(t0 - T_SETUP, 1.5e-9)    # held through the access before it (the decoder has no latch)
@@ -467,12 +470,14 @@ def col_harness(seq, title):
 * +{T_WEN_OFF*1e9:.1f} ns, the written half's rail switch from +{T_WA_ON*1e9:.1f} to +{T_WA_OFF*1e9:.1f} ns, PRE back at +{T_PRE_ON*1e9:.1f} ns; address and
 * data {T_SETUP*1e9:.1f} ns before the edge); the replica's SE ends a read's WLEN,
 * and (gated by the access, ACT) turns ISO off and raises SAE through kit gates until PRE rises.
+* The write header's enable HE (the controller's: ME latched or an access) is on from {T_SETUP*1e9:.1f} ns before
+* the first edge, as when ME rises with the first access's set-up after power-up.
 """)
     s.append(SUPPLIES_TEXT)
     s.append(f"* bench VPP supply of the VPP-level drivers (PRE, ISO, SAE)\nVPBs vppb 0 {ramp('vpp')}\n")
     sig = seq.inputs()
     s.append("* --- bench drivers: PWL sources through kit buffers ---\n")
-    for p in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT"):
+    for p in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "HE"):
         s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")
         s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_1\n")
     s.append("* the rail switches' inputs (about 40 fF of gate each, and their wire) through kit buf_4\n")
@@ -495,8 +500,9 @@ Vtsel TSEL 0 0
 Vole OLE 0 0
 Cq0 Q0 0 10f
 .include $ROOT/cells/rk_slice1.spice
-Xm LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB SE Q0 VDD VDH VSL VPP VHALF 0 rk_slice1
+Xm LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF 0 rk_slice1
 .option method=gear reltol=1e-3 klu
+.option chgtol=1e-13
 """)
     return s
 
@@ -691,10 +697,12 @@ T_WL_SW = 1.6e-9          # a write's word line, from its source here (the macro
 def slicerw_inputs(seq):
     """Steps (time, level) of each source of the slice bench; PRE, ISO, SAE, WL* at VPP."""
     rows = sorted({op[1] for op in seq.ops})
-    names = ["WEN", "DL", "A3", "WAT", "WAB", "PRE", "ISO", "SAE"] + [f"WL{r}" for r in rows]
+    names = ["WEN", "HE", "DL", "A3", "WAT", "WAB", "PRE", "ISO", "SAE"] + [f"WL{r}" for r in rows]
     sig = {n: [] for n in names}
     sig["PRE"].append((0.2e-9, 1))
     sig["ISO"].append((0.2e-9, 1))
+    # the write header's enable (the controller's HE): on from the first access's set-up
+    sig["HE"].append((max(seq.edge(0) - T_SETUP, 1.5e-9), 1))
     for k, op in enumerate(seq.ops):
         t0 = seq.edge(k)
         ts = max(t0 - T_SETUP, 1.5e-9)
@@ -723,14 +731,15 @@ def slicerw_deck():
 * +{T_PRE_OFF*1e9:.1f} ns, WEN (a write) at +{T_WLEN_ON*1e9:.1f} ns and the written half's rail switch from +{T_WA_ON*1e9:.1f} to +{T_WA_OFF*1e9:.1f} ns; a write's word
 * line's source from +{T_WL_SW*1e9:.1f} ns for {T_WL_WRITE*1e9:.1f} ns, WEN 0.5 ns longer; a read's word line's source at +{T_WLEN_ON*1e9:.1f} ns: it ends, ISO turns off and
 * SAE starts at +{T_SE*1e9:.1f} ns (a fixed SE: the slice has no replica); PRE back, SAE off at +{T_PRE_ON*1e9:.1f} ns. DL and A3 change
-* {T_SETUP*1e9:.1f} ns before the edge. A read is right when the selected half's latch node (SAT for the top
+* {T_SETUP*1e9:.1f} ns before the edge; the write header's enable HE from {T_SETUP*1e9:.1f} ns before the first edge on.
+* A read is right when the selected half's latch node (SAT for the top
 * half, SAB for the bottom) is above the other by at least half of VDD at +{T_PRE_ON*1e9 - 0.5:.1f} ns, the right way.
 """)
     s.append(SUPPLIES_TEXT)
     s.append(f"* bench VPP supply of the VPP-level drivers (PRE, ISO, SAE, word lines)\nVPBs vppb 0 {ramp('vpp')}\n")
     sig = slicerw_inputs(seq)
     s.append("* --- bench drivers: PWL sources through kit buffers ---\n")
-    for p in ("WEN", "DL", "A3"):
+    for p in ("WEN", "HE", "DL", "A3"):
         s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")
         s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_1\n")
     s.append("* the rail switches' inputs (about 40 fF of gate each) through kit buf_4\n")
@@ -748,7 +757,7 @@ def slicerw_deck():
             s.append(f"Vwl{i} WL{i} 0 0\n")
     wls = " ".join(f"WL{i}" for i in range(16))
     s.append(f"""* the macro's write header (VDW) and one rail switch per half
-Xwdhdr WEN VDW VDD VPP 0 rk_wdhdr
+Xwdhdr HE VDW VDD VPP 0 rk_wdhdr
 XrswT WAT VDHT VSLT VDD VDH VSL VPP 0 rk_railsw
 XrswB WAB VDHB VSLB VDD VDH VSL VPP 0 rk_railsw
 * the latch nodes carry their wire to the output stage and its input (estimate)
@@ -756,6 +765,7 @@ Csat SAT 0 3f
 Csab SAB 0 3f
 Xs {wls} VDHT VSLT VDHB VSLB PRE ISO SAE WEN DL A3 SAT SAB VDW VDD VPP VHALF 0 rk_slice
 .option method=gear reltol=1e-3 klu
+.option chgtol=1e-13
 """)
     s.append(tran(seq, SAVE_SUPPLIES + ["v(sat)", "v(sab)"]))
     s.append(".control\nrun\n" + completed(seq.end()))

@@ -76,8 +76,9 @@ def slice_():
     return "".join(out)
 
 
-# the write drivers' shared pull-up header and its VDW wire across the sixteen columns
-WDHDR = ("Xwdhdr WEN VDW VDD VPP VSS rk_wdhdr\n"
+# the write drivers' shared pull-up header (on from HE: ME latched or an access) and its VDW wire
+# across the sixteen columns
+WDHDR = ("Xwdhdr HE VDW VDD VPP VSS rk_wdhdr\n"
          + wire("Cvdw", "VDW", "VSS", COLS * CELL_W_UM, f"VDW across {COLS} column pitches, Metal1"))
 
 # the two half-rail switches (write assist): WAT for the top half, WAB for the bottom half
@@ -111,7 +112,7 @@ def sram16x16():
            "* decoder, the controller, the replica (on the unswitched rails VDH/VSL) and one rail switch per\n",
            "* half (write assist). Only the wiring outside the slices is here.\n",
            f".subckt rk_sram16x16 CLK ME WE A0 A1 A2 A3 {d} TSE {q} VDD VDH VSL VPP VHALF VSS\n",
-           "Xctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK RWL "
+           "Xctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL "
            "VDD VPP VSS rk_ctrl\n",
            f"Xdec AL0 AL1 AL2 AL3 WLEN {wls} RWL VDD VPP VSS rk_rowdec\n",
            "Xrep RWL TSEL PRE SE VDD VDH VSL VPP VSS rk_replica\n",
@@ -134,12 +135,12 @@ def slice1():
     c_rail = (COLS - 1) * (C_RAIL_SLICE_FF + ROWS * C_CELL_RAIL_FF)
     out = [HEAD, "* rk_slice1: one column of the macro with its row decoder, replica and the two rail switches,\n",
            "* for the column benches (split, disturb, write). No controller: its outputs (AL0..AL3, WLEN,\n",
-           "* TSEL, PRE, ISO, SAE, WEN, OLE, WAT, WAB) are ports, driven by the bench; SE (the replica's) is a\n",
+           "* TSEL, PRE, ISO, SAE, WEN, OLE, WAT, WAB, HE) are ports, driven by the bench; SE (the replica's) is a\n",
            "* port too. Decoder, replica, rail switches, slice, data latch, output stage and write header are\n",
            "* those of rk_sram16x16. The other fifteen slices are estimated loads: on each word line their\n",
            f"* access gates ({C_MA_GATE_FF} fF a cell) and word-line wire; on each half rail their share and their\n",
            f"* cells' devices (about {C_CELL_RAIL_FF} fF a cell); each control line its wire across sixteen columns.\n",
-           ".subckt rk_slice1 LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB SE Q0 VDD VDH VSL VPP VHALF VSS\n",
+           ".subckt rk_slice1 LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF VSS\n",
            f"Xdec AL0 AL1 AL2 AL3 WLEN {wls} RWL VDD VPP VSS rk_rowdec\n",
            "Xrep RWL TSEL PRE SE VDD VDH VSL VPP VSS rk_replica\n",
            RAILSW,
