@@ -171,7 +171,7 @@ XLCKB CLKD ACT LCKB VDD VSS rkc_nor2 wn=0.6u wp=5u  $ NOR from ACT itself; 0.6 u
 XLCKD LCKB LCK VDD VSS rkc_bigs wn=6u wp=4u ngp=2  $ LCK driver: 7 latches here and 16 column latches (about 45 fF); stacked pMOS (idles off)
 * --- start: EN settled while CLK is low; PRE falls from CLK itself; ACT latches the access
 XIME MEL MELB VDD VSS rkc_inv wn=1u wp=1u lp=0.2u  $ for the no-op reset and EN (levels)
-XIWE WEL WELB VDD VSS rkc_inv wn=0.3u wp=0.6u lp=0.2u  $ read select (a level)
+XIWE WEL WELB VDD VSS rkc_inv wn=1u wp=2u lp=0.2u  $ read select (a level); 1 um nMOS: WELB falls before a write that follows a read (0.3 um: late at ss, and the write's WLEN rose before WEN); 2 um pMOS (on in idle with WE = 0): after a write WELB must rise before the next read's edge, since WH = NOR(WELB, WEN) holds that read's WLEN while WELB is low and WEN has already fallen (0.6 um: WELB rose 1 ns after a read's edge at ss and WLEN waited for it)
 XEN MELB DONEX EN VDD VSS rkc_nor2 wn=1u wp=4u lp=0.2u  $ EN = MEL and not DONE; falls after the start and takes PRE's CLK branch and SETB away
 XCKB CLK CLKB VDD VSS rkc_inv wn=0.8u wp=1.2u lp=0.13u  $ CLK's only other load: the pin is driven by a kit buf_1 (1.1 um pMOS), so CLK carries PRE's stack and this
 XCKD CLKB CLKD VDD VSS rkc_inv wn=1.5u wp=3u lp=0.2u  $ CLKD: the ME latch, SETB, LCK and DONE gates (about 12 um), two stages late: none of them is on the path to WLEN
@@ -227,9 +227,9 @@ XWTB2 WATB WAT VDD VSS rkc_inv wn=4u wp=8u lp=0.2u ngn=2 ngp=4  $ WAT: one rk_ra
 XWBB1 PRESL SELB WENDB WABB VDD VSS rkc_nand3 wn=4u wp=6u  $ bottom half
 XWBB2 WABB WAB VDD VSS rkc_inv wn=4u wp=8u lp=0.2u ngn=2 ngp=4  $ WAB, the same
 XWRE WENDB RWL ACTWB WREND VDD VSS rkc_nor3 wn=1u wp=2u  $ write done: WEND and the word line down (RWL's pMOS, gate at VPP, conducts only once RWL is low)
-XWRB WREND WRENDB VDD VSS rkc_inv wn=0.3u wp=0.6u  $ WEN ends with the word line down, before PRE rises
-XWNX PRESL WEL WRENDB WENX VDD VSS rkc_nand3 wn=4u wp=2u  $ WEN gate: PRE low (the edge), write, word line not yet down
-XWEN WENX WEN VDD VSS rkc_inv wn=6u wp=24u lp=0.2u ngn=2 ngp=8  $ about 600 fF (16 write drivers and the header's input): one 24/0.2 um pMOS drives as a stacked 40/0.2 um pair with 30% of its gate on WENX and no slow inner node
+XWRB WREND WRENDB VDD VSS rkc_inv wn=0.3u wp=0.6u  $ WEN ends with the word line down, before PRE rises (small: WREND, a NOR3 through three series pMOS, also resets ACT)
+XWNX PRESL WEL WRENDB WENX VDD VSS rkc_nand3 wn=6u wp=6u  $ WEN gate: PRE low (the edge), write, word line not yet down; 6 um pMOS (on in idle): WENX rises fast into XWEN's gates at the write's end; 6 um nMOS stack for WEN's rise
+XWEN WENX WEN VDD VSS rkc_inv wn=20u wp=24u lp=0.2u ngn=8 ngp=8  $ about 600 fF (16 write drivers): one 24/0.2 um pMOS drives as a stacked 40/0.2 um pair with 30% of its gate on WENX and no slow inner node; nMOS 20 um (on in idle, no hold cost): WEN falls within about 0.4 ns at ss, so the drivers let go of the lines before PRE's precharge (6 um took about 1.5 ns and PRE rose into driven lines: a read after a write at ss found them unequalized)
 * --- DONE
 XDN ACTN DONEB DONE VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.3u lp=0.2u  $ DONE set once ACT is latched (ACTN low)
 XDNB DONE CLKD DONEB VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.6u  $ cleared while CLK is low and the access is over: one access per CLK edge

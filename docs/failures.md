@@ -239,4 +239,31 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
 70. **The first word written after power-up reads back wrong at ss** (function deck, 5 bits, 50 ps):
     VDW (rk_wdhdr) is still near 0 V when the write drivers' pull-ups turn on (failure 55): open. The
     fix planned: the drivers' enable taken from the header once it is on (an output of rk_wdhdr), so
-    no pull-up turns on into a low VDW, after power-up or after a long hold.
+    no pull-up turns on into a low VDW, after power-up or after a long hold. The cause was another
+    one (73): the header's lateness is fixed too (72).
+71. **The disturb deck stopped in one mismatch run** (ff 85 C, run 36 of 40 in the CI run of
+    3f9879f: 'timestep too small', node vdd, at 17.7 ns, inside the first write): the row was 'not
+    measured' and CI failed. The column and slice decks ran with the default chgtol. Fix: chgtol
+    1e-13 on them too, as on the whole-macro decks; that run then gave 259.6 and 177.2 mV.
+72. **The write header followed WEN** (failures 55, 70): its gate fell about 1.2 ns after WEN at ss,
+    so after power-up or a long hold the pull-ups turned on into a low VDW. Fix: the header's input is
+    HE = MEL or ACT from rk_ctrl (one NAND of MELB and ACTN): the header is on from ME's set-up
+    before the edge and through every access, off only in hold (ME = 0). The column benches raise HE
+    1.5 ns before the first edge. Split at ss, runs 1-8 (`signoff sim ... split --corner ss
+    --samples 8`): no failed first write (run 7 had given -132 mV), read of 1 298-318 mV.
+73. **The first read after a write found its lines unequalized at ss** (the function deck's 5 wrong
+    bits at ss, word 0: the first read after the sixteen writes, not the first write, as 55 and 70
+    had it). A diagnostic copy of the function deck at ss showed each written column's lines at
+    0.67 and 0.42 V (VHALF 0.375) when the next access's PRE fell: WEN (about 600 fF) fell through a
+    6 um nMOS in about 1.5 ns and the drivers' pull-ups were still on (PT low) while PRE had already
+    risen, so the precharge fought them; the read of 1 on a line left low by the write before read
+    0. A four-access copy (write, write, read, read) gave 5 wrong bits with the old controller and
+    0 with the fix: XWEN's nMOS 20 um (on in idle: no hold cost) and XWNX's pMOS 6 um, so WEN falls
+    0.7 ns earlier against the word line's fall (ctrl_cycle at ss).
+74. **Faster WEN fall exposed the WE latch's lateness** (ctrl_cycle at ss): WH = NOR(WELB, WEN) rose
+    once WEN had fallen while WELB, from the WE latch that reopens only when the write's ACT falls,
+    was still low; the next read's WLEN waited for it (CLK to WL 2.40 ns against 1.87), and in a
+    write after a read WELB fell late and the write's WLEN rose before WEN (a 0.9 ns glitch). Fix:
+    XIWE (WELB) 1 um nMOS and 2 um pMOS: no glitch; CLK to WL of a read after a write 2.03 ns, a
+    write's end 7.62 ns (both about 0.15 ns later than before 73, and over their budgets: the input
+    latches reopen at the access's end and take about 2 ns at ss, the open item controller-speed).

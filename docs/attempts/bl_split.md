@@ -28,3 +28,15 @@ one run (65.8 mV), and not taken: with the write path of that commit 7 of 40 ass
 ss 0 C did not flip (Md 0.45: the nominal write of 1 failed); Md's off-current in a stored 1 doubles.
 Next: a faster write path (rails shifted before the word line, a written line that rises without a
 dip) leaves room for Md at 0.3 um, and a longer WL to SE (1.2 ns nominal against the 1.4 ns budget).
+
+## Attempt 4: Md 0.3/0.13 again, with the present write path (a trial copy, not taken)
+
+The write path of attempt 3's "next" is in: the rails shift before the word line rises (WA 1.15-1.36
+ns before it at ss), the written line rises without a dip, the word line stays up about 2.05 ns, and
+the write header is on from HE before any pull-up (docs/failures.md 72). Write bench at ss 0 C, 40
+runs (`signoff sim signoff/rakel.toml write --samples 40` on a copy with Md 0.3/0.13): the write of
+1 still failed in 2 of 40 runs (run 1: the timed write, flip 2.09 ns after the word line's rise,
+after the word line had begun to fall; run 15: the preparing write of 1 into row 8, so the timed
+write of 0 found nothing to flip); elsewhere flips of 1 took up to 1.22 ns (0.53-1.26 ns with Md
+0.15). Not taken, for the same reason as attempt 3: the assisted write of 1 at ss 0 C has no room
+for a stronger Md. The split was not rerun (attempt 3 gave 65.8 mV worst with this Md).

@@ -177,6 +177,34 @@ with ME = 0. Power-up (ctrl_powerup.sp): idle after two ME = 0 edges at ss and f
 At ss the read after a write starts 0.1-0.2 ns later than in the tables above (CLK -> RWL 1.75 ns):
 the write ends at 7.4-7.5 ns and its latches reopen late.
 
+## Changes for the write header and the read after a write
+
+- **HE** (new output): HE = MEL or ACT (XHE, a NAND of MELB and ACTN) enables the write drivers'
+  header rk_wdhdr from ME's set-up before the edge through every access; it is low only in hold
+  (ME = 0 and no access), so VDW is at VDD before any write's pull-ups turn on (docs/failures.md 72).
+- **WEN's fall** (failure 73): XWEN's nMOS 6 -> 20 um and XWNX's pMOS 2 -> 6 um (both on in idle:
+  no hold cost), so the write drivers release the lines before PRE's precharge; before, the first
+  read after a write at ss read its lines unequalized (5 wrong bits in the function deck).
+- **WELB** (failure 74): XIWE 1 um nMOS and 2 um pMOS, so that WH = NOR(WELB, WEN) does not hold a
+  read after a write (WEN now falls before the WE latch has reopened) nor let a write after a read
+  start its word line before WEN.
+
+ctrl_cycle.sp at ss 0.75 V 0 C (`scripts/spsim benches/blocks/ctrl_cycle.sp ss`), before (the
+controller of commit c5e6772) and after, ns after CLK unless named:
+
+| | before | after |
+|---|---|---|
+| write: CLK -> WEN | 2.15 | 2.27 |
+| write: WEN's fall after WLEN's fall | 3.84 | 3.13 |
+| write: cycle done | 7.48 | 7.62 |
+| read after the write: CLK -> WL | 1.87 | 2.03 |
+| read after the write: cycle done | 6.46 | 6.68 |
+| write after the read: CLK -> WLEN (after WEN) / WAB before the word line | 2.96 / 1.24 | 3.09 / 1.31 |
+| write after the read: cycle done | 7.42 | 7.54 |
+
+The read after a write starts later because WH still waits for WELB: the input latches reopen only
+when the write's ACT falls and pass WE about 2 ns later at ss (open: controller-speed).
+
 ## What does not yet work
 
 - CLK -> WL at ss, 0 C: 1.61-1.72 ns against 1.5 (ss 85 C: 1.40-1.47, met). rk_rowdec takes
