@@ -8,7 +8,7 @@
 * itself (RWL rises within 50 ps of a WL), not from a VDD delay chain started at PRE.
 *
 * Cycle (edges named as in docs/blocks/rk_ctrl.md):
-*  idle  CLK low, ACT = 0: LCK = 0, the seven input latches (rk_dlat) are open; PRE = ISO = VPP,
+*  idle  CLK low, ACT = 0: LCK = 0, the seven input latches (rkc_dlat, TSE's rk_dlat) are open; PRE = ISO = VPP,
 *        WLEN = SAE = WEN = OLE = WAT = WAB = 0, WLB = 0. EN = MEL and not DONE is settled while CLK
 *        is low. CLK itself drives only PRE's stack, one inverter and the no-op reset (its pin is a kit
 *        buf_1's); CLKD (CLK through two inverters) drives the ME latch, SETB, LCK and DONE.
@@ -41,7 +41,10 @@
 *  nMOS 41 uA/um at L 0.13 and 58 at L 0.2, pMOS 24 uA/um at L 0.13 and 18.5 at L 0.2): pMOS that
 *  idle off have L 0.2 or more where their edge allows; nMOS stay at L 0.13 where they idle off
 *  (longer leaks more) and are narrow or stacked; L 0.2 nMOS only on timed inputs in a stack
-*  (CLK, SE). VPP lines pulled low by stacked nMOS, VPP pull-ups that idle off stacked.
+*  (CLK, SE). VPP lines pulled low by stacked nMOS, VPP pull-ups that idle off stacked. WEN's 24 um
+*  pull-up has its gate at VPP in idle (WENX from rkc_hnand3). Idle with ME = 0 (ctrl_hold_long.sp, ff,
+*  settled over 2-3 us): the largest remaining shares are the drivers whose edge is timed (WAT, WAB,
+*  OLE, AL3, WENDB, OLEB: 4-9 nA each), PRE's CLK stack (6 nA of VPP) and the six fast input latches.
 *
 * --- named gates of this block (own devices) ---
 * rkc_inv: VDD inverter, sizes per instance; lp: the pMOS length (0.2 where it idles off)
@@ -65,6 +68,21 @@ XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on A
 XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on B
 XPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on C
 .ends rkc_nand3
+* rkc_hnand3: NAND3 whose output idles high at VPP, inputs at VDD level (WENX): the driver pMOS it
+* feeds (WEN's 24/0.2 um, off while WEN idles low) then sits with its gate 0.35-0.45 V above its source
+* and leaks next to nothing (17 nA at ff with its gate at VDD). A pull-up from VPP with its gate at VDD
+* is nearly off (as in rkc_hpre): a small current while the output is pulled low in a write; in idle
+* a low input holds the output at VPP. Such a pull-up conducts as soon as its input dips below VDD
+* (its trip is near VDD, not mid-rail), so the gate ends its output's low pulse early: kept off the
+* write-assist gates (WATB/WABB), where it ended WA 0.25-0.45 ns early at ss.
+.subckt rkc_hnand3 A B C Y VPP VSS wna=0.9u wnb=0.9u wnc=0.9u wp=0.3u
+XNA Y A n1 VSS sg13_lv_nmos w={wna} l=0.13u ng=1  $ stack device, A (the edge)
+XNB n1 B n2 VSS sg13_lv_nmos w={wnb} l=0.13u ng=1  $ stack device, B (a level)
+XNC n2 C VSS VSS sg13_lv_nmos w={wnc} l=0.13u ng=1  $ stack device, C (a level)
+XPA Y A VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on A (on in idle: A idles low)
+XPB Y B VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on B
+XPC Y C VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on C (the end: full 1.2 V of drive when C falls)
+.ends rkc_hnand3
 * rkc_nor2: VDD NOR2, the rising output timed (series pMOS wide)
 .subckt rkc_nor2 A B Y VDD VSS wn=0.6u wp=2u lp=0.13u
 XPB pb B VDD VDD sg13_lv_pmos w={wp} l={lp} ng=1  $ series pull-up, B (the level) at the rail
@@ -154,16 +172,46 @@ XP2 np A VDD VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ second of the stack
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ pull-down, on in idle
 .ends rkc_bigs
 
+* rkc_dlat: the controller's input latch (ME, WE, A0..A3; TSE uses rk_dlat): rk_dlat's circuit with its fast sizes
+* (rk_dlat itself, the column data latch, trades speed for hold current: its data has until WEN).
+* The address latches pass A on the read after a write at ss (the write ends about 7.5 ns after CLK),
+* so their D -> DL sets CLK -> WL there; sizes and reasons as first drawn for rk_dlat:
+.subckt rkc_dlat D LCK DL VDD VSS
+* --- local LCK inverter (idles with LCK low: its nMOS pair, the off side, is stacked; its pMOS is on)
+XMCN1 LCKB LCK ncn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ stacked for leakage; 0.3 um: LCKB falls within a gate of LCK rising at ss
+XMCN2 ncn  LCK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ second of the stack
+XMCP1 LCKB LCK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1   $ single 1 um: LCKB rises 0.1 ns after LCK falls at ss (a stacked 0.6 um pair took 0.4 ns, and the
+*   controller's address latches then passed A 1.25 ns after LCK); it is on in idle, so the stack saved no hold current
+* --- TG1: D -> A while LCK = 0
+XT1N A LCKB D VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ pass nMOS (passes the 0), 0.3 um: set-up at ss
+XT1P A LCK  D VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ pass pMOS, 0.6 um: passes a 1 as soon as LCK falls (no wait for LCKB) at ss
+* --- I1: A -> B, single devices (the latch's set-up at ss, 0 C; stacked, it passed D 2.3 ns after LCK fell)
+XI1N1 B A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ single, 0.6 um: set-up at ss (a stacked 0.3 um pair took over 0.5 ns); leaks in hold, see the header
+XI1P1 B A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ single, 1.2 um: B rises into I3's 6 um of gate within about 0.3 ns at ss (a stacked pair took 0.8 ns; 1.5/0.2 um, a third of the leakage, loaded A and the controller's address latches passed 0.15 ns later)
+* --- I2: clocked keeper B -> A, on while LCK = 1 (LCKB = 0). Not minimum-weak: it must also resolve
+*     a mid-level left by power-up within a cycle at ss, 0 C (a 0.15/0.3 um keeper held A at mid-level
+*     for over 15 ns); it never fights TG1, being off while the latch is open
+XI2P1 A LCKB p21 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ clock device next to A (keeps the charge of p21 off A)
+XI2P2 p21 B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ data device, 0.3 um: regenerates at ss
+XI2N1 A LCK n21 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ clock device
+XI2N2 n21 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ data device
+* --- I3: B -> DL, the output (drives a write driver's data gates or a row-decoder input, 10-15 fF), stacked 2+2
+XI3N1 DL B n31 VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ 1 um each, stacked: 15 fF within about 0.3 ns at ss
+XI3N2 n31 B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ second of the stack
+XI3P1 DL B p31 VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ 2 um each, stacked
+XI3P2 p31 B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ second of the stack
+.ends rkc_dlat
+
 .subckt rk_ctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL VDD VPP VSS
 * --- input latches, transparent while LCK = 0 (decode and set-up before the edge)
-XLME ME  CLKD MEL  VDD VSS rk_dlat  $ ME: used only while CLK is high (start and no-op reset), so it is closed by CLK (CLKD) alone:
+XLME ME  CLKD MEL  VDD VSS rkc_dlat  $ ME: used only while CLK is high (start and no-op reset), so it is closed by CLK (CLKD) alone:
 *   after power-up it is open while CLK is low whatever ACT holds, and the first ME=0 edge resets ACT
-XLWE WE  LCK WEL  VDD VSS rk_dlat  $ WE: read or write for the whole access
-XLA0 A0  LCK AL0  VDD VSS rk_dlat  $ drives the decoder's predecode gates directly (about 10 fF)
-XLA1 A1  LCK AL1  VDD VSS rk_dlat  $ same
-XLA2 A2  LCK AL2  VDD VSS rk_dlat  $ same
-XLA3 A3  LCK AL3I VDD VSS rk_dlat  $ buffered below: AL3 carries about 90 fF
-XLTS TSE LCK TSEL VDD VSS rk_dlat  $ drives the replica's test switch (about 5 fF)
+XLWE WE  LCK WEL  VDD VSS rkc_dlat  $ WE: read or write for the whole access
+XLA0 A0  LCK AL0  VDD VSS rkc_dlat  $ drives the decoder's predecode gates directly (about 10 fF)
+XLA1 A1  LCK AL1  VDD VSS rkc_dlat  $ same
+XLA2 A2  LCK AL2  VDD VSS rkc_dlat  $ same
+XLA3 A3  LCK AL3I VDD VSS rkc_dlat  $ buffered below: AL3 carries about 90 fF
+XLTS TSE LCK TSEL VDD VSS rk_dlat  $ drives the replica's test switch (about 5 fF); the column latch (slow, 1.1 nA against 3.6): TSEL is used only from SE, 3 ns after CLK
 XBA3A AL3I AL3B VDD VSS rkc_inv wn=2u wp=3u lp=0.2u  $ AL3 predriver (also the assist's half select)
 XBA3B AL3B AL3 VDD VSS rkc_inv wn=4u wp=10u lp=0.2u ngn=2 ngp=4  $ AL3 driver, 90 fF within the set-up time; L 0.2 pMOS (a stacked 6/0.2 um pair took 2 ns at ss after the latch passed)
 * --- LCK = CLK or ACT: closes the latches at the edge, keeps them closed to the access's end
@@ -175,7 +223,8 @@ XIWE WEL WELB VDD VSS rkc_inv wn=1u wp=2u lp=0.2u  $ read select (a level); 1 um
 XEN MELB DONEX EN VDD VSS rkc_nor2 wn=1u wp=4u lp=0.2u  $ EN = MEL and not DONE; falls after the start and takes PRE's CLK branch and SETB away
 XCKB CLK CLKB VDD VSS rkc_inv wn=0.8u wp=1.2u lp=0.13u  $ CLK's only other load: the pin is driven by a kit buf_1 (1.1 um pMOS), so CLK carries PRE's stack and this
 XCKD CLKB CLKD VDD VSS rkc_inv wn=1.5u wp=3u lp=0.2u  $ CLKD: the ME latch, SETB, LCK and DONE gates (about 12 um), two stages late: none of them is on the path to WLEN
-XPRE CLK EN ACT PRE VPP VSS rkc_hpre wnc=7u wne=12u wna=2u wpa=4u wpe=2u  $ stage 1: PRE (30 fF and about 20 fF of its own gates and drains) from CLK itself; 7/0.2 um on CLK (the pin is a kit buf_1's: more gate slows CLK's own edge)
+XPRE CLK EN ACT PRE VPP VSS rkc_hpre wnc=7u wne=12u wna=1u wpa=4u wpe=2u  $ stage 1: PRE (30 fF and about 20 fF of its own gates and drains) from CLK itself; 7/0.2 um on CLK (the pin is a kit buf_1's: more gate slows CLK's own edge);
+*   the ACT stack only holds PRE low (the fall is CLK's), against a pull-up with VPP - VDD of drive: 1 um pairs (2 um leaked 2.3 nA of VPP in idle)
 XWLEN PRE WLB WH WLEN VDD VSS rkc_nor3p wn=0.3u wnb=1u wnh=0.3u wp=7u  $ stage 2: 7 um series pMOS (three: 5 um as a pair before WH) into the decoder's 8 fF and 10 fF of wire; 0.3 um on PRE (only holds WLEN in idle)
 XWH WELB WEN WH VDD VSS rkc_nor2 wn=1u wp=1u lp=0.2u  $ WH = write and WEN not yet up: a write's word line waits for WEN (its lines need about 0.7 ns at ss 0 C) and for the half's rails (WA rises with WEN; the shift takes about 0.85 ns); a read sees WH low from before the edge
 XSET CLKD EN SETB VDD VSS rkc_nand2 wn=1u wpa=2u wpb=0.6u lp=0.13u  $ sets ACT (not on the path to WLEN); 1 um: one off nMOS in idle with ME = 1; 2 um on CLKD: SETB follows VDD up during the supply ramp, so ACT's 4 um pull-up stays off (with 0.6/0.2 um ACT came up set and ran an access before the first edge)
@@ -194,11 +243,11 @@ XWLOK SE WELB WEND WLOK VDD VSS rkc_a21oi wn=0.4u wp=1.5u wpa=0.6u  $ WLOK = not
 XWLB WLOK WLB VDD VSS rkc_inv wn=0.6u wp=2u lp=0.2u  $ WLB into WLEN's NOR; idles low (pMOS off, L 0.2), so WLEN waits for PRE alone (as NAND(ACT, WLOK) it was a third stage)
 * --- read/write split of ACT
 XAWB ACT WEL ACTWB VDD VSS rkc_nand2 wn=1.5u wpa=2u wpb=0.6u  $ write access, from ACT (ISO's write fall, the timer, WREND): one stage from ACT's fall at the end (from PRE sensed high the timer's reset took 3 ns at ss and the next access's WLEN waited)
-XAW ACTWB ACTW VDD VSS rkc_inv wn=2u wp=2u lp=0.2u  $ drives ISO's W stack (the write's ISO fall)
+XAW ACTWB ACTW VDD VSS rkc_inv wn=2u wp=2u lp=0.35u  $ drives ISO's W stack (the write's ISO fall, not timed); L 0.35 pMOS (idles off: 1.5 nA at L 0.2)
 XARB PRESL WELB RDACTB VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.6u lp=0.2u  $ read access: PRE sensed low and not WE (a level long before SE)
-XAR RDACTB RDACT VDD VSS rkc_inv wn=0.6u wp=1.5u lp=0.2u  $ RDACT: SAEB_H's stack
+XAR RDACTB RDACT VDD VSS rkc_inv wn=0.6u wp=1.5u lp=0.35u  $ RDACT: SAEB_H's stack, up about 2.5 ns before SE at ss; L 0.35 pMOS (idles off: 1.2 nA at L 0.2)
 * --- ISO and SAE, both straight from SE in parallel (one gate each to their VPP line)
-XISO SAE ACTW ISO VPP VSS rkc_hiso wn=4u wnw=2u wp=2u  $ 40 fF: a 4 um stack on SAE (1.2 V of gate drive), so SE carries only SAE's first stage
+XISO SAE ACTW ISO VPP VSS rkc_hiso wn=4u wnw=1u wp=2u  $ 40 fF: a 4 um stack on SAE (1.2 V of gate drive), so SE carries only SAE's first stage; 1 um on ACTW (the write's fall, not timed; idles off with VPP across)
 XSAB SE RDACT SAEBH VPP VSS rkc_hnand2 wn=4u wnb=8u wp=0.3u la=0.2u  $ SAE's first stage: 4 um on SE (SE comes from a 1.2 um pMOS: its own edge is the first cost; L 0.2: lower threshold, it conducts earlier on SE's slow rise), 8 um on RDACT; 0.3 um pull-ups fight little (gate at VDD)
 XSAE SAEBH SAE VPP VSS rkc_vinv wn=1u wp=5u  $ 55 fF (16 rk_sad inputs and wire), stacked 5 um pMOS at full VPP drive
 * --- OLE: SAEB_H sensed low (SAS) and not ENDR, one NAND and the driver (a sensed NOR on SAEB_H loaded SAE's first stage)
@@ -223,13 +272,19 @@ XWEB WEND WENDB VDD VSS rkc_inv wn=3u wp=2u lp=0.13u  $ WENDB: ends WAT/WAB (two
 XSLT WELB AL3I SELT VDD VSS rkc_nor2 wn=0.3u wp=0.6u lp=0.2u  $ write of the top half (WE and not A3), settled before the edge
 XSLB WELB AL3B SELB VDD VSS rkc_nor2 wn=0.3u wp=0.6u lp=0.2u  $ write of the bottom half
 XWTB1 PRESL SELT WENDB WATB VDD VSS rkc_nand3 wn=4u wp=6u  $ top half: from PRE sensed low (with WLEN) to WEND (WX sensed; through WX itself the NAND's low trip ended WAT 1.2 ns after WEND at ss)
-XWTB2 WATB WAT VDD VSS rkc_inv wn=4u wp=8u lp=0.2u ngn=2 ngp=4  $ WAT: one rk_railsw (40 fF of gate, its GD node's Miller) and 50 um of wire (10 fF): up with the word line at ss 0 C; L 0.2 pMOS (idles off)
+XWTB2 WATB WAT VDD VSS rkc_inv wn=4u wp=8u lp=0.25u ngn=2 ngp=4  $ WAT: one rk_railsw (40 fF of gate, its GD node's Miller) and 50 um of wire (10 fF): up 1.6-1.8 ns before the word line at ss 0 C; L 0.25 pMOS (idles off: 4.3 nA, 6.1 at L 0.2;
+*   a stacked 8/0.2 um pair brought WAB's lead at ss from 1.24 to 0.74 ns, under the 0.85 the column write needs)
 XWBB1 PRESL SELB WENDB WABB VDD VSS rkc_nand3 wn=4u wp=6u  $ bottom half
-XWBB2 WABB WAB VDD VSS rkc_inv wn=4u wp=8u lp=0.2u ngn=2 ngp=4  $ WAB, the same
+XWBB2 WABB WAB VDD VSS rkc_inv wn=4u wp=8u lp=0.25u ngn=2 ngp=4  $ WAB, the same
 XWRE WENDB RWL ACTWB WREND VDD VSS rkc_nor3 wn=1u wp=2u  $ write done: WEND and the word line down (RWL's pMOS, gate at VPP, conducts only once RWL is low)
 XWRB WREND WRENDB VDD VSS rkc_inv wn=0.3u wp=0.6u  $ WEN ends with the word line down, before PRE rises (small: WREND, a NOR3 through three series pMOS, also resets ACT)
-XWNX PRESL WEL WRENDB WENX VDD VSS rkc_nand3 wn=6u wp=6u  $ WEN gate: PRE low (the edge), write, word line not yet down; 6 um pMOS (on in idle): WENX rises fast into XWEN's gates at the write's end; 6 um nMOS stack for WEN's rise
-XWEN WENX WEN VDD VSS rkc_inv wn=20u wp=24u lp=0.2u ngn=8 ngp=8  $ about 600 fF (16 write drivers): one 24/0.2 um pMOS drives as a stacked 40/0.2 um pair with 30% of its gate on WENX and no slow inner node; nMOS 20 um (on in idle, no hold cost): WEN falls within about 0.4 ns at ss, so the drivers let go of the lines before PRE's precharge (6 um took about 1.5 ns and PRE rose into driven lines: a read after a write at ss found them unequalized)
+XWNX PRESL WEL WRENDB WENX VPP VSS rkc_hnand3 wna=8u wnb=4u wnc=8u wp=2u  $ WEN gate: PRE low (the edge), write, word line not yet down. WENX idles at VPP, so WEN's 24 um pMOS is off hard
+*   in hold (about 17 nA less VDD at ff than with its gate at VDD); 8 um on PRESL and WRENDB so WENX falls from 1.2 V as fast as it did from VDD with 4 um (with 4 um: CLK -> WEN 0.4 ns later
+*   at ss); WEL's device stays 4 um (WEL is a latch output: 8 um on it made the WE latch pass 0.2 ns later); 2 um pull-ups (on in idle: no hold cost) raise WENX into XWEN's gates
+*   at the write's end with 1.2 V of drive (0.3 um left WEN's fall about 0.85 ns before the next edge at ss)
+XWEN WENX WEN VDD VSS rkc_inv wn=10u wp=24u lp=0.2u ngn=4 ngp=8  $ about 600 fF (16 write drivers): one 24/0.2 um pMOS drives as a stacked 40/0.2 um pair with 30% of its gate on WENX and no slow inner node;
+*   nMOS 10 um (on in idle, no hold cost; gate at VPP once the write ends, so it drives as about 15 um would from VDD; 20 um slowed WEN's rise 0.2 ns through WENX's load): WEN falls within about 0.5 ns at ss, so the drivers let go of the lines before PRE's precharge (6 um took
+*   about 1.5 ns and PRE rose into driven lines: a read after a write at ss found them unequalized). WH's race with the WE latch that this opens is closed at XIWE
 * --- DONE
 XDN ACTN DONEB DONE VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.3u lp=0.2u  $ DONE set once ACT is latched (ACTN low)
 XDNB DONE CLKD DONEB VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.6u  $ cleared while CLK is low and the access is over: one access per CLK edge

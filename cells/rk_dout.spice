@@ -22,8 +22,11 @@
 * A3B inverter, static (A3 settles before OLE): drives one 1 um select gate (about 1.5 fF).
 * pMOS 0.3/0.35 (off when A3 = 1: 0.13 nA)
 XMAP A3B A3 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1
-* nMOS minimum 0.15/0.13 (off when A3 = 0: about 0.2 nA)
-XMAN A3B A3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* nMOS: two 0.15/0.13 in series (off when A3 = 0, the state after reset: a single minimum device
+* leaked 0.43 nA at ff, a narrow nMOS leaks about 2.8 nA/um; the pair about a fifth of it)
+XMAN1 A3B A3 nab VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* second of the pair
+XMAN2 nab A3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * SB hold-high pMOS on OLE: 0.3/0.2, returns SB (about 4 fF) to VDD after OLE falls; on in idle
 XMPS SB OLE VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1
 * set stack on SB: two OLE nMOS of 1.5 um (off in idle with VDD across them: about 0.5 nA as a pair,

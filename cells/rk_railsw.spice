@@ -26,10 +26,12 @@ XNGD GD WA VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 * through a VDD inverter) waited about 0.36 ns for X at ss: return 0.78 ns against 0.38 ns with one
 * 8 um pMOS and 0.27 ns with 16 um (railsw_step, ss). On in hold: no leakage of its own
 XPGD GD WA VPP VPP sg13_lv_pmos w=16u l=0.18u ng=8
-* --- GH = not GD at VPP: drives MPH and MNS (about 0.25 pF). pMOS 16/0.18: the shift's second
-* edge (off in hold with VPP across it: about 17 nA at ff); nMOS 16/0.13: the return (on in hold,
-* no leakage of its own; 8 um gave 0.38 ns of return at ss against 0.27 ns)
-XGHP GH GD VPP VPP sg13_lv_pmos w=16u l=0.18u ng=8
+* --- GH = not GD at VPP: drives MPH and MNS (about 0.25 pF). pMOS 16/0.25: the shift's second
+* edge, off in hold with VPP across it: 9 nA at ff (16/0.18: 17 nA; the switch's VPP 46.5 against
+* 54.2 nA in railsw_hold). Column write bench at ss: shift 0.87 ns after WA (0.84 with L 0.18), t90
+* 1.78 ns (1.77); 16/0.35 gave 43.5 nA, shift 0.89 ns, t90 1.79 ns. nMOS 16/0.13: the return (on in
+* hold, no leakage of its own; 8 um gave 0.38 ns of return at ss against 0.27 ns)
+XGHP GH GD VPP VPP sg13_lv_pmos w=16u l=0.25u ng=8
 * GH inverter nMOS
 XGHN GH GD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 * --- rail switches. pMOS at L = 0.18 um: about 40 mV less threshold than 0.13 um at ss, which
