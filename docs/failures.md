@@ -267,3 +267,28 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     XIWE (WELB) 1 um nMOS and 2 um pMOS: no glitch; CLK to WL of a read after a write 2.03 ns, a
     write's end 7.62 ns (both about 0.15 ns later than before 73, and over their budgets: the input
     latches reopen at the access's end and take about 2 ns at ss, the open item controller-speed).
+75. **The controller's hold deck read stacks before they had settled** (ctrl_hold.sp, ff 85 C): 10-30
+    ns after ME fell the inner nodes of stacked devices were still moving (they settle over
+    microseconds), so the deck gave VPP 45.7 nA where 2-3 us later it is 19.8 nA (PRE's CLK device
+    16.8 against 6.0 nA; an apparent 11.6 nA of gate-induced drain leakage in WLEN's gate was 0.3 nA
+    settled). Fix: ctrl_hold_long.sp averages over 2-3 us, as hold.sp does.
+76. **A VPP pull-up gated from VDD ends a low pulse early**: with its source at VPP it turns on as soon
+    as its VDD-level gate dips below about VPP - |Vtp|, near VDD, not at mid-rail; a VPP-level
+    WATB/WABB tried for VDD hold current (8.6 nA less) ended WA 0.25-0.45 ns early at ss. Not kept.
+77. **A wider gate on a latch output slowed the latch**: 8 um on WEL (the WE latch's output) made it
+    pass WE 0.2 ns later at ss and the next read's word line waited. Kept at 4 um.
+78. **The write's end shorted the driven pair** (power deck at tt, split by block in a
+    flattened copy of it with per-block supply sources, not kept: the write header's VDD 60.8 uW): WREND, which ended WEN, is a pulse
+    that ends with ACT; WEN then fell only after PRE had risen (about 1 ns at tt), and the bit-line
+    equalizer shorted the pair the drivers still held at 0 and VDD, about 0.9 pC a write. The same
+    overlap left the lines unequalized at ss (73). Fix: WEN ends from WENDB, with WAT/WAB and before
+    the word line falls (WENDB stays low until WX is reset, so WEN cannot come back), and ACT's write
+    reset is a stack with WEN sensed low (XACRL, XWNL), so PRE rises only after the drivers are off.
+    Power at tt 0.263 -> 0.216 mW on the controller of c5e6772 (header VDD 12.7 uW). Ending WEN from
+    WREND or WLB and waiting for it delayed PRE 0.2-1.1 ns at tt and 0.9 ns at ss: not kept.
+79. **Two word lines at 200 MHz** (speed_200, a stretch row, tt; a copy of the speed200 deck saving the word lines): in
+    the read of word 0 right after the write of word 15, WL8 and WL0 both rose: the address latches
+    open only when the access's ACT falls (4.3 ns after CLK at tt) and AL3's latch and its 90 fF
+    buffer take 1.2 ns, so AL3 arrives with WLEN. 9 bits wrong (22 before 78). Open: an earlier
+    latch opening or a faster AL3 path.
+

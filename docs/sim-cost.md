@@ -141,3 +141,34 @@ no free or larger step with a tighter trtol does better than it.
   on this machine; 3 minutes needs fewer transistors evaluated (the column periphery is about
   1,300 of the 3,100) or fewer cycles a deck. In the column decks the row decoder (199
   transistors) is about 45% of rk_slice1.
+
+## 4. The 100 ps stop, options on a short deck, and the cost per column (commit c5e6772's circuit)
+
+Runs at tt unless named, one thread, 4-7 other runs on the machine; private decks (a short function
+deck of 2 idle cycles, 4 writes, 4 reads and an idle cycle, 120 ns; copies of the macro with N
+columns), not kept.
+
+- **Where the 100 ps run dies**: a Newton attempt diverges on the first step into the sense
+  amplifiers' start (all sixteen rk_sa/rk_sad together: SAE at 0.97 V, ISO 0.15 V, SPL jumping
+  from 0.42 to 0.80 V, SAT/SAB starting to split). SAE is an internal edge, so the error control
+  cannot shorten the step before it: at fs every step up to the stop was exactly 100 ps. With `set
+  ngdebug` a KLU refactor reports the matrix singular, then 'node vdd is nan' on every retry (vdd is
+  only the first node the test meets). It is not the floating VDW (with VDW tied to VDD through 1
+  kohm the deck stopped at 317.8 ns the same way). On the present circuit at 100 ps with chgtol 1e-13
+  the function deck ran whole at tt, ss, sf and ff and stopped at fs (317.87 ns, 0.5 ns after SE);
+  speed200 at ss stopped at 109.47 ns. Kept: the 50 ps limit on the long macro decks.
+- **Options, short deck** (reference: 50 ps, chgtol 1e-13; 2,592 accepted points, 9,273 iterations,
+  349 s): vntol 1e-4 -3.6% of the iterations, vntol 1e-3 -5.5%, reltol 2e-3 -3.0%, both (2e-3,
+  1e-4) -6.0% and (2e-3, 1e-3) -8.2%, each moving SE by 0.3 ps or less and Q by 0.001 mV or less;
+  method=trap -2.7% (SE -5 ps); a 25 ps limit +67% (SE -15 ps: the 50 ps runs carry about 15 ps of
+  step error in SE). Not taken yet: untried on the long decks at the other corners, where a new
+  stop would cost a CI run.
+- **Cost per column**: at 50 ps the iteration count does not depend on the number of columns
+  (6,254-6,368 on 80 ns); an iteration costs 7.7 ms with no column and 30.3 ms with sixteen, a slope
+  of 1.41 ms a column (about 8.7 us a transistor: 163 a column with its latch and output stage);
+  columns are 75% of an iteration. At 50 ps every cycle, idle, write or read, takes 211-216 accepted
+  points (the limit binds everywhere; about 15 a cycle come from the error control).
+- So a whole-macro deck of 350 ns costs about 7,500 points x 3.7 iterations x 30 ms, about 15
+  minutes, and only fewer transistors a step (fewer columns in decks that do not need sixteen, which
+  is a choice of what each row tests) or a model cheaper than PSP would bring it near 3 minutes.
+

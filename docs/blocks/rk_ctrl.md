@@ -205,6 +205,39 @@ controller of commit c5e6772) and after, ns after CLK unless named:
 The read after a write starts later because WH still waits for WELB: the input latches reopen only
 when the write's ACT falls and pass WE about 2 ns later at ss (open: controller-speed).
 
+## Changes for hold current (after the section above)
+
+- Input latches: the controller's ME, WE and A0..A3 latches are rkc_dlat (rk_dlat's circuit with its
+  fast sizes, inside this file); rk_dlat itself, the column data latch, is now sized for hold
+  current (its data has until WEN); TSE uses rk_dlat.
+- WEN's driver: WENX from rkc_hnand3 (a NAND3 whose output idles at VPP), so WEN's 24/0.2 um pull-up
+  sits with its gate 0.35-0.45 V above its source in idle; 8 um on PRESL and WRENDB, 4 um on WEL;
+  2 um pull-ups (on in idle); XWEN's nMOS 10 um with its gate at VPP once the write ends.
+- Idle-off pMOS longer where the edge has slack: WAT/WAB drivers L 0.25, ACTW and RDACT L 0.35; the
+  ACT stack in PRE's driver and the ACTW stack in ISO's driver 1 um.
+
+Block decks, schematic: ctrl_hold_long.sp at ff 0.85 V 85 C (ME = 0, mean over 2-3 us, stacks
+settled): VDD 101 nA, VPP 25.5 nA (before these changes about 126 and 20 nA in the same window;
+ctrl_hold.sp's 20-40 ns window read 133 and 77 nA, stacks still settling: docs/failures.md 75).
+ctrl_cycle.sp at ss 0.75 V 0 C, this commit: read CLK -> RWL 1.77 ns (after a write; the word
+line 1.99 ns), a write's end 7.57-7.62 ns, CLK -> WEN 2.31-2.33 ns, WEN's fall 2.3-2.4 ns after
+WLEN's fall (3.7-3.8 ns before), the rails shifted 1.18 ns before the word line.
+
+## The write's end (after the hold changes)
+
+WEN now ends from WENDB (XWNX's third input), with WAT/WAB and about 0.57 ns before WLEN falls at ss;
+ACT's write reset waits for WEN sensed low (XACRW over XACRL, XWNL), so PRE and the equalizer rise
+only after the write drivers are off (docs/failures.md 73, 78). The written line floats at its value
+(PRE still low) from WEN's fall until the word line is down. ctrl_cycle.sp at ss 0.75 V 0 C: a
+write's end 7.53-7.59 ns, CLK -> WEN 2.31-2.33 ns, WA's fall 1.65-1.69 ns after the word line's rise
+and the rails back 0.53 ns before it falls, read CLK -> RWL 1.79 ns (the word line 2.04 ns after a
+write); at tt: writes end at 4.18 ns, a read at 3.87, the read after a write's word line 0.97 ns.
+Power split at tt (a flattened copy of benches/power.sp with per-block supply sense sources, not
+kept; schematic): the header's VDD 60.8 -> 12.7 uW with this end; the largest shares
+left are the controller (about 65 uW VDD, 26 uW VPP: PRE's driver 11.6, WEN's 9.6, SAE's 7.3 uW),
+the rail switches (26.7 uW VPP: GD and GH swing 1.2 V every write), the row decoder (23.8 uW VPP) and
+the sense drivers rk_sad (20.7 uW VPP).
+
 ## What does not yet work
 
 - CLK -> WL at ss, 0 C: 1.61-1.72 ns against 1.5 (ss 85 C: 1.40-1.47, met). rk_rowdec takes

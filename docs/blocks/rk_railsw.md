@@ -87,3 +87,11 @@ source: the driver's hold figures with the header are in docs/blocks/column.md.)
   drive NGD with 1.2 V; the return path's VDD stage is gone in the second cut.
 - VPP leakage: find the share of gate leakage on GD (MPD's 14 um^2 of gate at 1.2 V); a smaller MPD
   with its gate driven below ground is not available; a longer-channel NGD leaks more on this kit.
+
+## GH pull-up for hold current
+
+GH's pull-up pMOS 16/0.25 um (from 16/0.18): railsw_hold.sp at ff 0.85 V 85 C gives 46.5 nA of VPP a
+switch (from 54.2); write.sp at ss (no mismatch): rails shifted 0.87 ns after WA, back 0.33 ns after
+its fall, t90 1.78 ns. At L 0.35 it was 43.5 nA but t90 1.79 ns and the return slower: kept at 0.25.
+The GD pull-down (about 32 nA) stays single: stacked, the shift took 1.24 ns (docs/attempts/hold_leak.md).
+
