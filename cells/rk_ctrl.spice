@@ -236,9 +236,9 @@ XACRC ACT CLK acr VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ no-op edge (CLK with MEL
 XACRM acr MELB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1  $ second of the stack: MELB, a level settled while CLK is low
 XACL ACT VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1  $ power-up bias: a small always-on sink (under 1 uA) that tips an ACT left at mid-level by the supply ramp to 0
 *   (the latch holds ACT = 1 against it during an access through its 0.3 um pull-up; in idle ACT = 0 and it carries nothing)
-XACRW ACT WREND nrw VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a write resets ACT (SETB is high by then), once WEN is down (the off device in idle: width as before)
-XACRL nrw WENL VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ second of the stack, WEN sensed low: PRE (the bit-line equalizer) rises only after the write drivers are off
-*   (with ACT reset from WREND alone PRE rose about 1 ns before WEN fell at tt and the equalizer shorted the driven pair: about 0.9 pC a write from VDD, 35 uW of the power row)
+XACRW ACT WREND VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a write resets ACT directly (SETB is high by then); WEN has ended with WA (XWNX on WENDB) about 2 ns before,
+*   so PRE and the equalizer rise with the drivers already off (a stack that also waited for WEN sensed low made ACT's fall and the latches' reopening later at ss in the
+*   macro: AL3 then reached the decoder with the next read's WLEN and a second word line fired, docs/failures.md 80)
 XACRR ACT ENDR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a read, the same; ACT (about 35 fF) falls within 0.2 ns of ENDR at ss
 * --- WLB: high only while the word line must end (SE in a read, WEND in a write); low from idle on
 XWLOK SE WELB WEND WLOK VDD VSS rkc_a21oi wn=0.4u wp=1.5u wpa=0.6u  $ WLOK = not (SE.read + WEND); WEND ends WAT/WAB in three gates and the word line in four and the decoder, so the rails are back with it still up (about 0.8 ns at ss; a slow pair here kept the word line up 1.8 ns after WA at ss and the write ran to 8.8 ns); small gates on SE (its load); 1.5 um pull-ups: WLOK recovers within the flush after a write
@@ -280,7 +280,7 @@ XWBB1 PRESL SELB WENDB WABB VDD VSS rkc_nand3 wn=4u wp=6u  $ bottom half
 XWBB2 WABB WAB VDD VSS rkc_inv wn=4u wp=8u lp=0.25u ngn=2 ngp=4  $ WAB, the same
 XWRE WENDB RWL ACTWB WREND VDD VSS rkc_nor3 wn=1u wp=2u  $ write done: WEND and the word line down (RWL's pMOS, gate at VPP, conducts only once RWL is low)
 XWNX PRESL WEL WENDB WENX VPP VSS rkc_hnand3 wna=8u wnb=4u wnc=8u wp=2u  $ WEN gate: PRE low (the edge), write, timer not yet run out: WEN ends with WAT/WAB (WENDB), before the word line
-*   falls; the line then floats at its written value (PRE still low) until the word line is down, and PRE waits for WEN low (XACRL). WENDB stays low until WX is reset
+*   falls; the line then floats at its written value (PRE still low) until the word line is down, and PRE rises about 2 ns after WEN. WENDB stays low until WX is reset
 *   (PRE sensed high), so WEN cannot come back. (WEN ended from WREND, a pulse that ends with ACT: WEN fell after PRE had risen, about 1 ns at tt, and the equalizer
 *   shorted the driven pair, about 0.9 pC a write; at ss a read after a write found its lines unequalized, docs/failures.md 73.) WENX idles at VPP, so WEN's 24 um pMOS is off hard
 *   in hold (about 17 nA less VDD at ff than with its gate at VDD); 8 um on PRESL and WENDB so WENX falls from 1.2 V as fast as it did from VDD with 4 um (with 4 um: CLK -> WEN 0.4 ns later
@@ -289,7 +289,6 @@ XWNX PRESL WEL WENDB WENX VPP VSS rkc_hnand3 wna=8u wnb=4u wnc=8u wp=2u  $ WEN g
 XWEN WENX WEN VDD VSS rkc_inv wn=10u wp=24u lp=0.2u ngn=4 ngp=8  $ about 600 fF (16 write drivers): one 24/0.2 um pMOS drives as a stacked 40/0.2 um pair with 30% of its gate on WENX and no slow inner node;
 *   nMOS 10 um (on in idle, no hold cost; gate at VPP once the write ends, so it drives as about 15 um would from VDD; 20 um slowed WEN's rise 0.2 ns through WENX's load): WEN falls within about 0.5 ns at ss, so the drivers let go of the lines before PRE's precharge (6 um took
 *   about 1.5 ns and PRE rose into driven lines: a read after a write at ss found them unequalized). WH's race with the WE latch that this opens is closed at XIWE
-XWNL WEN WENL VDD VSS rkc_inv wn=0.3u wp=1.5u  $ WEN sensed low (ACT's write reset); the pMOS (on in idle, WEN = 0) is the timed rise; trip near 0.45 V: the line pull-downs' enables are off and PT/PB on their way up by then
 * --- DONE
 XDN ACTN DONEB DONE VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.3u lp=0.2u  $ DONE set once ACT is latched (ACTN low)
 XDNB DONE CLKD DONEB VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.6u  $ cleared while CLK is low and the access is over: one access per CLK edge

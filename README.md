@@ -22,12 +22,12 @@ mid-swing from VPP, and the lean column periphery (a shared write header). See R
    PRE(VPP) --> rk_preq ----- equalize BLT/BLB, precharge both to VHALF
    ISO(VPP) --> rk_sa ------- isolation gates, then a latch on SAT_j/SAB_j
    SAE(VPP) --> rk_sad ------ SPL: VHALF -> VPP, then SNL: VHALF -> VSS
-   WEN,DL_j,A3 --> rk_wdrv -- BLT_j = D xor A3, BLB_j = not that; pull-ups on VDW (rk_wdhdr, one header)
+   WEN,DL_j,A3 --> rk_wdrv -- BLT_j = D xor A3, BLB_j = not that; pull-ups on VDW (rk_wdhdr, one header, on from HE)
    outside the slices: rk_dlat (D_j -> DL_j, closed by LCK), rk_dout (SAT/SAB, OLE, A3 -> Q_j)
 
  CLK ME WE A[3:0] TSE --> rk_ctrl (latches on LCK = CLK or an access) --WLEN--> rk_rowdec (predecode,
                           |      8 level shifters, NAND2 + driver at VPP) --> WL0..15, RWL
-                          |   +--PRE, ISO, SAE, WEN, OLE, LCK --> slices; RWL --> rk_ctrl (write timer)
+                          |   +--PRE, ISO, SAE, WEN, OLE, LCK --> slices; HE --> rk_wdhdr; RWL --> rk_ctrl (write timer)
                           |   +--WAT --> rk_railsw (top half: VDHT/VSLT to VDD/VSS while writing)
                           |   +--WAB --> rk_railsw (bottom half: VDHB/VSLB)
                           +-- SE <-- rk_replica (dummy line on VDH/VSL, detector on VPP; TSE adds a weaker path)
@@ -52,49 +52,71 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 
 ## Results
 
-All figures below are from the **schematic** (no block is drawn or extracted yet), from the runs of
-commit 9ebf063's circuit and benches in `bash .ci/run` on a clean clone (`signoff run
-signoff/rakel.toml`, ngspice 45, IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V
-85 C, sf 0.75 V 0 C, fs 0.85 V 85 C). That run was stopped after its rows had run and before the
-stretch row pattern_070, the planted fault and the slice's configuration had finished, because a
-pending row (pattern_075) had become met and had to go: the commit after it only removes that row
-and writes these figures, and its own CI run gives the verdict (**SIGNOFF OPEN** expected: every
-failing row is on `signoff/pending`). Details of each run: build/signoff/rakel/spec/BENCH/CORNER/run.log
-after a run. The column benches (split, disturb, write) drive one slice with the macro's decoder,
-replica and rail switches from the bench, with fixed times in each cycle (no controller;
-`benches/split.sp` opens with them).
+All figures below are from the **schematic** (no block is drawn or extracted yet), ngspice 45 with the
+IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C, fs 0.85 V 85 C.
+Each figure names its run: **CI 3f9879f** is `bash .ci/run` of commit 3f9879f on a clean clone (its
+spec check printed every row; it failed because one of the 40 disturb runs stopped, docs/failures.md
+71); **sim** is a `signoff sim signoff/rakel.toml BENCH` run and **spsim** a `scripts/spsim` run of
+the named commit's circuit, made while this commit was built (logs not kept). The CI run of this
+commit prints every row again (build/signoff/rakel/spec/table.md after a run). The column benches
+(split, disturb, write) drive one slice with the macro's decoder, replica and rail switches from
+the bench, with fixed times in each cycle (no controller; `benches/split.sp` opens with them).
 
 | Row | Limit | Figure (schematic) | Status |
 |---|---|---|---|
-| function_tt | 0 bits wrong, 100 MHz, tt | **0 bits**; SE 1.86-3.56 ns after CLK in the timed reads over the corners | met |
-| function_all | 0 bits, every corner at its supply | **tt, ff, sf, fs 0**; ss 5 bits, all in the first word written after power-up (docs/failures.md 55, 70) | unmet |
-| pattern_075 | 0 bits at 0.75 V, every corner | **0 bits at tt, ss, ff, sf, fs** | met |
-| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | **5.83 ns** (0 C), 5.26 ns (85 C) | met |
-| bl_split | at least 80 mV, 40 runs, ss | read of 0: 58.3-130.2 mV (5 of 40 runs under 80 mV); read of 1: 284-325 mV, and -132/-130 mV in 2 runs whose first write after power-up failed; WL to SE 1.09-1.31 ns; lines 354-376 mV just before the word line | unmet |
-| read_disturb | at least 100 mV, 40 runs, ff 85 C | **141.4 mV** worst (80 values 141-276 mV) | met |
-| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.86 ns** worst (write 1: flip 0.53-1.26 ns after the word line; write 0: 0.66 ns and up); word line 1.96-2.17 ns | met |
-| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.54 nA/bit: VDD 270 nA, VPP 201 nA, VDH 179 nA (the cells), VSL absorbs 155 nA; periphery 471 nA | unmet |
-| power | at most 0.25 mW, tt 0.8 V, R/W alternating | 0.278 mW (VDD 154 uW, VPP 111 uW, VDH 11 uW) | unmet |
+| function_tt | 0 bits wrong, 100 MHz, tt | **0 bits** (sim, a483dca's circuit) | met |
+| function_all | 0 bits, every corner at its supply | **0 bits** at ss (sim, this commit's circuit); tt, ff, sf, fs 0 (sim, a483dca's circuit, which differs only in the write's ACT reset); SE 1.85-2.49 ns after CLK in the timed reads at tt, ff, sf, fs, 3.54-3.56 ns at ss | met |
+| pattern_075 | 0 bits at 0.75 V, every corner | **0 bits at tt, ss, ff, sf, fs** (CI 3f9879f); 0 bits at ss (sim, this commit's circuit) and at sf (sim, a483dca's circuit) | met |
+| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | **5.83 ns** (0 C), 5.25 ns (85 C) (sim, this commit's circuit) | met |
+| bl_split | at least 80 mV, 40 runs, ss | read of 0: 58.3-130.2 mV (5 of 40 runs under 80 mV); read of 1 284-325 mV, and -132/-130 mV in 2 runs whose first write after power-up failed (CI 3f9879f); runs 1-8 with the header on from HE: read of 1 298-318 mV, read of 0 81.2-111.7 mV (sim, c5e6772's circuit) | unmet |
+| read_disturb | at least 100 mV, 40 runs, ff 85 C | **141.4 mV** worst of 39 (CI 3f9879f; run 36 stopped there, and gave 259.6 / 177.2 mV with chgtol 1e-13, the fix) | met |
+| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.859 ns** worst (sim, a483dca's circuit; the bench drives the column, not the controller) | met |
+| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.27 nA/bit: VDD 212.1 nA, VPP 189.6 nA, VDH 178.7 nA (the cells), VSL absorbs 155.2 nA; periphery 402 nA (sim, this commit's circuit) | unmet |
+| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.220 mW**: VDD 100.8 uW, VPP 106.5 uW, VDH 12.2 uW, VSL 0.9 uW (spsim, this commit's circuit); 0.278 mW in CI 3f9879f, when the write's end shorted the driven pair (docs/failures.md 78) | met |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
-| speed_200 (stretch) | 0 bits at 200 MHz, tt | 26 bits wrong | stretch, unmet |
-| pattern_070 (stretch) | 0 bits at 0.7 V | not finished in that run | stretch |
+| speed_200 (stretch) | 0 bits at 200 MHz, tt | 26 bits wrong (CI 3f9879f); two word lines in the read after a write (docs/failures.md 79) | stretch, unmet |
+| pattern_070 (stretch) | 0 bits at 0.7 V | 112 bits at ss, 0 elsewhere (CI 3f9879f) | stretch, unmet |
 
 The column slice alone (`signoff run signoff/slice.toml`, bench `slicerw`): slice_rw met on the
 schematic at tt, ss, ff, sf, fs (0 bits); its row on the extracted netlist waits for the layout.
 
 Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's two select devices
-take each other's gate) must turn function_tt from met to failed (checked in each CI run).
+take each other's gate) must turn tcq from met to failed: with it the read bench's timed Q edges
+are not found and tcq reads 9.58 ns at ss 85 C (a `signoff run --only faults` of 4626085's circuit).
 
 What holds it back, in order (docs/failures.md, docs/attempts/, docs/blocks/):
-1. The first write after power-up (or, by the same cause, after a long hold) can fail at ss: the
-   write pull-ups turn on before the shared header has charged VDW. Planned fix: the drivers' enable
-   from the header once it is on.
-2. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum, kept for the unassisted
-   write) limits the read-0 current; widening it now trades against the assisted write's flip.
-3. Hold leakage (periphery 471 nA: the controller, two rail switches on VPP, 16 output stages and
-   write drivers) and power (0.278 mW) over their limits.
-4. The controller's slow-corner budgets (read CLK to WL 1.87 ns against 1.5, SE to SAE 0.57 ns against
-   0.3) and the simulation cost.
+1. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum) limits the read-0
+   current; a wider Md fails the assisted write of 1 at ss 0 C in 2 of 40 runs (four attempts).
+2. Hold leakage: the periphery (402 nA) is twice what the cells leave it; the rest needs a hold mode
+   that cuts the periphery's supplies (three attempts, docs/attempts/hold_leak.md).
+3. The controller's slow-corner budgets (CLK to WL, SE to SAE, a write's end; the input latches
+   reopen only at the access's end) and, from that, 200 MHz (stretch).
+4. The simulation cost (below).
+
+## Run times
+
+From the run folders of CI 3f9879f (from each run's deck being written to its log's last write; 8
+cores, one ngspice thread per run, all runs sharing the cores); the long whole-macro decks run
+under a 50 ps step limit (docs/sim-cost.md, section 4):
+
+| Bench | Runs | Each (s) | Core-minutes |
+|---|---|---|---|
+| function (whole macro, 350 ns) | 5 | 961-1122 | 86.7 |
+| pattern (whole macro, 350 ns) | 10 | 896-1057 | 160.0 |
+| speed200 (whole macro, 178 ns) | 1 | 678 | 11.3 |
+| power (whole macro, 150 ns) | 1 | 482 | 8.0 |
+| read (whole macro, 80 ns, 100 ps) | 2 | 138-141 | 4.6 |
+| hold (whole macro, 3.2 us, 1 ns step limit) | 1 | 737 | 12.3 |
+| split, disturb, write (one slice, 48 ns) | 40 each | 18-28, 16-43, 18-29 | 14.9, 22.5, 15.1 |
+| faults (then function at tt, patched) | 1 | 821 | 13.7 |
+| slicerw (the slice alone) | 5 | about 20 | about 2 |
+
+In all about **351 core-minutes** (66 minutes on 8 cores), against the budget of 150. The planted
+fault now runs the read bench (two runs of about 140 s) instead of the function deck: about 12
+core-minutes less, so about 340 for this commit's CI. On a 2-core machine it would take about three
+hours, over its 120-minute limit: open (signoff/pending, sim-cost; three attempts and why in
+docs/attempts/sim-cost.md: nineteen whole-macro decks at 15-20 minutes each are about 320
+core-minutes alone, and an iteration's cost is three quarters in the sixteen columns).
 
 ## Use
 
@@ -113,28 +135,3 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
 
 While designing: `make bench BENCH=write CORNER=ss` runs one sign-off bench at one corner through
 `signoff sim`; `scripts/spsim DECK CORNER` runs any deck (block benches) with the corner's models.
-
-## Run times
-
-From the run folders of the CI run above (from each run's deck being written to its log's last
-write; 8 cores, one ngspice thread per run, all runs sharing the cores). The long whole-macro decks
-now run under a 50 ps step limit (docs/failures.md, 69):
-
-| Bench | Runs | Each (s) | Core-minutes |
-|---|---|---|---|
-| function (whole macro, 350 ns, 50 ps) | 5 | 994-1053 | 85.0 |
-| pattern (whole macro, 350 ns, 50 ps) | 10 | about 1,000-1,160 (the 0.75 V runs) | about 190 (estimate: the 0.7 V runs were stopped) |
-| speed200 (whole macro, 178 ns, 50 ps) | 1 | 632 | 10.5 |
-| power (whole macro, 150 ns, 50 ps) | 1 | 473 | 7.9 |
-| read (whole macro, 80 ns, 100 ps) | 2 | 193-194 | 6.5 |
-| hold (whole macro, 3.2 us, 1 ns step limit) | 1 | 679 | 11.3 |
-| split, disturb, write (one slice, 48 ns) | 40 each | 22-32, 20-51, 19-30 | 18.8, 26.4, 16.8 |
-| faults (function at tt, patched) | 1 | about 1,000 (estimate) | about 17 |
-| slicerw (the slice alone) | 5 | about 20 | about 2 |
-
-In all, about **390 core-minutes**, against the budget of 150 (about 315 in the CI run of 7e52f09,
-under a 100 ps limit). On a 2-core machine this CI would take over three hours: over its 120-minute
-limit (signoff/pending, sim-cost). Options alone do not reach the budget (docs/sim-cost.md: chgtol
-1e-13 cuts about 18% of the Newton iterations; the step limit is not the main cost): fewer simulated
-devices (the column periphery is about 1,300 of the macro's 3,100 transistors) or shorter decks are
-the levers left.

@@ -291,4 +291,12 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     open only when the access's ACT falls (4.3 ns after CLK at tt) and AL3's latch and its 90 fF
     buffer take 1.2 ns, so AL3 arrives with WLEN. 9 bits wrong (22 before 78). Open: an earlier
     latch opening or a faster AL3 path.
+80. **Two word lines in the first read after a write at ss** (function deck at ss, 9 bits wrong in
+    the read of word 0 after the write of word 15; pattern at ss, 32 bits; read deck at ss 0 C, the
+    read of word 5 after a write returned word 12): with ACT's write reset waiting for WEN sensed
+    low (78), ACT fell later in the macro, the input latches reopened later, and AL3 (the last
+    address bit through its 90 fF buffer) fell 0.5-1 ns after the next edge, with WLEN already up:
+    a diagnostic copy of the function deck at ss showed both lines of each column rise in that read
+    (row 8 selected for a moment beside row 0). Fix: ACT's write reset from WREND alone again; WEN
+    still ends from WENDB with WA, about 2 ns before PRE rises, so the drivers are off by then.
 

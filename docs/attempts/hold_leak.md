@@ -39,6 +39,19 @@ OLE, WAT/WAB, WENDB and OLEB drivers (4-9 nA each), PRE's stack (6 nA of VPP), s
 latches (about 4 nA each), each rail switch's GD pull-down (32 nA, not stackable without a late
 shift), the row decoder (42 nA over many devices, 5% rise margin).
 
-## Attempt 3: this commit's circuit
+## Attempt 3: attempt 2 with the write path settled (commit a483dca's circuit)
 
-See README.md (Results) for the whole-macro hold figure of the circuit as committed.
+The write header on from HE (off in hold), WEN's driver with its 24 um pull-up at VPP in idle and a
+10 um pull-down, WEN sensed low before ACT's write reset (one more small inverter), WELB's inverter
+1/2 um. Whole macro at ff (`scripts/spsim benches/hold.sp ff`): **2.27 nA/bit**, VDD 212.7 nA, VPP
+189.6 nA, VDH 178.7 nA (the cells), VSL absorbs 155.2 nA; periphery 402 nA. Missed by 0.77 nA/bit.
+
+## Why it is out of reach without another structure
+
+The cells' 179 nA is 47% of the 384 nA budget and the periphery's 402 nA would have to fall to about
+205 nA. Each device left above a few nA sits on an edge the specification times at ss 0 C (attempt 2),
+and the VPP share (190 nA: word-line drivers and level shifters of the decoder, the rail switches'
+GD pull-downs, PRE's, ISO's and SAE's drivers) is set by devices with 1.2 V across them. Reaching the
+row needs a hold mode that cuts the periphery's supplies (a VDD and a VPP header for the controller,
+decoder and column periphery, with the input latches and the rails held while it is off) or longer
+devices on every timed path with the controller-speed budgets met first: neither is in this cut.

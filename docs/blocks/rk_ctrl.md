@@ -225,13 +225,14 @@ WLEN's fall (3.7-3.8 ns before), the rails shifted 1.18 ns before the word line.
 
 ## The write's end (after the hold changes)
 
-WEN now ends from WENDB (XWNX's third input), with WAT/WAB and about 0.57 ns before WLEN falls at ss;
-ACT's write reset waits for WEN sensed low (XACRW over XACRL, XWNL), so PRE and the equalizer rise
-only after the write drivers are off (docs/failures.md 73, 78). The written line floats at its value
-(PRE still low) from WEN's fall until the word line is down. ctrl_cycle.sp at ss 0.75 V 0 C: a
-write's end 7.53-7.59 ns, CLK -> WEN 2.31-2.33 ns, WA's fall 1.65-1.69 ns after the word line's rise
-and the rails back 0.53 ns before it falls, read CLK -> RWL 1.79 ns (the word line 2.04 ns after a
-write); at tt: writes end at 4.18 ns, a read at 3.87, the read after a write's word line 0.97 ns.
+WEN now ends from WENDB (XWNX's third input), with WAT/WAB and about 0.57 ns before WLEN falls at ss,
+about 2 ns before PRE rises, so the equalizer rises with the write drivers off (docs/failures.md 73,
+78). A stack that also made ACT's write reset wait for WEN sensed low was tried and taken out: in the
+macro at ss it delayed the latches' reopening and the next read got two word lines (failure 80). The written line floats at its value
+(PRE still low) from WEN's fall until the word line is down. ctrl_cycle.sp at ss 0.75 V 0 C (this
+commit): a write's end 7.48-7.53 ns, CLK -> WEN 2.31-2.33 ns, WA's fall 1.65-1.69 ns after the word
+line's rise and the rails back 0.53 ns before it falls, read CLK -> RWL 1.79 ns (the word line of a
+read after a write 1.91 ns).
 Power split at tt (a flattened copy of benches/power.sp with per-block supply sense sources, not
 kept; schematic): the header's VDD 60.8 -> 12.7 uW with this end; the largest shares
 left are the controller (about 65 uW VDD, 26 uW VPP: PRE's driver 11.6, WEN's 9.6, SAE's 7.3 uW),
