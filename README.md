@@ -54,35 +54,34 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 
 All figures below are from the **schematic** (no block is drawn or extracted yet), ngspice 45 with the
 IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C, fs 0.85 V 85 C.
-Each figure names its run: **CI 3f9879f** is `bash .ci/run` of commit 3f9879f on a clean clone (its
-spec check printed every row; it failed because one of the 40 disturb runs stopped, docs/failures.md
-71); **sim** is a `signoff sim signoff/rakel.toml BENCH` run and **spsim** a `scripts/spsim` run of
-the named commit's circuit, made while this commit was built (logs not kept). The CI run of this
-commit prints every row again (build/signoff/rakel/spec/table.md after a run). The column benches
-(split, disturb, write) drive one slice with the macro's decoder, replica and rail switches from
-the bench, with fixed times in each cycle (no controller; `benches/split.sp` opens with them).
+They come from **CI c25a4cf**: `bash .ci/run` of commit c25a4cf (this commit's circuit and benches;
+the commit after it wrote only these figures) on a clean clone, which ended `SIGNOFF OPEN` for both
+configurations (every failing row on `signoff/pending`) in 2,977 s. Details of each run:
+build/signoff/rakel/spec/BENCH/CORNER/run.log after a run. The column benches (split, disturb,
+write) drive one slice with the macro's decoder, replica and rail switches from the bench, with
+fixed times in each cycle (no controller; `benches/split.sp` opens with them).
 
-| Row | Limit | Figure (schematic) | Status |
+| Row | Limit | Figure (schematic, CI c25a4cf) | Status |
 |---|---|---|---|
-| function_tt | 0 bits wrong, 100 MHz, tt | **0 bits** (sim, a483dca's circuit) | met |
-| function_all | 0 bits, every corner at its supply | **0 bits** at ss (sim, this commit's circuit); tt, ff, sf, fs 0 (sim, a483dca's circuit, which differs only in the write's ACT reset); SE 1.85-2.49 ns after CLK in the timed reads at tt, ff, sf, fs, 3.54-3.56 ns at ss | met |
-| pattern_075 | 0 bits at 0.75 V, every corner | **0 bits at tt, ss, ff, sf, fs** (CI 3f9879f); 0 bits at ss (sim, this commit's circuit) and at sf (sim, a483dca's circuit) | met |
-| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | **5.83 ns** (0 C), 5.25 ns (85 C) (sim, this commit's circuit) | met |
-| bl_split | at least 80 mV, 40 runs, ss | read of 0: 58.3-130.2 mV (5 of 40 runs under 80 mV); read of 1 284-325 mV, and -132/-130 mV in 2 runs whose first write after power-up failed (CI 3f9879f); runs 1-8 with the header on from HE: read of 1 298-318 mV, read of 0 81.2-111.7 mV (sim, c5e6772's circuit) | unmet |
-| read_disturb | at least 100 mV, 40 runs, ff 85 C | **141.4 mV** worst of 39 (CI 3f9879f; run 36 stopped there, and gave 259.6 / 177.2 mV with chgtol 1e-13, the fix) | met |
-| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.859 ns** worst (sim, a483dca's circuit; the bench drives the column, not the controller) | met |
-| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.27 nA/bit: VDD 212.1 nA, VPP 189.6 nA, VDH 178.7 nA (the cells), VSL absorbs 155.2 nA; periphery 402 nA (sim, this commit's circuit) | unmet |
-| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.220 mW**: VDD 100.8 uW, VPP 106.5 uW, VDH 12.2 uW, VSL 0.9 uW (spsim, this commit's circuit); 0.278 mW in CI 3f9879f, when the write's end shorted the driven pair (docs/failures.md 78) | met |
+| function_tt | 0 bits wrong, 100 MHz, tt | **0 bits** | met |
+| function_all | 0 bits, every corner at its supply | **0 bits at tt, ss, ff, sf, fs**; SE 1.85-3.56 ns after CLK in the timed reads | met |
+| pattern_075 | 0 bits at 0.75 V, every corner | **0 bits at tt, ss, ff, sf, fs** | met |
+| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | **5.83 ns** (0 C), 5.25 ns (85 C) | met |
+| bl_split | at least 80 mV, 40 runs, ss | read of 0: 58.5-130 mV (5 of 40 runs under 80 mV); read of 1: 290-319 mV (every first write after power-up now written); WL to SE 1.07-1.32 ns | unmet |
+| read_disturb | at least 100 mV, 40 runs, ff 85 C | **147.3 mV** worst (80 values 147-280 mV) | met |
+| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.859 ns** worst (80 values from 0.40 ns) | met |
+| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.27 nA/bit: VDD 212.1 nA, VPP 189.6 nA, VDH 178.7 nA (the cells), VSL absorbs 155.2 nA; periphery 402 nA | unmet |
+| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.220 mW** (VDD 100.8 uW, VPP 106.5 uW, VDH 12.2 uW, VSL 0.9 uW); 0.278 mW in the CI run of 3f9879f, when the write's end shorted the driven pair (docs/failures.md 78) | met |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
-| speed_200 (stretch) | 0 bits at 200 MHz, tt | 26 bits wrong (CI 3f9879f); two word lines in the read after a write (docs/failures.md 79) | stretch, unmet |
-| pattern_070 (stretch) | 0 bits at 0.7 V | 112 bits at ss, 0 elsewhere (CI 3f9879f) | stretch, unmet |
+| speed_200 (stretch) | 0 bits at 200 MHz, tt | 9 bits wrong: two word lines in the read after a write (docs/failures.md 79) | stretch, unmet |
+| pattern_070 (stretch) | 0 bits at 0.7 V | 128 bits at ss, 32 at sf, 0 at tt, ff, fs | stretch, unmet |
 
 The column slice alone (`signoff run signoff/slice.toml`, bench `slicerw`): slice_rw met on the
 schematic at tt, ss, ff, sf, fs (0 bits); its row on the extracted netlist waits for the layout.
 
 Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's two select devices
-take each other's gate) must turn tcq from met to failed: with it the read bench's timed Q edges
-are not found and tcq reads 9.58 ns at ss 85 C (a `signoff run --only faults` of 4626085's circuit).
+take each other's gate) must turn tcq from met to failed; it did in CI c25a4cf (the read bench's
+timed Q edges are not found).
 
 What holds it back, in order (docs/failures.md, docs/attempts/, docs/blocks/):
 1. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum) limits the read-0
@@ -90,33 +89,32 @@ What holds it back, in order (docs/failures.md, docs/attempts/, docs/blocks/):
 2. Hold leakage: the periphery (402 nA) is twice what the cells leave it; the rest needs a hold mode
    that cuts the periphery's supplies (three attempts, docs/attempts/hold_leak.md).
 3. The controller's slow-corner budgets (CLK to WL, SE to SAE, a write's end; the input latches
-   reopen only at the access's end) and, from that, 200 MHz (stretch).
+   reopen only at the access's end) and, from that, 200 MHz and 0.7 V (stretch).
 4. The simulation cost (below).
 
 ## Run times
 
-From the run folders of CI 3f9879f (from each run's deck being written to its log's last write; 8
+From the run folders of CI c25a4cf (from each run's deck being written to its log's last write; 8
 cores, one ngspice thread per run, all runs sharing the cores); the long whole-macro decks run
 under a 50 ps step limit (docs/sim-cost.md, section 4):
 
 | Bench | Runs | Each (s) | Core-minutes |
 |---|---|---|---|
-| function (whole macro, 350 ns) | 5 | 961-1122 | 86.7 |
-| pattern (whole macro, 350 ns) | 10 | 896-1057 | 160.0 |
-| speed200 (whole macro, 178 ns) | 1 | 678 | 11.3 |
-| power (whole macro, 150 ns) | 1 | 482 | 8.0 |
-| read (whole macro, 80 ns, 100 ps) | 2 | 138-141 | 4.6 |
-| hold (whole macro, 3.2 us, 1 ns step limit) | 1 | 737 | 12.3 |
-| split, disturb, write (one slice, 48 ns) | 40 each | 18-28, 16-43, 18-29 | 14.9, 22.5, 15.1 |
-| faults (then function at tt, patched) | 1 | 821 | 13.7 |
-| slicerw (the slice alone) | 5 | about 20 | about 2 |
+| function (whole macro, 350 ns) | 5 | 943-1080 | 83.6 |
+| pattern (whole macro, 350 ns) | 10 | 830-1066 | 155.9 |
+| speed200 (whole macro, 178 ns) | 1 | 710 | 11.8 |
+| power (whole macro, 150 ns) | 1 | 487 | 8.1 |
+| read (whole macro, 80 ns, 100 ps) | 2 | 165-190 | 5.9 |
+| hold (whole macro, 3.2 us, 1 ns step limit) | 1 | 693 | 11.5 |
+| split, disturb, write (one slice, 48 ns) | 40 each | 15-24, 24-42, 15-26 | 12.9, 21.8, 13.6 |
+| faults (the read bench, patched) | 2 | 124-129 | 4.2 |
+| slicerw (the slice alone) | 5 | 8-10 | 0.8 |
 
-In all about **351 core-minutes** (66 minutes on 8 cores), against the budget of 150. The planted
-fault now runs the read bench (two runs of about 140 s) instead of the function deck: about 12
-core-minutes less, so about 340 for this commit's CI. On a 2-core machine it would take about three
-hours, over its 120-minute limit: open (signoff/pending, sim-cost; three attempts and why in
-docs/attempts/sim-cost.md: nineteen whole-macro decks at 15-20 minutes each are about 320
-core-minutes alone, and an iteration's cost is three quarters in the sixteen columns).
+In all **330 core-minutes** (2,977 s, about 50 minutes, on 8 cores), against the budget of 150 (351
+in the CI run of 3f9879f, when the planted fault ran the function deck). On a 2-core machine it
+would take about three hours, over its 120-minute limit: open (signoff/pending, sim-cost; three
+attempts and why in docs/attempts/sim-cost.md: nineteen whole-macro decks at 15-20 minutes each
+are about 320 core-minutes alone, and an iteration's cost is three quarters in the sixteen columns).
 
 ## Use
 

@@ -27,8 +27,8 @@ minutes on 8 cores. Missed by the same cost per iteration.
 
 The circuit fault now fails tcq (two reads of 80 ns at ss) instead of function_tt (350 ns): about 12
 core-minutes less. vntol 1e-4 with reltol 2e-3 on the macro decks would cut about 6% more (short
-deck at tt, figures unchanged); not taken until it has run at every corner. Estimate for this
-commit's CI: about 335 core-minutes. Missed.
+deck at tt, figures unchanged); not taken until it has run at every corner. The CI run of
+c25a4cf: 330 core-minutes, 2,977 s on 8 cores. Missed.
 
 ## Why it is out of reach as the rows stand
 

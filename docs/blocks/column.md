@@ -33,6 +33,9 @@ benches/write.sp, ss 0.75 V 0 C, 40 mismatch runs: t90 1.70-1.86 ns (1), 0.65-1.
   after the word line's rise, within the longer word-line pulse (nominal ss). A foot nMOS on VDW
   under the crossbar (no pull-up on before VDW is up) was tried and failed (PT/PB, floating while WEN
   is up, were kicked to 1.07 V by VDW's rise and fell late through five devices; the cell kept its 0).
+  Since then the header is on from HE (ME latched or an access) and off only in hold, so VDW is at
+  VDD before any pull-up turns on (docs/failures.md 72); the split bench's first write of 1 is written
+  in every run (read of 1 290-319 mV at ss over 40 runs, CI run of c25a4cf).
 
 Figures (schematic; `scripts/spsim DECK CORNER` unless said):
 
