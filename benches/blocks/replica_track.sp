@@ -1,7 +1,7 @@
 rk_replica tracking: word line to sense enable and the bit-line split at SE, one column, no controller
 * One column as in rk_slice1: rk_rowdec, rk_replica, 8 + 8 rk_cell5t on BLT/BLB with the slice's
 * estimated loads (each word line 54.6 fF for the other fifteen access gates and its Metal1, each bit
-* line 4 fF of Metal2, RWL 9.6 fF), and the column periphery rk_column whole (WEN = 0: rk_wdrv idle).
+* line 4 fF of Metal2, RWL 9.6 fF), and the column periphery of rk_slice1 (WEN = 0: rk_wdrv idle).
 * No controller: PRE, ISO, SAE (VPP level) come from PWL sources through sg13g2_buf_1 on a 1.2 V bench
 * supply; WLEN, AL0..AL3, TSE, OLE, CLK, D (VDD level) through sg13g2_buf_1 on a VDD bench supply.
 * The cells are set for the bench only (.ic on N1 and N2 below), not written: row 0 holds 1 and the
@@ -87,7 +87,19 @@ Xc12 BLB WL12 VDH VSL 0 rk_cell5t
 Xc13 BLB WL13 VDH VSL 0 rk_cell5t
 Xc14 BLB WL14 VDH VSL 0 rk_cell5t
 Xc15 BLB WL15 VDH VSL 0 rk_cell5t
-Xcol CLK D AL3 WEN PRE ISO SAE OLE Q BLT BLB VDD VPP VHALF 0 rk_column
+* the column periphery as in rk_slice1 (WEN = 0: the write driver idle, its header off)
+Xhdr CLK VDW VDD VPP 0 rk_wdhdr
+Xdl D CLK DL VDD 0 rk_dlat
+Xwd DL AL3 WEN BLT BLB VDW VDD 0 rk_wdrv
+Xpq BLT BLB PRE VHALF 0 rk_preq
+Xsa BLT BLB ISO SAT SAB SPL SNL VPP 0 rk_sa
+Xsd SAE SPL SNL VPP VHALF 0 rk_sad
+Xdo SAT SAB AL3 OLE Q VDD 0 rk_dout
+* the slice's SA-node and SA-rail wire loads
+Csat SAT 0 1.20f
+Csab SAB 0 1.20f
+Cspl SPL 0 0.80f
+Csnl SNL 0 0.80f
 * --- estimated loads, as in rk_slice1 ---
 * each word line: 15 other access gates + Metal1 across 16 cell widths
 Cwl0 WL0 0 54.60f

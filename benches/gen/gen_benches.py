@@ -160,6 +160,17 @@ def ramp(value):
 # under its 1 ns limit the larger steps stopped it at 69 ns (ff) (docs/sim-cost.md).
 OPTIONS = ".option method=gear reltol=1e-3 klu\n"
 OPTIONS_MACRO = OPTIONS + ".option chgtol=1e-13\n"
+# The decks whose figure is a count of wrong bits (function, speed200, pattern) integrate with the
+# trapezoidal rule under a 65 ps limit, with looser Newton tolerances (reltol 5e-3, vntol 1 mV,
+# abstol 10 pA): Q is sampled against VDD/2 at each cycle's end, so a node error of a few mV moves
+# no bit. The stop that forced 50 ps on them is a Newton divergence as sixteen sense amplifiers
+# regenerate within one step. On a stress deck of ten reads (mismatch, five corners; docs/sim-cost.md,
+# section 7) gear stopped in 5 of 7 runs under 100 ps and, with these tolerances, in 1 of 7 under
+# 50 ps; the trapezoidal rule with them stopped in 1 of 5 under 100 ps and in none of 39 under 65 ps,
+# for about a quarter fewer Newton iterations than gear under 50 ps. The decks that measure a time,
+# a voltage or a current keep gear and reltol 1e-3.
+OPTIONS_COUNT = (".option method=trap reltol=5e-3 vntol=1e-3 abstol=1e-11 klu\n"
+                 ".option chgtol=1e-13\n")
 
 
 SUPPLIES_TEXT = f"""* --- supplies: corner values, 0.5 ohm and 100 pF each, ramped from 0 V in 1 ns (the transient
@@ -249,12 +260,13 @@ def acc_cycle(seq, acc):
 # time that depends on the step sequence (docs/sim-cost.md); a 50 ps limit costs about 40% more
 # Newton iterations than 100 ps (docs/failures.md, 15). Only the nodes a deck reads are saved.
 TMAX = "100p"
-# The long whole-macro decks (function, speed200, pattern, power) take 50 ps: with the rail-switched
-# write, the function deck stopped under 100 ps at 228 ns (tt, ss, default chgtol) and at 268-289 ns
-# (ss, sf, chgtol 1e-13), in each case inside a read between SAE and OLE ('timestep too small', node
-# vdd); under 50 ps it ran whole at tt, ss and sf (docs/failures.md, 69). The read deck (80 ns) ran
-# whole at ss 0 and 85 C under 100 ps and keeps it.
+# The power deck takes 50 ps (gear): with the rail-switched write, the function deck stopped under
+# 100 ps at 228 ns (tt, ss, default chgtol) and at 268-289 ns (ss, sf, chgtol 1e-13), in each case
+# inside a read between SAE and OLE ('timestep too small', node vdd); under 50 ps it ran whole
+# (docs/failures.md, 69). The read deck (80 ns) ran whole at ss 0 and 85 C under 100 ps and keeps it.
 TMAX_LONG = "50p"
+# The bit-count decks (function, speed200, pattern): 65 ps under the trapezoidal rule (OPTIONS_COUNT)
+TMAX_COUNT = "65p"
 # The hold deck's clock stops after the writes: 1 ns there ran whole (the stepped supply ramp, ramp(),
 # takes the power-up in 0.1 ns breakpoints; with a plain 1 ns ramp it stopped at 0.8 ns).
 TMAX_HOLD = "1n"
@@ -276,11 +288,17 @@ def completed(t_stop):
             f"  echo \"bench error: the transient stopped at $&tend s, before {t_stop:.4g} s\"\n  quit 3\nend\n")
 
 
+def count_end(seq):
+    """End of a bit-count deck: the edge after the last cycle, 0.2 ns after its last Q sample
+    (check_reads); the half cycle the other decks run past it would only cost time points."""
+    return seq.edge(len(seq.cycles))
+
+
 def function_deck(period, name, title):
     seq, reads = macro_seq("function", period)
-    s = harness(seq, title=title, options=OPTIONS_MACRO)
-    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"], tmax=TMAX_LONG))
-    s.append(".control\nrun\n" + completed(seq.end()))
+    s = harness(seq, title=title, options=OPTIONS_COUNT)
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"], t_end=count_end(seq), tmax=TMAX_COUNT))
+    s.append(".control\nrun\n" + completed(count_end(seq)))
     s.append(check_reads(seq, reads))
     s.append(se_times(seq, 17, 3))
     s.append(".endc\n.end\n")
@@ -289,9 +307,9 @@ def function_deck(period, name, title):
 
 def pattern_deck():
     seq, reads = macro_seq("pattern", 10e-9)
-    s = harness(seq, title="Checkerboard and its inverse on four rows per half, 100 MHz", options=OPTIONS_MACRO)
-    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q, tmax=TMAX_LONG))
-    s.append(".control\nrun\n" + completed(seq.end()))
+    s = harness(seq, title="Checkerboard and its inverse on four rows per half, 100 MHz", options=OPTIONS_COUNT)
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q, t_end=count_end(seq), tmax=TMAX_COUNT))
+    s.append(".control\nrun\n" + completed(count_end(seq)))
     s.append(check_reads(seq, reads))
     s.append(".endc\n.end\n")
     return "".join(s)
@@ -574,14 +592,15 @@ alter vbs dc = $&e_vdd
 set midv = "$&mid"
 set n1min_v = "$&n1min"
 set n0max_v = "$&n0max"
-* 5 mV steps: VM by interpolation within 0.1 mV of 2 mV steps, the run (tt) 30 s instead of 36 s
+* 10 mV steps from 0.25 to 1.05 V (81 points; VM 0.49 V at ff, 0.56 V at ss): VM by interpolation
+* within 0.5 mV of 5 mV steps from 0.1 to 1.2 V (221 points), for about a third of their iterations
 alter rp1 = 1
-dc vprobe 0.1 1.2 0.005
+dc vprobe 0.25 1.05 0.01
 meas dc vm1 when v(xm.xs0.xc0.n2)=$midv fall=1
 set vm1_v = "$&vm1"
 alter rp1 = 1e12
 alter rp0 = 1
-dc vprobe 0.1 1.2 0.005
+dc vprobe 0.25 1.05 0.01
 meas dc vm0 when v(xm.xs0.xc8.n2)=$midv fall=1
 set vm0_v = "$&vm0"
 let m_read1 = ($n1min_v - $vm1_v)*1e3
