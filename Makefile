@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all gen check-gen test main bench signoff pending ci clean
+.PHONY: all gen check-gen test main bench crossings signoff pending ci clean
 
 all: gen
 
@@ -33,6 +33,11 @@ main: gen
 CONFIG ?= rakel
 bench: gen
 	$(SIGNOFF) sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
+
+# each block's bench at the five crossings of the specification's ranges, outside CI
+# (scripts/crossings; summary in build/crossings/summary.txt, record in docs/crossings.md)
+crossings:
+	scripts/crossings
 
 # the macro, then the column slice alone (signoff/slice.toml)
 signoff: gen

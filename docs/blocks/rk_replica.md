@@ -66,7 +66,7 @@ about 0.5 ns that the cell does not need.
 ## Figures (schematic)
 
 Bench: `benches/blocks/replica_track.sp`. It is one column as in rk_slice1: rk_rowdec, rk_replica,
-8 + 8 rk_cell5t with the slice's word-line and bit-line loads, rk_column, and SE loaded with 12 fF.
+8 + 8 rk_cell5t with the slice's word-line and bit-line loads, the column periphery (then rk_column), and SE loaded with 12 fF.
 There is no controller; PRE, ISO, SAE, WLEN, AL0..3 and TSE come from PWL sources through
 sg13g2_buf_1. The cells are set by .ic for the bench only, not written. There are four reads: read
 1 (row 0), read 0 (row 8), then both again with TSE = 1. Run by `scripts/spsim
@@ -140,7 +140,11 @@ VDD at ff 85 C (its 0.6-1.2 um output devices).
   over 40 mismatch runs of `split`, and SE fired in every timed read of `function` at every corner
   (README, Results). At ff the replica gives about 0.5 ns that the cell does not need.
 
-Note: `benches/blocks/replica_track.sp` instantiates `rk_column`, the column periphery level that
-the macro's move to sixteen `rk_slice` tiles retired; the deck no longer runs as it stands and was not
-rerun since. Its figures above are from before that change; the replica's timing in the macro is
+Note: `benches/blocks/replica_track.sp` instantiated `rk_column`, the column periphery level that
+the macro's move to sixteen `rk_slice` tiles retired, and did not run until it was mended: it now
+instantiates the column periphery of rk_slice1 (rk_wdhdr, rk_dlat, rk_wdrv idle, rk_preq, rk_sa,
+rk_sad, rk_dout, the slice's SA-node and SA-rail loads). The figures above are from before that
+change. Its run at the crossings and at tt and ss 0.75 V 0 C (`scripts/crossings replica_track`,
+docs/crossings.md) gives WL to SE 1.28-1.31 ns at ss 0.75 V 0 C and 1.36-1.39 ns at ss 0.75 V 85 C,
+and a read-0 split of 101 mV at ss 0.75 V 0 C (nominal run). The replica's timing in the macro is
 printed by `split` and `read` (WL to SE, SE times).
