@@ -160,17 +160,6 @@ def ramp(value):
 # under its 1 ns limit the larger steps stopped it at 69 ns (ff) (docs/sim-cost.md).
 OPTIONS = ".option method=gear reltol=1e-3 klu\n"
 OPTIONS_MACRO = OPTIONS + ".option chgtol=1e-13\n"
-# The decks whose figure is a count of wrong bits (function, speed200, pattern) integrate with the
-# trapezoidal rule under a 65 ps limit, with looser Newton tolerances (reltol 5e-3, vntol 1 mV,
-# abstol 10 pA): Q is sampled against VDD/2 at each cycle's end, so a node error of a few mV moves
-# no bit. The stop that forced 50 ps on them is a Newton divergence as sixteen sense amplifiers
-# regenerate within one step. On a stress deck of ten reads (mismatch, five corners; docs/sim-cost.md,
-# section 7) gear stopped in 5 of 7 runs under 100 ps and, with these tolerances, in 1 of 7 under
-# 50 ps; the trapezoidal rule with them stopped in 1 of 5 under 100 ps and in none of 39 under 65 ps,
-# for about a quarter fewer Newton iterations than gear under 50 ps. The decks that measure a time,
-# a voltage or a current keep gear and reltol 1e-3.
-OPTIONS_COUNT = (".option method=trap reltol=5e-3 vntol=1e-3 abstol=1e-11 klu\n"
-                 ".option chgtol=1e-13\n")
 
 
 SUPPLIES_TEXT = f"""* --- supplies: corner values, 0.5 ohm and 100 pF each, ramped from 0 V in 1 ns (the transient
@@ -260,13 +249,14 @@ def acc_cycle(seq, acc):
 # time that depends on the step sequence (docs/sim-cost.md); a 50 ps limit costs about 40% more
 # Newton iterations than 100 ps (docs/failures.md, 15). Only the nodes a deck reads are saved.
 TMAX = "100p"
-# The power deck takes 50 ps (gear): with the rail-switched write, the function deck stopped under
-# 100 ps at 228 ns (tt, ss, default chgtol) and at 268-289 ns (ss, sf, chgtol 1e-13), in each case
-# inside a read between SAE and OLE ('timestep too small', node vdd); under 50 ps it ran whole
-# (docs/failures.md, 69). The read deck (80 ns) ran whole at ss 0 and 85 C under 100 ps and keeps it.
+# The long whole-macro decks (function, speed200, pattern, power) take 50 ps: with the rail-switched
+# write, the function deck stopped under 100 ps at 228 ns (tt, ss, default chgtol) and at 268-289 ns
+# (ss, sf, chgtol 1e-13), in each case inside a read between SAE and OLE ('timestep too small', node
+# vdd); under 50 ps it ran whole (docs/failures.md, 69). The read deck (80 ns) ran whole at ss 0 and
+# 85 C under 100 ps and keeps it. The trapezoidal rule under 65 ps with looser tolerances ran 39 runs
+# of a ten-read stress deck whole, yet stopped the pattern deck at ss in CI (docs/failures.md, 83);
+# gear with reltol 5e-3 under 50 ps stopped the stress deck once in nine (82). Neither is used.
 TMAX_LONG = "50p"
-# The bit-count decks (function, speed200, pattern): 65 ps under the trapezoidal rule (OPTIONS_COUNT)
-TMAX_COUNT = "65p"
 # The hold deck's clock stops after the writes: 1 ns there ran whole (the stepped supply ramp, ramp(),
 # takes the power-up in 0.1 ns breakpoints; with a plain 1 ns ramp it stopped at 0.8 ns).
 TMAX_HOLD = "1n"
@@ -296,8 +286,8 @@ def count_end(seq):
 
 def function_deck(period, name, title):
     seq, reads = macro_seq("function", period)
-    s = harness(seq, title=title, options=OPTIONS_COUNT)
-    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"], t_end=count_end(seq), tmax=TMAX_COUNT))
+    s = harness(seq, title=title, options=OPTIONS_MACRO)
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"], t_end=count_end(seq), tmax=TMAX_LONG))
     s.append(".control\nrun\n" + completed(count_end(seq)))
     s.append(check_reads(seq, reads))
     s.append(se_times(seq, 17, 3))
@@ -307,8 +297,8 @@ def function_deck(period, name, title):
 
 def pattern_deck():
     seq, reads = macro_seq("pattern", 10e-9)
-    s = harness(seq, title="Checkerboard and its inverse on four rows per half, 100 MHz", options=OPTIONS_COUNT)
-    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q, t_end=count_end(seq), tmax=TMAX_COUNT))
+    s = harness(seq, title="Checkerboard and its inverse on four rows per half, 100 MHz", options=OPTIONS_MACRO)
+    s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q, t_end=count_end(seq), tmax=TMAX_LONG))
     s.append(".control\nrun\n" + completed(count_end(seq)))
     s.append(check_reads(seq, reads))
     s.append(".endc\n.end\n")
