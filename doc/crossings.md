@@ -122,7 +122,7 @@ over the 1.4 budget; ss 0.85 V 0 C sits at it (1.398).
 | VDHX / VSLX return | 0.28 / 0.27 | 0.25 / 0.26 | 0.21 / 0.22 | 0.18 / 0.18 | 0.19 / 0.19 | 0.22 / 0.22 | 0.28 / 0.27 |
 | cells' N1 after the pulse (V) | 0.2, 0.2 | 0.2, 0.2 | 0.2, 0.2 | 0.2, 0.2 | 0.2, 0.2 | 0.2, 0.2 | 0.2, 0.2 |
 
-Every crossing is faster than ss 0.75 V 0 C. The 0.2 ns shift aim (docs/cell.md) is met at none of
+Every crossing is faster than ss 0.75 V 0 C. The 0.2 ns shift aim (doc/cell.md) is met at none of
 the columns, tt included; in ctrl_cycle.sp the rails are shifted 0.51-1.07 before the word line
 rises and back 0.27-0.50 before it falls at every crossing (table above), which is what the write uses.
 

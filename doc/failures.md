@@ -1,13 +1,13 @@
 # Design failures: cause and fix
 
 Each entry is a failure met while building the first cut, with its cause and what was done. Block
-notes (docs/blocks/) hold the details; figures are from the schematic unless marked.
+notes (doc/blocks/) hold the details; figures are from the schematic unless marked.
 
 ## Cell (rk_cell5t)
 1. **Write of 1 failed at every corner but ff/fs with the first sizes** (Ma 0.3-0.6 um wide). Cause:
    I2 trips in weak inversion near VSL + VDD/2 and Md's gate sits at VDH, so Ma must out-drive Md
    with little headroom. Fix: Ma 1.0/0.35 and Mdb at L = 0.18 um (lower threshold). Still open at ss
-   and sf 0.75 V 0 C (docs/attempts/write_t90.md).
+   and sf 0.75 V 0 C (doc/attempts/write_t90.md).
 2. **A wide Ma disturbed reads of 0.** Ma 1.5-2 um kicked N1 of a stored 0 to 0.48-0.58 V when the
    word line rose (gate charge through Ma), within 50 mV of I2's trip at ff. Fix: Ma back to 1.0 um
    and the word-line rise of the real driver (about 200 ps); margin about 100 mV before mismatch.
@@ -17,18 +17,18 @@ notes (docs/blocks/) hold the details; figures are from the schematic unless mar
 ## Periphery
 4. **Row decoder 2x too slow as first planned** (NAND3 + inverter at VDD, cross-coupled shifter,
    stacked pull-ups: 1.84 ns at ss). Fix: static predecode, WLEN gating at the shifters' feet, a
-   split-input shifter, one shared header for the drivers (0.86 ns at ss). docs/blocks/rk_rowdec.md.
+   split-input shifter, one shared header for the drivers (0.86 ns at ss). doc/blocks/rk_rowdec.md.
 5. **Write driver could not reach VDD at ss** (three pMOS in series) and left a line at 0.23 V
    (a slow NOR/AOI chain made X late). Fix: one device from each line to its rail, XOR from the
-   complements. Its hold current rose to about 9 nA per column (open). docs/blocks/column.md.
+   complements. Its hold current rose to about 9 nA per column (open). doc/blocks/column.md.
 6. **Output stage too slow, then too leaky.** Three-high clocked inverters gave 2.8 ns at ss; the
    set/reset stacks fixed speed (0.61/0.70 ns at ss) at 4.7-4.9 nA of hold current (open).
 7. **Controller too slow** (about 40 minimum stages in series: CLK to WLEN 2.0 ns at tt, 5.0 ns at
-   ss; an ss access overruns the 10 ns cycle). Open. docs/blocks/rk_ctrl.md.
+   ss; an ss access overruns the 10 ns cycle). Open. doc/blocks/rk_ctrl.md.
 8. **WEN never reached 50% with 16 write drivers** (260 fF of gate on a 0.9 um driver). Fix: WEN
    driver 4.8 um pMOS / 2.4 um nMOS with a 1.2/0.6 um predriver.
 9. **Flip-flop leakage** (clocked-inverter latches, 1.3-2.0 nA). Fix: transmission-gate latches
-   (1.08-1.39 nA). docs/blocks/rk_dff.md.
+   (1.08-1.39 nA). doc/blocks/rk_dff.md.
 
 ## Benches and simulation
 10. **A deck started from a DC operating point at full supply** although its supplies ramp from 0:
@@ -103,7 +103,7 @@ notes (docs/blocks/) hold the details; figures are from the schematic unless mar
     resets ACT; rk_dlat's keeper 0.3 um long.
 28. **Measures written with `{vdd}` in `.control` failed silently**. Fix: thresholds taken from the
     supplies' final values.
-Open (docs/blocks/rk_ctrlf.md): at ss CLK to WLEN 1.38 ns and SE to SAE 0.8 ns; no word line in the read
+Open (doc/blocks/rk_ctrlf.md): at ss CLK to WLEN 1.38 ns and SE to SAE 0.8 ns; no word line in the read
 of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; idle VDD 188 nA.
 
 
@@ -227,7 +227,7 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
 67. **A free or 200 ps step stopped the macro decks** ('timestep too small', node vdd) after a Newton
     failure at a 260-400 ps step inside an access, not at power-up; not the supplies (ideal ones too),
     not KLU, not itl4 (ngspice 45 spends about 100 iterations a retry whatever itl4 says). Kept: the
-    100 ps limit (docs/sim-cost.md).
+    100 ps limit (doc/sim-cost.md).
 68. **chgtol 1e-13 moved edges** (SE 24-39 ps in the function deck, disturb's N1 minimum 6 mV) and
     stopped the hold deck at 69 ns: it is used only on the pattern and power decks (about 18% fewer
     Newton iterations there).
@@ -300,3 +300,28 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     (row 8 selected for a moment beside row 0). Fix: ACT's write reset from WREND alone again; WEN
     still ends from WENDB with WA, about 2 ns before PRE rises, so the drivers are off by then.
 
+81. **A block bench left on a retired level** (`benches/blocks/replica_track.sp`, found by `make
+    crossings`: 'unknown subckt ... rk_column' at every corner): the move to sixteen rk_slice tiles
+    retired rk_column, and the replica's block bench kept instantiating it, so it had not run since.
+    Fix: the deck instantiates the column periphery of rk_slice1 (rk_wdhdr, rk_dlat, rk_wdrv,
+    rk_preq, rk_sa, rk_sad, rk_dout, the slice's SA-node and SA-rail loads); it runs at every
+    crossing (doc/crossings.md).
+82. **Looser Newton tolerances made the 50 ps decks stop** (a stress deck of ten reads with
+    mismatch, gear under 50 ps, reltol 5e-3, vntol 1 mV, abstol 10 pA: 'timestep too small' in 1 of
+    9 runs, at tt seed 1, a draw that ran whole with reltol 1e-3). The tolerances were meant to cut
+    the bit-count decks' iterations by 12-14%; they also let a Newton attempt diverge as the sense
+    amplifiers regenerate. Fix: those decks integrate with the trapezoidal rule under 65 ps (39 runs
+    of the same stress deck whole; doc/sim-cost.md, section 7).
+83. **The trapezoidal rule under 65 ps stopped the pattern deck at ss** (CI run of commit 3d7aa0f on a
+    clean clone, pattern at ss 0.75 V 0 C: 'timestep too small' at 129.2 ns, node vdd, 4.2 ns after
+    the edge of a read, as the sense amplifiers regenerate). The setting had run 39 mismatch runs of
+    a ten-read stress deck whole (82); the macro decks' own reads still found a step the Newton
+    attempt could not take. Fix: the bit-count decks back on gear under 50 ps with reltol 1e-3, the
+    setting under which no CI run has stopped; the simulation budget stays unmet (signoff/pending,
+    sim-cost; doc/attempts/sim-cost.md, attempt 4).
+84. **A shorter VM sweep voided a disturb run** (CI run of 89ea5aa on a clean clone, read_disturb at
+    ff 85 C, mismatch draw 24: 'The operating point could not be simulated successfully'). To save
+    iterations the two DC sweeps of each read cell's I2 had been cut to 10 mV steps from 0.25 V; the
+    second sweep's first operating point, the read-0 cell's N1 held at 0.25 V through the 1 ohm probe,
+    failed gmin and source stepping and the transient fallback (singular matrix). Fix: the sweeps
+    start at 0.1 V in 5 mV steps again, as in every earlier CI run.

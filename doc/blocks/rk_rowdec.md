@@ -110,3 +110,42 @@ sits only 40 mV below VPP on this kit, so two pMOS in series cut leakage only ab
 - Address set-up to WLEN below 1 ns was not measured. The static NOR2 predecode has long, stacked
   pull-ups, so rk_ctrl must settle AL well before WLEN rises.
 - No layout.
+
+## Notes moved from the netlist
+
+These stood in the header that cells/gen/gen_rowdec.py wrote into `cells/rk_rowdec.spice`; the
+netlist keeps a three-line summary and a one-line reason per device.
+
+- Ports: `AL0 AL1 AL2 AL3 WLEN WL0..WL15 RWL VDD VPP VSS`. AL0..AL3: latched row address, 0..VDD
+  (AL0 the LSB); must be settled before WLEN rises (the static predecode; 1 ns of set-up is what the
+  benches check). WLEN: word-line enable, 0..VDD, from rk_ctrl: it alone starts and ends the word
+  line. WLi: 0 -> VPP while WLEN = 1 and AL = i; every WL at VSS while WLEN = 0. RWL: replica word
+  line for rk_replica, follows WLEN through a copy of a row's path.
+- Timing path (rise and fall both start at the WLEN pin, no VDD gate in between): WLEN -> group foot
+  (nMOS, VDD gate) -> split-input level shifter pulls its complement node HBxk to VSS -> shifter
+  output inverter (VPP) raises Hxk -> NAND2 (VPP) of one A line and one B line -> WL driver (VPP). On
+  WLEN's fall the WLEN-gated pMOS of the shifter pulls HBxk back to VPP at full gate drive, and the
+  same VPP stages take WL down.
+- Predecode: AL[1:0] -> DA0..3 and AL[3:2] -> DB0..3, static NOR2s at VDD (off the timed path). Each
+  of the 8 predecoded lines has one level shifter whose input is split: the predecoded line's nMOS in
+  series with its group's WLEN foot, so the shifter is the WLEN gate as well. All eight shifted lines
+  HA0..3, HB0..3 are low in hold; row i = 4*b + a takes NAND2(HAa, HBb). Two VDD gates between WLEN
+  and the shifter, as first drawn, cost about 1 ns at ss, 0.75 V, 0 C.
+- Level shifter (per line): the complement node HBxk is pulled down by the two-device split input and
+  pulled up by one small pMOS whose gate is WLEN. With WLEN up that pMOS sees only VDD - VPP
+  (-0.35..-0.5 V), so the VDD-driven split input wins even at sf, 0 C, VDD 0.70 V; with WLEN down it
+  sees the full VPP. No cross-coupled pair, so no contention with a full-drive pMOS; a static current
+  flows only in the one selected shifter per group while WLEN is up.
+- Replica: a tenth shifter (address input tied to VDD, on its own foot), the same NAND2 with its top
+  input tied to VPP, and the row driver scaled to RWL's 10 fF (0.7 of 2.0 um); its output carries
+  three NAND2 gate loads. Those two trims keep RWL within 50 ps of a WL from ss to fs.
+- Hold (WLEN = 0): every shifted line, NAND2 input and WL low. Devices off in hold with a rail across
+  them are stacked: the split inputs (address device on the off foot), the shifter output pull-up
+  (two pMOS in series), the NAND2 nMOS (both off), and the 17 WL driver pull-ups, which all hang from
+  one header pMOS (XHDR, rail VPW) switched by a small shifter (gate node HG) that shares the
+  replica's foot: in hold VPW sags until the header alone sets the leakage of all 17 pull-ups. pMOS
+  that are off in hold at VDD use L = 0.20 um; nMOS stay at L = 0.13 um except the split-input
+  address devices (L = 0.25 um: 50% more current at a 0.75 V gate, and never alone across a rail).
+- Every nMOS bulk on VSS, every pMOS bulk on its own source rail (VDD or VPP; the drivers' pMOS bulk
+  on VPP, their source on VPW).
+- Loads: the WL wire and the 16 access gates (about 30 fF) and RWL's load belong to the levels above.

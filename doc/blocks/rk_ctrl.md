@@ -181,7 +181,7 @@ the write ends at 7.4-7.5 ns and its latches reopen late.
 
 - **HE** (new output): HE = MEL or ACT (XHE, a NAND of MELB and ACTN) enables the write drivers'
   header rk_wdhdr from ME's set-up before the edge through every access; it is low only in hold
-  (ME = 0 and no access), so VDW is at VDD before any write's pull-ups turn on (docs/failures.md 72).
+  (ME = 0 and no access), so VDW is at VDD before any write's pull-ups turn on (doc/failures.md 72).
 - **WEN's fall** (failure 73): XWEN's nMOS 6 -> 20 um and XWNX's pMOS 2 -> 6 um (both on in idle:
   no hold cost), so the write drivers release the lines before PRE's precharge; before, the first
   read after a write at ss read its lines unequalized (5 wrong bits in the function deck).
@@ -218,7 +218,7 @@ when the write's ACT falls and pass WE about 2 ns later at ss (open: controller-
 
 Block decks, schematic: ctrl_hold_long.sp at ff 0.85 V 85 C (ME = 0, mean over 2-3 us, stacks
 settled): VDD 101 nA, VPP 25.5 nA (before these changes about 126 and 20 nA in the same window;
-ctrl_hold.sp's 20-40 ns window read 133 and 77 nA, stacks still settling: docs/failures.md 75).
+ctrl_hold.sp's 20-40 ns window read 133 and 77 nA, stacks still settling: doc/failures.md 75).
 ctrl_cycle.sp at ss 0.75 V 0 C, this commit: read CLK -> RWL 1.77 ns (after a write; the word
 line 1.99 ns), a write's end 7.57-7.62 ns, CLK -> WEN 2.31-2.33 ns, WEN's fall 2.3-2.4 ns after
 WLEN's fall (3.7-3.8 ns before), the rails shifted 1.18 ns before the word line.
@@ -226,7 +226,7 @@ WLEN's fall (3.7-3.8 ns before), the rails shifted 1.18 ns before the word line.
 ## The write's end (after the hold changes)
 
 WEN now ends from WENDB (XWNX's third input), with WAT/WAB and about 0.57 ns before WLEN falls at ss,
-about 2 ns before PRE rises, so the equalizer rises with the write drivers off (docs/failures.md 73,
+about 2 ns before PRE rises, so the equalizer rises with the write drivers off (doc/failures.md 73,
 78). A stack that also made ACT's write reset wait for WEN sensed low was tried and taken out: in the
 macro at ss it delayed the latches' reopening and the next read got two word lines (failure 80). The written line floats at its value
 (PRE still low) from WEN's fall until the word line is down. ctrl_cycle.sp at ss 0.75 V 0 C (this
@@ -270,3 +270,174 @@ ctrl_cycle_se14 at ss, 0 C: the write before it ended late and its end signal he
 the next edge came, so SETB and the reset fought and DONE blocked the start; the input latches also
 stayed closed. Fixed in the second cut by the word-line-timed write, the end pulling ACT down
 directly, DONE set at the start, LCK from ACT itself, and faster latches.
+
+## Notes moved from the netlist
+
+The text below stood as comments in `cells/rk_ctrl.spice`; the netlist now keeps a one-line reason
+per device. Edges are named as in "The cycle" above.
+
+### Ports
+
+`CLK ME WE A0 A1 A2 A3 TSE SE` are inputs at VDD level; `AL0..AL3 TSEL` (latched address and test
+pin), `WLEN`, `WEN`, `OLE`, `WAT WAB` (write assist) and `LCK` are at VDD; `PRE ISO SAE` at VPP.
+`HE` (VDD) turns the write drivers' header rk_wdhdr on while the macro is enabled or an access runs.
+`RWL` is an input at VPP level: rk_rowdec's replica word line, the same net that drives rk_replica.
+RWL is a port because the write's word-line pulse and assist window are timed from the word line
+itself (RWL rises within 50 ps of a WL), not from a VDD delay chain started at PRE.
+
+### Cycle, as the netlist's header gave it
+
+- idle: CLK low, ACT = 0: LCK = 0, the seven input latches (rkc_dlat, TSE's rk_dlat) are open;
+  PRE = ISO = VPP, WLEN = SAE = WEN = OLE = WAT = WAB = 0, WLB = 0. EN = MEL and not DONE is settled
+  while CLK is low. CLK itself drives only PRE's stack, one inverter and the no-op reset (its pin is
+  a kit buf_1's); CLKD (CLK through two inverters) drives the ME latch, SETB, LCK and DONE.
+- start: CLK rises with EN = 1: PRE falls at once through an nMOS stack gated by CLK and EN (stage 1,
+  R12: VDD gate drive on a VPP line). WLEN = NOR(PRE, WLB) has its series pMOS gated by PRE itself,
+  so WLEN rises only once PRE is sensed low (stage 2): one sensed edge; PRE is below 5 mV when RWL
+  reaches 10%. In parallel SETB = NAND(CLKD, EN) sets the access latch ACT, which holds PRE down
+  after CLK falls; ACT latched sets DONE, which takes EN (and PRE's CLK branch) away: one access an
+  edge. LCK = CLKD or ACT closes the latches to the access's end. PRESL (PRE sensed low, with WLEN)
+  starts WEN, WAT/WAB, the read split and the write timer.
+- read: SE rises: SAEB_H falls (VPP NAND of SE and RDACT), SAE rises (VPP inverter), ISO falls from
+  SAE (1.2 V of gate drive), so SE carries one stack only. SAS (SAEB_H sensed low) and NAND(SAS,
+  ENDRB) give OLE through its driver: SAE -> OLE near the sense amplifier's resolve. ENDRB, SAS
+  through a pair whose rise is slow, ends OLE (its width: rk_dout's OLE -> Q); ENDR pulls ACT down
+  directly: PRE rises, RDACT falls, SAE falls, ISO rises.
+- write: ISO falls with ACTW (ACT and WE). WAT or WAB (by AL3, SELT/SELB settled before the edge)
+  rises from PRESL (with the word line). The write timer node WX (held at VDD while PRE is high) is
+  discharged from RWL's rise by one nMOS whose gate is RWL at VPP (enabled by WE latched); WEND (WX
+  sensed) ends WAT/WAB in three gates and, delayed by one slow pair (WENDD), the word line through
+  WLOK, WLB and WLEN: the rails are back with it still up. WREND = WEND, RWL low (the word line is
+  down) and ACTW: WEN falls and ACT is pulled down directly; PRE and ISO rise. (The slow pair WENDD
+  has since gone, change 3 above, and WEN now ends from WENDB: "The write's end" above.)
+- DONE: set once ACT is latched, cleared while CLK is low and ACT is low.
+- no-op: CLK rises with MEL = 0: a two-nMOS stack (CLK, MELB) pulls ACT down whatever its state (also
+  the power-up reset); EN = 0 keeps PRE's CLK branch off. After the supply ramp a small always-on
+  sink and the high trip of ACT's feedback inverter leave ACT at 0, so no access runs before the
+  first edge (ctrl_powerup).
+
+### Hold-current survey behind the lengths
+
+Idle at ff 0.85 V 85 C. Kit survey at W = 1 um: an off nMOS leaks 1.4 nA/um at L 0.13 and 4.1 at
+L 0.2; an off pMOS 3.0 nA/um at L 0.13, 0.9 at L 0.2, 0.44 at L 0.35. Drive at ss 0 C 0.75 V: nMOS
+41 uA/um at L 0.13 and 58 at L 0.2, pMOS 24 uA/um at L 0.13 and 18.5 at L 0.2. So pMOS that idle off
+have L 0.2 or more where their edge allows; nMOS stay at L 0.13 where they idle off (longer leaks
+more) and are narrow or stacked; L 0.2 nMOS only on timed inputs in a stack (CLK, SE). VPP lines
+are pulled low by stacked nMOS, and VPP pull-ups that idle off are stacked. WEN's 24 um pull-up has
+its gate at VPP in idle (WENX from rkc_hnand3). Idle with ME = 0 (ctrl_hold_long.sp, ff, settled
+over 2-3 us): the largest remaining shares are the drivers whose edge is timed (WAT, WAB, OLE, AL3,
+WENDB, OLEB: 4-9 nA each), PRE's CLK stack (6 nA of VPP) and the six fast input latches.
+
+### Named gates
+
+- rkc_hnand3 (WENX): the driver pMOS it feeds (WEN's 24/0.2 um, off while WEN idles low) sits with
+  its gate 0.35-0.45 V above its source and leaks next to nothing (17 nA at ff with its gate at VDD).
+  A pull-up from VPP with its gate at VDD is nearly off (as in rkc_hpre): a small current while the
+  output is pulled low in a write; in idle a low input holds the output at VPP. Such a pull-up
+  conducts as soon as its input dips below VDD (its trip is near VDD, not mid-rail), so the gate
+  ends its output's low pulse early: it is kept off the write-assist gates (WATB/WABB), where it
+  ended WA 0.25-0.45 ns early at ss (doc/failures.md 76).
+- rkc_nor3p: H is low before the edge in a read, so it costs nothing there but the series device.
+- rkc_hpre: the pull-up is A's pMOS at the rail in series with C's and E's in parallel; with an
+  input at VDD a pMOS from VPP sees only VPP - VDD (nearly off): a small current while PRE is low,
+  none in idle. The CLK device sits at the output: n1 sits at VSS (EN on), so it has CLK's whole
+  gate drive from the first instant. With EN on top, n1 idled at 0.4-0.5 V and the EN device
+  started nearly off: 0.1 ns lost at ss. L 0.2: a lower threshold and 40% more current at 0.75 V
+  of gate (kit survey), so it conducts earlier on CLK's slow rise.
+- rkc_hiso: S = SAE is at VPP level, so its pMOS is fully off while SAE is up and its nMOS has
+  1.2 V of drive; W = ACTW is at VDD level, so its pMOS from VPP is nearly off while W is up (a
+  small current during a write only).
+
+### rkc_dlat (the controller's input latch)
+
+rk_dlat's circuit with its fast sizes; rk_dlat itself, the column data latch, trades speed for hold
+current (its data has until WEN). The address latches pass A on the read after a write at ss (the
+write ends about 7.5 ns after CLK), so their D -> DL sets CLK -> WL there; the sizes and reasons are
+those first drawn for rk_dlat:
+
+- XMCP1 (LCKB pull-up) single 1 um: a stacked 0.6 um pair took 0.4 ns, and the controller's address
+  latches then passed A 1.25 ns after LCK; it is on in idle, so the stack saved no hold current.
+- I1 single devices: stacked, the latch passed D 2.3 ns after LCK fell (ss, 0 C). XI1N1 0.6 um (a
+  stacked 0.3 um pair took over 0.5 ns); it leaks in hold (the survey above). XI1P1 1.2/0.13 um
+  (a stacked pair took 0.8 ns; 1.5/0.2 um, a third of the leakage, loaded A and the controller's
+  address latches passed 0.15 ns later).
+- I2, the clocked keeper, is not minimum-weak: a 0.15/0.3 um keeper held A at mid-level for over
+  15 ns at ss, 0 C after power-up; it never fights TG1, being off while the latch is open.
+
+### Devices of rk_ctrl: sizes tried and reasons cut from the netlist
+
+- XLME: after power-up the ME latch is open while CLK is low whatever ACT holds, and the first
+  ME = 0 edge resets ACT.
+- XLTS: TSE uses the column latch rk_dlat (slow; 1.1 nA against 3.6 for rkc_dlat): TSEL is used
+  only from SE, 3 ns after CLK.
+- XBA3B: a stacked 6/0.2 um pMOS pair took 2 ns at ss after the latch passed; single L 0.2 kept.
+- XIWE: 1 um nMOS so WELB falls before a write that follows a read (0.3 um was late at ss, and the
+  write's WLEN rose before WEN); 2 um pMOS (on in idle with WE = 0) because after a write WELB must
+  rise before the next read's edge, since WH = NOR(WELB, WEN) holds that read's WLEN while WELB is
+  low and WEN has already fallen (0.6 um: WELB rose 1 ns after a read's edge at ss and WLEN waited).
+- XPRE: PRE carries 30 fF and about 20 fF of its own gates and drains; the CLK pin is a kit
+  buf_1's, so more gate on CLK slows CLK's own edge. The ACT stack only holds PRE low (the fall is
+  CLK's) against a pull-up with VPP - VDD of drive: 1 um pairs (2 um leaked 2.3 nA of VPP in idle).
+- XWLEN: 7 um series pMOS, three in series; as a pair, before WH was added, they were 5 um.
+- XWH: a write's lines need about 0.7 ns at ss 0 C, and WA rises with WEN (the rails' shift takes
+  about 0.85 ns), so a write's word line waits for WEN.
+- XSET: 1 um nMOS: one off nMOS in idle with ME = 1; with 0.6/0.2 um on CLKD, ACT came up set after
+  the supply ramp and ran an access before the first edge (2 um keeps ACT's 4 um pull-up off).
+- XACN: ACT is set by SETB and reset by one nMOS from the no-op reset or either end; with a
+  0.6/1.2 um feedback inverter ACT resolved to 1 and ran an access before the first edge.
+- XHE: HE = MEL or ACT keeps rk_wdhdr on while ME is latched high (from the set-up before the edge)
+  and through an access, off only in hold (ME = 0, ACT = 0), so VDW is at VDD before any pull-up
+  turns on, also after power-up or a long hold; from WEN the header came on 1.2 ns after it at ss,
+  after the pull-ups. A level: one edge per ME change.
+- XACRC: through CLKD and a NAND feedback, a short power-up pulse left ACT at mid-level for 5 ns
+  after the ramp at ss; the no-op reset is straight from CLK.
+- XACL: the latch holds ACT = 1 against the sink during an access through its 0.3 um pull-up; in
+  idle ACT = 0 and the sink carries nothing.
+- XACRW: WEN has ended with WA (XWNX on WENDB) about 2 ns before, so PRE and the equalizer rise with
+  the drivers already off. A stack that also waited for WEN sensed low made ACT's fall and the
+  latches' reopening later at ss in the macro: AL3 then reached the decoder with the next read's
+  WLEN and a second word line fired (doc/failures.md 80).
+- XWLOK: WEND ends WAT/WAB in three gates and the word line in four and the decoder, so the rails
+  are back with the word line still up (about 0.8 ns at ss); a slow pair here kept the word line up
+  1.8 ns after WA at ss and the write ran to 8.8 ns.
+- XWLB: as NAND(ACT, WLOK) it was a third stage before WLEN.
+- XAWB: from PRE sensed high, the timer's reset took 3 ns at ss and the next access's WLEN waited.
+- XAW: L 0.35 pMOS, idle off: 1.5 nA at L 0.2. XAR: L 0.35, idle off: 1.2 nA at L 0.2.
+- XSAB: SE comes from a 1.2 um pMOS, so SE's own edge is the first cost; the L 0.2 SE device has a
+  lower threshold.
+- XSD1/XSD2: without the delay pair OLE came 0.35 ns after SAE at tt, before the latch had split,
+  and rk_dout set Q on both values.
+- XE2: at L 0.2 OLE was 0.64 ns wide at tt and rk_dout's reset left Q at 0.29 V, which its keeper
+  pulled back to 1; L 0.6 kept.
+- XWTA: RWL at VPP tracks the cell's access device, not VDD; 0.3/0.4 um makes WA fall after the
+  slowest cell's assisted flip. With L 3 um WA fell 3.05 ns after the word line's rise and the
+  write's 90% point waited for it; at L 0.5 um the 1.5 ns word line (tt) ended before the
+  16-column WEN had lifted the line.
+- XWTB: through ACTW (instead of WE latched) the timer started 1.15 ns after RWL at ss.
+- XWEI: the comment gave its pMOS as 1.5/0.2 um, the strength of the former 1.2/0.13 at a third of
+  the idle leakage; the instance carries wp=2u lp=0.2u.
+- XWEB: 0.3 um took 1 ns at ss.
+- XWTB1/XWBB1: through WX itself (instead of WENDB) the NAND's low trip ended WAT 1.2 ns after WEND
+  at ss.
+- XWTB2/XWBB2: 50 um of wire (10 fF). The L 0.25 pMOS idles off at 4.3 nA (6.1 at L 0.2); a stacked
+  8/0.2 um pair brought WAB's lead at ss from 1.24 to 0.74 ns, under the 0.85 the column write
+  needs.
+- XWNX (WEN gate): PRE low (the edge), write, timer not yet run out; WEN ends with WAT/WAB
+  (WENDB), before the word line falls; the line then floats at its written value (PRE still low)
+  until the word line is down, and PRE rises about 2 ns after WEN. WENDB stays low until WX is reset
+  (PRE sensed high), so WEN cannot come back. WEN ended from WREND, a pulse that ends with ACT: WEN
+  fell after PRE had risen, about 1 ns at tt, and the equalizer shorted the driven pair, about
+  0.9 pC a write; at ss a read after a write found its lines unequalized (doc/failures.md 73).
+  WENX idles at VPP, so WEN's 24 um pMOS is off hard in hold (about 17 nA less VDD at ff than with
+  its gate at VDD). 8 um on PRESL and WENDB so WENX falls from 1.2 V as fast as it did from VDD
+  with 4 um (with 4 um: CLK -> WEN 0.4 ns later at ss); WEL's device stays 4 um (WEL is a latch
+  output: 8 um on it made the WE latch pass 0.2 ns later). The 2 um pull-ups (on in idle: no hold
+  cost) raise WENX into XWEN's gates at the write's end with 1.2 V of drive (0.3 um left WEN's fall
+  about 0.85 ns before the next edge at ss).
+- XWEN (about 600 fF, 16 write drivers): one 24/0.2 um pMOS drives as a stacked 40/0.2 um pair
+  would, with 30% of its gate on WENX and no slow inner node. nMOS 10 um (on in idle, no hold cost;
+  its gate is at VPP once the write ends, so it drives as about 15 um would from VDD; 20 um slowed
+  WEN's rise 0.2 ns through WENX's load): WEN falls within about 0.5 ns at ss, so the drivers let
+  go of the lines before PRE's precharge (6 um took about 1.5 ns and PRE rose into driven lines: a
+  read after a write at ss found them unequalized). WH's race with the WE latch that this opens is
+  closed at XIWE.

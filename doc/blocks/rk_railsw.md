@@ -57,7 +57,7 @@ before the word line.
 VPP is still over any fair share of the 80 nA VPP domain (two switches: 108 nA). A stack of two
 16 um for NGD brought it to 41 nA but slowed the shift to 0.83 ns (railsw_step) and 1.06 ns (column
 bench), too late for the word line: not kept. (The deck's rk_wdrv line now ties VDW to its VDD
-source: the driver's hold figures with the header are in docs/blocks/column.md.)
+source: the driver's hold figures with the header are in doc/blocks/column.md.)
 
 ## Attempts
 
@@ -93,5 +93,37 @@ source: the driver's hold figures with the header are in docs/blocks/column.md.)
 GH's pull-up pMOS 16/0.25 um (from 16/0.18): railsw_hold.sp at ff 0.85 V 85 C gives 46.5 nA of VPP a
 switch (from 54.2); write.sp at ss (no mismatch): rails shifted 0.87 ns after WA, back 0.33 ns after
 its fall, t90 1.78 ns. At L 0.35 it was 43.5 nA but t90 1.79 ns and the return slower: kept at 0.25.
-The GD pull-down (about 32 nA) stays single: stacked, the shift took 1.24 ns (docs/attempts/hold_leak.md).
+The GD pull-down (about 32 nA) stays single: stacked, the shift took 1.24 ns (doc/attempts/hold_leak.md).
 
+
+## Notes moved from the netlist
+
+These stood as comments in `cells/rk_railsw.spice`; the netlist keeps a one-line reason per device.
+
+- Gates (0..VPP): GD = VPP in hold, 0 in write, drives MPD (off at Vgs = VPP - VDH > 0 in hold: its
+  VDH -> VDD leakage is negligible) and MNL (on at 1.0 V of gate drive in hold). GH = not GD (a VPP
+  inverter) drives MPH (off only with its gate at or above VDH) and MNS (gate at VPP: 1.2 V of
+  drive, against 0.75 V from a VDD gate at ss).
+- VDD gates are slow at ss 0 C (Vtn + |Vtp| > VDD: about 0.3 ns a stage at fanout 4), so the shift
+  goes WA -> GD through one nMOS gated by WA itself, then GH through one VPP inverter. On the return
+  GD's pull-up (gated by WA too) is on as soon as WA falls: WA -> GD -> GH, two stages.
+- Load per rail about 0.4 pF (128 cells, n-well, wire).
+- NGD (GD pull-down, 16/0.13), off in hold with VPP across it: its leakage is most of the switch's
+  VPP hold current. As a stack of two 16 um (VPP hold 41 against 55 nA at ff) the shift took
+  0.83 ns at ss in railsw_step and 1.06 ns in the column bench (against 0.51 and 0.71 ns): too late
+  for a word line 0.8 ns after WA. With GH's pull-up also stacked (two 24 um each) the shift missed
+  the 1 ns WA pulse. Neither was taken.
+- PGD (GD pull-up, 16/0.18, gate WA): at WA = VDD it sees only VPP - VDD (0.35-0.45 V) of gate
+  drive, so it is starved while NGD holds GD low (GD stays within a few mV of VSS, no measurable
+  static current at ss or ff); when WA falls it is on at once with 1.2 V of drive, so the return
+  starts one stage after WA. The earlier pair in series with a pMOS on X (WA shifted to VPP through
+  a VDD inverter) waited about 0.36 ns for X at ss: return 0.78 ns, against 0.38 ns with one 8 um
+  pMOS and 0.27 ns with 16 um (railsw_step, ss). On in hold: no leakage of its own.
+- GH pMOS 16/0.25, off in hold with VPP across it: 9 nA at ff (16/0.18: 17 nA; the switch's VPP
+  46.5 against 54.2 nA in railsw_hold). Column write bench at ss: shift 0.87 ns after WA (0.84 with
+  L 0.18), t90 1.78 ns (1.77); 16/0.35 gave 43.5 nA, shift 0.89 ns, t90 1.79 ns. GH nMOS 16/0.13:
+  the return (on in hold, no leakage of its own); 8 um gave 0.38 ns of return at ss against 0.27 ns.
+- Rail switches: pMOS at L 0.18 um have about 40 mV less threshold than 0.13 um at ss, which counts
+  at 0.2-0.4 V of overdrive. Wells on their source side (MPD on VDHX, MPH on VDH): no back-bias while
+  they move the rail, and every junction reverse-biased. MPD 80/0.18 moves 0.4 pF in about 0.1 ns
+  once GD is low (railsw_step).

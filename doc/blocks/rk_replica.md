@@ -145,6 +145,37 @@ the macro's move to sixteen `rk_slice` tiles retired, and did not run until it w
 instantiates the column periphery of rk_slice1 (rk_wdhdr, rk_dlat, rk_wdrv idle, rk_preq, rk_sa,
 rk_sad, rk_dout, the slice's SA-node and SA-rail loads). The figures above are from before that
 change. Its run at the crossings and at tt and ss 0.75 V 0 C (`scripts/crossings replica_track`,
-docs/crossings.md) gives WL to SE 1.28-1.31 ns at ss 0.75 V 0 C and 1.36-1.39 ns at ss 0.75 V 85 C,
+doc/crossings.md) gives WL to SE 1.28-1.31 ns at ss 0.75 V 0 C and 1.36-1.39 ns at ss 0.75 V 85 C,
 and a read-0 split of 101 mV at ss 0.75 V 0 C (nominal run). The replica's timing in the macro is
 printed by `split` and `read` (WL to SE, SE times).
+
+## Notes moved from the netlist
+
+These stood as comments in `cells/rk_replica.spice`; the netlist keeps a one-line reason per device.
+
+- SE (VDD level) stays high until PRE rises again (S1 is then reset and DBL precharged). The first
+  stage trips once DBL is near mid-swing between VDD and VSL (about 0.47 V).
+- Why this form (R14): the earlier cut bottomed DBL at VSL and detected it with a VDD inverter, whose
+  pMOS saw only VDD - VSL = 0.55 V at ss 0 C: SE came about 5 ns after the word line. Here the first
+  stage's pMOS sits on VPP (1.0 V of gate drive once DBL is at VSL) and its trip is set against VPP
+  and the nMOS threshold, not against VDD.
+- Why the dummy's pull-down is gated by RWL (not by VDH as a cell's Md): the read of 0 needs about
+  the same time at ss 0.75 V as at ss 0.85 V or tt for a usable split (1.2-1.7 ns at ss 0.75 V, the
+  line's headroom VDD/2 - VSL being smallest there), while a dummy with the cell's Md (gate drive
+  VDD - VSL, near threshold at ss 0 C) runs 2.5-4 times faster at tt and ff than at ss 0.75 V and
+  would fire SE before 110 mV of split there. A long nMOS under 1.0-1.2 V of gate drive is nearly
+  independent of VDD and of the corner (WL -> SE 1.27-1.31 ns at ss 0.75 and 0.85 V, 0.94-1.22 ns
+  at tt, ff, sf, fs).
+- It stores nothing (no latch), so the VDD-precharged line cannot write it (DR1).
+- K: one dummy path; its strength (Md1's length) sets WL -> SE at ss 0.75 V 0 C to about 1.3 ns.
+- Md1's source on VSL: DBL floors at VSL as a read-0 line does, and in hold its gate-source is
+  -0.2 V (the off pair leaks about 0.01 nA at ff 85 C; the same pair to VSS leaks about 3 nA).
+- XMr1: RWL's fall kicks X1 to about -0.3 V; without the reset the next access started from
+  wherever X1 had recovered to (WL -> SE 1.32 ns for a first access, 1.23 ns for one 14 ns after
+  another, at ss 0.75 V).
+- Mt4 to VSS: to VSL its gate saw only 0.55 V at ss 0 C and it gave no step.
+- CDBL 5 fF: Metal2 over eight cell heights (about 12 um at 0.2 fF/um) plus the column periphery's
+  junctions (about 3 fF).
+- XMsr: with the reset SE falls within about 1.3 ns of PRE at ss instead of 2 ns, and S1 no longer
+  floats up to 1.5 V when the header turns off.
+- XMs3p at L 0.18 leaks about 1.3 nA at ff 85 C where L 0.13 leaked about 3.4 nA.

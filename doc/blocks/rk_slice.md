@@ -39,3 +39,29 @@ output stage (6 um each). Once the slice is extracted, its netlist replaces all 
   from rk_wdhdr, the half rails from one rk_railsw per half. A read's SE is a fixed time (1.8 ns after
   the word line's source; no replica here); it is right when the selected half's latch node is above
   the other by more than VDD/2 at +7.5 ns.
+
+## Notes moved from the netlists
+
+These stood in the headers that cells/gen/gen_levels.py wrote into `cells/rk_slice.spice` and
+`cells/rk_slice1.spice`, and in the script's own docstring; the netlists keep a short summary.
+
+- Wire loads are estimates, each with its length: a cell is taken as 3.0 um wide (along the word
+  line) and 2.5 um high (along the bit line); Metal1/Metal2 at about 0.2 fF/um with fringe. The
+  outputs are committed beside the leaf blocks in cells/ and say in their first line that they are
+  generated.
+- rk_slice: 8 cells on BLT (word lines 0-7, top half rails VDHT/VSLT), 8 on BLB (word lines 8-15,
+  bottom half rails VDHB/VSLB), rk_preq, rk_sa and rk_sad, and rk_wdrv (its pull-ups on VDW from the
+  shared header rk_wdhdr). The column's data latch rk_dlat (DL) and output stage rk_dout (SAT/SAB)
+  sit outside the slice. Until the slice is drawn, its schematic carries the wire loads its
+  extraction will replace: the bit lines, the SA nodes, and the slice's share of each word line and
+  each half rail.
+- rk_sram16x16: sixteen slices, their data latches and output stages, the row decoder, the
+  controller, the replica (on the unswitched rails VDH/VSL) and one rail switch per half (write
+  assist); only the wiring outside the slices is there.
+- rk_slice1: one column of the macro with its row decoder, replica and the two rail switches, for
+  the column benches (split, disturb, write). No controller: its outputs (AL0..AL3, WLEN, TSEL, PRE,
+  ISO, SAE, WEN, OLE, WAT, WAB, HE) are ports, driven by the bench; SE (the replica's) is a port too.
+  Decoder, replica, rail switches, slice, data latch, output stage and write header are those of
+  rk_sram16x16. The other fifteen slices are estimated loads: on each word line their access gates
+  (3.0 fF a cell) and word-line wire; on each half rail their share and their cells' devices (about
+  1.0 fF a cell); each control line its wire across sixteen columns.

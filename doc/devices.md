@@ -1,7 +1,7 @@
 # Device survey (sg13_lv_nmos, sg13_lv_pmos)
 
 Deck: `benches/devices.sp`; run at three corners with `scripts/spsim benches/devices.sp tt|ss|ff`
-(tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C); tables in `docs/devices_data.md`, generated from
+(tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C); tables in `doc/devices_data.md`, generated from
 the three run logs by `scripts/devices_table.py`. All figures are from the kit's device models
 (schematic, no layout).
 
@@ -29,9 +29,9 @@ Ioff at Vgs = 0, |Vds| = 0.8 V; body effect as Vth with the source 0.2 V and 0.6
 - **Cell inverters** (rk_cell5t): nMOS at L = 0.13-0.18 um (least leakage; Md minimum 0.15/0.13);
   pMOS long (Ml 0.4/0.35, Mlb 0.15/1.0) since a longer pMOS leaks less. Mdb at L = 0.18 um, two
   0.15 um fingers: its lower threshold speeds the write of a 1, for about 1 nA of leakage in a
-  stored 0 at ff 85 C (docs/cell.md).
+  stored 0 at ff 85 C (doc/cell.md).
 - **Ma** (access): L = 0.35 um for a threshold about 0.1 V below L = 0.13 um's under 0.6 V of
   source-bulk bias (write-1 headroom, DR2); its leakage is harmless because its gate-source bias is
-  negative in hold. Longer (1 um) gave no more write headroom at equal W/L (docs/cell.md).
+  negative in hold. Longer (1 um) gave no more write headroom at equal W/L (doc/cell.md).
 - **Level shifters and word-line drivers**: nMOS at L = 0.13 um; pMOS at or above 0.13 um with stacks
-  where off in hold (docs/blocks/rk_rowdec.md).
+  where off in hold (doc/blocks/rk_rowdec.md).

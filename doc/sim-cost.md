@@ -142,7 +142,7 @@ no free or larger step with a tighter trtol does better than it.
   1,300 of the 3,100) or fewer cycles a deck. In the column decks the row decoder (199
   transistors) is about 45% of rk_slice1.
 
-## 4. The 100 ps stop, options on a short deck, and the cost per column (commit c5e6772's circuit)
+## 6. The 100 ps stop, options on a short deck, and the cost per column (commit c5e6772's circuit)
 
 Runs at tt unless named, one thread, 4-7 other runs on the machine; private decks (a short function
 deck of 2 idle cycles, 4 writes, 4 reads and an idle cycle, 120 ns; copies of the macro with N
@@ -172,3 +172,81 @@ columns), not kept.
   minutes, and only fewer transistors a step (fewer columns in decks that do not need sixteen, which
   is a choice of what each row tests) or a model cheaper than PSP would bring it near 3 minutes.
 
+
+## 7. The trapezoidal rule on the bit-count decks (attempt 4, not kept; 386ddf1's cells)
+
+CI's cost is now counted in CPU time (`time bash .ci/run`, user): 182 CPU core-minutes for 386ddf1 on
+a clean clone. Of that, by the decks' iteration counts, the fifteen 350 ns decks of `function` and
+`pattern` and the 178 ns `speed200` deck are about two thirds. Their figure is a count of wrong bits
+(Q sampled against VDD/2 near each cycle's end), so their step limit is set by the stop, not by
+accuracy. Eight ngspice runs sharing the eight cores take 3-4% more CPU each than one alone (the
+first 60 ns of `function` at tt: 88 s alone, 90-94 s each with seven others), so the CPU measure does
+not depend on how many runs share the machine.
+
+**Options on a short deck** (private decks typed by the bench generator, not kept; 125 ns: two idle
+cycles, four writes, six reads; Newton iterations of the whole run; every bit right in every run):
+
+| Step limit, method, tolerances | fs | ss | tt | SE after CLK (fs / ss) |
+|---|---|---|---|---|
+| 50 ps, gear, reltol 1e-3 (the decks as they were) | 10,164 | 10,764 | 10,365 | 2.359 / 3.547 ns |
+| 50 ps, gear, reltol 2e-3, vntol 1 mV | 9,336 | - | - | 2.359 |
+| 50 ps, gear, reltol 5e-3, vntol 1 mV, abstol 10 pA | 8,962 | 9,302 | 9,190 | 2.358 / 3.547 |
+| 50 ps, gear, reltol 1e-2, vntol 1 mV, abstol 10 pA | 8,772 | 9,106 | 9,019 | 2.358 / 3.547 |
+| 70 ps, gear, reltol 2e-3, vntol 1 mV | 7,489 | 8,024 | - | 2.365 / 3.550 |
+| 100 ps, gear, reltol 2e-3, vntol 1 mV | 6,306 | 6,478 | - | 2.361 / 3.527 |
+
+A step-limit pilot was also tried: two capacitors driven by behavioural sources (a 3 GHz sine in
+quadrature, windowed to the reads), whose truncation error holds the step under about 50 ps in the
+reads and leaves 100 ps elsewhere. It cut the time points by a quarter but not the iterations
+(9,255-9,561 against 10,164-10,764): the windows' own steps averaged 33 ps, and the 100 ps steps of
+the writes took more iterations each. Not kept.
+
+**The stop, on a stress deck.** The speed200 deck at ss (gear, 100 ps) stops at 100.27 ns, about 0.3 ns
+after SAE began to rise in a read: SPL rises 0.57 V in the last accepted 100 ps step (0.27 to 0.84 V), and
+the next step never converges (node vdd named, nan; Sparse instead of KLU and gmin 1e-10 stop at the
+same point). The same deck ran past it under 60 and 70 ps (gear), and under 100 ps with the
+trapezoidal rule. A stress deck of 145 ns (two idle cycles, two writes, ten reads alternating the
+halves) was then run with the kit's mismatch libraries at the five corners and seeds 1-8 (private
+runner, not kept; one ngspice thread a run):
+
+| Method, step limit, tolerances | Runs | Stopped ('timestep too small') | Iterations of a whole run |
+|---|---|---|---|
+| gear, 100 ps, reltol 1e-3 | 8 | **6** (ss, ff, sf, tt seed 1; fs, sf seed 2) | 7,973-8,571 |
+| gear, 50 ps, reltol 1e-3 (the bit-count decks as they were) | 5 | 0 | 11,540-12,695 |
+| gear, 50 ps, reltol 5e-3, vntol 1 mV, abstol 10 pA | 9 | **1** (tt, seed 1; the same draw ran whole with reltol 1e-3) | 10,391-11,112 |
+| trapezoidal, 100 ps, reltol 5e-3, vntol 1 mV, abstol 10 pA | 5 | **1** (sf, seed 1) | 6,926-7,471 |
+| trapezoidal, 65 ps, reltol 5e-3, vntol 1 mV, abstol 10 pA | 39 | 0 | 8,517-9,409 |
+
+Every run that ran whole read every bit right. The looser tolerances alone made gear less robust at
+50 ps (one stop in nine); the trapezoidal rule, whose companion conductance 2C/h is a third larger
+than gear's 1.5C/h at the same step, ran all 39 runs whole under 65 ps, where its conductance equals
+gear's at 49 ps. No run can show that a stop will never happen: 39 whole runs of ten reads each
+(390 reads of sixteen sense amplifiers) bound its rate per run at under about 8% (95%); the same
+count for gear under 50 ps, 5 runs here and every CI run since it was set, is of the same kind.
+This setting (trapezoidal, 65 ps, reltol 5e-3, vntol 1 mV, abstol 10 pA, about 25% fewer
+iterations) was put on `function`, `pattern` and `speed200` and **stopped the pattern deck at ss in
+CI** (commit 3d7aa0f on a clean clone: 'timestep too small' at 129.2 ns, node vdd, 4.2 ns after the
+edge of a read; doc/failures.md, 83). A stress deck of ten reads does not stand for the long decks'
+32 accesses at ten corner settings: the stop is rare, and its rate cannot be bounded by runs that
+CI can afford. Not kept: those decks are back on gear, 50 ps, reltol 1e-3, the only setting under
+which no CI run has stopped. Kept: the bit-count decks end at the last cycle's edge, 0.2 ns
+after its Q sample (5 ns earlier). Tried and not kept: the disturb deck's two VM sweeps in 10 mV steps
+over 0.25-1.05 V (81 points against 221; VM within 0.5 mV of the 5 mV sweep, 0.38 mV at ff 85 C and
+0.44 mV at ss 0 C in nominal runs): in CI (89ea5aa) the second sweep's first operating point failed in
+one mismatch draw at ff 85 C (doc/failures.md, 84).
+
+CI of 89ea5aa on a clean clone (8 cores; the failed disturb draw stopped early, the rest ran whole):
+**179.4 CPU core-minutes** (user 10,766 s, system 24 s) in 1,831 s of wall time, against 182 for
+386ddf1. The budget of 150 stays missed (signoff/pending, sim-cost).
+
+## 8. The column decks under 50 ps (R28)
+
+Under their 100 ps limit the column decks (split, disturb, write; one slice with the decoder, replica
+and rail switches) stopped ('timestep too small', node vdd) in 2 of 40 mismatch draws at sf 0 C and
+1 of 40 at ss 85 C with a seed other than CI's, and the stopped draw ran whole under 50 ps. They now
+take 50 ps (`TMAX_COL` in the bench generator). On CI's own seeds (`signoff sim signoff/rakel.toml
+BENCH --corner C`, this commit's circuit), all 40 draws ran whole: read_disturb 139.5 mV worst at ff
+85 C (147.3 under 100 ps), write_t90 1.877 ns worst at ss 0 C (1.859), bl_split 57.3 mV worst at ss
+(58.5; 6 of 80 values under 80 mV, 5 before). Over 40 draws of seeds 101-140 at sf 0 C 0.75 V and at
+ss 85 C 0.75 V (a private runner with the kit's mismatch libraries, one thread a run, not kept):
+SECOND_SEED_RESULT. CPU: COLUMN_CPU.

@@ -17,7 +17,7 @@ Status of this cut: with the rail switches (rk_railsw) and the column timing of 
 (word line up about 2.05 ns, WA falling about 1.5 ns after the word line's rise at ss), the write row
 is met on the schematic: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`,
 benches/write.sp, ss 0.75 V 0 C, 40 mismatch runs: t90 1.70-1.86 ns (1), 0.65-1.07 ns (0)
-(docs/attempts/write_t90.md, attempt 7). Changes (W/L in um):
+(doc/attempts/write_t90.md, attempt 7). Changes (W/L in um):
 
 - rk_wdrv (26 -> 28 devices): each line's pull-down is an enable nMOS on WEN over a data nMOS on
   NB = not PB (BLT) or NT = not PT (BLB), 3/0.13 each, with two inverters (pMOS 1/0.35, nMOS
@@ -34,7 +34,7 @@ benches/write.sp, ss 0.75 V 0 C, 40 mismatch runs: t90 1.70-1.86 ns (1), 0.65-1.
   under the crossbar (no pull-up on before VDW is up) was tried and failed (PT/PB, floating while WEN
   is up, were kicked to 1.07 V by VDW's rise and fell late through five devices; the cell kept its 0).
   Since then the header is on from HE (ME latched or an access) and off only in hold, so VDW is at
-  VDD before any pull-up turns on (docs/failures.md 72); the split bench's first write of 1 is written
+  VDD before any pull-up turns on (doc/failures.md 72); the split bench's first write of 1 is written
   in every run (read of 1 290-319 mV at ss over 40 runs, CI run of c25a4cf).
 
 Figures (schematic; `scripts/spsim DECK CORNER` unless said):
@@ -365,7 +365,194 @@ too slow at ss (Failure 5).
 
 ## Changed after the figures above
 
-In the whole macro the shared A3 line was too slow (docs/failures.md, 14): rk_wdrv now buffers A3
+In the whole macro the shared A3 line was too slow (doc/failures.md, 14): rk_wdrv now buffers A3
 locally (A3B and A3I inverters, 1.2/0.35 pMOS and stacked 0.6 um nMOS each) and rk_dout takes a
 local copy A3I for its two A3 select devices. The block figures in this note were not rerun since;
 the macro figures in README.md include the change.
+
+## Notes moved from the netlists
+
+These stood as comments in `cells/rk_preq.spice`, `rk_sa.spice`, `rk_sad.spice`, `rk_wdrv.spice`,
+`rk_wdhdr.spice`, `rk_dout.spice` and `rk_dlat.spice`; the netlists keep a one-line reason per
+device.
+
+### rk_preq
+
+- PRE is 0..VPP = 1.2 V. PRE falls before the word line rises and rises again after WLEN and WEN have
+  fallen.
+- A write leaves the pair at VDD/0, a read at VHALF + split/VHALF: XMEQ shares the charge at once,
+  XMPT/XMPB then pull the common level to VHALF. At ss 0.75 V 0 C the gate-source is about 0.8 V but
+  the overdrive only about 0.2 V (body effect at source 0.375 V); 0.3 um gives about 11 kOhm each,
+  i.e. a 0.15 ns time constant on 12 fF, enough for 5 mV in 1.5 ns after a 300 mV read.
+- The settle is measured from PRE rising (the netlist's comment named benches/blocks/col_preq.sp,
+  which benches/blocks/ does not hold, and col_write.sp; col_write.sp and col_sense.sp print it,
+  section "Precharge" above).
+
+### rk_sa
+
+- XMIT/XMIB (nMOS, gates on ISO at 0..VPP) join BLT to SAT and BLB to SAB while the signal develops.
+  ISO falls at sense enable, so the latch neither loads the bit lines during regeneration nor fights
+  a write (ISO is also low during a write).
+- The latch: pMOS pair sources on SPL (bulk VPP), nMOS pair sources on SNL (bulk VSS). Idle:
+  SPL = SNL = VHALF (held by rk_sad), SAT/SAB follow the bit lines at VHALF, so no device of the
+  block carries current. Sense: ISO falls, rk_sad pulls SPL to VPP (the pMOS pair, gate-source about
+  0.8 V from VHALF, regenerates first), then SNL to VSS.
+- Short channels; the pMOS pair, which decides first, carries most of the area for offset.
+
+### rk_sad
+
+- Idle (SAE = 0): SAEB = VPP turns on XMHP/XMHN, which hold SPL and SNL at VHALF. SAE rising: SAEB
+  falls (XMI1), the hold switches open and the stacked pMOS XMPU1/XMPU2 pull SPL from VHALF to VPP
+  (gate swings 0..VPP); two VPP inverter delays later (the XMI2 stage gives SAED) the stacked nMOS
+  XMND1/XMND2 pull SNL to VSS. SAE falling: SAEB rises, SPL/SNL return to VHALF through the holds.
+- Hold leakage: every device that is off in idle is stacked or long because the block sits at VPP.
+
+### rk_wdrv
+
+- Ports `D A3 WEN BLT BLB VDW VDD VSS`. D (registered data), A3 (latched half select) and WEN (write
+  enable) are 0..VDD. VDW is the pull-ups' supply from the shared header rk_wdhdr (the netlist's
+  comment said "VDD while WEN is high, cut off in hold"; rk_wdhdr now follows HE, section "Fourth
+  cut" above).
+- X = D xor A3. WEN = 1: BLT = X, BLB = not X (the selected half's line gets D, the reference line
+  not D). WEN = 0: both lines released (every line device off), left to rk_preq.
+- PT = not(WEN and X), PB = not(WEN and not X): two dynamic nodes held at VDD by pMOS on WEN while
+  WEN = 0; with WEN high one of them falls through its stack of two WEN nMOS and a crossbar of D/DB
+  over A3B/A3 to VSS. A foot nMOS gated by VDW, so that no pull-up turns on into a low VDW, was
+  tried: PT/PB, floating high while WEN is up, were kicked to 1.07 V by VDW's rise and fell 0.4 ns
+  after it through five devices; the first write after power-up failed at ss: not taken.
+- BLT: pull-up pMOS from VDW on PT; pull-down: an enable nMOS on WEN (line side) over a data nMOS on
+  NB = not PB (VSS side), so BLT is pulled down only once PB has fallen (X = 0) and the line that
+  goes high never sees its pull-down on. BLB: the same with PB and NT = not PT.
+- In idle WEN = 0, PT = PB = VDD, NB = NT = 0: both devices of each pull-down stack are off, the
+  pull-ups hang on the cut-off VDW, and no gate of a device on a line moves when D or A3 change.
+- D and A3 must be settled before WEN rises (PT/PB are dynamic: a wrong discharge is not undone
+  until WEN falls); in the macro D comes from CLK through the column latch (the netlist's comment named
+  rk_dff; the macro's column latch is rk_dlat) and WEN only after PRE and ISO are sensed low.
+- Hold current survey (ff 0.85 V 85 C): at the line's VDS a stack of two off nMOS leaks about
+  0.3 nA/um, one off nMOS 0.9 nA/um (VDD across it: 1.4 nA/um), a 0.35 um pMOS 0.44 nA/um, a
+  0.13 um pMOS 3 nA/um.
+- DB nMOS stack of two 0.15/0.13: about 0.06 nA off instead of 0.27 nA for one 0.2 um device.
+- PT/PB hold-high pMOS 0.6/0.13: on in idle, so no off-state leakage.
+- WEN gates on top of the crossbar (not as a shared foot under it): the crossbar's inner nodes then
+  sit at VSS through the conducting branch and every device has its full 0.75 V of drive at once
+  when WEN rises; a footed crossbar had to discharge its inner nodes one after the other and took
+  1.3 ns at ss against 0.5 ns. Stacked, 1.5 um each: the off pair under the held node leaks about
+  0.5 nA at ff (one 1.5 um device: 2 nA).
+- Crossbar PTX-(D)-K1, PTX-(DB)-K2, PBX-(DB)-K1, PBX-(D)-K2, K1-(A3B)-VSS, K2-(A3)-VSS: PTX reaches
+  VSS for D = 1, A3 = 0 or D = 0, A3 = 1 (X = 1), PBX for the other two; PTX and PBX never join (D and
+  DB in series). 1.5 um each (1 um was too slow at ss, three high with the WEN pair). L 0.18: about
+  70 mV less threshold than 0.13 um at ss 0 C (0.46 against 0.53 V), which counts while WEN is still
+  rising; these devices are not the off ones in idle (the WEN pair is), so the longer channel's
+  higher off-current costs no hold current. The WEN pair at L 0.18 too cost 0.8 nA of hold current
+  at ff and moved the write of 1 by 20 ps: left at 0.13.
+- Pull-ups 5/0.13 in two fingers, about 1.4 kOhm at ss: the written line within about 40 mV of VDW
+  against the selected cell's Ma (3.5 um: 50-60 mV; the flip at ss, which waits on N1's level, gained
+  10 ps from it); L 0.13 because their off-state leakage is cut off by the header.
+- Line pull-downs: the earlier pull-down on WEN, WEN and PT was on from WEN's rise until PT had
+  fallen, and the written line first dipped from 0.36 to 0.15 V at ss. In idle and read NB = NT = 0
+  and WEN = 0: a stack of two off nMOS per line. NB/NT inverters: pMOS 1/0.35 (off in idle with PB at
+  VDD, about 0.4 nA at ff), nMOS 0.3/0.13 (on in idle). Enable and data nMOS 3/0.13 each in ten
+  0.3 um fingers, about 2.3 kOhm at ss for the pair (the earlier stack of three 3 um devices was
+  about 3.5 kOhm).
+
+### rk_wdhdr
+
+- Ports `HE VDW VDD VPP VSS`. HE (header enable, 0..VDD, from rk_ctrl: MEL or ACT) high: VDW is tied
+  to VDD through the header pMOS XMH, so every rk_wdrv pull-up can source the line. HE low (hold:
+  ME = 0, no access): the header's gate G sits at VPP, 0.35-0.45 V above its source, and VDW floats
+  below VDD (only pull-ups whose gates are at VDD hang on it).
+- HE is on from ME's set-up before the edge (and while any access runs), not from WEN: VDW is then
+  at VDD before a write's pull-ups turn on, also for the first write after power-up or after a long
+  hold, when VDW has sagged towards 0 V (with the header on WEN, it came on about 1.2 ns after WEN at
+  ss, after the pull-ups, and the first write after power-up failed: doc/failures.md 55, 70).
+- Level step: HEB (VDD inverter), a cross-coupled VDD->VPP shifter (nodes A, B; A = not HE at VPP
+  level) and two VPP inverters A -> C -> G that drive the header's gate (about 0.25 pF).
+- Hold (HE = 0): HEB = VDD, B = 0, A = VPP, C = 0, G = VPP. The devices off with 1.2 V across them
+  (XMN1*, XMP2, XMCP, XMGN*) are stacked or long: the off-current of an sg13_lv nMOS at ff 85 C,
+  1.2 V is about 1.8 nA/um alone and 0.4 nA/um as a stack of two; a 0.13 um pMOS leaks 3.9 nA/um, a
+  0.35 um one about 0.6 nA/um. The header itself, gate 0.35 V above its source, leaks about 4 pA/um.
+- Timing: HE rises -> A falls (XMN1 over the weak XMP1) -> C rises -> G falls: about 1.2 ns at ss
+  from HE's 50 %, well inside the set-up that ME has before the edge plus CLK to WEN. HE falling ->
+  HEB -> B falls (XMN2 over XMP2) -> A rises through XMP1 -> G rises; nothing waits for that edge.
+- XMN1A/B: A is about 6 fF, pulled down while HE is still rising (the column bench's HE takes about
+  1 ns to pass 0.6 V at ss); it must beat XMP1 (1.2 V of drive) while B is still low. L 0.18 for
+  about 70 mV less threshold than 0.13 um at ss 0 C: the header's gate then falls about 0.35 ns
+  earlier (1.2 against 1.55 ns after its input's 50 % at ss; chosen while the header still followed
+  WEN, when that edge raced the pull-ups; now it only shortens ME's set-up after a hold).
+- XMP1 0.15/0.5: 0.15/0.35 against a 0.6 um stack held A at 0.9 V; 0.3/0.5 slowed A's fall to
+  0.8 ns; 0.15/1 left A at 0.6 V 1.7 ns after HE fell (A must be back above C's trip within about
+  1 ns after a write).
+- XMP2 0.15/1: 0.3/0.35 against a 1 um XMN2 held B at 0.7 V at ss.
+- XMCP/XMCN (C = not A): the first of two stages from A to the header's gate, so that the shifter
+  drives only about 4 fF and its pMOS can stay weak; XMCP 1/0.35 (0.3 um took 0.6 ns to charge C,
+  the G stage's gates).
+- XMGNA/B: their gate swings to VPP: about 150 uA/um as a stack at ss.
+- XMH 128 um in 2 um fingers, L 0.13: with all sixteen pull-ups sourcing a write of 1 (cell fight
+  about 20 uA each at ss) VDW stays within about 40 mV of VDD (64 um: 80 mV, and the written line
+  60 mV lower than with the old per-column pull-up); gate about 0.25 pF.
+- XCV (MIM 26 x 26 um, about 1 pF): sized while the header followed WEN and came on about 0.2 ns
+  after PT/PB fell at ss: without it the sixteen pull-ups pulled VDW (about 0.1 pF of wire and
+  drains) down to 0.38 V while charging their lines. With the header on from HE it is spare charge
+  for the lines' first edge; not yet tried without it. An nMOS capacitor of the same size was worse
+  (VDW down to 0.29 V): its gate current held VDW low in hold.
+
+### rk_dout
+
+- Ports `SAT SAB A3 OLE Q VDD VSS`. SAT/SAB swing 0..VPP after sensing and sit at VHALF while idle
+  (VDD gates tolerate 1.2 V); A3 and OLE are 0..VDD.
+- set: SB, held at VDD by a pMOS on OLE while OLE = 0, is pulled low through a stack of two OLE nMOS
+  and the crossbar when Q must become 1; SB drives the Q pull-up pMOS XMQP directly. reset: Q itself
+  is pulled low through a second stack of two OLE nMOS and the same crossbar when Q must become 0 (no
+  dynamic node, inverter and pull-down of its own).
+- Crossbar under the two stacks (nodes NS, NR): NS-(SAT)-K1, NS-(SAB)-K2, NR-(SAB)-K1, NR-(SAT)-K2,
+  K1-(A3B)-VSS, K2-(A3)-VSS. With SAT/SAB at the rails exactly one conducts; NS and NR join only
+  through SAT and SAB both high, which happens only at VHALF in idle, when both stacks are off.
+- A weak keeper (QK = not Q, fed back onto Q) holds Q after OLE falls, until the next read.
+- No crowbar in idle: SAT/SAB drive only nMOS gates under the off OLE stacks. The OLE devices sit on
+  top, next to SB and Q, so the crossbar's inner nodes rest at VSS through the conducting select and
+  every device has its full drive when OLE rises (as in rk_wdrv).
+- Q dips when OLE rises on a read that keeps Q = 1: the reset stack joins Q to NR and K (about 4 fF
+  at VSS) until SB has fallen; about 0.15 V on 13 fF, well above the next gate's threshold.
+- Hold current survey (ff 0.85 V 85 C): a stack of two off nMOS leaks about 0.36 nA/um with VDD
+  across it, one off nMOS 1.4 nA/um, a 0.35 um pMOS 0.44 nA/um, a 0.5 um pMOS 0.32 nA/um.
+- A3B nMOS: a single minimum device leaked 0.43 nA at ff (a narrow nMOS leaks about 2.8 nA/um); the
+  pair about a fifth of it.
+- Set stack: 2 nA for one 1.5 um device off in idle (0.5 nA as the pair); 1 um pairs left SB falling
+  0.35 ns after OLE at ss. Reset stack off in idle: about 0.5 nA with Q = 1.
+- Crossbar data devices 1 um: their drains load Q through the reset stack while OLE is high, and
+  1.5 um lengthened the latch's resolve by 0.05 ns at ss.
+- XMQP 2/0.25: it also charges NR and K2 (about 4 fF) through the reset stack while OLE is high; off
+  with VDD across it while Q = 0, about 1.3 nA at ff (L 0.25 leaks a fifth of L 0.13 per um).
+  1.5/0.35 gave OLE -> Q rise 1.2 ns at ss, 1.5/0.25 0.82 ns.
+
+### rk_dlat
+
+- Ports `D LCK DL VDD VSS`, all 0..VDD. LCK low: transparent (TG1 on, the clocked keeper off), DL
+  follows D through two inverters. LCK high: TG1 off, the clocked keeper I2 closes the loop
+  A -> B -> A; DL holds. LCK = CLK or ACT (rk_ctrl): closed from CLK's rising edge to the end of the
+  access. The controller's other input latches are rkc_dlat in rk_ctrl.spice: the same circuit
+  with faster, leakier sizes (doc/blocks/rk_ctrl.md).
+- Structure: LCKB = not LCK (local, so only one LCK gate pair per latch sits on the shared line);
+  TG1 D -> A (pMOS gate LCK, nMOS gate LCKB); I1 A -> B; I2 B -> A clocked (on while LCK = 1); I3
+  B -> DL, the output.
+- Hold (idle, LCK = 0, ff 0.85 V 85 C): every inverter that idles with a rail across an off device
+  has that device stacked (two in series), except I1 (single devices, for the set-up at ss); TG1 is
+  on and the clocked keeper is off through two series devices on each side, so no single off device
+  joins the rails. I1 and I3 are sized for hold current (I1 pMOS long, I3 pMOS long and stacked):
+  1.45 nA with D = 0 and 0.73 nA with D = 1 (dlat_hold.sp, ff), against 3.26 and 4.04 nA with the
+  controller's sizes. The column's data has time: the latch reopens when an access ends (about
+  7.4 ns after CLK at ss, 0 C) and DL is used from WEN (about 2 ns after the next CLK).
+  dlat_timing.sp at ss, 0 C: D -> B 0.61 / 0.80 ns (rise / fall of D), LCK -> DL 1.81 / 2.02 ns
+  (controller sizes: 0.62 / 0.60 and 1.43 / 1.41 ns).
+- Timing: set-up = TG1 + I1 (D must reach B before LCK rises); hold = one inverter (LCKB turns TG1's
+  nMOS off one stage after LCK). Not on the clock's critical path.
+- XMCP1 single 1 um: a stacked 0.6 um pair took 0.4 ns, and the controller's address latches then
+  passed A 1.25 ns after LCK; it is on in idle, so the stack saved no hold current.
+- I1 single devices: stacked, the latch passed D 2.3 ns after LCK fell (ss, 0 C). XI1N1 0.4 um
+  (0.3 um: B fell 0.66 ns after D; 0.6 um leaked 0.8 nA). XI1P1 0.6/0.35 um (the controller's
+  1.2/0.13 um leaks 3.4 nA).
+- I2 is not minimum-weak: it must resolve a mid-level left by power-up within a cycle at ss, 0 C (a
+  0.15/0.3 um keeper held A at mid-level for over 15 ns); it never fights TG1, being off while the
+  latch is open.
+- I3 pMOS 1/0.25 um each, stacked: 2/0.13 um pairs leaked 2.3 nA; 1/0.35 um pairs gave LCK -> DL
+  2.14 ns at ss.

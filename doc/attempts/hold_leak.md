@@ -12,7 +12,7 @@ VPP) has about 205 nA for all of it.
 controller alone idled at 136 nA of VDD and 46 nA of VPP with ME = 0 (ctrl_hold.sp), each rail
 switch at 54 nA of VPP (railsw_hold.sp). Tried in the rail switch on the way: NGD as a stack of two
 16 um devices (VPP 41 nA a switch) shifted the rails 1.06 ns after WA in the column, too late for
-the write (docs/failures.md 60); not kept.
+the write (doc/failures.md 60); not kept.
 
 ## Attempt 2: lower-leakage sizes where an edge has slack (commit a180e7a's circuit)
 
@@ -32,7 +32,7 @@ only 0.15 ns before CLK after power-up; a read after a write 2.08 ns to its word
 switch's pull-down as a 16 + 16 um stack (43.9 nA, shift 1.24 ns, t90 1.86 ns); a 48 um cascode on it
 gated by VDD (VPP 74 nA); GH pull-up at L 0.35 (43.5 nA, t90 1.79 ns); a stacked keeper nMOS in the
 output stage (Q held at 0.22 V after a read of 0); XSD2 1.5/0.2 um (tcq 5.842 ns); VPP-level WATB/WABB
-(WA ended 0.25-0.45 ns early: docs/failures.md 76); pMOS headers over idle-off drivers (17.2 to 14.1
+(WA ended 0.25-0.45 ns early: doc/failures.md 76); pMOS headers over idle-off drivers (17.2 to 14.1
 nA with a 64 um header, DC); PRE's EN device split in three (no gain settled).
 Missed: the periphery is still about twice its share. What is left sits on timed edges: the AL3,
 OLE, WAT/WAB, WENDB and OLEB drivers (4-9 nA each), PRE's stack (6 nA of VPP), six fast input

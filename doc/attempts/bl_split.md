@@ -18,7 +18,7 @@ write of 1 could flip it unassisted) sets that current.
 Rail switches in the column bench (the bench's WA from +0.2 to +2.8 ns). Read of 0: 31.7-132.0 mV, 7 of
 40 runs under 80 mV, the four lowest 31.7, 61.8, 63.3, 68.7 mV (99 mV nominal). Unchanged, as expected: the assist moves
 no rail in a read. The read of 1 failed in all 40 runs for another cause: the bench's first write
-after power-up met VDW (rk_wdhdr) at 0.06 V (docs/failures.md).
+after power-up met VDW (rk_wdhdr) at 0.06 V (doc/failures.md).
 
 ## Attempt 3: Md widened to 0.3/0.13 (a trial copy, not taken)
 
@@ -33,7 +33,7 @@ dip) leaves room for Md at 0.3 um, and a longer WL to SE (1.2 ns nominal against
 
 The write path of attempt 3's "next" is in: the rails shift before the word line rises (WA 1.15-1.36
 ns before it at ss), the written line rises without a dip, the word line stays up about 2.05 ns, and
-the write header is on from HE before any pull-up (docs/failures.md 72). Write bench at ss 0 C, 40
+the write header is on from HE before any pull-up (doc/failures.md 72). Write bench at ss 0 C, 40
 runs (`signoff sim signoff/rakel.toml write --samples 40` on a copy with Md 0.3/0.13): the write of
 1 still failed in 2 of 40 runs (run 1: the timed write, flip 2.09 ns after the word line's rise,
 after the word line had begun to fall; run 15: the preparing write of 1 into row 8, so the timed

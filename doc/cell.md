@@ -16,7 +16,7 @@ bit lines rest at VDD/2 and a read is sensed against the other half's line at VD
 | Mlb | I2 pull-up | 0.15/1.0 | weak and long: low leakage, lowers I2's trip |
 
 The kit has one thin-oxide threshold flavour, and its nMOS threshold falls with channel length
-(docs/devices.md): the reference design's higher-threshold Md, Mlb and Mdb (section II-B) are not
+(doc/devices.md): the reference design's higher-threshold Md, Mlb and Mdb (section II-B) are not
 available, so their roles are taken by sizing alone.
 
 ## One-cell figures (schematic)
@@ -45,7 +45,7 @@ Hold current per cell at ff 0.85 V 85 C (two cells, one in each state, WL at 0, 
 
 - Reads are strong at every corner: a read of 0 takes the line to VSL (the whole 175 mV at
   0.75 V) and a read of 1 lifts it by 300 mV or more within 1 ns.
-- **A write of 1 is too slow at ss and sf, 0.75 V, 0 C** (docs/attempts/write_t90.md): in the
+- **A write of 1 is too slow at ss and sf, 0.75 V, 0 C** (doc/attempts/write_t90.md): in the
   one-cell bench N1 stalls near 0.58-0.67 V within a 2.8 ns word line, where I2's pull-down is below
   threshold; in the column bench the flip completes in 35 of 40 runs at ss, 2.7-4.0 ns after the word
   line rose (limit 2 ns). This is the cell's limit in this cut; the rows that need it stay pending.
@@ -81,3 +81,28 @@ the rails are shifted only 0.55 ns after WA (aim 0.2 ns) and return 0.77 ns afte
 Not done in this step: the re-sizing for read stability and leakage (Mdb at L = 0.13 um, VM(I2)
 >= VDD/2 + 0.15 V, read disturb >= 150 mV at ff 85 C, hold <= 0.55 nA); it needs the rails to move
 in 0.2 ns first, since each sizing step trades away write margin that the slow shift already uses.
+
+## Notes moved from the netlist
+
+These stood as comments in `cells/rk_cell5t.spice`; the netlist keeps a one-line reason per device.
+
+- Ports: `BL WL VDH VSL VSS`. The word line WL swings to VPP = 1.2 V. VDH is VDD + 0.2 V, VSL 0.2 V.
+- nMOS bulks on VSS, so VSL back-biases Md and Mdb by 0.2 V; pMOS wells on VDH. In hold Ma's
+  gate-source bias is negative in both states (WL at 0, source at VSL or at VDD/2).
+- Sizes were chosen from the device survey (doc/devices.md) and the one-cell runs (above):
+  - write 1 is the hard case: Ma must lift N1 from VSL past I2's trip (which sits in weak inversion
+    near VSL + VDD/2) against Md, whose gate sits at VDH; the kit's halo implants make a longer nMOS
+    stronger (lower Vth) but leakier, so Md stays minimum and Ma is wide at a moderate L.
+  - every off device in hold sees the full VDD: the devices that are off in a stored state are kept
+    near minimum width, the pMOS long (a longer pMOS here leaks less, unlike the nMOS).
+- Ma 1.0/0.35: about 2.5x Md's W/L; a written 1 gets N1 past I2's trip at tt, ff and fs; L 0.35 um
+  lowers Vth (reverse short-channel effect) for write-1 headroom with 0.6 V of source-bulk bias;
+  wider lifts N1 little more and kicks N1 harder when the word line rises (read-0 disturb).
+- Md 0.15/0.13: off in a stored 1, about 0.2 nA at ff, 85 C with the 0.2 V back-bias.
+- Ml 0.4/0.35: holds N1 against Ma during a read of a 1 (Ma at Vgs about 0.8 V); L 0.35 um cuts its
+  off-current (stored 0) about 5x against L 0.13 um.
+- Mdb two 0.15 um fingers at L 0.18: the narrow fingers and the slightly longer channel lower its
+  Vth, so I2 turns N2 over in about 1.7 ns at tt when a written 1 lifts N1 to about 0.65 V (I2 works
+  near or below threshold). Cost: about 1.1 nA off-current in a stored 0 at ff, 85 C, and I2's trip
+  falls to about VDD/2 + 0.06 V there (read-0 disturb margin).
+- Mlb 0.15/1: weak and long, lowers I2's trip toward a written 1, leaks about 50 pA.
