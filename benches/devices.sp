@@ -1,6 +1,6 @@
 Device survey: Vth, Ion and Ioff of sg13_lv_nmos and sg13_lv_pmos against L and W, with body effect
 * Run: scripts/spsim benches/devices.sp tt|ss|ff  (27 C, 0 C, 85 C at their corner supplies);
-* scripts/devices_table.py turns the three logs into docs/devices.md's tables.
+* scripts/devices_table.py turns the three logs into doc/devices.md's tables.
 * Vth: constant current 100 nA * W/L at |Vds| = 50 mV. Ion: |Vgs| = |Vds| = 0.8 V.
 * Ioff: Vgs = 0, |Vds| = 0.8 V. Body effect: Vth again with the source 0.2 V and 0.6 V from the
 * bulk (nMOS source above VSS; pMOS source below its well at 1.2 V). Ideal sources: a test bench.

@@ -1,5 +1,5 @@
 One-cell bench: write 1, write 0, read 1 and read 0 of rk_cell5t's topology with its sizes as parameters
-* Used to size the cell (docs/cell.md, docs/attempts/write_t90.md). Not a sign-off bench: the word
+* Used to size the cell (doc/cell.md, doc/attempts/write_t90.md). Not a sign-off bench: the word
 * line is an ideal 200 ps ramp to VPP, a written line is driven through 1.5 kohm (the write driver's
 * switch), each bit line is 12 fF. Each cell starts from .ic (uic), which is this bench's point.
 * Run: scripts/spsim benches/cell/onecell.sp CORNER; other sizes: edit the .param line below.

@@ -153,11 +153,11 @@ def ramp(value):
 # reltol x chgtol and about 12% of the time points are rejected (611 of 5,081 in the function deck at
 # tt); with 1e-13 almost none are, for about 18% fewer Newton iterations under the same 100 ps limit.
 # With the default, the macro's function deck of the rail-switched write stopped at 228 ns at tt and
-# ss ('timestep too small', node vdd: a Newton failure inside an access, docs/failures.md); with
+# ss ('timestep too small', node vdd: a Newton failure inside an access, doc/failures.md); with
 # chgtol 1e-13 (or a 50 ps limit) it ran whole. It moves edges by tens of ps (SE in the function deck
 # at tt 25-40 ps later, within the 100 ps limit's own 15-29 ps against a 50 ps run). The column decks
 # keep the default (a read's N1 minimum in the disturb deck moved 6 mV), and so does the hold deck:
-# under its 1 ns limit the larger steps stopped it at 69 ns (ff) (docs/sim-cost.md).
+# under its 1 ns limit the larger steps stopped it at 69 ns (ff) (doc/sim-cost.md).
 OPTIONS = ".option method=gear reltol=1e-3 klu\n"
 OPTIONS_MACRO = OPTIONS + ".option chgtol=1e-13\n"
 
@@ -246,17 +246,21 @@ def acc_cycle(seq, acc):
 # TMAX 100 ps: during an access the truncation error itself picks steps of about 100 ps; a larger
 # limit (200 ps) or a free step moves the split 1-2 mV and, at a step of 260-400 ps inside an
 # access, a Newton attempt diverges and the transient stops ('timestep too small', node vdd) at a
-# time that depends on the step sequence (docs/sim-cost.md); a 50 ps limit costs about 40% more
-# Newton iterations than 100 ps (docs/failures.md, 15). Only the nodes a deck reads are saved.
+# time that depends on the step sequence (doc/sim-cost.md); a 50 ps limit costs about 40% more
+# Newton iterations than 100 ps (doc/failures.md, 15). Only the nodes a deck reads are saved.
 TMAX = "100p"
 # The long whole-macro decks (function, speed200, pattern, power) take 50 ps: with the rail-switched
 # write, the function deck stopped under 100 ps at 228 ns (tt, ss, default chgtol) and at 268-289 ns
 # (ss, sf, chgtol 1e-13), in each case inside a read between SAE and OLE ('timestep too small', node
-# vdd); under 50 ps it ran whole (docs/failures.md, 69). The read deck (80 ns) ran whole at ss 0 and
+# vdd); under 50 ps it ran whole (doc/failures.md, 69). The read deck (80 ns) ran whole at ss 0 and
 # 85 C under 100 ps and keeps it. The trapezoidal rule under 65 ps with looser tolerances ran 39 runs
-# of a ten-read stress deck whole, yet stopped the pattern deck at ss in CI (docs/failures.md, 83);
+# of a ten-read stress deck whole, yet stopped the pattern deck at ss in CI (doc/failures.md, 83);
 # gear with reltol 5e-3 under 50 ps stopped the stress deck once in nine (82). Neither is used.
 TMAX_LONG = "50p"
+# The column decks (split, disturb, write) take the long decks' 50 ps as well: under 100 ps the split
+# deck stopped ('timestep too small', node vdd) in 2 of 40 mismatch draws of another seed at sf 0 C and
+# in 1 of 40 at ss 85 C, and the stopped draw ran whole under 50 ps (doc/sim-cost.md, section 8).
+TMAX_COL = "50p"
 # The hold deck's clock stops after the writes: 1 ns there ran whole (the stepped supply ramp, ramp(),
 # takes the power-up in 0.1 ns breakpoints; with a plain 1 ns ramp it stopped at 0.8 ns).
 TMAX_HOLD = "1n"
@@ -264,7 +268,7 @@ TMAX_HOLD = "1n"
 
 def tran(seq, save, t_end=None, tmax=TMAX):
     t_end = seq.end() if t_end is None else t_end
-    tstep = tmax if tmax == TMAX_LONG else "100p"   # the print step: the step limit where it is under 100 ps
+    tstep = tmax if tmax in (TMAX_LONG, TMAX_COL) else "100p"   # the print step: the limit where it is under 100 ps
     return f".tran {tstep} {t_end:.4g} 0 {tmax}\n.save {' '.join(save)}\n"
 
 
@@ -417,7 +421,7 @@ T_WLEN_ON = 0.5e-9        # WLEN rises 0.3 ns after PRE began to fall (never ove
 T_WLEN_RD_OFF = 7.5e-9    # a read's WLEN ends here at the latest (SE ends it first)
 T_WL_WRITE = 2.5e-9       # a write's WLEN pulse: the word line (up 1.56 ns after WLEN at ss) falls about 2.05 ns
                           # after its rise, after the slowest cell has passed 90 %: a word line that fell
-                          # during a flip kicked N1 down by up to 0.3 V and undid it (docs/attempts/write_t90.md)
+                          # during a flip kicked N1 down by up to 0.3 V and undid it (doc/attempts/write_t90.md)
 T_WEN_OFF = T_WLEN_ON + T_WL_WRITE + 0.5e-9   # WEN outlasts the word line's fall
 T_WA_ON = T_PRE_OFF       # a write's half-rail switch (WAT or WAB) on with the access, before the word line
 T_WA_OFF = 3.0e-9         # and off (the rails return) about 1.5 ns after the word line's rise at ss (WA's
@@ -519,7 +523,8 @@ def split_deck():
     """Bit-line split at SE for a read of 1 (row 0, top half) and of 0 (row 8, bottom half)."""
     seq = ColSeq("split")
     s = col_harness(seq, "Bit-line split at sense enable, one column, both values")
-    s.append(tran(seq, SAVE_SUPPLIES + ["v(se)", "v(xm.xs0.blt)", "v(xm.xs0.blb)", "v(xm.wl0)", "v(xm.wl8)"]))
+    s.append(tran(seq, SAVE_SUPPLIES + ["v(se)", "v(xm.xs0.blt)", "v(xm.xs0.blb)", "v(xm.wl0)", "v(xm.wl8)"],
+                  tmax=TMAX_COL))
     s.append(".control\nrun\n" + completed(seq.end()) + "let vh = v(vdd)[length(v(vdd))-1]/2\n"
              "let wlh = v(vpp)[length(v(vpp))-1]/2\n")
     for tag, k, sel, ref, wl in (("read1", 2, "xs0.blt", "xs0.blb", "wl0"), ("read0", 3, "xs0.blb", "xs0.blt", "wl8")):
@@ -558,7 +563,8 @@ Rp1 vprobe xm.xs0.xc0.n1 1e12
 Rp0 vprobe xm.xs0.xc8.n1 1e12
 """)
     s.append(tran(seq, SAVE_SUPPLIES + [f"v({n})" for n in VNODE.values()]
-                  + ["v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)", "v(xm.xs0.xc0.n2)", "v(xm.xs0.xc8.n2)"]))
+                  + ["v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)", "v(xm.xs0.xc0.n2)", "v(xm.xs0.xc8.n2)"],
+                  tmax=TMAX_COL))
     s.append(".control\nrun\n" + completed(seq.end()) + "let vh = v(vdd)[length(v(vdd))-1]/2\n")
     k1, k0 = 2, 3
     s.append(f"meas tran n1min min v(xm.xs0.xc0.n1) from={seq.edge(k1):.4g} to={seq.edge(k1 + 1):.4g}\n")
@@ -582,15 +588,16 @@ alter vbs dc = $&e_vdd
 set midv = "$&mid"
 set n1min_v = "$&n1min"
 set n0max_v = "$&n0max"
-* 10 mV steps from 0.25 to 1.05 V (81 points; VM 0.49 V at ff, 0.56 V at ss): VM by interpolation
-* within 0.5 mV of 5 mV steps from 0.1 to 1.2 V (221 points), for about a third of their iterations
+* 5 mV steps: VM by interpolation within 0.1 mV of 2 mV steps, the run (tt) 30 s instead of 36 s.
+* The sweep starts at 0.1 V: started at 0.25 V, the second sweep's first operating point failed in one
+* mismatch draw at ff 85 C (doc/failures.md, 84)
 alter rp1 = 1
-dc vprobe 0.25 1.05 0.01
+dc vprobe 0.1 1.2 0.005
 meas dc vm1 when v(xm.xs0.xc0.n2)=$midv fall=1
 set vm1_v = "$&vm1"
 alter rp1 = 1e12
 alter rp0 = 1
-dc vprobe 0.25 1.05 0.01
+dc vprobe 0.1 1.2 0.005
 meas dc vm0 when v(xm.xs0.xc8.n2)=$midv fall=1
 set vm0_v = "$&vm0"
 let m_read1 = ($n1min_v - $vm1_v)*1e3
@@ -619,7 +626,8 @@ def write_deck():
     s = col_harness(seq, "Write time t90, one column, both values, and the word-line pulse")
     s.append(tran(seq, SAVE_SUPPLIES + ["v(xm.wl0)", "v(xm.wl8)", "v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)",
                                         "v(xm.xs0.xc0.n2)", "v(xm.xs0.xc8.n2)", "v(xm.xs0.xc1.n1)",
-                                        "v(xm.xs0.xc9.n1)", "v(wat)", "v(wab)", "v(xm.vdht)", "v(xm.vdhb)"]))
+                                        "v(xm.xs0.xc9.n1)", "v(wat)", "v(wab)", "v(xm.vdht)", "v(xm.vdhb)"],
+                  tmax=TMAX_COL))
     s.append(".control\nrun\n" + completed(seq.end()))
     s.append("""let vdd_ = v(vdd)[length(v(vdd))-1]
 let vdh_ = v(vdh)[length(v(vdh))-1]
