@@ -1,17 +1,13 @@
-* rk_sa: sense amplifier of one column: isolation gates and a cross-coupled latch.
-* XMIT/XMIB (nMOS, gates on ISO at 0..VPP) join BLT to SAT and BLB to SAB while the signal develops;
-* ISO falls at sense enable, so the latch neither loads the bit lines during regeneration nor
-* fights a write (ISO is also low during a write). The latch: pMOS pair sources on SPL (bulk VPP),
-* nMOS pair sources on SNL (bulk VSS). Idle: SPL = SNL = VHALF (held by rk_sad), SAT/SAB follow the
-* bit lines at VHALF, so no device of the block carries current. Sense: ISO falls, rk_sad pulls SPL to
-* VPP (the pMOS pair, gate-source about 0.8 V from VHALF, regenerates first), then SNL to VSS.
-* Polarity: BLT above BLB gives SAT = VPP, SAB = 0.
-* Short channels; the pMOS pair, which decides first, carries most of the area for offset.
+* rk_sa: sense amplifier of one column
+* ISO joins BLT/BLB to the latch nodes SAT/SAB while the signal develops; the cross-coupled latch on
+* SPL (pMOS) and SNL (nMOS), driven by rk_sad, resolves BLT above BLB as SAT = VPP, SAB = 0.
 .subckt rk_sa BLT BLB ISO SAT SAB SPL SNL VPP VSS
+* --- isolate the latch from the lines once ISO falls (sense enable, and every write)
 * isolation: 0.3 um, about 10 kOhm at gate 1.2 V, source 0.4 V: 40 ps against the latch node; small junction on the line
 XMIT BLT ISO SAT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * same as XMIT
 XMIB BLB ISO SAB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* --- regenerate: the pMOS pair first (most of the area, for offset), then the nMOS pair
 * latch pMOS: 0.8 x 0.13 um (2 fingers): sigma(Vth) 6.8 mV each (Avt 2.2 mV um), decides first
 XMPT SAT SAB SPL VPP sg13_lv_pmos w=0.8u l=0.13u ng=2
 * same as XMPT (matched pair, common-centroid when drawn)

@@ -1,20 +1,8 @@
 #!/usr/bin/env python3
-"""Type the regular levels of Rakel-Halfline above its leaf blocks.
-
-Writes, beside the leaf blocks in cells/:
-  rk_slice.spice       the column tile: 8 + 8 cells, precharge, sense amplifier and drivers, write
-                       driver, with its bit-line wires and its share of the word lines and half rails
-  rk_sram16x16.spice   the macro: controller, row decoder, replica, two rail switches, sixteen slices
-                       with their data latches and output stages
-  rk_slice1.spice      one slice with the macro's row decoder, replica and rail switches, no
-                       controller (the column benches split, disturb and write drive its control
-                       lines); the other fifteen slices are estimated loads on word lines and rails
-Run: python3 cells/gen/gen_levels.py   (no arguments; the outputs are committed beside this script
-and say in their first line that they are generated).
-
-Wire loads are estimates, each with its length: a cell is taken as 3.0 um wide (along the word line)
-and 2.5 um high (along the bit line); Metal1/Metal2 at about 0.2 fF/um with fringe.
-"""
+"""Type the levels of Rakel-Halfline above its leaf blocks: cells/rk_slice.spice (the column tile),
+cells/rk_sram16x16.spice (the macro) and cells/rk_slice1.spice (one slice with the macro's decoder,
+replica and rail switches, for the column benches). Run: python3 cells/gen/gen_levels.py (no
+arguments). Notes, wire-load basis and figures: doc/blocks/rk_slice.md."""
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -48,13 +36,9 @@ SLICE_PORTS = ("WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
 
 
 def slice_():
-    out = [HEAD, """* rk_slice: the column tile of Rakel-Halfline (the block that gets drawn). 8 cells on BLT (word
-* lines 0-7, top half rails VDHT/VSLT), 8 on BLB (word lines 8-15, bottom half rails VDHB/VSLB), the
-* precharge/equalizer rk_preq, the sense amplifier rk_sa and its drivers rk_sad, the write driver
-* rk_wdrv (its pull-ups on VDW from the shared header rk_wdhdr). The column's data latch rk_dlat
-* (DL) and output stage rk_dout (SAT/SAB) sit outside the slice. Until the slice is drawn, its
-* schematic carries the wire loads its extraction will replace: the bit lines, the SA nodes, and the
-* slice's share of each word line and each half rail.
+    out = [HEAD, """* rk_slice: the column tile of Rakel-Halfline (the block that gets drawn)
+* 16 cells (8 on BLT, 8 on BLB), rk_preq, rk_sa, rk_sad and rk_wdrv, with the estimated wire loads
+* its extraction will replace.
 """, f".subckt rk_slice {SLICE_PORTS}\n"]
     for i in range(2 * ROWS):
         bl, vdh, vsl = ("BLT", "VDHT", "VSLT") if i < ROWS else ("BLB", "VDHB", "VSLB")
@@ -133,13 +117,9 @@ def slice1():
     wls = " ".join(f"WL{i}" for i in range(2 * ROWS))
     c_wl = (COLS - 1) * (C_MA_GATE_FF + CELL_W_UM * C_PER_UM_FF)
     c_rail = (COLS - 1) * (C_RAIL_SLICE_FF + ROWS * C_CELL_RAIL_FF)
-    out = [HEAD, "* rk_slice1: one column of the macro with its row decoder, replica and the two rail switches,\n",
-           "* for the column benches (split, disturb, write). No controller: its outputs (AL0..AL3, WLEN,\n",
-           "* TSEL, PRE, ISO, SAE, WEN, OLE, WAT, WAB, HE) are ports, driven by the bench; SE (the replica's) is a\n",
-           "* port too. Decoder, replica, rail switches, slice, data latch, output stage and write header are\n",
-           "* those of rk_sram16x16. The other fifteen slices are estimated loads: on each word line their\n",
-           f"* access gates ({C_MA_GATE_FF} fF a cell) and word-line wire; on each half rail their share and their\n",
-           f"* cells' devices (about {C_CELL_RAIL_FF} fF a cell); each control line its wire across sixteen columns.\n",
+    out = [HEAD, "* rk_slice1: one column of the macro for the column benches (split, disturb, write)\n",
+           "* The macro's row decoder, replica, rail switches and write header around one slice; no controller\n",
+           "* (its outputs are ports). The other fifteen slices are estimated loads.\n",
            ".subckt rk_slice1 LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF VSS\n",
            f"Xdec AL0 AL1 AL2 AL3 WLEN {wls} RWL VDD VPP VSS rk_rowdec\n",
            "Xrep RWL TSEL PRE SE VDD VDH VSL VPP VSS rk_replica\n",
