@@ -35,7 +35,7 @@ bench: gen
 	$(SIGNOFF) sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
 
 # each block's bench at the five crossings of the specification's ranges, outside CI
-# (scripts/crossings; summary in build/crossings/summary.txt, record in docs/crossings.md)
+# (scripts/crossings; summary in build/crossings/summary.txt, record in doc/crossings.md)
 crossings:
 	scripts/crossings
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Tabulate the device survey (benches/devices.sp) from its spsim logs into Markdown.
 
-Usage: scripts/devices_table.py build/spsim/devices/tt_v0.80_t27/run.log ... > docs/devices_data.md
+Usage: scripts/devices_table.py build/spsim/devices/tt_v0.80_t27/run.log ... > doc/devices_data.md
 Each log's folder name gives its corner. The output is generated; it says so in its first line.
 """
 import re

@@ -38,17 +38,18 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 
 | File | What |
 |---|---|
-| `cells/rk_cell5t.spice` | the 5T cell (hand-written; sizes and reasons in docs/cell.md) |
+| `cells/rk_cell5t.spice` | the 5T cell (hand-written; sizes and reasons in doc/cell.md) |
 | `cells/rk_replica.spice` | replica timing (hand-written) |
-| `cells/rk_preq.spice`, `rk_sa`, `rk_sad`, `rk_wdrv`, `rk_wdhdr`, `rk_dout`, `rk_dlat` | column periphery, write header and D latch (hand-written; docs/blocks/column.md) |
-| `cells/rk_ctrl.spice` | the controller, hand-written from named gates (docs/blocks/rk_ctrl.md) |
+| `cells/rk_preq.spice`, `rk_sa`, `rk_sad`, `rk_wdrv`, `rk_wdhdr`, `rk_dout`, `rk_dlat` | column periphery, write header and D latch (hand-written; doc/blocks/column.md) |
+| `cells/rk_ctrl.spice` | the controller, hand-written from named gates (doc/blocks/rk_ctrl.md) |
 | `cells/rk_rowdec.spice` | decoder, typed by `cells/gen/gen_rowdec.py` |
-| `cells/rk_railsw.spice` | the write-assist rail switch, one per half (hand-written; docs/blocks/rk_railsw.md) |
-| `cells/rk_slice.spice` | the column tile: 16 cells, precharge, sense amplifier and drivers, write driver, with its bit-line wires and its share of the word lines and half rails (typed by `cells/gen/gen_levels.py`; docs/blocks/rk_slice.md) |
+| `cells/rk_railsw.spice` | the write-assist rail switch, one per half (hand-written; doc/blocks/rk_railsw.md) |
+| `cells/rk_slice.spice` | the column tile: 16 cells, precharge, sense amplifier and drivers, write driver, with its bit-line wires and its share of the word lines and half rails (typed by `cells/gen/gen_levels.py`; doc/blocks/rk_slice.md) |
 | `cells/rk_sram16x16`, `rk_slice1` | levels above, with the wiring outside the slices, typed by `cells/gen/gen_levels.py` (`rk_slice1`: one slice with the decoder, replica and rail switches, no controller, the other fifteen slices as loads, for the column benches) |
 | `benches/*.sp` | the sign-off benches, typed by `benches/gen/gen_benches.py` from the cycle lists in `tests/cases/cycles/`; `benches/blocks/` block benches (hand-written, or typed by `benches/blocks/gen/`); `benches/devices.sp` device survey; `benches/cell/onecell.sp` one-cell sizing bench |
 | `signoff/rakel.toml` | the macro's sign-off configuration; `signoff/slice.toml` the column slice alone (bench `slicerw`); `signoff/*.limits.toml` the locked limits; `signoff/pending` what is open |
-| `docs/` | device survey, cell design, block notes, review table (DR1-DR9), failures, attempts |
+| `doc/` | device survey, cell design, block notes (`doc/blocks/`), the design-review table (`doc/design_review.rst`, DR1-DR9 and R1-R28), the crossings (`doc/crossings.md`), the simulation cost (`doc/sim-cost.md`), failures, attempts |
+| `scripts/spsim`, `scripts/crossings` | one deck at one corner outside signoff; each block's bench at the five crossings of the ranges (`make crossings`) |
 
 ## Results
 
@@ -71,9 +72,9 @@ fixed times in each cycle (no controller; `benches/split.sp` opens with them).
 | read_disturb | at least 100 mV, 40 runs, ff 85 C | **147.3 mV** worst (80 values 147-280 mV) | met |
 | write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.859 ns** worst (80 values from 0.40 ns) | met |
 | hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.27 nA/bit: VDD 212.1 nA, VPP 189.6 nA, VDH 178.7 nA (the cells), VSL absorbs 155.2 nA; periphery 402 nA | unmet |
-| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.220 mW** (VDD 100.8 uW, VPP 106.5 uW, VDH 12.2 uW, VSL 0.9 uW); 0.278 mW in the CI run of 3f9879f, when the write's end shorted the driven pair (docs/failures.md 78) | met |
+| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.220 mW** (VDD 100.8 uW, VPP 106.5 uW, VDH 12.2 uW, VSL 0.9 uW); 0.278 mW in the CI run of 3f9879f, when the write's end shorted the driven pair (doc/failures.md 78) | met |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
-| speed_200 (stretch) | 0 bits at 200 MHz, tt | 9 bits wrong: two word lines in the read after a write (docs/failures.md 79) | stretch, unmet |
+| speed_200 (stretch) | 0 bits at 200 MHz, tt | 9 bits wrong: two word lines in the read after a write (doc/failures.md 79) | stretch, unmet |
 | pattern_070 (stretch) | 0 bits at 0.7 V | 128 bits at ss, 32 at sf, 0 at tt, ff, fs | stretch, unmet |
 
 The column slice alone (`signoff run signoff/slice.toml`, bench `slicerw`): slice_rw met on the
@@ -83,11 +84,11 @@ Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's
 take each other's gate) must turn tcq from met to failed; it did in CI c25a4cf (the read bench's
 timed Q edges are not found).
 
-What holds it back, in order (docs/failures.md, docs/attempts/, docs/blocks/):
+What holds it back, in order (doc/failures.md, doc/attempts/, doc/blocks/):
 1. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum) limits the read-0
    current; a wider Md fails the assisted write of 1 at ss 0 C in 2 of 40 runs (four attempts).
 2. Hold leakage: the periphery (402 nA) is twice what the cells leave it; the rest needs a hold mode
-   that cuts the periphery's supplies (three attempts, docs/attempts/hold_leak.md).
+   that cuts the periphery's supplies (three attempts, doc/attempts/hold_leak.md).
 3. The controller's slow-corner budgets (CLK to WL, SE to SAE, a write's end; the input latches
    reopen only at the access's end) and, from that, 200 MHz and 0.7 V (stretch).
 4. The simulation cost (below).
@@ -96,7 +97,7 @@ What holds it back, in order (docs/failures.md, docs/attempts/, docs/blocks/):
 
 From the run folders of CI c25a4cf (from each run's deck being written to its log's last write; 8
 cores, one ngspice thread per run, all runs sharing the cores); the long whole-macro decks run
-under a 50 ps step limit (docs/sim-cost.md, section 4):
+under a 50 ps step limit (doc/sim-cost.md, section 4):
 
 | Bench | Runs | Each (s) | Core-minutes |
 |---|---|---|---|
@@ -113,7 +114,7 @@ under a 50 ps step limit (docs/sim-cost.md, section 4):
 In all **330 core-minutes** (2,977 s, about 50 minutes, on 8 cores), against the budget of 150 (351
 in the CI run of 3f9879f, when the planted fault ran the function deck). On a 2-core machine it
 would take about three hours, over its 120-minute limit: open (signoff/pending, sim-cost; three
-attempts and why in docs/attempts/sim-cost.md: nineteen whole-macro decks at 15-20 minutes each
+attempts and why in doc/attempts/sim-cost.md: nineteen whole-macro decks at 15-20 minutes each
 are about 320 core-minutes alone, and an iteration's cost is three quarters in the sixteen columns).
 
 ## Use
@@ -127,9 +128,13 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
 - `make main` — the main job: the whole macro writes and reads every word with its own data at
   100 MHz at the typical corner, and prints `errors` and the SE times of three consecutive reads
   (`make main CORNER=ff` for another corner).
-- `bash .ci/run` — installs what the checks use (pytest), then runs the test command `make ci`:
-  the generated netlists and benches must equal their generators' output, the project's pytest
-  cases, `signoff run signoff/rakel.toml` and `signoff run signoff/slice.toml` whole, and the pending list.
+- `bash .ci/run` — installs what the checks use (pytest, in a virtual environment under build/),
+  then runs the test command `make ci`: the generated netlists and benches must equal their
+  generators' output, the project's pytest cases, `signoff run signoff/rakel.toml` and `signoff run
+  signoff/slice.toml` whole, and the pending list; it ends by printing the wall and CPU time of
+  `make ci`.
 
 While designing: `make bench BENCH=write CORNER=ss` runs one sign-off bench at one corner through
-`signoff sim`; `scripts/spsim DECK CORNER` runs any deck (block benches) with the corner's models.
+`signoff sim`; `scripts/spsim DECK CORNER [VDD] [TEMP]` runs any deck (block benches) with the
+corner's models; `make crossings` runs each block's bench at the five crossings of the
+specification's ranges (outside CI, about 5 minutes on 3 cores; record in doc/crossings.md).
