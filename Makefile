@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all gen check-gen test main bench crossings signoff pending ci clean
+.PHONY: all gen check-gen test main bench crossings pins signoff pending ci clean
 
 all: gen
 
@@ -38,6 +38,13 @@ bench: gen
 # (scripts/crossings; summary in build/crossings/summary.txt, record in doc/crossings.md)
 crossings:
 	scripts/crossings
+
+# hold and set-up at the input pins (inputs changing after and before the edge), whole macro, at ss
+# 0.75 V 0 C and ff 0.85 V 85 C, outside CI (scripts/pins; summary in build/pins/summary.txt, record
+# in doc/pins.md); other corners or lists: make pins PINS_ARGS="--setup none ss:0.85:0"
+PINS_ARGS ?=
+pins:
+	scripts/pins $(PINS_ARGS)
 
 # the macro, then the column slice alone (signoff/slice.toml)
 signoff: gen

@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "gen"))
 import gen_benches as g  # noqa: E402
 
-NAMES = ["function", "pattern", "read", "hold", "power", "split", "disturb", "write", "slicerw"]
+NAMES = ["function", "pattern", "read", "hold", "power", "split", "disturb", "write", "slicerw", "pins"]
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -13,7 +13,9 @@ the transient starts from all rails at 0); inputs from PWL sources with 50 ps ed
 buffers (sg13g2_buf_1) on a bench supply of their own; each Q loaded by a kit buffer's input and
 10 fF, also on the bench supply. Two cycles with ME=0 follow power-up. Every input changes as CLK
 falls, half a cycle before the edge that takes it: the set-up left is half a cycle (5 ns at 100 MHz,
-2.5 ns at 200 MHz); the controller's latches hold the running access's inputs (LCK).
+2.5 ns at 200 MHz); the controller's latches hold the running access's inputs (LCK). Seq.change
+moves the change to a time after the previous edge, as a processor's flip-flops drive the pins
+(scripts/pins, a design-time bench of the pins' hold and set-up; no sign-off deck uses it).
 """
 import os
 
@@ -95,11 +97,17 @@ def last_v(b, hi="{vdd}"):
 
 
 class Seq:
-    """Cycle list -> input waveforms. A cycle is a dict: me, we, a, d, tse."""
+    """Cycle list -> input waveforms. A cycle is a dict: me, we, a, d, tse.
 
-    def __init__(self, period):
+    change: when every input (ME, WE, A0..A3, TSE, D0..D15) takes cycle k's value. None (the sign-off
+    decks): as CLK falls, half a cycle before edge k. A time c >= 0 (seconds): c after edge k-1, as a
+    flip-flop clocked by that edge drives it; the pins' hold is then c and their set-up T - c (a set-up
+    test with s takes c = T - s). A change that would fall before 0.1 ns (cycle 0) is taken at 0.1 ns."""
+
+    def __init__(self, period, change=None):
         self.T = period
         self.cycles = []
+        self.change = change
 
     def idle(self, n=1):
         for _ in range(n):
@@ -117,6 +125,22 @@ class Seq:
     def end(self):
         return self.edge(len(self.cycles)) + 0.5 * self.T
 
+    def change_time(self, k):
+        """When the inputs take cycle k's value (see change)."""
+        if self.change is None:
+            return self.edge(k) - self.T / 2
+        if not 0 <= self.change < self.T:
+            raise ValueError(f"input change {self.change} s: must be at least 0 and under the period")
+        return max(self.edge(k - 1) + self.change, 0.1e-9)
+
+    def about_inputs(self):
+        """The deck's comment line on when its inputs change."""
+        if self.change is None:
+            return (f"each input changes as CLK falls, leaving {self.T / 2 * 1e9:.1f} ns of set-up")
+        c = self.change * 1e9
+        return (f"each input changes {c:.3f} ns after the CLK edge before the one that takes it "
+                f"(hold {c:.3f} ns, set-up {self.T * 1e9 - c:.3f} ns)")
+
     def inputs(self):
         """Waveforms of CLK ME WE A0..A3 TSE D0..D15."""
         T = self.T
@@ -127,7 +151,7 @@ class Seq:
         sig = {"CLK": clk}
 
         def bus(name, f):
-            pts = [(self.edge(k) - T / 2, f(c)) for k, c in enumerate(self.cycles)]
+            pts = [(self.change_time(k), f(c)) for k, c in enumerate(self.cycles)]
             sig[name] = pts
 
         bus("ME", lambda c: c["me"])
@@ -188,8 +212,7 @@ def harness(seq, title="", options=OPTIONS):
     s = [f"{title}\n", GEN, seq.about]
     s.append(SUPPLIES_TEXT)
     sig = seq.inputs()
-    s.append(f"* --- inputs: PWL sources through kit buffers; each input changes as CLK falls, leaving "
-             f"{seq.T / 2 * 1e9:.1f} ns of set-up ---\n")
+    s.append(f"* --- inputs: PWL sources through kit buffers; {seq.about_inputs()} ---\n")
     pins = ["CLK", "ME", "WE", "A0", "A1", "A2", "A3", "TSE"] + [f"D{j}" for j in range(COLS)]
     for p in pins:
         s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")

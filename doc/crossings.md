@@ -202,3 +202,28 @@ while closed everywhere.
 
 Idle after power-up at every crossing, no word line fired (WL0 under 10 uV); WLEN's highest value is
 the ramp's mid-level settling at 1.2 ns, as rk_ctrl.md describes.
+
+## Column benches at two crossings, 40 mismatch draws each
+
+The sign-off column decks (`benches/split.sp`, `disturb.sp`, `write.sp`: one slice with the macro's
+decoder, replica and rail switches, controls at the bench's fixed times) under their 50 ps limit,
+at sf 0 C 0.75 V and ss 85 C 0.75 V, with the kit's mismatch libraries and seeds 101-140 (CI uses
+1-40), one ngspice thread a run, through a private runner (not kept), on 2026-12-25 with commit
+0ffadf0's decks and cells. Every one of the 240 runs ran whole (under 100 ps a few draws of another
+seed had stopped at these two settings: doc/sim-cost.md, section 8). Worst and best of 40 draws:
+
+| Figure (row, its own corner and limit) | sf 0 C 0.75 V | ss 85 C 0.75 V |
+|---|---|---|
+| split at SE, read of 1 (bl_split, ss, at least 80 mV) | 303.8-330.4 mV | 308.1-339.9 mV |
+| split at SE, read of 0 | **56.4**-118.4 mV | 83.3-131.6 mV |
+| disturb margin, read of 1 (read_disturb, ff 85 C, at least 100 mV) | **8.8-46.4 mV** | **31.7-69.7 mV** |
+| disturb margin, read of 0 | 208.1-269.6 mV | 169.4-230.5 mV |
+| t90, write of 1 (write_t90, ss 0 C, at most 2 ns) | **2.000-2.115 ns** | 1.871-1.980 ns |
+| t90, write of 0 | 0.255-0.515 ns | 0.258-0.512 ns |
+
+Against the rows' limits (which bind at their own corners, not here): the read of 1 keeps its data
+in every draw, but its N1 comes within 8.8 mV of I2's trip at sf 0 C and within 31.7 mV at ss 85 C,
+against the 100 mV that read_disturb asks at ff 85 C (a nominal run at ss 0 C 0.75 V gave 44.8 mV;
+the ff 85 C row itself gave 139.5 mV worst on CI's seeds). The written 1 passes 90 % up to 2.115 ns
+after the word line at sf 0 C, with the bench's fixed WA edge (R17). The read of 0 splits 56.4 mV
+in the worst draw at sf 0 C. Listed in signoff/pending (crossings-column).

@@ -249,4 +249,5 @@ BENCH --corner C`, this commit's circuit), all 40 draws ran whole: read_disturb 
 85 C (147.3 under 100 ps), write_t90 1.877 ns worst at ss 0 C (1.859), bl_split 57.3 mV worst at ss
 (58.5; 6 of 80 values under 80 mV, 5 before). Over 40 draws of seeds 101-140 at sf 0 C 0.75 V and at
 ss 85 C 0.75 V (a private runner with the kit's mismatch libraries, one thread a run, not kept):
-SECOND_SEED_RESULT. CPU: COLUMN_CPU.
+all 240 runs (three decks, two settings, 40 draws) ran whole; their figures are in doc/crossings.md
+(the read-1 disturb margin falls to 8.8 mV at sf 0 C). The CPU time of the three column benches before and after the 50 ps limit is in the README's run-time table.
