@@ -315,9 +315,12 @@ cost.
      - ``cells/rk_ctrl.spice`` opens with 50 lines of ports, cycle and leakage notes before its first
        subcircuit, rk_wdhdr and rk_wdrv with about 20 each; device comments record sizes tried.
      - low
-     - Not done: cycle descriptions and tries move to the block notes and doc/failures.md; one-line
-       reasons stay beside each device.
-     - None run; labelled by reading each netlist's opening. **open**.
+     - Done (commit 750ed9d): each netlist opens with a title of a few words; one-line reasons stay
+       beside each device and groups carry short verb labels; ports, cycles, hold surveys and the sizes
+       tried and dropped moved to ``doc/blocks/*.md`` ("Notes moved from the netlist") and doc/cell.md.
+     - The netlists were compared device line by device line before and after (the circuit is
+       unchanged), and CI's benches ran on them. **closed**; labelled by reading each netlist's
+       opening.
 
    * - R23: with the controller's own WA edge, write_t90 fails at ss
      - ss 0 C: the controller drops WA 1.65-1.69 ns after the word line (ctrl_cycle.sp,
@@ -376,8 +379,9 @@ cost.
        and 1 at ss 85 C under the 100 ps limit; that draw runs whole under 50 ps, 98.1 mV (run for
        R28).
      - medium
-     - Not taken yet: the column decks (split, write, disturb) still run under 100 ps
-       (``benches/split.sp``); the whole-macro bit-count decks are on gear under 50 ps
-       (doc/failures.md 83).
-     - split, write and disturb over 40 draws at sf 0 C and ss 85 C with a second seed, every run
-       whole. **open**.
+     - Taken (commit 0ffadf0): the column decks (split, write, disturb) run under the macro decks'
+       50 ps limit (TMAX_COL in ``benches/gen/gen_benches.py``).
+     - split, write and disturb over 40 draws of seeds 101-140 at sf 0 C 0.75 V and ss 85 C 0.75 V,
+       one thread a run: all 240 runs whole (doc/crossings.md, "Column benches at two crossings").
+       **closed**; the figures of those runs that fall short of a row's limit at a corner the row does
+       not name are on signoff/pending (crossings-column).
