@@ -182,3 +182,31 @@ def test_corner_arguments():
     with pytest.raises(SystemExit):
         pins.parse_corner("xx")
     assert pins.parse_list("none") == [] and pins.parse_list("0,0.05") == [0.0, 0.05]
+
+
+# ---- the hold and set-up at the pins ----
+
+def test_deck_measures_the_pins():
+    d = pins.deck("hold", 0.1)
+    assert "meas tran tclk_1 when v(clk)=vh rise=1" in d
+    assert "meas tran tp_a0_3 when v(a0)=vh rise=1" in d
+    assert 'echo "pin_hold_ns = $&ph_ns"' in d and 'echo "pin_time_missing = $&pmiss"' in d
+    assert "v(clk)" in d and "v(d15)" in d
+
+
+def test_pass_log_gives_the_pins():
+    r = pins.parse_log(os.path.join(CASES, "pins_pass.log"), READS)
+    assert r["pin_hold"] == pytest.approx(0.0412) and r["pin_setup"] == pytest.approx(9.8234)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("pin_hold_ns = 0.0412\n", ""),
+    lambda t: t.replace("pin_hold_ns = 0.0412\npin_setup_ns = 9.8234\n", "pin_time_missing = 2\n"),
+    lambda t: t.replace("pin_setup_ns = 9.8234\n", "pin_setup_ns = 9.8234\npin_setup_ns = 9.8234\n"),
+])
+def test_log_without_the_pins_fails(tmp_path, edit):
+    # a trial whose pins' hold or set-up is missing states no figure: FAILED, never a pass
+    p = tmp_path / "run.log"
+    p.write_text(edit(open(os.path.join(CASES, "pins_pass.log")).read()))
+    with pytest.raises(pins.LogError):
+        pins.parse_log(str(p), READS)
