@@ -112,63 +112,102 @@ XP1 Y A np VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ pull-up, stacked (idle off wi
 XP2 np A VPP VPP sg13_lv_pmos w={wp} l=0.13u ng=2  $ second of the stack
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down, on in idle
 .ends rkc_vinv
-* rkc_bigs: driver with a stacked pMOS (LCK: idles low, the pull-up off with VDD across)
-.subckt rkc_bigs A Y VDD VSS wn=2u wp=8u lp=0.2u ngp=4
-XP1 Y A np VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ pull-up, stacked for leakage
-XP2 np A VDD VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ second of the stack
-XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=2  $ pull-down, on in idle
-.ends rkc_bigs
+* rkc_lckn: LCKA = NOR(C, A) from the CLK pin (C) and ACT (A): its fall, from C's nMOS, closes every
+* input latch; A's nMOS only holds LCKN low once CLK falls in a long access; the series pMOS reopen the
+* latches when both are low (not timed: the next access's set-up counts from there)
+.subckt rkc_lckn C A Y VDD VSS wnc=3u lnc=0.2u wna=0.3u wpa=2u wpc=0.6u
+XNC Y C VSS VSS sg13_lv_nmos w={wnc} l={lnc} ng=2  $ the close, from the pin; off in idle (single: a stack doubles CLK's gate)
+XNA Y A VSS VSS sg13_lv_nmos w={wna} l=0.13u ng=1  $ holds LCKA low while ACT is high, minimum
+XPA pa A VDD VDD sg13_lv_pmos w={wpa} l=0.13u ng=1  $ series pull-up, ACT at the rail (on in idle)
+XPC Y C pa VDD sg13_lv_pmos w={wpc} l=0.13u ng=1  $ series pull-up, CLK at the output: small, so the pin carries little gate
+.ends rkc_lckn
 
-* rkc_dlat: the controller's input latch (ME, WE, A0..A3): rk_dlat's circuit with fast sizes
-* (the address latches pass A on the read after a write, so their D -> DL sets CLK -> WL there)
-.subckt rkc_dlat D LCK DL VDD VSS
-* --- invert LCK locally (idles with LCK low: its nMOS pair, the off side, is stacked; its pMOS is on)
-XMCN1 LCKB LCK ncn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ stacked for leakage; 0.3 um: LCKB falls within a gate of LCK rising at ss
-XMCN2 ncn  LCK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ second of the stack
-XMCP1 LCKB LCK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1   $ single 1 um: LCKB rises 0.1 ns after LCK falls at ss; on in idle, so no stack
-* --- pass D to A while LCK = 0 (TG1)
-XT1N A LCKB D VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ pass nMOS (passes the 0), 0.3 um: set-up at ss
-XT1P A LCK  D VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ pass pMOS, 0.6 um: passes a 1 as soon as LCK falls (no wait for LCKB) at ss
-* --- invert A to B (I1), single devices for the latch's set-up at ss, 0 C
-XI1N1 B A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ single, 0.6 um: set-up at ss; leaks in hold
-XI1P1 B A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ single, 1.2 um: B rises into I3's 6 um of gate within about 0.3 ns at ss
-* --- keep A while LCK = 1 (I2, clocked): strong enough to resolve a power-up mid-level within a cycle
-XI2P1 A LCKB p21 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ clock device next to A (keeps the charge of p21 off A)
-XI2P2 p21 B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ data device, 0.3 um: regenerates at ss
-XI2N1 A LCK n21 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ clock device
-XI2N2 n21 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ data device
-* --- drive DL from B (I3: a write driver's data gates or a row-decoder input, 10-15 fF), stacked 2+2
-XI3N1 DL B n31 VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ 1 um each, stacked: 15 fF within about 0.3 ns at ss
-XI3N2 n31 B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ second of the stack
-XI3P1 DL B p31 VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ 2 um each, stacked
-XI3P2 p31 B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ second of the stack
+* rkc_dlat: the controller's input latch (ME, WE, A0..A3): rk_dlat's gated set-reset latch with fast
+* sizes (the address latches pass A on the read after a write, so their D -> DL is in the set-up)
+.subckt rkc_dlat D LCKN DL VDD VSS
+* --- delay and split D: DB (reset side, one stage), DD (set side, two stages): the input's matched delay
+XIBN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ 0.3 um: the reset side's delay, slower than LCKN's fall at every corner
+XIBP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DB rises within a stage at ss (the set-up)
+XIDN DD DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ set side's second stage
+XIDP DD DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DD rises within a stage at ss
+* --- gate the set and reset with LCKN (SN = not(DD.LCKN), RN = not(DB.LCKN)); LCKN's device at the output
+XSN1 SN LCKN sn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ LCKN, 0.6 um: the device the close turns off
+XSN2 sn1 DD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ data, stacked
+XSP1 SN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases SN on the close (not timed), minimum
+XSP2 SN DD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1  $ releases SN when D falls
+XRN1 RN LCKN rn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ LCKN, 0.6 um, as the set side
+XRN2 rn1 DB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ data, stacked
+XRP1 RN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases RN on the close, minimum
+XRP2 RN DB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1  $ releases RN when D rises
+* --- keep: NAND pair DL = not(SN.DLB), DLB = not(RN.DL); DL drives the decoder's predecode gates (about 10 fF)
+XQN1 DL SN q1 VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ stack 1 um: DL (10 fF) falls within about 0.3 ns at ss
+XQN2 q1 DLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ second of the stack
+XQP1 DL SN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ sets DL: 1.2 um into 10 fF
+XQP2 DL DLB VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DL high, minimum, L 0.2 (off while DL is low)
+XBN1 DLB RN b1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ DLB stack: DLB falls within a stage of RN's rise
+XBN2 b1 DL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ second of the stack
+XBP1 DLB RN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ resets: DLB rises when RN falls, then DL falls
+XBP2 DLB DL VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DLB high, minimum, L 0.2
 .ends rkc_dlat
+* rkc_dlatm: ME's latch, rkc_dlat with its reset side (ME falling: no access) behind two more
+* inverters; the set side (ME rising: an access, whose EN must be up before the edge) is rkc_dlat's
+.subckt rkc_dlatm D LCKN DL VDD VSS
+* --- delay and split D: DB (reset side, one stage), DD (set side, two stages): the input's matched delay
+XIBN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ 0.3 um: the reset side's delay, slower than LCKN's fall at every corner
+XIBP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DB rises within a stage at ss (the set-up)
+XIDN DD DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ set side's second stage
+XIDP DD DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DD rises within a stage at ss
+* --- reset side two stages later: DR = not DD (the latch closes on CLKB, slower on the pin's rise than LCKA)
+XIRN DR DD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ delay stage, minimum
+XIRP DR DD VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ minimum, L 0.2 (off while ME is low: idle)
+* --- gate the set and reset with LCKN (SN = not(DD.LCKN), RN = not(DR.LCKN)); LCKN's device at the output
+XSN1 SN LCKN sn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ LCKN, 0.6 um: the device the close turns off
+XSN2 sn1 DD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ data, stacked
+XSP1 SN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases SN on the close (not timed), minimum
+XSP2 SN DD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1  $ releases SN when D falls
+XRN1 RN LCKN rn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ LCKN, 0.6 um, as the set side
+XRN2 rn1 DR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ data, stacked
+XRP1 RN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases RN on the close, minimum
+XRP2 RN DR VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1  $ releases RN when D rises
+* --- keep: NAND pair DL = not(SN.DLB), DLB = not(RN.DL); DL drives the decoder's predecode gates (about 10 fF)
+XQN1 DL SN q1 VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ stack 1 um: DL (10 fF) falls within about 0.3 ns at ss
+XQN2 q1 DLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ second of the stack
+XQP1 DL SN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ sets DL: 1.2 um into 10 fF
+XQP2 DL DLB VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DL high, minimum, L 0.2 (off while DL is low)
+XBN1 DLB RN b1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ DLB stack: DLB falls within a stage of RN's rise
+XBN2 b1 DL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ second of the stack
+XBP1 DLB RN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ resets: DLB rises when RN falls, then DL falls
+XBP2 DLB DL VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DLB high, minimum, L 0.2
+.ends rkc_dlatm
 
-.subckt rk_ctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL VDD VPP VSS
-* --- latch the inputs, transparent while LCK = 0 (decode and set-up before the edge)
-XLME ME  CLKD MEL  VDD VSS rkc_dlat  $ ME: used only while CLK is high (start and no-op reset), so closed by CLK (CLKD) alone
-XLWE WE  LCK WEL  VDD VSS rkc_dlat  $ WE: read or write for the whole access
-XLA0 A0  LCK AL0  VDD VSS rkc_dlat  $ drives the decoder's predecode gates directly (about 10 fF)
-XLA1 A1  LCK AL1  VDD VSS rkc_dlat  $ same
-XLA2 A2  LCK AL2  VDD VSS rkc_dlat  $ same
-XLA3 A3  LCK AL3I VDD VSS rkc_dlat  $ buffered below: AL3 carries about 90 fF
-XLTS TSE LCK TSEL VDD VSS rk_dlat  $ the replica's test switch (about 5 fF): the slow column latch, TSEL is used only from SE
+.subckt rk_ctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCKN HE RWL VDD VPP VSS
+* --- latch the inputs, transparent while LCKA (LCKN for TSE) = 1 (decode and set-up before the edge)
+XLME ME  CLKB MEL  VDD VSS rkc_dlatm  $ ME: used only while CLK is high (start and no-op reset), so closed by CLK (CLKB, the first stage) alone
+XLWE WE  LCKA WEL  VDD VSS rkc_dlat  $ WE: read or write for the whole access
+XLA0 A0  LCKA AL0  VDD VSS rkc_dlat  $ drives the decoder's predecode gates directly (about 10 fF)
+XLA1 A1  LCKA AL1  VDD VSS rkc_dlat  $ same
+XLA2 A2  LCKA AL2  VDD VSS rkc_dlat  $ same
+XLA3 A3  LCKA AL3I VDD VSS rkc_dlat  $ buffered below: AL3 carries about 90 fF
+XLTS TSE LCKN TSEL VDD VSS rk_dlat  $ the replica's test switch (about 5 fF): the slow column latch, TSEL is used only from SE
 XBA3A AL3I AL3B VDD VSS rkc_inv wn=2u wp=3u lp=0.2u  $ AL3 predriver (also the assist's half select)
 XBA3B AL3B AL3 VDD VSS rkc_inv wn=4u wp=10u lp=0.2u ngn=2 ngp=4  $ AL3 driver, 90 fF within the set-up time; single L 0.2 pMOS for speed
-* --- close the latches at the edge and keep them closed to the access's end (LCK = CLK or ACT)
-XLCKB CLKD ACT LCKB VDD VSS rkc_nor2 wn=0.6u wp=5u  $ NOR from ACT itself; 0.6 um nMOS (both idle off): LCK's rise only has to beat CLK's fall
-XLCKD LCKB LCK VDD VSS rkc_bigs wn=6u wp=4u ngp=2  $ LCK driver: 7 latches here and 16 column latches (about 45 fF); stacked pMOS (idles off)
+* --- close the latches at the edge and keep them closed to the access's end. LCKA = not(CLK or ACT),
+* one stage from the CLK pin, closes the controller's latches (WE, A0..A3); LCKN, two inverters later,
+* the 16 column latches and TSE's, whose inputs carry two more inverters (rk_dlat)
+XLCK CLK ACT LCKA VDD VSS rkc_lckn wnc=1.5u lnc=0.13u wna=0.3u wpa=3u wpc=1u  $ 1.5/0.13 um on CLK; 3 + 1 um series pull-up: LCKA (about 15 fF) back up within about 0.3 ns of ACT's fall at ss
+XLCP LCKA LCKP VDD VSS rkc_inv wn=1u wp=2u lp=0.13u  $ LCKP = not LCKA, into the LCKN driver's 10 um of gate
+XLCN LCKP LCKN VDD VSS rkc_inv wn=4u wp=6u lp=0.13u ngn=2 ngp=2  $ LCKN: 17 latches' gating NANDs and 48 um of wire (about 40 fF)
 * --- start: EN settled while CLK is low; PRE falls from CLK itself; ACT latches the access
-XIME MEL MELB VDD VSS rkc_inv wn=1u wp=1u lp=0.2u  $ for the no-op reset and EN (levels)
 XIWE WEL WELB VDD VSS rkc_inv wn=1u wp=2u lp=0.2u  $ read select (a level); 1 um nMOS and 2 um pMOS: WELB settles before the next edge, which WH = NOR(WELB, WEN) waits for
+XIME MEL MELB VDD VSS rkc_inv wn=1u wp=1u lp=0.2u  $ for the no-op reset and EN (levels)
 XEN MELB DONEX EN VDD VSS rkc_nor2 wn=1u wp=4u lp=0.2u  $ EN = MEL and not DONE; falls after the start and takes PRE's CLK branch and SETB away
-XCKB CLK CLKB VDD VSS rkc_inv wn=0.8u wp=1.2u lp=0.13u  $ CLK's only other load: the pin is driven by a kit buf_1 (1.1 um pMOS), so CLK carries PRE's stack and this
-XCKD CLKB CLKD VDD VSS rkc_inv wn=1.5u wp=3u lp=0.2u  $ CLKD: the ME latch, SETB, LCK and DONE gates (about 12 um), two stages late: none of them is on the path to WLEN
+XCKB CLK CLKB VDD VSS rkc_inv wn=0.8u wp=1.2u lp=0.13u  $ the pin is driven by a kit buf_1 (1.1 um pMOS), so CLK carries only PRE's stack, this, LCKA's gate and the no-op reset; CLKB also closes the ME latch
+XCKD CLKB CLKD VDD VSS rkc_inv wn=1.5u wp=3u lp=0.2u  $ CLKD: the SETB and DONE gates, two stages late: neither is on the path to WLEN
 XPRE CLK EN ACT PRE VPP VSS rkc_hpre wnc=7u wne=12u wna=1u wpa=4u wpe=2u  $ stage 1: PRE (about 50 fF) from CLK itself, 7/0.2 um on CLK (more gate slows the pin's edge); 1 um ACT pairs only hold PRE low
 XWLEN PRE WLB WH WLEN VDD VSS rkc_nor3p wn=0.3u wnb=1u wnh=0.3u wp=7u  $ stage 2: 7 um series pMOS (three) into the decoder's 8 fF and 10 fF of wire; 0.3 um on PRE (only holds WLEN in idle)
 XWH WELB WEN WH VDD VSS rkc_nor2 wn=1u wp=1u lp=0.2u  $ WH = write and WEN not yet up: a write's word line waits for WEN and the half's rails; a read sees WH low from before the edge
 XSET CLKD EN SETB VDD VSS rkc_nand2 wn=1u wpa=2u wpb=0.6u lp=0.13u  $ sets ACT (not on the path to WLEN); 2 um on CLKD: SETB follows VDD up during the supply ramp, so ACT's pull-up stays off
-XACT SETB ACTN ACT VDD VSS rkc_nand2 wn=2u wpa=4u wpb=0.3u lp=0.2u  $ ACT, about 30 fF (PRE's hold stack, LCK's NOR, the write split, DONE); idles off: L 0.2
+XACT SETB ACTN ACT VDD VSS rkc_nand2 wn=2u wpa=4u wpb=0.3u lp=0.2u  $ ACT, about 30 fF (PRE's hold stack, LCKA's gate, the write split, DONE); idles off: L 0.2
 XACN ACT ACTN VDD VSS rkc_inv wn=0.3u wp=2u lp=0.13u  $ latch feedback; its trip is high (2 um p, 0.3 um n): an ACT left at mid-level by the supply ramp resolves to 0
 XHE MELB ACTN HE VDD VSS rkc_nand2 wn=0.3u wpa=0.6u wpb=0.6u lp=0.2u  $ HE = MEL or ACT, the write header's enable: a level, small; idles with both pMOS off, L 0.2
 * --- reset ACT: no-op edge, power-up, end of a write, end of a read

@@ -1,25 +1,36 @@
 * rk_dlat: data latch of one column (also the controller's TSE latch)
-* Transparent while LCK is low (DL follows D through two inverters); LCK high closes the clocked
-* keeper I2 and DL holds. Sized for hold current: the column's data has until WEN.
-.subckt rk_dlat D LCK DL VDD VSS
-* --- invert LCK locally (idles with LCK low: its nMOS pair, the off side, is stacked; its pMOS is on)
-XMCN1 LCKB LCK ncn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ stacked for leakage; 0.3 um: LCKB falls within a gate of LCK rising at ss
-XMCN2 ncn  LCK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ second of the stack
-XMCP1 LCKB LCK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1   $ single 1 um: LCKB rises 0.1 ns after LCK falls at ss; on in idle, so no stack
-* --- pass D to A while LCK = 0 (TG1)
-XT1N A LCKB D VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ pass nMOS (passes the 0), 0.3 um: set-up at ss
-XT1P A LCK  D VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ pass pMOS, 0.6 um: passes a 1 as soon as LCK falls (no wait for LCKB) at ss
-* --- invert A to B (I1), single devices for the latch's set-up at ss, 0 C
-XI1N1 B A VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1  $ single, 0.4 um: off with D = 0 (0.5 nA at ff); B falls 0.61 ns after D at ss
-XI1P1 B A VDD VDD sg13_lv_pmos w=0.6u l=0.35u ng=1  $ single, 0.6/0.35 um: off with D = 1 (0.3 nA at ff); B rises 0.80 ns after D at ss into I3's gates
-* --- keep A while LCK = 1 (I2, clocked): strong enough to resolve a power-up mid-level within a cycle
-XI2P1 A LCKB p21 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ clock device next to A (keeps the charge of p21 off A)
-XI2P2 p21 B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ data device, 0.3 um: regenerates at ss
-XI2N1 A LCK n21 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ clock device
-XI2N2 n21 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ data device
-* --- drive DL from B (I3: a write driver's data gates and wire, or the replica's test switch, 5-15 fF), stacked 2+2
-XI3N1 DL B n31 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ 0.6 um each, stacked (off with D = 1: 0.2 nA); DL (about 10 fF) falls about 1 ns after B at ss
-XI3N2 n31 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ second of the stack
-XI3P1 DL B p31 VDD sg13_lv_pmos w=1u l=0.25u ng=1  $ 1/0.25 um each, stacked: off with D = 0, 0.3 nA at ff
-XI3P2 p31 B VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1  $ second of the stack
+* A gated set-reset latch on one clock line: transparent while LCKN is high (DL follows D), closed
+* while LCKN is low (both gating NANDs give 1, the NAND pair keeps DL). LCKN falls three stages after
+* the CLK pin (rk_ctrl: LCKA, LCKP, LCKN); D reaches the gating NANDs through three inverters (the
+* reset) or four (the set), the input's matched delay.
+* Sized for hold current: the column's data has until WEN. Ports, timing and sizes tried: doc/blocks/column.md.
+.subckt rk_dlat D LCKN DL VDD VSS
+* --- delay D by two inverters, the match of LCKN's two stages after the controller's LCKA
+XI1N D1 D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ delay stage, minimum
+XI1P D1 D VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1   $ minimum, L 0.2 (off with D = 1)
+XI2N D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ delay stage, minimum
+XI2P D2 D1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ minimum, L 0.2 (off with D = 0)
+* --- split: DB (reset side, one more stage), DD (set side, two more)
+XIBN DB D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ 0.3 um: the reset side's last delay stage
+XIBP DB D2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1   $ 0.3/0.2 um; L 0.2 for idle leakage (off with D = 1)
+XIDN DD DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ set side's second stage, minimum
+XIDP DD DB VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ minimum, L 0.2 (off with D = 0)
+* --- gate the set and reset with LCKN (SN = not(DD.LCKN), RN = not(DB.LCKN)); LCKN's device at the output
+XSN1 SN LCKN sn1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1  $ LCKN, 0.4 um: the one device per gate the close has to turn off
+XSN2 sn1 DD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1  $ data, stacked
+XSP1 SN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases SN on the close (not timed), minimum
+XSP2 SN DD VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ releases SN when D falls, minimum; L 0.2 (off while SN is high)
+XRN1 RN LCKN rn1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1  $ LCKN, 0.4 um, as the set side
+XRN2 rn1 DB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1  $ data, stacked
+XRP1 RN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases RN on the close, minimum
+XRP2 RN DB VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ minimum, L 0.2
+* --- keep: NAND pair DL = not(SN.DLB), DLB = not(RN.DL); DL drives a write driver's data gates and wire (about 10 fF)
+XQN1 DL SN q1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ stack 0.6 um: DL (10 fF) falls within about 0.5 ns at ss
+XQN2 q1 DLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ second of the stack
+XQP1 DL SN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ sets DL: 0.6 um into 10 fF
+XQP2 DL DLB VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DL high, minimum, L 0.2 (off while DL is low)
+XBN1 DLB RN b1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ DLB (internal) stack, minimum
+XBN2 b1 DL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ second of the stack
+XBP1 DLB RN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ resets: DLB rises when RN falls
+XBP2 DLB DL VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DLB high, minimum, L 0.2
 .ends rk_dlat

@@ -13,7 +13,7 @@ the transient starts from all rails at 0); inputs from PWL sources with 50 ps ed
 buffers (sg13g2_buf_1) on a bench supply of their own; each Q loaded by a kit buffer's input and
 10 fF, also on the bench supply. Two cycles with ME=0 follow power-up. Every input changes as CLK
 falls, half a cycle before the edge that takes it: the set-up left is half a cycle (5 ns at 100 MHz,
-2.5 ns at 200 MHz); the controller's latches hold the running access's inputs (LCK). Seq.change
+2.5 ns at 200 MHz); the controller's latches hold the running access's inputs (LCKA, LCKN). Seq.change
 moves the change to a time after the previous edge, as a processor's flip-flops drive the pins
 (scripts/pins, a design-time bench of the pins' hold and set-up; no sign-off deck uses it).
 """
@@ -469,9 +469,10 @@ class ColSeq(Seq):
     def inputs(self):
         """Steps (time, level) of each bench source; levels are 0/1 of VDD or of VPP (marked)."""
         T = self.T
-        sig = {n: [] for n in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "PRE", "WR",
+        sig = {n: [] for n in ("LCKN", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "PRE", "WR",
                                "WAT", "WAB", "HE")}
         sig["WLENB"].append((0.2e-9, 1))      # idle levels, set during the supply ramp
+        sig["LCKN"].append((0.2e-9, 1))       # the column latch open (LCKN high) while idle
         sig["PRE"].append((0.2e-9, 1))
         # the write header's enable (the controller's HE = ME latched or an access): on from the first
         # access's set-up, as when ME rises T_SETUP before the first edge after power-up
@@ -485,7 +486,7 @@ class ColSeq(Seq):
             sig["RD"].append((ts, 1 if op[0] == "r" else 0))
             if op[0] == "w":
                 sig["D0"].append((ts, op[2]))
-            sig["LCK"] += [(t0, 1), (t0 + T_PRE_ON, 0)]      # the column latch: closed through the access
+            sig["LCKN"] += [(t0, 0), (t0 + T_PRE_ON, 1)]     # the column latch: closed (LCKN low) through the access
             sig["PRE"] += [(t0 + T_PRE_OFF, 0), (t0 + T_PRE_ON, 1)]
             sig["ACT"] += [(t0 + T_PRE_OFF, 1), (t0 + T_PRE_ON, 0)]
             off = T_WLEN_ON + T_WL_WRITE if op[0] == "w" else T_WLEN_RD_OFF
@@ -512,7 +513,7 @@ def col_harness(seq, title):
     s.append(f"* bench VPP supply of the VPP-level drivers (PRE, ISO, SAE)\nVPBs vppb 0 {ramp('vpp')}\n")
     sig = seq.inputs()
     s.append("* --- bench drivers: PWL sources through kit buffers ---\n")
-    for p in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "HE"):
+    for p in ("LCKN", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "HE"):
         s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")
         s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_1\n")
     s.append("* the rail switches' inputs (about 40 fF of gate each, and their wire) through kit buf_4\n")
@@ -535,7 +536,7 @@ Vtsel TSEL 0 0
 Vole OLE 0 0
 Cq0 Q0 0 10f
 .include $ROOT/cells/rk_slice1.spice
-Xm LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF 0 rk_slice1
+Xm LCKN D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF 0 rk_slice1
 .option method=gear reltol=1e-3 klu
 .option chgtol=1e-13
 """)

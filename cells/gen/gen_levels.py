@@ -75,7 +75,7 @@ RAILSW = ("XrswT WAT VDHT VSLT VDD VDH VSL VPP VSS rk_railsw\n"
 def control_wires(prefix, n_cols):
     """Horizontal control lines across the column periphery, one column pitch each."""
     out = []
-    for sig in ("PRE", "ISO", "SAE", "WEN", "OLE", "AL3", "LCK"):
+    for sig in ("PRE", "ISO", "SAE", "WEN", "OLE", "AL3", "LCKN"):
         out.append(wire(f"C{prefix}{sig.lower()}", sig, "VSS", n_cols * CELL_W_UM,
                         f"{sig} across {n_cols} column pitches, Metal3"))
     return "".join(out)
@@ -96,14 +96,14 @@ def sram16x16():
            "* decoder, the controller, the replica (on the unswitched rails VDH/VSL) and one rail switch per\n",
            "* half (write assist). Only the wiring outside the slices is here.\n",
            f".subckt rk_sram16x16 CLK ME WE A0 A1 A2 A3 {d} TSE {q} VDD VDH VSL VPP VHALF VSS\n",
-           "Xctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL "
+           "Xctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCKN HE RWL "
            "VDD VPP VSS rk_ctrl\n",
            f"Xdec AL0 AL1 AL2 AL3 WLEN {wls} RWL VDD VPP VSS rk_rowdec\n",
            "Xrep RWL TSEL PRE SE VDD VDH VSL VPP VSS rk_replica\n",
            RAILSW]
     for j in range(COLS):
         out.append(f"Xs{j} {wls} VDHT VSLT VDHB VSLB PRE ISO SAE WEN DL{j} AL3 SAT{j} SAB{j} VDW VDD VPP VHALF VSS rk_slice\n"
-                   f"Xdl{j} D{j} LCK DL{j} VDD VSS rk_dlat\n"
+                   f"Xdl{j} D{j} LCKN DL{j} VDD VSS rk_dlat\n"
                    f"Xdo{j} SAT{j} SAB{j} AL3 OLE Q{j} VDD VSS rk_dout\n")
         out.append(dout_wires(j, str(j)))
     out.append(WDHDR)
@@ -120,12 +120,12 @@ def slice1():
     out = [HEAD, "* rk_slice1: one column of the macro for the column benches (split, disturb, write)\n",
            "* The macro's row decoder, replica, rail switches and write header around one slice; no controller\n",
            "* (its outputs are ports). The other fifteen slices are estimated loads.\n",
-           ".subckt rk_slice1 LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF VSS\n",
+           ".subckt rk_slice1 LCKN D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF VSS\n",
            f"Xdec AL0 AL1 AL2 AL3 WLEN {wls} RWL VDD VPP VSS rk_rowdec\n",
            "Xrep RWL TSEL PRE SE VDD VDH VSL VPP VSS rk_replica\n",
            RAILSW,
            f"Xs0 {wls} VDHT VSLT VDHB VSLB PRE ISO SAE WEN DL0 AL3 SAT0 SAB0 VDW VDD VPP VHALF VSS rk_slice\n"
-           "Xdl0 D0 LCK DL0 VDD VSS rk_dlat\n"
+           "Xdl0 D0 LCKN DL0 VDD VSS rk_dlat\n"
            "Xdo0 SAT0 SAB0 AL3 OLE Q0 VDD VSS rk_dout\n",
            dout_wires(0, "0")]
     for i in range(2 * ROWS):
