@@ -9,6 +9,12 @@
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}  $ pull-down, size per instance
 XP Y A VDD VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ pull-up, size per instance
 .ends rkc_inv
+* rkc_invsn: VDD inverter with its nMOS stacked (an output that idles high, falls timed)
+.subckt rkc_invsn A Y VDD VSS wn=2u wp=2u lp=0.13u ngn=1 ngp=1
+XN1 Y A n1 VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}  $ pull-down, stacked (off in idle)
+XN2 n1 A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}  $ second of the stack
+XP Y A VDD VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ pull-up, on in idle
+.ends rkc_invsn
 * rkc_nand2: VDD NAND2; A's pMOS sized apart (the input whose fall must be fast)
 .subckt rkc_nand2 A B Y VDD VSS wn=0.6u wpa=0.6u wpb=0.3u lp=0.13u
 XNA Y A nn VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ stack device, A
@@ -127,57 +133,57 @@ XPC Y C pa VDD sg13_lv_pmos w={wpc} l=0.13u ng=1  $ series pull-up, CLK at the o
 .subckt rkc_dlat D LCKN DL VDD VSS
 * --- delay and split D: DB (reset side, one stage), DD (set side, two stages): the input's matched delay
 XIBN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ 0.3 um: the reset side's delay, slower than LCKN's fall at every corner
-XIBP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DB rises within a stage at ss (the set-up)
+XIBP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1  $ 0.6 um: DB rises within a stage at ss (the set-up); L 0.2 (off with D = 1: 0.9 nA at ff, L 0.13 2.3)
 XIDN DD DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ set side's second stage
-XIDP DD DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DD rises within a stage at ss
+XIDP DD DB VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1  $ 0.6 um: DD rises within a stage at ss; L 0.2
 * --- gate the set and reset with LCKN (SN = not(DD.LCKN), RN = not(DB.LCKN)); LCKN's device at the output
 XSN1 SN LCKN sn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ LCKN, 0.6 um: the device the close turns off
 XSN2 sn1 DD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ data, stacked
-XSP1 SN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases SN on the close (not timed), minimum
-XSP2 SN DD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1  $ releases SN when D falls
+XSP1 SN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ releases SN on the close (not timed), minimum, L 0.35 (off in idle)
+XSP2 SN DD VDD VDD sg13_lv_pmos w=0.4u l=0.2u ng=1  $ releases SN when D falls; L 0.2
 XRN1 RN LCKN rn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ LCKN, 0.6 um, as the set side
 XRN2 rn1 DB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ data, stacked
-XRP1 RN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases RN on the close, minimum
-XRP2 RN DB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1  $ releases RN when D rises
+XRP1 RN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ releases RN on the close, minimum, L 0.35 (off in idle)
+XRP2 RN DB VDD VDD sg13_lv_pmos w=0.4u l=0.2u ng=1  $ releases RN when D rises; L 0.2
 * --- keep: NAND pair DL = not(SN.DLB), DLB = not(RN.DL); DL drives the decoder's predecode gates (about 10 fF)
 XQN1 DL SN q1 VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ stack 1 um: DL (10 fF) falls within about 0.3 ns at ss
 XQN2 q1 DLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ second of the stack
-XQP1 DL SN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ sets DL: 1.2 um into 10 fF
-XQP2 DL DLB VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DL high, minimum, L 0.2 (off while DL is low)
+XQP1 DL SN VDD VDD sg13_lv_pmos w=1.2u l=0.2u ng=1  $ sets DL: 1.2 um into 10 fF; L 0.2 (off while DL is low: 1.7 nA at ff, L 0.13 4.6)
+XQP2 DL DLB VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ keeps DL high, minimum, L 0.35 (off while DL is low)
 XBN1 DLB RN b1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ DLB stack: DLB falls within a stage of RN's rise
 XBN2 b1 DL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ second of the stack
-XBP1 DLB RN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ resets: DLB rises when RN falls, then DL falls
-XBP2 DLB DL VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DLB high, minimum, L 0.2
+XBP1 DLB RN VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1  $ resets: DLB rises when RN falls, then DL falls; L 0.2
+XBP2 DLB DL VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ keeps DLB high, minimum, L 0.35
 .ends rkc_dlat
 * rkc_dlatm: ME's latch, rkc_dlat with its reset side (ME falling: no access) behind two more
 * inverters; the set side (ME rising: an access, whose EN must be up before the edge) is rkc_dlat's
 .subckt rkc_dlatm D LCKN DL VDD VSS
 * --- delay and split D: DB (reset side, one stage), DD (set side, two stages): the input's matched delay
 XIBN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ 0.3 um: the reset side's delay, slower than LCKN's fall at every corner
-XIBP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DB rises within a stage at ss (the set-up)
+XIBP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1  $ 0.6 um: DB rises within a stage at ss (the set-up); L 0.2 (off with D = 1: 0.9 nA at ff, L 0.13 2.3)
 XIDN DD DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ set side's second stage
-XIDP DD DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DD rises within a stage at ss
+XIDP DD DB VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1  $ 0.6 um: DD rises within a stage at ss; L 0.2
 * --- reset side two stages later: DR = not DD (the latch closes on CLKB, slower on the pin's rise than LCKA)
 XIRN DR DD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ delay stage, minimum
 XIRP DR DD VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ minimum, L 0.2 (off while ME is low: idle)
 * --- gate the set and reset with LCKN (SN = not(DD.LCKN), RN = not(DR.LCKN)); LCKN's device at the output
 XSN1 SN LCKN sn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ LCKN, 0.6 um: the device the close turns off
 XSN2 sn1 DD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ data, stacked
-XSP1 SN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases SN on the close (not timed), minimum
-XSP2 SN DD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1  $ releases SN when D falls
+XSP1 SN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ releases SN on the close (not timed), minimum, L 0.35 (off in idle)
+XSP2 SN DD VDD VDD sg13_lv_pmos w=0.4u l=0.2u ng=1  $ releases SN when D falls; L 0.2
 XRN1 RN LCKN rn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ LCKN, 0.6 um, as the set side
 XRN2 rn1 DR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ data, stacked
-XRP1 RN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ releases RN on the close, minimum
-XRP2 RN DR VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1  $ releases RN when D rises
+XRP1 RN LCKN VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ releases RN on the close, minimum, L 0.35 (off in idle)
+XRP2 RN DR VDD VDD sg13_lv_pmos w=0.4u l=0.2u ng=1  $ releases RN when D rises; L 0.2
 * --- keep: NAND pair DL = not(SN.DLB), DLB = not(RN.DL); DL drives the decoder's predecode gates (about 10 fF)
 XQN1 DL SN q1 VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ stack 1 um: DL (10 fF) falls within about 0.3 ns at ss
 XQN2 q1 DLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ second of the stack
-XQP1 DL SN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ sets DL: 1.2 um into 10 fF
-XQP2 DL DLB VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DL high, minimum, L 0.2 (off while DL is low)
+XQP1 DL SN VDD VDD sg13_lv_pmos w=1.2u l=0.2u ng=1  $ sets DL: 1.2 um into 10 fF; L 0.2 (off while DL is low: 1.7 nA at ff, L 0.13 4.6)
+XQP2 DL DLB VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ keeps DL high, minimum, L 0.35 (off while DL is low)
 XBN1 DLB RN b1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ DLB stack: DLB falls within a stage of RN's rise
 XBN2 b1 DL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ second of the stack
-XBP1 DLB RN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ resets: DLB rises when RN falls, then DL falls
-XBP2 DLB DL VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1  $ keeps DLB high, minimum, L 0.2
+XBP1 DLB RN VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1  $ resets: DLB rises when RN falls, then DL falls; L 0.2
+XBP2 DLB DL VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ keeps DLB high, minimum, L 0.35
 .ends rkc_dlatm
 
 .subckt rk_ctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCKN HE RWL VDD VPP VSS
@@ -194,9 +200,9 @@ XBA3B AL3B AL3 VDD VSS rkc_inv wn=4u wp=10u lp=0.2u ngn=2 ngp=4  $ AL3 driver, 9
 * --- close the latches at the edge and keep them closed to the access's end. LCKA = not(CLK or ACT),
 * one stage from the CLK pin, closes the controller's latches (WE, A0..A3); LCKN, two inverters later,
 * the 16 column latches and TSE's, whose inputs carry two more inverters (rk_dlat)
-XLCK CLK ACT LCKA VDD VSS rkc_lckn wnc=1.5u lnc=0.13u wna=0.3u wpa=3u wpc=1u  $ 1.5/0.13 um on CLK; 3 + 1 um series pull-up: LCKA (about 15 fF) back up within about 0.3 ns of ACT's fall at ss
-XLCP LCKA LCKP VDD VSS rkc_inv wn=1u wp=2u lp=0.13u  $ LCKP = not LCKA, into the LCKN driver's 10 um of gate
-XLCN LCKP LCKN VDD VSS rkc_inv wn=4u wp=6u lp=0.13u ngn=2 ngp=2  $ LCKN: 17 latches' gating NANDs and 48 um of wire (about 40 fF)
+XLCK CLK ACT LCKA VDD VSS rkc_lckn wnc=1.5u lnc=0.13u wna=0.3u wpa=6u wpc=2u  $ 1.5/0.13 um on CLK; 6 + 2 um series pull-up: LCKA (about 15 fF) back up within about 0.3 ns of ACT's fall at ss
+XLCP LCKA LCKP VDD VSS rkc_inv wn=1u wp=2u lp=0.2u  $ LCKP = not LCKA, into the LCKN driver's 16 um of gate; L 0.2 pMOS (off in idle: 2.9 nA at ff, L 0.13 7.7)
+XLCN LCKP LCKN VDD VSS rkc_invsn wn=4u wp=4u ngn=2 ngp=2  $ LCKN: 17 latches' gating NANDs and 48 um of wire (about 35 fF); 4 um nMOS stacked (off in idle: about 1.6 nA at ff against 5.4 single)
 * --- start: EN settled while CLK is low; PRE falls from CLK itself; ACT latches the access
 XIWE WEL WELB VDD VSS rkc_inv wn=1u wp=2u lp=0.2u  $ read select (a level); 1 um nMOS and 2 um pMOS: WELB settles before the next edge, which WH = NOR(WELB, WEN) waits for
 XIME MEL MELB VDD VSS rkc_inv wn=1u wp=1u lp=0.2u  $ for the no-op reset and EN (levels)

@@ -5,7 +5,7 @@ rk_ctrl power-up bench: supplies ramped from 0, no .ic and no operating point at
 * 0 V: .tran runs with uic (no DC solution at full supply; latches take whatever state the ramp
 * leaves). ME = 0, WE = 0, A = 0, TSE = 0, D = 0 throughout. CLK rises at 5 ns and 15 ns (high 5 ns,
 * 10 ns apart) through a kit buffer. Printed at 24.5 ns (CLK low, 4.5 ns after the second edge's fall):
-* PRE and ISO at VPP, WLEN, SAE, WEN, OLE, WAT, WAB, LCK low, each with a pass flag (1 = idle), and
+* PRE and ISO at VPP, WLEN, SAE, WEN, OLE, WAT, WAB low, LCKN high (the latches open), each with a pass flag (1 = idle), and
 * the highest WLEN, RWL and WL0 seen from 1.2 ns on (nothing may fire after the ramp or on an ME = 0 edge).
 .option method=gear reltol=1e-3 klu
 VDDC vddc 0 PWL(0 0 1n {vdd})
@@ -27,12 +27,12 @@ XBA1 a1_i a_s vb 0 sg13g2_buf_1
 XBA2 a2_i a_s vb 0 sg13g2_buf_1
 XBA3 a3_i a_s vb 0 sg13g2_buf_1
 XBD d_i a_s vb 0 sg13g2_buf_1
-XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he rwl vddc vppc 0 rk_ctrl
+XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lckn he rwl vddc vppc 0 rk_ctrl
 * HE drives rk_wdhdr's input (two small gates and a 2 um stack) and a short wire
 Che he 0 8f
 XDEC al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddc vppc 0 rk_rowdec
 XREP rwl tsel pre se vddc vdhc vslc vppc 0 rk_replica
-XDL d_i lck dl vddc 0 rk_dlat
+XDL d_i lckn dl vddc 0 rk_dlat
 XRSWT wat vdht vslt vddc vdhc vslc vppc 0 rk_railsw
 XRSWB wab vdhb vslb vddc vdhc vslc vppc 0 rk_railsw
 CVDHT vdht 0 0.4p
@@ -48,7 +48,7 @@ CLole ole 0 100f
 CLal3 al3 0 60f
 CLwat wat 0 10f
 CLwab wab 0 10f
-CLlck lck 0 20f
+CLlck lckn 0 20f
 CLse se 0 10f
 CLrwl rwl 0 10f
 CW0 wl0 0 30f
@@ -67,7 +67,7 @@ CW12 wl12 0 30f
 CW13 wl13 0 30f
 CW14 wl14 0 30f
 CW15 wl15 0 30f
-.save v(clk_i) v(pre) v(iso) v(wlen) v(sae) v(wen) v(ole) v(wat) v(wab) v(lck) v(rwl) v(se) v(vddc) v(vppc) v(wl0) v(xc.act) v(xc.en)
+.save v(clk_i) v(pre) v(iso) v(wlen) v(sae) v(wen) v(ole) v(wat) v(wab) v(lckn) v(rwl) v(se) v(vddc) v(vppc) v(wl0) v(xc.act) v(xc.en)
 .tran 10p 25n 0 100p uic
 .control
 run
@@ -81,7 +81,7 @@ meas tran wen_end find v(wen) at=24.5n
 meas tran ole_end find v(ole) at=24.5n
 meas tran wat_end find v(wat) at=24.5n
 meas tran wab_end find v(wab) at=24.5n
-meas tran lck_end find v(lck) at=24.5n
+meas tran lckn_end find v(lckn) at=24.5n
 meas tran act_end find v(xc.act) at=24.5n
 meas tran wlen_max_after_ramp max v(wlen) from=1.2n to=25n
 meas tran rwl_max_after_ramp max v(rwl) from=1.2n to=25n
@@ -96,8 +96,8 @@ let wen_idle = wen_end lt vl
 let ole_idle = ole_end lt vl
 let wat_idle = wat_end lt vl
 let wab_idle = wab_end lt vl
-let lck_idle = lck_end lt vl
-let all_idle = pre_idle*iso_idle*wlen_idle*sae_idle*wen_idle*ole_idle*wat_idle*wab_idle*lck_idle
+let lckn_idle = lckn_end gt 0.95*vdf
+let all_idle = pre_idle*iso_idle*wlen_idle*sae_idle*wen_idle*ole_idle*wat_idle*wab_idle*lckn_idle
 print pre_idle
 print iso_idle
 print wlen_idle
@@ -106,7 +106,7 @@ print wen_idle
 print ole_idle
 print wat_idle
 print wab_idle
-print lck_idle
+print lckn_idle
 print all_idle
 .endc
 .end
