@@ -89,10 +89,21 @@ def test_deck(kind, off, change):
     assert f"{t4:.3f}n {{vdd}} {t4 + 0.05:.3f}n 0" in src
 
 
-def test_committed_decks_do_not_change():
-    # the sign-off function deck is typed as before: its input line says "as CLK falls"
+def test_macro_decks_change_as_a_flip_flop_drives_them():
+    # the sign-off macro decks change every input a kit flip-flop's clock-to-Q after the edge and say
+    # so in their opening lines; the read deck (tcq) changes them at the stated set-up time
     d = g.function_deck(10e-9, "function", "t")
-    assert "each input changes as CLK falls, leaving 5.0 ns of set-up" in d
+    head = "".join(d.splitlines(True)[:3])
+    assert "each input changes 0.320 ns after the CLK edge" in head and "(hold 0.320 ns, set-up 9.680 ns)" in head
+    assert "(hold 0.320 ns, set-up 4.680 ns)" in "".join(g.function_deck(5e-9, "speed200", "t").splitlines(True)[:3])
+    for deck in (g.pattern_deck(), g.power_deck(), g.hold_deck()):
+        assert "(hold 0.320 ns, set-up 9.680 ns)" in "".join(deck.splitlines(True)[:3])
+    r = g.read_deck()
+    assert "(hold 8.000 ns, set-up 2.000 ns)" in "".join(r.splitlines(True)[:3])
+    seq, _ = g.macro_seq("read", 10e-9)
+    seq.change = seq.T - g.SETUP_READ
+    sig = seq.inputs()
+    assert sig["A0"][5][0] == pytest.approx(seq.edge(5) - 2e-9)
 
 
 # ---- the log reader ----
