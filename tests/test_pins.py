@@ -221,3 +221,8 @@ def test_log_without_the_pins_fails(tmp_path, edit):
     p.write_text(edit(open(os.path.join(CASES, "pins_pass.log")).read()))
     with pytest.raises(pins.LogError):
         pins.parse_log(str(p), READS)
+
+
+def test_tree_outside_a_checkout_is_unknown(tmp_path, monkeypatch):
+    monkeypatch.setattr(pins, "ROOT", str(tmp_path))
+    assert pins.describe_tree().startswith("unknown")
