@@ -325,3 +325,26 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     second sweep's first operating point, the read-0 cell's N1 held at 0.25 V through the 1 ohm probe,
     failed gmin and source stepping and the transient fallback (singular matrix). Fix: the sweeps
     start at 0.1 V in 5 mV steps again, as in every earlier CI run.
+85. **The input latches held their inputs only from about 3 ns after CLK at ss** (design review R16;
+    scripts/pins on commit 06bfcde's circuit, whole macro at ss 0.75 V 0 C: every hold trial up to
+    2.80 ns at the pins failed, 48-56 bits; at ff 0.85 V 85 C hold 0 failed, 64 bits). LCK = CLKD or
+    ACT came four stages after the pin through a 0.6 um NOR pull-down and a stacked L 0.2 pull-up into
+    about 45 fF, sized for leakage, then each latch's local LCKB. Fix: gated set-reset latches on one
+    clock line; LCKA = NOR(CLK, ACT), the first stage after the pin, closes the controller's latches,
+    LCKN two inverters later the column latches, each input reaching its gating through matched
+    inverters (doc/pins.md).
+86. **One latch clock for all 23 latches reopened too slowly** (scripts/pins_block at ss 0.75 V 0 C,
+    first cut of the fix): LCKN = NOR(CLK, ACT) on about 50 fF, pulled up through a 0.6 um CLK pMOS in
+    series, rose from 0.16 to 0.58 V in the 3 ns after the power-up reset, and the column latches had
+    not taken their data by the edge. Fix: the controller's latches on a light LCKA, the column
+    latches on LCKN buffered from it (doc/attempts/pins.md, attempts 1-2).
+87. **A read after a write gave 0xFFFF at ss with the inputs changing after the edge** (scripts/pins
+    hold trial 0.1 ns, ss 0.75 V 0 C, 3db473a's circuit with the latches' leakage sizes: read c4, the
+    first read after a write, 8 bits wrong; on 3db473a itself every read gave 0x0000, 56 bits, with
+    every access latching its address, WE and data right: that run saved no controller node and its
+    cause was not traced; a222a6c's circuit reads every word right in the same trial). The
+    latches reopen only when the write ends (ACT's fall, about 7.5 ns after CLK); LCKA's 3 + 1 um
+    series pull-up took about 0.6 ns more to reach VDD/2, the address then passed its latch late, and
+    the word line rose 1.3 ns after WLEN while the replica's SE came on time: too little split.
+    Fix: LCKA's series pull-up 6 + 2 um (ctrl_cycle.sp at ss: CLK to RWL of the read after a write
+    1.87 ns, from 1.99 ns; 1.79 ns before the change of latches).

@@ -5,13 +5,19 @@ second cut, whose macro version (with the four changes made when it went into th
 write timer XWTA 3 um long, OLE width pair 0.2 um long, WEN driver doubled) is the "before" column
 below. All figures are from the schematic, run with `scripts/spsim DECK CORNER [VDD TEMP]`.
 
-267 transistors, all own devices (the second cut in the macro: 282, of them 26 in kit cells);
-rk_dlat 15 (was 16: its local LCK inverter's pMOS is one device, see below).
+324 transistors, all own devices, since the input latches were redrawn for the pins' hold (section
+"Input latches closed from the first stage", below; 275 before, 267 in the third cut as first
+drawn; the second cut in the macro: 282, of them 26 in kit cells); rk_dlat 30 (15 before).
 
-Ports: `CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK RWL VDD VPP VSS`
-(unchanged). PRE, ISO, SAE at VPP; RWL is an input at VPP (rk_rowdec's replica word line); all
-others at VDD. Idle: PRE = ISO = VPP, WLEN = SAE = WEN = OLE = WAT = WAB = 0, LCK = 0.
-Companion: `rk_dlat` (D LCK DL VDD VSS), the column data latch, also used for seven of the controller's inputs.
+Ports: `CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCKN HE RWL VDD VPP VSS`
+(LCKN was LCK, of the opposite sense). PRE, ISO, SAE at VPP; RWL is an input at VPP (rk_rowdec's
+replica word line); all others at VDD. Idle: PRE = ISO = VPP, WLEN = SAE = WEN = OLE = WAT = WAB = 0,
+LCKN = LCKA = VDD (the latches open).
+Companion: `rk_dlat` (D LCKN DL VDD VSS), the column data latch, also TSE's latch here.
+
+The sections from "The cycle" to "What does not yet work" describe the latches as they were (LCK =
+CLKD or ACT, transmission-gate latches); the section "Input latches closed from the first stage"
+replaces that part.
 
 ## The cycle
 
@@ -270,6 +276,50 @@ ctrl_cycle_se14 at ss, 0 C: the write before it ended late and its end signal he
 the next edge came, so SETB and the reset fought and DONE blocked the start; the input latches also
 stayed closed. Fixed in the second cut by the word-line-timed write, the end pulling ACT down
 directly, DONE set at the start, LCK from ACT itself, and faster latches.
+
+## Input latches closed from the first stage (timing at the pins, design review R16)
+
+The pins' hold was more than 2.8 ns at ss 0.75 V 0 C: LCK = CLKD or ACT reached the latches four
+stages after the pin through a 0.6 um NOR pull-down and a stacked pull-up sized for leakage
+(doc/failures.md 85). Now:
+
+- Latch: a gated set-reset latch on one clock line (rkc_dlat here, rk_dlat for the columns and TSE).
+  D is split into DB (one inverter) and DD (two); SN = NAND(DD, LCKA) and RN = NAND(DB, LCKA) set and
+  reset the NAND pair DL/DLB while the clock is high; a low clock gives SN = RN = 1 and the pair
+  keeps DL. The close needs only the gating nMOS turned off, one line, no local inverted clock.
+- Close: LCKA = NOR(CLK, ACT) (rkc_lckn), the first stage after the pin: 1.5/0.13 um on CLK (more
+  gate slows the pin's own edge and PRE: see below), ACT's 0.3 um device only holds LCKA low when CLK
+  falls in a long access; reopened through 6 + 2 um series pMOS when both are low. It closes WE's and
+  A0..A3's latches. LCKP (inverter, L 0.2 pMOS) and LCKN (rkc_invsn, stacked 4 um nMOS) follow; LCKN
+  closes the 16 column latches and TSE's, whose inputs carry two more inverters (rk_dlat).
+- ME: rkc_dlatm on CLKB (CLK alone, as before: after power-up the ME latch is open while CLK is low
+  whatever ACT holds). Its reset side (ME falling, the hold case) has two more inverters; its set
+  side (ME rising, whose EN must be up before the edge) is rkc_dlat's.
+- Leakage: one 0.3 um device off with 0.85 V across at ff 85 C leaks 0.41 / 1.40 / 3.61 nA (nMOS,
+  L 0.13 / 0.2 / 0.35) and 1.16 / 0.43 / 0.21 nA (pMOS); two nMOS in series 0.12 nA. So idle-off
+  pMOS are long, idle-off nMOS stacked where the edge has slack. dlat_hold.sp at ff 0.85 V 85 C: rk_dlat
+  1.86 / 1.90 nA (D = 0 / 1; 1.45 / 0.73 before), rkc_dlat 4.00 / 3.75 nA (3.26 / 4.04 before).
+
+Figures (schematic; scripts/pins_block, the blocks around the latches with the edge at 8 ns; the
+whole macro in doc/pins.md):
+
+| Figure | ss 0.75 V 0 C | ff 0.85 V 85 C | before (same bench, commit 06bfcde's cells) |
+|---|---|---|---|
+| hold at the pins: smallest passing / largest failing offset | -0.23 / none down to -0.23 ns | -0.07 / -0.17 ns | over 2.8 ns at ss (whole macro) |
+| CLK -> LCKN (the column latches' close) | 1.15 ns | 0.30 ns | - |
+| CLK -> WL5, inputs settled | 1.79 ns | 0.64 ns | 1.75 / 0.63 ns |
+| CLK -> WL5, inputs 2.28 ns before the CLK pin | 1.83 ns | 0.64 ns | 1.77 ns (2.22 ns before) |
+
+At the crossings (scripts/pins_block hold, same bench): every latch held from -0.11 ns at the pins at
+ss 0.75 V 85 C (-0.21), ss 0.85 V 0 C (-0.14), sf 0.85 V 0 C (-0.09), ff 0.75 V 0 C (-0.11) and ff
+0.75 V 85 C (-0.11); two bits (the address latches' reset side) failed 0.1 ns earlier at each.
+CLK -> WL5 with the inputs settled: 1.55 ns at ss 0.75 V 85 C (budget 1.5; the controller-speed row).
+
+The price is on the CLK pin: 1.5 um of nMOS and 2 um of pMOS more gate (against about 1.9 um^2 of
+gate area before), so CLK -> PRE's fall went from 0.426 to 0.465 ns and the read after a write's
+CLK -> RWL from 1.79 to 1.87 ns (ctrl_cycle.sp at ss 0.75 V 0 C); a lighter NOR (3 + 1 um pull-up)
+reopened the latches too late after a write (doc/failures.md 87). The sizes tried:
+doc/attempts/pins.md.
 
 ## Notes moved from the netlist
 
