@@ -77,3 +77,18 @@ rose 1.3 ns after WLEN (0.85 ns normally) while the replica's SE came on time: t
 ctrl_cycle.sp (ss 0.75 V 0 C), read of WL10 after a write: CLK -> RWL 1.99 ns against 1.79 ns before.
 Kept: 6 + 2 um (CLK -> RWL 1.87 ns; CLK -> PRE 0.465 ns against 0.426 ns before, the CLK pin's 2 um
 more of gate).
+
+## Attempt 6: the column latch at its lowest hold current (not kept)
+
+rk_dlat with every idle-off pMOS at L 0.35 (delay inverters, DL's set pMOS 0.4/0.35 um, DLB's reset
+pMOS) and minimum stacked nMOS, the gating data device twice at 0.3 um: 1.86 / 1.90 nA at ff 85 C
+(dlat_hold.sp). Whole macro, scripts/pins set-up trial 2 ns (2.252 ns at the pins), ss 0.75 V 0 C,
+commit a222a6c's circuit: 32 bits wrong; the writes latched DL = 0x0000 (c2, c3, c6) or the word
+before (c7): D had not set the latch pair when LCKN closed it, about 1.1 ns after the CLK pin. At ff
+0.85 V 85 C the same trial passed (2.087 ns at the pins). The read deck (inputs 2 ns before each
+edge) at ss 0 C then found no Q edge in either timed read (`signoff sim signoff/rakel.toml read
+--corner ss`: tcq 9.43 ns, the bound; 5.30 ns at ss 85 C): the writes before them had written the
+wrong data. Kept: 0.5 um stacked nMOS and L 0.2 pMOS in the delay inverters, 0.4 um gating stacks,
+DL's set pMOS 0.6/0.2 um and DLB's 0.4/0.2 um: 2.86 / 2.79 nA, and at block level (scripts/pins_block
+set-up, ss 0.75 V 0 C) every latch took its data with the inputs 1.76 ns before the CLK pin, where
+the L 0.35 latch had 8 bits wrong.

@@ -527,6 +527,30 @@ device.
 
 ### rk_dlat
 
+Redrawn for the pins' hold (design review R16; doc/pins.md, doc/attempts/pins.md). The transmission-
+gate latch described under "As it was" below closed from LCK, four stages after the CLK pin and then
+its own local LCKB: the macro needed more than 2.8 ns of hold at ss 0.75 V 0 C.
+
+- Ports `D LCKN DL VDD VSS`, all 0..VDD. LCKN high: open, DL follows D; LCKN low: closed, DL holds.
+  LCKN comes from rk_ctrl: LCKA = NOR(CLK, ACT) (the first stage after the pin), then two inverters,
+  so the column latches close three stages after the pin and stay closed to the access's end. TSE's
+  latch in rk_ctrl is an rk_dlat on the same LCKN.
+- Structure (30 devices): two delay inverters (D1, D2), then DB = not D2 (the reset side) and DD = not
+  DB (the set side): D reaches the gating through three inverters (reset) or four (set), which match
+  the controller's LCKA, LCKP, LCKN. SN = NAND(DD, LCKN), RN = NAND(DB, LCKN) (the data device twice in
+  each stack), and the NAND pair DL = NAND(SN, DLB), DLB = NAND(RN, DL). Closing needs only the
+  gating nMOS on LCKN turned off: one line, no local inverted clock.
+- Hold current (dlat_hold.sp, ff 0.85 V 85 C, D and LCKN constant, 80-100 ns): 2.86 nA with D = 0,
+  2.79 nA with D = 1 (the transmission-gate latch: 1.45 / 0.73 nA). Idle-off nMOS are stacked, the
+  release pMOS on LCKN and the keepers L 0.35, the delay and output pMOS L 0.2. With L 0.35 on those
+  too (1.86 / 1.90 nA) the latch missed a 2 ns set-up in the macro at ss (scripts/pins, 32 bits:
+  doc/attempts/pins.md, attempt 6).
+- Timing (scripts/pins_block, edge at 8 ns, schematic): every column latch held its data with its
+  inputs changing from -0.23 ns at the pins at ss 0.75 V 0 C and from -0.08 ns at ff 0.85 V 85 C; with
+  the inputs 1.76 ns before the CLK pin at ss 0.75 V 0 C every latch took the new data.
+
+As it was (transmission-gate latch, closed by LCK high), kept for its sizing record:
+
 - Ports `D LCK DL VDD VSS`, all 0..VDD. LCK low: transparent (TG1 on, the clocked keeper off), DL
   follows D through two inverters. LCK high: TG1 off, the clocked keeper I2 closes the loop
   A -> B -> A; DL holds. LCK = CLK or ACT (rk_ctrl): closed from CLK's rising edge to the end of the

@@ -300,17 +300,17 @@ stages after the pin through a 0.6 um NOR pull-down and a stacked pull-up sized 
   pMOS are long, idle-off nMOS stacked where the edge has slack. dlat_hold.sp at ff 0.85 V 85 C: rk_dlat
   1.86 / 1.90 nA (D = 0 / 1; 1.45 / 0.73 before), rkc_dlat 4.00 / 3.75 nA (3.26 / 4.04 before).
 
-Figures (schematic; scripts/pins_block, the blocks around the latches with the edge at 8 ns; the
-whole macro in doc/pins.md):
+Figures (schematic; scripts/pins_block, the blocks around the latches with the edge at 8 ns, commit
+4d8fcf6's cells unless noted; the whole macro in doc/pins.md):
 
-| Figure | ss 0.75 V 0 C | ff 0.85 V 85 C | before (same bench, commit 06bfcde's cells) |
+| Figure | ss 0.75 V 0 C | ff 0.85 V 85 C | 06bfcde's cells, same bench |
 |---|---|---|---|
-| hold at the pins: smallest passing / largest failing offset | -0.23 / none down to -0.23 ns | -0.07 / -0.17 ns | over 2.8 ns at ss (whole macro) |
-| CLK -> LCKN (the column latches' close) | 1.15 ns | 0.30 ns | - |
-| CLK -> WL5, inputs settled | 1.79 ns | 0.64 ns | 1.75 / 0.63 ns |
-| CLK -> WL5, inputs 2.28 ns before the CLK pin | 1.83 ns | 0.64 ns | 1.77 ns (2.22 ns before) |
+| hold at the pins: every latch right from / bits wrong 0.1 ns earlier | -0.23 ns, none wrong down to there (a222a6c's rk_dlat) | -0.08 ns / 2 | over 2.8 ns at ss (whole macro) |
+| CLK pin -> LCKN at VDD/2 (the column latches' close) | 1.71 ns | 0.48 ns | - |
+| CLK -> WL5, inputs 2.77 / 2.28 ns before the CLK pin | 1.82 / 1.88 ns | - | 1.75 (3.9 ns) / 1.77 ns (2.22 ns) |
+| CLK -> WL5, the hold copies | - | 0.64 ns | 0.63 ns |
 
-At the crossings (scripts/pins_block hold, same bench): every latch held from -0.11 ns at the pins at
+At the crossings (scripts/pins_block hold, same bench, a222a6c's cells): every latch held from -0.11 ns at the pins at
 ss 0.75 V 85 C (-0.21), ss 0.85 V 0 C (-0.14), sf 0.85 V 0 C (-0.09), ff 0.75 V 0 C (-0.11) and ff
 0.75 V 85 C (-0.11); two bits (the address latches' reset side) failed 0.1 ns earlier at each.
 CLK -> WL5 with the inputs settled: 1.55 ns at ss 0.75 V 85 C (budget 1.5; the controller-speed row).

@@ -1,0 +1,118 @@
+# Timing at the pins: hold and set-up of ME, WE, A0-A3, TSE, D0-D15
+
+Target (architecture, "Timing at the pins"; design review R16): hold after CLK's rise at most 0.1 ns
+at every corner, set-up before it at most 2 ns at ss 0.75 V, tcq met with the inputs arriving at the
+set-up time. Every figure in this file is from the **schematic** (ngspice 45, IHP SG13G2 models,
+through `scripts/spsim`, one ngspice thread a run), run on 2026-12-25; each names its commit, deck
+and corner. Design-time figures: the ones that count come from `signoff run`.
+
+## The bench
+
+`scripts/pins` (`make pins`; pytest cases in tests/test_pins.py; cycle list
+tests/cases/cycles/pins.txt) runs the cycle list on the whole macro at 100 MHz with every input
+changing at one time: in a hold trial c ns after the edge before the one that takes it, in a set-up
+trial s ns before that edge. A trial passes when its run ended whole and every word was written and
+read correctly. Each deck also prints what each access latched (address, WE, column data).
+
+Mended here: c and s are set at the PWL sources, and CLK and the inputs reach their pins through kit
+buffers of unequal loads (the CLK pin carries PRE's stack, its own inverter and now LCKA's NOR; an
+input pin one latch input), so the offset at the sources is not the one at the pins: the CLK pin
+crosses VDD/2 0.2-0.26 ns after an input pin at ss 0.75 V 0 C and about 0.08 ns after at ff 0.85 V
+85 C. Each deck now measures, from the pins' own crossings, the smallest hold and set-up left at any
+pin over the run (pin_hold_ns, pin_setup_ns); a log without them is a failed trial; the summary states
+the figure at the pins. The summary also names the commit only when the run's tree is that checkout
+(the runs below ran from `git archive` copies of the commit named, under build/, so their summaries
+say "unknown"; the commit is the copy's).
+
+## Before: commit 06bfcde's circuit
+
+LCK = CLKD or ACT closed the latches: CLK -> CLKB -> CLKD -> NOR(CLKD, ACT) (a 0.6 um pull-down) ->
+a stacked L 0.2 pull-up into about 45 fF -> each latch's local inverted clock: four stages and a slow
+edge, sized for leakage. scripts/pins, whole macro (the first three rows from `scripts/pins --hold
+0,0.5,1.2 --setup 2,1 --jobs 3` in the work tree, stopped after its first three runs because the
+cells were being edited for the next ones; the rest from `scripts/pins --hold 1.2,3 --setup 2,1,0.5
+--jobs 2` on a copy of 06bfcde):
+
+| Corner | Trial (sources) | At the pins | Bits wrong | What went wrong |
+|---|---|---|---|---|
+| ff 0.85 V 85 C | hold 0 | hold -0.067 ns | 64 | every access latched the next cycle's address, WE and data |
+| ss 0.75 V 0 C | hold 0 | hold -0.192 ns | 48 | the same |
+| ss 0.75 V 0 C | hold 0.5 | hold 0.308 ns | 56 | every access latched the next cycle's address |
+| ss 0.75 V 0 C | hold 1.2 | hold 1.008 ns | 56 | reads gave the wrong words |
+| ss 0.75 V 0 C | hold 3.0 | hold 2.800 ns | 48 | reads c8-c12 gave the wrong words |
+| ff 0.85 V 85 C | hold 1.2 / 3.0 | hold 1.129 / 2.927 ns | 0 / 0 | - |
+| ss 0.75 V 0 C | set-up 2 / 1 / 0.5 | set-up 2.175 / 1.175 / 0.675 ns | 0 / 16 / 48 | - / reads c4, c9 / most reads |
+| ff 0.85 V 85 C | set-up 2 / 1 / 0.5 | set-up 2.064 / 1.063 / 0.564 ns | 0 / 0 / 8 | - / - / read c9 |
+
+So: hold more than 2.8 ns at ss 0.75 V 0 C and between -0.07 and 1.13 ns at ff 0.85 V 85 C;
+set-up between 1.18 and 2.18 ns at ss, between 0.56 and 1.06 ns at ff.
+
+## The choice, by measurement
+
+The three ways the architecture lists, against what the runs above and the block bench showed:
+
+- A matched delay on each input alone: the close came more than 2.8 ns after the CLK pin at ss
+  (whole macro, above), so each of the 23 inputs would need a chain of about 3 ns at ss, added to a
+  set-up already 1.2-2.2 ns there: more than 2 ns. Not taken.
+- Edge-triggered input registers: the address would be decoded only after the edge, so CLK -> WL
+  (1.75 ns at ss 0 C in the block bench, budget 1.5) and tcq (5.83 of 6 ns at ss 0 C, signoff/pending)
+  would grow by a register's clock-to-Q: a kit flip-flop (sg13g2_dfrbp_1, benches/blocks/ff_clkq.sp)
+  takes 1.34-1.43 ns from its clock pin at ss 0.75 V 0 C. Not taken.
+- Latches closed from the first stage after the pin, with a short matched delay on each input:
+  taken. A block bench, `scripts/pins_block KIND OFFSETS CORNER VDD TEMP` (rk_ctrl, rk_rowdec,
+  rk_replica, 16 rk_dlat on the latch clock and the loads of benches/blocks/ctrl_cycle.sp, one copy
+  per offset, a read of A = 5 at an edge at 8 ns, every input changing to a value that differs in
+  every bit), costs about 1.5 minutes a run against 6-7 minutes for one whole-macro trial, and set
+  the sizes (doc/attempts/pins.md).
+
+What was built (cells/rk_ctrl.spice, cells/rk_dlat.spice; doc/blocks/rk_ctrl.md, column.md):
+
+- Gated set-reset latches on one clock line: D split into DB (one inverter) and DD (two); SN =
+  NAND(DD, clock), RN = NAND(DB, clock) set and reset a NAND pair; a low clock gives SN = RN = 1 and
+  the pair keeps its value. Closing needs only the gating nMOS turned off: no local inverted clock.
+- LCKA = NOR(CLK, ACT) (rkc_lckn, the first stage after the pin) closes WE's and A0..A3's latches
+  (rkc_dlat); ME's latch (rkc_dlatm) closes on CLKB, CLK's own first inverter, with two more inverters
+  on its reset side. LCKN, two inverters after LCKA, closes the 16 column latches and TSE's (rk_dlat),
+  whose inputs carry two more inverters: each input's delay matches the stages of its latch's clock,
+  so the hold tracks across corners.
+
+Block bench on the circuit built (commit 4d8fcf6's cells except where noted):
+
+| Figure (scripts/pins_block) | ss 0.75 V 0 C | ff 0.85 V 85 C |
+|---|---|---|
+| hold: every latch right from (at the pins) | -0.23 ns (a222a6c's rk_dlat) | -0.08 ns (-0.18 ns: 2 bits wrong) |
+| set-up: every latch right with the inputs ... before the CLK pin | 1.76 ns | - |
+| CLK -> WL5, inputs 2.77 / 2.28 ns before the CLK pin | 1.82 / 1.88 ns | - |
+| CLK -> WL5, inputs changed 0.02 ns after the CLK pin (the hold copy) | - | 0.64 ns |
+| 06bfcde's cells: CLK -> WL5, inputs settled / 2.22 ns before the CLK pin | 1.75 / 1.77 ns | 0.63 ns (settled) |
+
+At the five crossings (a222a6c's cells, hold kind): every latch right from -0.21 ns (ss 0.75 V 85 C),
+-0.14 (ss 0.85 V 0 C), -0.09 (sf 0.85 V 0 C), -0.11 (ff 0.75 V 0 C), -0.11 ns (ff 0.75 V 85 C); two
+address bits wrong 0.1 ns earlier at each.
+
+## After: the whole macro
+
+scripts/pins, commit 4d8fcf6's circuit (from a copy of it): `scripts/pins --hold 0.1 --setup 2
+--jobs 3` at ss 0.75 V 0 C and ff 0.85 V 85 C:
+
+| Corner | Trial (sources) | At the pins | Bits wrong |
+|---|---|---|---|
+| ss 0.75 V 0 C | hold 0.1 | hold -0.168 ns | 0 |
+| ss 0.75 V 0 C | set-up 2 | set-up 2.244 ns | 0 |
+| ff 0.85 V 85 C | hold 0.1 | hold 0.017 ns | 0 |
+| ff 0.85 V 85 C | set-up 2 | (pending) | |
+
+PENDING_RESULTS
+
+## The macro benches feed their inputs as a processor would
+
+benches/gen/gen_benches.py: the function, speed200, pattern, power and hold decks change every input
+0.32 ns after the edge at the sources (a kit flip-flop's clock-to-Q at ff 0.85 V 85 C from its clock
+pin, benches/blocks/ff_clkq.sp: 0.343 ns rising, 0.324 ns falling; 0.454 / 0.434 ns from the CLK
+source); the hold left is then 0.32 ns at the sources (about 0.24 ns at the pins at ff, 0.09 ns at ss,
+where the CLK pin lags more), the set-up 9.68 ns (4.68 ns at 200 MHz). The read deck changes every
+input 2 ns before the edge that takes it (the set-up stated here, at the sources; 2.24 ns at the pins
+at ss 0 C), so tcq is measured with the reads' inputs arriving at the set-up time. Each deck says so in
+its third line.
+
+SIGNOFF_RESULTS
