@@ -100,9 +100,35 @@ scripts/pins, commit 4d8fcf6's circuit (from a copy of it): `scripts/pins --hold
 | ss 0.75 V 0 C | hold 0.1 | hold -0.168 ns | 0 |
 | ss 0.75 V 0 C | set-up 2 | set-up 2.244 ns | 0 |
 | ff 0.85 V 85 C | hold 0.1 | hold 0.017 ns | 0 |
-| ff 0.85 V 85 C | set-up 2 | (pending) | |
+| ff 0.85 V 85 C | set-up 2 | set-up 2.085 ns | 0 |
+| ss 0.75 V 0 C | set-up 1.75 (`scripts/pins --hold none --setup 1.75,1.5 --jobs 1 ss:0.75:0`, stopped after its first run) | set-up 1.983 ns | 16: reads c4 (A = 0, after a write) and c9 (A = 5, after a read) gave 0xFFFF |
 
-PENDING_RESULTS
+At the crossings, `scripts/pins --hold 0.1 --setup 2 --jobs 3 ss:0.75:85 ss:0.85:0 sf:0.85:0 ff:0.75:0
+ff:0.75:85`, same copy of 4d8fcf6:
+
+| Crossing | hold trial 0.1: at the pins, bits wrong | set-up trial 2: at the pins, bits wrong |
+|---|---|---|
+| ss 0.75 V 85 C | -0.121 ns, 0 | 2.203 ns, 0 |
+| ss 0.85 V 0 C | -0.054 ns, 0 | CROSS_SS85_0 |
+| sf 0.85 V 0 C | -0.000 ns, 0 | CROSS_SF |
+| ff 0.75 V 0 C | -0.018 ns, 0 | CROSS_FF0 |
+| ff 0.75 V 85 C | -0.005 ns, 0 | CROSS_FF85 |
+
+What is met and what is not:
+
+- **Hold: met.** Every trial with the inputs changing 0.1 ns after the edge at the sources passed at
+  both corners and the five crossings; the hold left at the pins in those trials was at most
+  0.017 ns (ff 0.85 V 85 C), so the pins need a hold of at most 0.02 ns there and less than 0 at the
+  others (-0.17 ns at ss 0.75 V 0 C). The block bench put the edge of failure about 0.1 ns below
+  those at every corner run. No trial at source offset 0 was run on the whole macro.
+- **Set-up at ss 0.75 V 0 C: missed.** It passed at 2.244 ns at the pins and failed at 1.983 ns: the
+  macro needs between 1.98 and 2.24 ns, against at most 2 ns. Before, it passed at 2.175 ns and
+  failed at 1.175 ns. The reads that fail take the address late: the address latch (four stages, its
+  pMOS at L 0.2 for hold current) and AL3's buffer then the decoder put the word line after the
+  replica's SE, which does not wait for the address. doc/attempts/pins.md, attempt 7.
+- The datasheet figures from these runs: hold 0.02 ns (ff 0.85 V 85 C; at most 0.1 ns at every corner
+  run), set-up 2.25 ns at ss 0.75 V 0 C (2.09 ns at ff 0.85 V 85 C, 2.20 ns at ss 0.75 V 85 C), each
+  at the pins, commit 4d8fcf6, schematic.
 
 ## The macro benches feed their inputs as a processor would
 

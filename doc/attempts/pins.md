@@ -92,3 +92,18 @@ wrong data. Kept: 0.5 um stacked nMOS and L 0.2 pMOS in the delay inverters, 0.4
 DL's set pMOS 0.6/0.2 um and DLB's 0.4/0.2 um: 2.86 / 2.79 nA, and at block level (scripts/pins_block
 set-up, ss 0.75 V 0 C) every latch took its data with the inputs 1.76 ns before the CLK pin, where
 the L 0.35 latch had 8 bits wrong.
+
+## Attempt 7: the circuit of commit 4d8fcf6 at a set-up of 2 ns at ss (missed)
+
+scripts/pins at ss 0.75 V 0 C on a copy of 4d8fcf6: set-up trial 2 ns at the sources (2.244 ns at
+the pins) passed, 0 bits wrong; 1.75 ns (1.983 ns at the pins) failed, 16 bits: reads c4 (A = 0,
+after the write of A = 15) and c9 (A = 5, after the read of A = 10) gave 0xFFFF. Every access latched
+its address right 2 ns after its edge, so the address arrived, but late: the word line came after
+the replica's SE, which does not wait for the address. The set-up at ss 0 C is between 1.98 and
+2.24 ns at the pins against at most 2 ns (before the change of latches: passed at 2.175 ns, failed
+at 1.175 ns). Block bench (scripts/pins_block set-up, ss 0.75 V 0 C): CLK -> WL5 1.82 ns with the
+inputs 2.77 ns before the CLK pin, 1.88 ns at 2.28 ns, 2.32 ns at 1.76 ns. Why it missed: the gated
+latch passes D in four stages (the set side) against the transmission-gate latch's three, and its
+pMOS are at L 0.2 for hold current. Not tried for lack of time: rkc_dlat's set path at L 0.13
+(about 2.3 nA more a latch at ff), a stronger AL3 driver, or the replica word line waiting for the
+decoded row.
