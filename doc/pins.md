@@ -109,10 +109,10 @@ ff:0.75:85`, same copy of 4d8fcf6:
 | Crossing | hold trial 0.1: at the pins, bits wrong | set-up trial 2: at the pins, bits wrong |
 |---|---|---|
 | ss 0.75 V 85 C | -0.121 ns, 0 | 2.203 ns, 0 |
-| ss 0.85 V 0 C | -0.054 ns, 0 | CROSS_SS85_0 |
-| sf 0.85 V 0 C | -0.000 ns, 0 | CROSS_SF |
-| ff 0.75 V 0 C | -0.018 ns, 0 | CROSS_FF0 |
-| ff 0.75 V 85 C | -0.005 ns, 0 | CROSS_FF85 |
+| ss 0.85 V 0 C | -0.054 ns, 0 | 2.145 ns, 0 |
+| sf 0.85 V 0 C | -0.000 ns, 0 | 2.099 ns, 0 |
+| ff 0.75 V 0 C | -0.018 ns, 0 | 2.116 ns, 0 |
+| ff 0.75 V 85 C | -0.005 ns, 0 | 2.106 ns, 0 |
 
 What is met and what is not:
 

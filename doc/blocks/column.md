@@ -545,6 +545,11 @@ its own local LCKB: the macro needed more than 2.8 ns of hold at ss 0.75 V 0 C.
   release pMOS on LCKN and the keepers L 0.35, the delay and output pMOS L 0.2. With L 0.35 on those
   too (1.86 / 1.90 nA) the latch missed a 2 ns set-up in the macro at ss (scripts/pins, 32 bits:
   doc/attempts/pins.md, attempt 6).
+- dlat_timing.sp at ss 0.75 V 0 C (4d8fcf6's cells): D -> SN 2.26 ns (D rising), D -> RN 1.93 ns (D
+  falling), D -> DL 3.07 / 3.23 ns while open, LCKN's rise -> DL 1.34 / 1.66 ns; with LCKN closed and D
+  rising 50 ps later DL stayed at 6 mV and SN at 0.72 V (VDD 0.75). The transmission-gate latch:
+  D -> B 0.61 / 0.80 ns, LCK -> DL 1.81 / 2.02 ns. The column's data has until WEN, about 2.3 ns after
+  CLK at ss, and LCKN closes about 1.7 ns after the CLK pin there (scripts/pins_block).
 - Timing (scripts/pins_block, edge at 8 ns, schematic): every column latch held its data with its
   inputs changing from -0.23 ns at the pins at ss 0.75 V 0 C and from -0.08 ns at ff 0.85 V 85 C; with
   the inputs 1.76 ns before the CLK pin at ss 0.75 V 0 C every latch took the new data.
