@@ -141,4 +141,33 @@ input 2 ns before the edge that takes it (the set-up stated here, at the sources
 at ss 0 C), so tcq is measured with the reads' inputs arriving at the set-up time. Each deck says so in
 its third line.
 
-SIGNOFF_RESULTS
+Checked with the regenerated decks (commit 7a9dfab's decks, 4d8fcf6's circuit, `signoff sim
+signoff/rakel.toml BENCH --corner C -j 1`, schematic, not a sign-off):
+
+| Bench, corner | Row | Figure |
+|---|---|---|
+| function, ss (0.75 V 0 C) | function_all | 0 bits wrong (SE of accesses 17-19 3.66-3.68 ns after CLK) |
+| function, ff (0.85 V 85 C) | function_all | 0 bits wrong |
+| pattern, ss (0.75 V 0 C) | pattern_075 | 0 bits wrong |
+| read, ss 0.75 V 0 C / 85 C | tcq (at most 6 ns) | 5.890 / 5.304 ns: met, with every input 2 ns before its edge at the sources (2.24 ns at the pins at 0 C) |
+| hold, ff (0.85 V 85 C) | hold_leak (at most 1.5 nA/bit) | 2.39 nA/bit, missed (2.27 on c25a4cf, CI): VDD 243.5 nA (212.1), VPP 189.6 nA, VDH 178.7 nA, VSL absorbs 155.2 nA; periphery 433 nA (402) |
+
+On the way, the same read deck on a222a6c's circuit (the column latches at L 0.35) found no Q edge at
+ss 0 C (tcq 9.43 ns, the bound): the writes before the timed reads had latched the wrong data
+(doc/attempts/pins.md, attempt 6). The read deck as it was (inputs as CLK falls, 5 ns of set-up),
+`scripts/spsim benches/read.sp ss` on a222a6c's circuit: tcq 5.887 ns (5.83 ns on c25a4cf's, the
+pending row controller-speed).
+
+## Costs
+
+- CLK pin: 1.5 um nMOS and 2 um pMOS more gate (LCKA's NOR). ctrl_cycle.sp at ss 0.75 V 0 C (4d8fcf6's
+  cells): CLK -> PRE 0.465 ns (0.426 ns on 06bfcde's), the read after a write's CLK -> RWL 1.874 ns
+  (1.789 ns), CLK -> SE 3.26 ns (3.22 ns); the block bench's CLK -> WL5 1.82 ns against 1.75 ns with
+  the inputs settled early. CLK -> WL was already over its 1.5 ns budget (controller-speed).
+- Hold current: dlat_hold.sp at ff 0.85 V 85 C: rk_dlat 2.86 / 2.79 nA (D = 0 / 1) against 1.45 /
+  0.73 nA, 17 of them; rkc_dlat 4.00 / 3.75 nA against 3.26 / 4.04 nA, 6 of them; LCKA's and LCKN's
+  drivers a few nA more than LCK's. About 35 nA more in all by the block decks; the whole macro's
+  hold deck at ff gave 31 nA more of VDD (2.39 nA/bit against 2.27, above), on a row already over
+  its limit (hold_leak).
+- Devices: rk_ctrl 324 transistors (275 before), rk_dlat 30 (15), so the macro has 289 more. The
+  whole-macro pins trials took 397-463 s each against 330-429 s before, on a shared machine.
