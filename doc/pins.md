@@ -119,8 +119,9 @@ What is met and what is not:
 - **Hold: met.** Every trial with the inputs changing 0.1 ns after the edge at the sources passed at
   both corners and the five crossings; the hold left at the pins in those trials was at most
   0.017 ns (ff 0.85 V 85 C), so the pins need a hold of at most 0.02 ns there and less than 0 at the
-  others (-0.17 ns at ss 0.75 V 0 C). The block bench put the edge of failure about 0.1 ns below
-  those at every corner run. No trial at source offset 0 was run on the whole macro.
+  others (-0.17 ns at ss 0.75 V 0 C). The block bench found its first wrong bits 0.1-0.2 ns earlier
+  than its passing offsets at ff and the crossings, and none at ss 0.75 V 0 C down to -0.23 ns. No
+  trial at a source offset under 0.1 ns was run on the whole macro.
 - **Set-up at ss 0.75 V 0 C: missed.** It passed at 2.244 ns at the pins and failed at 1.983 ns: the
   macro needs between 1.98 and 2.24 ns, against at most 2 ns. Before, it passed at 2.175 ns and
   failed at 1.175 ns. The reads that fail take the address late: the address latch (four stages, its
@@ -135,7 +136,7 @@ What is met and what is not:
 benches/gen/gen_benches.py: the function, speed200, pattern, power and hold decks change every input
 0.32 ns after the edge at the sources (a kit flip-flop's clock-to-Q at ff 0.85 V 85 C from its clock
 pin, benches/blocks/ff_clkq.sp: 0.343 ns rising, 0.324 ns falling; 0.454 / 0.434 ns from the CLK
-source); the hold left is then 0.32 ns at the sources (about 0.24 ns at the pins at ff, 0.09 ns at ss,
+source); the hold left is then 0.32 ns at the sources (about 0.24 ns at the pins at ff, 0.05 ns at ss,
 where the CLK pin lags more), the set-up 9.68 ns (4.68 ns at 200 MHz). The read deck changes every
 input 2 ns before the edge that takes it (the set-up stated here, at the sources; 2.24 ns at the pins
 at ss 0 C), so tcq is measured with the reads' inputs arriving at the set-up time. Each deck says so in
