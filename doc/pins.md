@@ -150,6 +150,7 @@ signoff/rakel.toml BENCH --corner C -j 1`, schematic, not a sign-off):
 | function, ss (0.75 V 0 C) | function_all | 0 bits wrong (SE of accesses 17-19 3.66-3.68 ns after CLK) |
 | function, ff (0.85 V 85 C) | function_all | 0 bits wrong |
 | pattern, ss (0.75 V 0 C) | pattern_075 | 0 bits wrong |
+| pattern, ss (0.70 V 0 C), the same call | pattern_070 (stretch) | 120 bits wrong (README: 128 at ss before) |
 | read, ss 0.75 V 0 C / 85 C | tcq (at most 6 ns) | 5.890 / 5.304 ns: met, with every input 2 ns before its edge at the sources (2.24 ns at the pins at 0 C) |
 | hold, ff (0.85 V 85 C) | hold_leak (at most 1.5 nA/bit) | 2.39 nA/bit, missed (2.27 on c25a4cf, CI): VDD 243.5 nA (212.1), VPP 189.6 nA, VDH 178.7 nA, VSL absorbs 155.2 nA; periphery 433 nA (402) |
 
