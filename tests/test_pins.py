@@ -89,10 +89,21 @@ def test_deck(kind, off, change):
     assert f"{t4:.3f}n {{vdd}} {t4 + 0.05:.3f}n 0" in src
 
 
-def test_committed_decks_do_not_change():
-    # the sign-off function deck is typed as before: its input line says "as CLK falls"
+def test_macro_decks_change_as_a_flip_flop_drives_them():
+    # the sign-off macro decks change every input a kit flip-flop's clock-to-Q after the edge and say
+    # so in their opening lines; the read deck (tcq) changes them at the stated set-up time
     d = g.function_deck(10e-9, "function", "t")
-    assert "each input changes as CLK falls, leaving 5.0 ns of set-up" in d
+    head = "".join(d.splitlines(True)[:3])
+    assert "each input changes 0.320 ns after the CLK edge" in head and "(hold 0.320 ns, set-up 9.680 ns)" in head
+    assert "(hold 0.320 ns, set-up 4.680 ns)" in "".join(g.function_deck(5e-9, "speed200", "t").splitlines(True)[:3])
+    for deck in (g.pattern_deck(), g.power_deck(), g.hold_deck()):
+        assert "(hold 0.320 ns, set-up 9.680 ns)" in "".join(deck.splitlines(True)[:3])
+    r = g.read_deck()
+    assert "(hold 8.000 ns, set-up 2.000 ns)" in "".join(r.splitlines(True)[:3])
+    seq, _ = g.macro_seq("read", 10e-9)
+    seq.change = seq.T - g.SETUP_READ
+    sig = seq.inputs()
+    assert sig["A0"][5][0] == pytest.approx(seq.edge(5) - 2e-9)
 
 
 # ---- the log reader ----
@@ -182,3 +193,36 @@ def test_corner_arguments():
     with pytest.raises(SystemExit):
         pins.parse_corner("xx")
     assert pins.parse_list("none") == [] and pins.parse_list("0,0.05") == [0.0, 0.05]
+
+
+# ---- the hold and set-up at the pins ----
+
+def test_deck_measures_the_pins():
+    d = pins.deck("hold", 0.1)
+    assert "meas tran tclk_1 when v(clk)=vh rise=1" in d
+    assert "meas tran tp_a0_3 when v(a0)=vh rise=1" in d
+    assert 'echo "pin_hold_ns = $&ph_ns"' in d and 'echo "pin_time_missing = $&pmiss"' in d
+    assert "v(clk)" in d and "v(d15)" in d
+
+
+def test_pass_log_gives_the_pins():
+    r = pins.parse_log(os.path.join(CASES, "pins_pass.log"), READS)
+    assert r["pin_hold"] == pytest.approx(0.0412) and r["pin_setup"] == pytest.approx(9.8234)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("pin_hold_ns = 0.0412\n", ""),
+    lambda t: t.replace("pin_hold_ns = 0.0412\npin_setup_ns = 9.8234\n", "pin_time_missing = 2\n"),
+    lambda t: t.replace("pin_setup_ns = 9.8234\n", "pin_setup_ns = 9.8234\npin_setup_ns = 9.8234\n"),
+])
+def test_log_without_the_pins_fails(tmp_path, edit):
+    # a trial whose pins' hold or set-up is missing states no figure: FAILED, never a pass
+    p = tmp_path / "run.log"
+    p.write_text(edit(open(os.path.join(CASES, "pins_pass.log")).read()))
+    with pytest.raises(pins.LogError):
+        pins.parse_log(str(p), READS)
+
+
+def test_tree_outside_a_checkout_is_unknown(tmp_path, monkeypatch):
+    monkeypatch.setattr(pins, "ROOT", str(tmp_path))
+    assert pins.describe_tree().startswith("unknown")
