@@ -433,29 +433,37 @@ def power_deck():
     return "".join(s)
 
 
-# --- column benches (split, disturb, write): one column with the macro's row decoder and replica
-# (cells/rk_slice1.spice), no controller. The bench stands in for the controller with fixed times in
-# each 10 ns cycle, through real drivers: kit buffers at VDD, and kit buffers and gates on a bench VPP
-# supply for the VPP-level lines. The replica's SE ends a read's word line (a kit AOI gate), turns
-# ISO off (a kit NOR on VPP) and raises SAE (a kit buffer on VPP), as the controller does.
+# --- column benches (split, disturb, write): one column (cells/rk_slice1.spice: one rk_slice with its
+# data latch and output stage, the macro's row decoder, replica, rail switches and write header) run by
+# the macro's own controller rk_ctrl, driven at its pins CLK, ME, WE, A0..A3 and TSE through kit
+# buffers on the bench supply, as the macro decks are (harness): every control edge that sets a
+# column figure (the word line's rise and fall, WA's edges, SE, SAE, ISO, PRE, WEN, LCK) is the
+# controller's at the deck's corner and mismatch draw. The other fifteen columns are one copy of the
+# column with the multiplier m = 15 inside rk_slice1 (its own data pin DX, driven as D0), so every
+# control line carries the sixteen columns' real devices: as lumped capacitors (fifteen times one
+# column's charge, benches/blocks/col_loads.sp) AL3 fell 0.12 ns later than in the macro at ss and a
+# second word line rose in the read after a write (doc/blocks/column.md). The slice bench (slicerw,
+# signoff/slice.toml) keeps fixed times (the constants below and ColSeq).
 COL_T = 10e-9
+COL_IDLE = 0              # cycles with ME = 0 before the first access: none. The controller comes up idle
+                          # from the supply ramp with CLK low (ACT's sink, ctrl_powerup.sp) and ME, high from
+                          # 0.1 ns, passes its open latch during the ramp, so the first edge (5 ns) starts the
+                          # first access; the cycle list's first accesses only set the cells up. Each 10 ns
+                          # under the 50 ps step limit costs about 200 time points (a sixth of a deck)
+# the slice bench's fixed times in each 10 ns cycle (slicerw_deck)
 T_PRE_OFF = 0.2e-9        # PRE falls: precharge off
-T_WLEN_ON = 0.5e-9        # WLEN rises 0.3 ns after PRE began to fall (never overlapping)
-T_WLEN_RD_OFF = 7.5e-9    # a read's WLEN ends here at the latest (SE ends it first)
-T_WL_WRITE = 2.5e-9       # a write's WLEN pulse: the word line (up 1.56 ns after WLEN at ss) falls about 2.05 ns
-                          # after its rise, after the slowest cell has passed 90 %: a word line that fell
-                          # during a flip kicked N1 down by up to 0.3 V and undid it (doc/attempts/write_t90.md)
-T_WEN_OFF = T_WLEN_ON + T_WL_WRITE + 0.5e-9   # WEN outlasts the word line's fall
+T_WLEN_ON = 0.5e-9        # WEN (a write) and a read's word line start 0.3 ns after PRE began to fall
+T_WL_WRITE = 2.5e-9       # a write's word-line pulse (from its source): after the slowest cell has passed 90 %
+                          # (a word line that fell during a flip kicked N1 down by up to 0.3 V and undid it,
+                          # doc/attempts/write_t90.md)
 T_WA_ON = T_PRE_OFF       # a write's half-rail switch (WAT or WAB) on with the access, before the word line
-T_WA_OFF = 3.0e-9         # and off (the rails return) about 1.5 ns after the word line's rise at ss (WA's
-                          # 50 % at the switch), with the word line still up: after the slowest mismatch
-                          # run's flip and early enough for the rails' return to lift N1 past 90 % in 2 ns
-T_PRE_ON = 8.0e-9         # PRE rises: the cycle ends (ISO back on, SAE off, the replica line recharges)
-T_SETUP = 1.5e-9          # address, data and RD change 1.5 ns before the edge, after the last access ended
+T_WA_OFF = 3.0e-9         # and off (the rails return) with the word line still up
+T_PRE_ON = 8.0e-9         # PRE rises: the cycle ends (ISO back on, SAE off)
+T_SETUP = 1.5e-9          # address and data change 1.5 ns before the edge, after the last access ended
 
 
 class ColSeq(Seq):
-    """Column-bench cycle list: ('w', row, bit) and ('r', row), one access every 10 ns from 5 ns
+    """The slice bench's cycle list: ('w', row, bit) and ('r', row), one access every 10 ns from 5 ns
     (the clock edges as Seq's; no idle cycles)."""
 
     def __init__(self, name):
@@ -466,95 +474,101 @@ class ColSeq(Seq):
     def end(self):
         return self.edge(len(self.ops)) + 0.3 * self.T
 
-    def inputs(self):
-        """Steps (time, level) of each bench source; levels are 0/1 of VDD or of VPP (marked)."""
+
+class ColCtlSeq:
+    """A column deck's cycles: COL_IDLE cycles with ME = 0, the cycle list's accesses ('w', row, bit)
+    and ('r', row), then one edge with ME = 0; CLK high for the first half of each 10 ns cycle, the
+    first edge at T_START. edge(k) is the edge of access k (the cycle list's k-th line)."""
+
+    def __init__(self, name):
+        self.T = COL_T
+        self.ops = cycle_list(name)
+        self.about = cycle_about(name)
+
+    def edge(self, k):
+        return T_START + (k + COL_IDLE) * self.T
+
+    def end(self):
+        return self.edge(len(self.ops)) + 0.3 * self.T
+
+    def pins(self):
+        """Steps (time, level 0/1 of VDD) of CLK, ME, WE, A0..A3, TSE, D0. Every input takes its
+        cycle's value as CLK falls, half a cycle before the edge that takes it (the macro decks'
+        sign-off timing); the edge after the last access has ME = 0 (no operation)."""
         T = self.T
-        sig = {n: [] for n in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "PRE", "WR",
-                               "WAT", "WAB", "HE")}
-        sig["WLENB"].append((0.2e-9, 1))      # idle levels, set during the supply ramp
-        sig["PRE"].append((0.2e-9, 1))
-        # the write header's enable (the controller's HE = ME latched or an access): on from the first
-        # access's set-up, as when ME rises T_SETUP before the first edge after power-up
-        sig["HE"].append((max(self.edge(0) - T_SETUP, 1.5e-9), 1))
-        for k, op in enumerate(self.ops):
-            t0 = self.edge(k)
-            ts = max(t0 - T_SETUP, 1.5e-9)    # held through the access before it (the decoder has no latch)
-            row = op[1]
+        cycles = ([dict(me=0, we=0, a=0, d=0)] * COL_IDLE
+                  + [dict(me=1, we=int(op[0] == "w"), a=op[1], d=op[2] if op[0] == "w" else 0) for op in self.ops]
+                  + [dict(me=0, we=0, a=0, d=0)])
+        sig = {"CLK": [], "ME": [], "WE": [], "TSE": [], "D0": []}
+        sig.update({f"A{b}": [] for b in range(4)})
+        for c, cyc in enumerate(cycles):
+            e = T_START + c * T
+            sig["CLK"] += [(e, 1), (e + T / 2, 0)]
+            tc = max(e - T / 2, 0.1e-9)
+            sig["ME"].append((tc, cyc["me"]))
+            sig["WE"].append((tc, cyc["we"]))
+            sig["D0"].append((tc, cyc["d"]))
             for b in range(4):
-                sig[f"AL{b}"].append((ts, (row >> b) & 1))
-            sig["RD"].append((ts, 1 if op[0] == "r" else 0))
-            if op[0] == "w":
-                sig["D0"].append((ts, op[2]))
-            sig["LCK"] += [(t0, 1), (t0 + T_PRE_ON, 0)]      # the column latch: closed through the access
-            sig["PRE"] += [(t0 + T_PRE_OFF, 0), (t0 + T_PRE_ON, 1)]
-            sig["ACT"] += [(t0 + T_PRE_OFF, 1), (t0 + T_PRE_ON, 0)]
-            off = T_WLEN_ON + T_WL_WRITE if op[0] == "w" else T_WLEN_RD_OFF
-            sig["WLENB"] += [(t0 + T_WLEN_ON, 0), (t0 + off, 1)]
-            if op[0] == "w":
-                sig["WEN"] += [(t0 + T_WLEN_ON, 1), (t0 + T_WEN_OFF, 0)]
-                sig["WR"] += [(t0 + T_PRE_OFF, 1), (t0 + T_PRE_ON, 0)]
-                sig["WAT" if row < 8 else "WAB"] += [(t0 + T_WA_ON, 1), (t0 + T_WA_OFF, 0)]
+                sig[f"A{b}"].append((tc, (cyc["a"] >> b) & 1))
         return sig
+
+
+COL_PINS = ["CLK", "ME", "WE", "A0", "A1", "A2", "A3", "TSE", "D0"]
 
 
 def col_harness(seq, title):
     s = [f"{title}\n", GEN, seq.about]
     s.append(f"""* One column (rk_slice1: one rk_slice with its data latch and output stage, the macro's row decoder,
-* replica and two rail switches), no controller: the bench drives its control lines with fixed times
-* in each 10 ns cycle (PRE off at +{T_PRE_OFF*1e9:.1f} ns, WLEN at +{T_WLEN_ON*1e9:.1f} ns, a write's WLEN pulse {T_WL_WRITE*1e9:.1f} ns, WEN until
-* +{T_WEN_OFF*1e9:.1f} ns, the written half's rail switch from +{T_WA_ON*1e9:.1f} to +{T_WA_OFF*1e9:.1f} ns, PRE back at +{T_PRE_ON*1e9:.1f} ns; address and
-* data {T_SETUP*1e9:.1f} ns before the edge); the replica's SE ends a read's WLEN,
-* and (gated by the access, ACT) turns ISO off and raises SAE through kit gates until PRE rises.
-* The write header's enable HE (the controller's: ME latched or an access) is on from {T_SETUP*1e9:.1f} ns before
-* the first edge, as when ME rises with the first access's set-up after power-up.
+* replica, rail switches and write header) run by the macro's controller rk_ctrl: every control edge
+* (PRE, WLEN and so the word lines, WEN, WAT/WAB, ISO, SAE, OLE, LCK closing the column's latch, the
+* write header's HE) is the controller's at this corner and mismatch draw; SE is the replica's.
+* The controller's pins CLK, ME, WE, A0..A3, TSE and the column's D0 come from PWL sources through kit
+* buffers on the bench supply; 10 ns cycles, CLK high for the first half, {COL_IDLE} cycle(s) with ME = 0 after
+* power-up, then the cycle list's accesses from {(T_START + COL_IDLE * COL_T) * 1e9:.0f} ns and one edge with ME = 0;
+* each input changes as CLK falls (5 ns of set-up; the first access's inputs from 0.1 ns, in the ramp).
+* The other fifteen columns are one copy of the column (slice, latch, output stage) with the
+* multiplier m = 15 in rk_slice1, on the same word lines, half rails, control lines and write header;
+* their data pin DX is driven as D0 (through a buffer of m = 15), their output QX carries 15 x 10 fF.
 """)
     s.append(SUPPLIES_TEXT)
-    s.append(f"* bench VPP supply of the VPP-level drivers (PRE, ISO, SAE)\nVPBs vppb 0 {ramp('vpp')}\n")
-    sig = seq.inputs()
-    s.append("* --- bench drivers: PWL sources through kit buffers ---\n")
-    for p in ("LCK", "D0", "AL0", "AL1", "AL2", "AL3", "RD", "WLENB", "WEN", "ACT", "HE"):
+    sig = seq.pins()
+    s.append("* --- inputs: PWL sources through kit buffers ---\n")
+    for p in COL_PINS:
         s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")
         s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_1\n")
-    s.append("* the rail switches' inputs (about 40 fF of gate each, and their wire) through kit buf_4\n")
-    for p in ("WAT", "WAB"):
-        s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p])})\n")
-        s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_4\n")
-    for p in ("PRE", "WR"):
-        s.append(f"V{p.lower()}_src {p.lower()}_src 0 PWL({pwl(sig[p], '{vpp}')})\n")
-        s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vppb 0 sg13g2_buf_2\n")
-    s.append("""* WLEN = not(WLENB or (SE and RD)): a read's word line ends at SE
-Xg_wlen WLEN SE RD WLENB vddb 0 sg13g2_a21oi_2
-* SEA = SE and ACT: SE within the access (SE itself falls only once the replica line has recharged)
-Xg_sea SEA SE ACT vddb 0 sg13g2_and2_1
-* ISO = not(SEA or WR): on while a read's signal develops, off from SE to the cycle's end and in a write
-Xg_iso ISO SEA WR vppb 0 sg13g2_nor2_2
-* SAE = SEA
-Xbuf_sae SAE SEA vppb 0 sg13g2_buf_2
-* test step off, output stage idle; Q0 carries 10 fF
-Vtsel TSEL 0 0
-Vole OLE 0 0
+    s.append(f"* the other fifteen columns' data pin, driven as D0\nXbuf_dx DX d0_src vddb 0 sg13g2_buf_1 m={COLS - 1}\n")
+    s.append("* --- the macro's controller\n"
+             "Xc CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL "
+             "VDD VPP 0 rk_ctrl\n")
+    s.append(f"""* Q0 carries 10 fF, the other fifteen outputs {COLS - 1} x 10 fF
 Cq0 Q0 0 10f
+Cqx QX 0 {(COLS - 1) * 10}f
 .include $ROOT/cells/rk_slice1.spice
-Xm LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF 0 rk_slice1
+Xm LCK D0 DX AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE RWL Q0 QX VDD VDH VSL VPP VHALF 0 rk_slice1
 .option method=gear reltol=1e-3 klu
 .option chgtol=1e-13
+* the multiplier m on the fifteen columns' leaf instances needs ngspice's HSPICE-compatible reading;
+* with it, the fixed-time write deck of the previous cut gave the same figures to the last digit
+.option ngbehavior=hsa
 """)
     return s
 
 
 def split_deck():
     """Bit-line split at SE for a read of 1 (row 0, top half) and of 0 (row 8, bottom half)."""
-    seq = ColSeq("split")
+    seq = ColCtlSeq("split")
     s = col_harness(seq, "Bit-line split at sense enable, one column, both values")
-    s.append(tran(seq, SAVE_SUPPLIES + ["v(se)", "v(xm.xs0.blt)", "v(xm.xs0.blb)", "v(xm.wl0)", "v(xm.wl8)"],
-                  tmax=TMAX_COL))
+    s.append(tran(seq, SAVE_SUPPLIES + ["v(se)", "v(wlen)", "v(xm.xs0.blt)", "v(xm.xs0.blb)", "v(xm.wl0)",
+                                        "v(xm.wl8)"], tmax=TMAX_COL))
     s.append(".control\nrun\n" + completed(seq.end()) + "let vh = v(vdd)[length(v(vdd))-1]/2\n"
              "let wlh = v(vpp)[length(v(vpp))-1]/2\n")
     for tag, k, sel, ref, wl in (("read1", 2, "xs0.blt", "xs0.blb", "wl0"), ("read0", 3, "xs0.blb", "xs0.blt", "wl8")):
         t0, t1 = seq.edge(k), seq.edge(k + 1)
-        # R15: both lines just before the word line rises (WLEN rises at +0.5 ns)
-        s.append(f"meas tran bt_{tag} find v(xm.xs0.blt) at={t0 + T_WLEN_ON:.4g}\n")
-        s.append(f"meas tran bb_{tag} find v(xm.xs0.blb) at={t0 + T_WLEN_ON:.4g}\n")
+        # R15: both lines just before the word line rises: as the controller's WLEN rises (the decoder
+        # then takes 0.5-0.9 ns to raise the word line)
+        s.append(f"meas tran twlen_{tag} when v(wlen)=vh rise=1 from={t0:.4g} to={t1:.4g}\n")
+        s.append(f"meas tran bt_{tag} find v(xm.xs0.blt) at=twlen_{tag}\n")
+        s.append(f"meas tran bb_{tag} find v(xm.xs0.blb) at=twlen_{tag}\n")
         s.append(f"let bt_{tag}_mv = bt_{tag}*1e3\nlet bb_{tag}_mv = bb_{tag}*1e3\n"
                  f'echo "blt_before_wl_{tag}_mv = $&bt_{tag}_mv"\necho "blb_before_wl_{tag}_mv = $&bb_{tag}_mv"\n')
         s.append(f"meas tran twl_{tag} when v(xm.{wl})=wlh rise=1 from={t0:.4g} to={t1:.4g}\n")
@@ -578,7 +592,7 @@ def split_deck():
 
 def disturb_deck():
     """Read disturb: N1's excursion during a read against VM(I2) of the same sampled cell (DC sweep)."""
-    seq = ColSeq("disturb")
+    seq = ColCtlSeq("disturb")
     s = col_harness(seq, "Read disturb, one column, both stored values, VM from a DC sweep")
     s.append("""* probes for the DC sweep of each read cell's I2: open (1 Tohm) in the transient, 1 ohm in the sweep
 Vprobe vprobe 0 DC 0.5
@@ -645,7 +659,7 @@ def write_deck():
     half (row 1 for row 0, row 9 for row 8): its lowest and highest level through the write cycle and
     whether it kept its value. The crossings (tflip_, tshift_, tret_, twaf_, twar_) are diagnostics
     that may fail (the bench's may_fail); none feeds t90."""
-    seq = ColSeq("write")
+    seq = ColCtlSeq("write")
     s = col_harness(seq, "Write time t90, one column, both values, and the word-line pulse")
     s.append(tran(seq, SAVE_SUPPLIES + ["v(xm.wl0)", "v(xm.wl8)", "v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)",
                                         "v(xm.xs0.xc0.n2)", "v(xm.xs0.xc8.n2)", "v(xm.xs0.xc1.n1)",
@@ -706,7 +720,8 @@ let ret_lvl = vdh_ - 0.03
                  f"  let wf_{tag} = (twaf_{tag} - twl_{tag})*1e9\n"
                  f'  echo "wa_fall_after_wl_{tag}_ns = $&wf_{tag}"\nend\n')
         s.append(f"if tret_{tag} > 0\n  let rt_{tag} = (tret_{tag} - twaf_{tag})*1e9\n"
-                 f'  echo "rail_return_{tag}_ns = $&rt_{tag}"\n'
+                 f"  let rtw_{tag} = (tret_{tag} - twl_{tag})*1e9\n"
+                 f'  echo "rail_return_{tag}_ns = $&rt_{tag}"\n  echo "rail_returned_after_wl_{tag}_ns = $&rtw_{tag}"\n'
                  f'else\n  echo "rail_return_{tag}_missing = 1"\nend\n')
         # another row of the written half: N1 through the write cycle, and its value kept
         s.append(f"meas tran omin_{tag} min v({other}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
@@ -716,7 +731,10 @@ let ret_lvl = vdh_ - 0.03
                  f"let okept_{tag} = 0\nif (obef_{tag} - mid1)*(oaft_{tag} - mid1) > 0\n  let okept_{tag} = 1\nend\n"
                  f'echo "other_row_n1_min_{tag}_v = $&omin_{tag}"\necho "other_row_n1_max_{tag}_v = $&omax_{tag}"\n'
                  f'echo "other_row_n1_before_{tag}_v = $&obef_{tag}"\necho "other_row_kept_{tag} = $&okept_{tag}"\n')
-        # the written cell's N1 at the end of its cycle (the value stays written)
+        # the written cell's N1 at its cycle's edge (it must hold the opposite value, or the write times
+        # no flip) and at the end of its cycle (the value stays written)
+        s.append(f"meas tran nbef_{tag} find v({node}) at={t0:.4g}\n"
+                 f'echo "written_n1_at_edge_{tag}_v = $&nbef_{tag}"\n')
         s.append(f"meas tran nend_{tag} find v({node}) at={seq.edge(k + 1) - 0.1e-9:.4g}\n"
                  f'echo "written_n1_end_{tag}_v = $&nend_{tag}"\n')
     s.append(".endc\n.end\n")

@@ -168,6 +168,35 @@ stacks under PT/PB; in rk_dout the Q pull-up (about 1.3 nA while Q = 0) and the 
 Levels and polarity: PRE, ISO, SAE 0..VPP; D, A3, WEN, OLE 0..VDD. BLT above BLB resolves SAT = VPP.
 Q = A3 ? SAB : SAT, so a read 1 of either half gives Q = 1 (checked in col_sense, below).
 
+## One column's load on the controller's lines (col_loads.sp)
+
+The column benches (split, disturb, write) run one column under the macro's controller rk_ctrl; the
+other fifteen columns' loads on the controller's lines are lumped capacitors, fifteen times one
+column's load (benches/gen/gen_benches.py, `COL_LOAD_FF`). One column's load was measured by
+`benches/blocks/col_loads.sp`: each block alone, its control pin driven by an ideal source through a
+0 V ammeter with 100 ps edges, its other pins at their levels in an access (bit lines, latch nodes
+and SA rails at VDD/2, VDW at VDD, D and A3 low); the charge over each edge divided by the swing
+(VPP for PRE, ISO, SAE; VDD for the rest). Schematic, `scripts/spsim benches/blocks/col_loads.sp ss`
+and `... ff`, this commit's circuit, 2026-12-25. fF, rise / fall:
+
+| Line (block) | ss 0.75 V 0 C | ff 0.85 V 85 C | In the benches (x 15) |
+|---|---|---|---|
+| PRE (rk_preq) | 1.25 / 1.25 | 1.35 / 1.35 | 1.25: 18.8 |
+| ISO (rk_sa) | 0.84 / 0.83 | 0.90 / 0.90 | 0.84: 12.6 |
+| SAE (rk_sad) | 4.10 / 3.84 | 4.45 / 4.34 | 4.10: 61.5 |
+| WEN (rk_wdrv) | 15.27 / 13.84 | 16.54 / 16.32 | 15.27: 229.0 |
+| A3 (rk_wdrv) | 4.95 / 4.77 | 6.03 / 5.95 | with rk_dout's: 8.09: 121.3 on AL3 |
+| OLE (rk_dout) | 5.82 / 5.14 | 6.54 / 7.38 | 5.82: 87.3 |
+| A3 (rk_dout) | 3.14 / 3.05 | 3.85 / 3.83 | (in AL3 above) |
+| LCK (rk_dlat) | 3.73 / 3.55 | 4.19 / 4.08 | 3.73: 56.0 |
+
+The benches take the ss values (the corner whose control edges set write_t90 and bl_split); at ff
+0.85 V 85 C the blocks load their lines 7-27 % more (OLE and A3 the most). The sixteen pitches of
+Metal3 on each line (9.6 fF) are in rk_slice1 already. The controller's own notes assumed less on
+AL3 and LCK: AL3 "about 90 fF" and LCK "about 45 fF" (rk_ctrl.spice); with these figures AL3 carries
+16 x 8.09 + 9.6 = 139 fF beside the decoder's gates and LCK 16 x 3.73 + 9.6 = 69 fF beside the
+controller's own seven latches.
+
 ## Benches (benches/blocks/)
 
 - `col_sense.sp`: one column, bit lines 12 fF each, 3 fF extra on SAT and SAB, Q into sg13g2_buf_1 plus
