@@ -547,9 +547,6 @@ Cqx QX 0 {(COLS - 1) * 10}f
 Xm LCK D0 DX AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE RWL Q0 QX VDD VDH VSL VPP VHALF 0 rk_slice1
 .option method=gear reltol=1e-3 klu
 .option chgtol=1e-13
-* the multiplier m on the fifteen columns' leaf instances needs ngspice's HSPICE-compatible reading;
-* with it, the fixed-time write deck of the previous cut gave the same figures to the last digit
-.option ngbehavior=hsa
 """)
     return s
 

@@ -31,22 +31,43 @@ SLICE_PORTS = ("WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
                "VDHT VSLT VDHB VSLB PRE ISO SAE WEN DL A3 SAT SAB VDW VDD VPP VHALF VSS")
 
 
+def leaf_copy(name):
+    """A leaf block's subcircuit, read from cells/NAME.spice, under the name NAME_m: the column benches'
+    copy of the other columns instantiates it with a multiplier. (A multiplier on an instance of a
+    subcircuit that the sign-off netlist defines twice, as it does the library's leaves, reaches the
+    leaf as a parameter it does not take and stops ngspice.)"""
+    out, keep = [], False
+    with open(os.path.join(CELLS, name + ".spice")) as f:
+        for line in f:
+            w = line.split()
+            if w and w[0].lower() == ".subckt" and w[1] == name:
+                keep = True
+                line = line.replace(f" {name} ", f" {name}_m ", 1)
+            if keep:
+                if w and w[0].lower() == ".ends":
+                    out.append(f".ends {name}_m\n")
+                    break
+                out.append(line)
+    return "".join(out)
+
+
 def slice_body(sfx="", m=1):
     """rk_slice's devices and wire loads. With a suffix and a multiplier m (the column benches' copy of
     the other columns, in rk_slice1) its own nodes take the suffix, every leaf instance takes m and
     every wire load is m times as large; the shared lines (word lines, half rails, controls, supplies)
     keep their names."""
     mult = f" m={m}" if m != 1 else ""
+    lf = "_m" if m != 1 else ""          # the leaves' copies under their own names (leaf_copy)
     bl_t, bl_b, spl, snl = (f"BLT{sfx}", f"BLB{sfx}", f"SPL{sfx}", f"SNL{sfx}")
     dl, sat, sab = ("DL", "SAT", "SAB") if not sfx else (f"DL{sfx}", f"SAT{sfx}", f"SAB{sfx}")
     out = []
     for i in range(2 * ROWS):
         bl, vdh, vsl = (bl_t, "VDHT", "VSLT") if i < ROWS else (bl_b, "VDHB", "VSLB")
-        out.append(f"Xc{i}{sfx} {bl} WL{i} {vdh} {vsl} VSS rk_cell5t{mult}\n")
-    out.append(f"Xwdrv{sfx} {dl} A3 WEN {bl_t} {bl_b} VDW VDD VSS rk_wdrv{mult}\n"
-               f"Xpreq{sfx} {bl_t} {bl_b} PRE VHALF VSS rk_preq{mult}\n"
-               f"{('Xsa' + sfx).ljust(5)} {bl_t} {bl_b} ISO {sat} {sab} {spl} {snl} VPP VSS rk_sa{mult}\n"
-               f"{('Xsad' + sfx).ljust(5)} SAE {spl} {snl} VPP VHALF VSS rk_sad{mult}\n")
+        out.append(f"Xc{i}{sfx} {bl} WL{i} {vdh} {vsl} VSS rk_cell5t{lf}{mult}\n")
+    out.append(f"Xwdrv{sfx} {dl} A3 WEN {bl_t} {bl_b} VDW VDD VSS rk_wdrv{lf}{mult}\n"
+               f"Xpreq{sfx} {bl_t} {bl_b} PRE VHALF VSS rk_preq{lf}{mult}\n"
+               f"{('Xsa' + sfx).ljust(5)} {bl_t} {bl_b} ISO {sat} {sab} {spl} {snl} VPP VSS rk_sa{lf}{mult}\n"
+               f"{('Xsad' + sfx).ljust(5)} SAE {spl} {snl} VPP VHALF VSS rk_sad{lf}{mult}\n")
     k = f"{m} x " if m != 1 else ""
     out.append(wire(f"Cblt{sfx}", bl_t, "VSS", m * ROWS * CELL_H_UM, f"{k}bit line BLT, Metal2 over {ROWS} cell heights"))
     out.append(wire(f"Cblb{sfx}", bl_b, "VSS", m * ROWS * CELL_H_UM, f"{k}bit line BLB, Metal2 over {ROWS} cell heights"))
@@ -144,17 +165,20 @@ def slice1():
            "Xdl0 D0 LCK DL0 VDD VSS rk_dlat\n"
            "Xdo0 SAT0 SAB0 AL3 OLE Q0 VDD VSS rk_dout\n",
            dout_wires(0, "0"),
-           f"* the other {n} columns: one copy of rk_slice's devices, each leaf with m = {n} (a multiplier on\n"
-           "* rk_slice itself would reach its leaves as a parameter they do not take), its latch and output stage\n",
+           f"* the other {n} columns: one copy of rk_slice's devices, its latch and output stage, each leaf with\n"
+           f"* m = {n} (a multiplier on rk_slice itself would reach its leaves as a parameter they do not take)\n",
            slice_body("X", n).replace(" A3 WEN ", " AL3 WEN "),
-           f"Xdl15 DX LCK DLX VDD VSS rk_dlat m={n}\n"
-           f"Xdo15 SATX SABX AL3 OLE QX VDD VSS rk_dout m={n}\n",
+           f"Xdl15 DX LCK DLX VDD VSS rk_dlat_m m={n}\n"
+           f"Xdo15 SATX SABX AL3 OLE QX VDD VSS rk_dout_m m={n}\n",
            wire("Csatx", "SATX", "VSS", 6 * n, f"their latch nodes to their output stages, Metal1: {n} x 6 um"),
            wire("Csabx", "SABX", "VSS", 6 * n, f"their latch nodes to their output stages, Metal1: {n} x 6 um")]
     out.append(WDHDR)
     out.append(control_wires("", COLS))
     out.append(wire("Crwl", "RWL", "VSS", COLS * CELL_W_UM, "replica word line, routed beside the word lines"))
     out.append(".ends rk_slice1\n")
+    out.append("* the leaves of the other columns' copy, each read from its own file under the name NAME_m\n")
+    for leaf in ("rk_cell5t", "rk_wdrv", "rk_preq", "rk_sa", "rk_sad", "rk_dlat", "rk_dout"):
+        out.append(leaf_copy(leaf))
     return "".join(out)
 
 
