@@ -3,8 +3,8 @@ col_loads: one column's load on each control line that the controller drives int
 * 100 ps edges, its other pins at their levels during an access (bit lines, latch nodes and SA rails
 * at VDD/2, VDW at VDD, D and A3 low). The charge the source gives over a rise (0 to its level) and
 * over a fall, divided by that level, is the pin's equivalent capacitance for each edge (gate,
-* overlap and the Miller of the nodes it moves). The column benches put fifteen times the larger of
-* the two on each line (the 16-pitch Metal3 wire is already in rk_slice1).
+* overlap and the Miller of the nodes it moves): the record of each block's load on the controller's
+* lines (doc/blocks/column.md; the column benches carry the other columns' real devices instead).
 *  PRE (rk_preq), ISO (rk_sa), SAE (rk_sad): 0 <-> VPP. WEN and A3 (rk_wdrv), OLE and A3 (rk_dout),
 *  LCK (rk_dlat): 0 <-> VDD. Rise at 2 ns, fall at 6 ns; the charge over 1.5 ns from each edge.
 .option method=gear reltol=1e-3 klu

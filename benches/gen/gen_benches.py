@@ -438,12 +438,15 @@ def power_deck():
 # the macro's own controller rk_ctrl, driven at its pins CLK, ME, WE, A0..A3 and TSE through kit
 # buffers on the bench supply, as the macro decks are (harness): every control edge that sets a
 # column figure (the word line's rise and fall, WA's edges, SE, SAE, ISO, PRE, WEN, LCK) is the
-# controller's at the deck's corner and mismatch draw. The other fifteen columns are one copy of the
-# column with the multiplier m = 15 inside rk_slice1 (its own data pin DX, driven as D0), so every
-# control line carries the sixteen columns' real devices: as lumped capacitors (fifteen times one
-# column's charge, benches/blocks/col_loads.sp) AL3 fell 0.12 ns later than in the macro at ss and a
-# second word line rose in the read after a write (doc/blocks/column.md). The slice bench (slicerw,
-# signoff/slice.toml) keeps fixed times (the constants below and ColSeq).
+# controller's at the deck's corner and mismatch draw. Chosen over edges taken from a macro run at the
+# same corner: the controller's own mismatch moves its edges from draw to draw (its write timer's
+# 0.3/0.4 um device sets WA's fall), which a nominal macro run cannot give, and the column's figure
+# then rests on the same draw's edges; the cost is in doc/sim-cost.md, section 9. The other fifteen
+# columns are one copy of the column in rk_slice1, each leaf with the multiplier m = 15 (their own data
+# pin DX, driven as D0), so every control line carries the sixteen columns' real devices: with lumped
+# capacitors (fifteen times one column's charge, benches/blocks/col_loads.sp) AL3 fell 0.12 ns later
+# than in the macro at ss and a second word line rose in the read after a write (doc/failures.md,
+# 85). The slice bench (slicerw, signoff/slice.toml) keeps fixed times (the constants below, ColSeq).
 COL_T = 10e-9
 COL_IDLE = 0              # cycles with ME = 0 before the first access: none. The controller comes up idle
                           # from the supply ramp with CLK low (ACT's sink, ctrl_powerup.sp) and ME, high from
@@ -526,8 +529,8 @@ def col_harness(seq, title):
 * buffers on the bench supply; 10 ns cycles, CLK high for the first half, {COL_IDLE} cycle(s) with ME = 0 after
 * power-up, then the cycle list's accesses from {(T_START + COL_IDLE * COL_T) * 1e9:.0f} ns and one edge with ME = 0;
 * each input changes as CLK falls (5 ns of set-up; the first access's inputs from 0.1 ns, in the ramp).
-* The other fifteen columns are one copy of the column (slice, latch, output stage) with the
-* multiplier m = 15 in rk_slice1, on the same word lines, half rails, control lines and write header;
+* The other fifteen columns are one copy of the column (slice, latch, output stage) in rk_slice1, each
+* leaf with the multiplier m = 15, on the same word lines, half rails, control lines and write header;
 * their data pin DX is driven as D0 (through a buffer of m = 15), their output QX carries 15 x 10 fF.
 """)
     s.append(SUPPLIES_TEXT)

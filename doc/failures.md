@@ -325,3 +325,28 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     second sweep's first operating point, the read-0 cell's N1 held at 0.25 V through the 1 ohm probe,
     failed gmin and source stepping and the transient fallback (singular matrix). Fix: the sweeps
     start at 0.1 V in 5 mV steps again, as in every earlier CI run.
+
+## Column decks run by the controller
+85. **Lumped loads on the controller's lines raised a second word line** (`benches/split.sp` with
+    rk_ctrl in the deck and the other fifteen columns as capacitors, fifteen times one column's charge
+    from `benches/blocks/col_loads.sp`; ss 0.75 V 0 C, no mismatch, 2026-12-25): in the read of row 0
+    right after the write of row 8 (A3 alone changes), AL3 fell 0.56 ns after CLK and WLEN rose
+    0.38 ns later, and WL8 rose to 1.22 V beside WL0 (the read-1 split read 356.8 mV, WL to SE 0.89 ns).
+    The macro itself, typed through `harness` with the cycles idle, idle, write 0, write 8, read 0,
+    read 8 at the same corner, dropped AL3 0.43 ns after CLK and raised no second line (WL8 0.7 mV;
+    WL to SE 1.056 ns, split 309.6 mV; 0 bits wrong). With 50 fF on AL3 and 10 fF on LCK the
+    column deck raised no second line either: the charge-equivalent capacitors made AL3 about 0.12 ns
+    slower than the real gates. Fix: the other fifteen columns are one copy of the column with the
+    multiplier m = 15 in rk_slice1 (every control line carries the real devices): AL3 0.42 ns after CLK,
+    WLEN 0.93 ns, the write's ACT reset 7.65 ns after its edge (the macro: 0.43, 0.92, 7.66), WL8
+    0.7 mV, WL to SE 1.060 ns, split 310.9 mV. The margin itself is thin: in the macro AL3 settles
+    0.50 ns before WLEN rises in a read after a write at ss 0 C, and 0.38 ns was not enough.
+86. **A multiplier on a subcircuit whose leaves do not declare it stopped ngspice** ('Mismatch: 0
+    formal but 1 actual params'). First `rk_slice ... m=15` (under `scripts/spsim`): m reached rk_slice's
+    own instances of rk_cell5t, rk_wdrv and the rest as a parameter they do not declare. Then the
+    leaves themselves with m = 15 ran under `scripts/spsim` but stopped every run of `signoff sim`:
+    signoff's cells file holds rk_cell5t, rk_wdrv, rk_preq, rk_sa, rk_sad and rk_dlat twice (each leaf,
+    and again under the level that uses it), the second definition is ignored, and m again reached the
+    leaf as a parameter (rk_dout, defined once, took m). Fix: rk_slice1 carries each leaf of the copy
+    under its own name (NAME_m, read from the leaf's file by cells/gen/gen_levels.py), defined once,
+    so that m multiplies the kit devices inside.

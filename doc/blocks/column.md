@@ -168,34 +168,42 @@ stacks under PT/PB; in rk_dout the Q pull-up (about 1.3 nA while Q = 0) and the 
 Levels and polarity: PRE, ISO, SAE 0..VPP; D, A3, WEN, OLE 0..VDD. BLT above BLB resolves SAT = VPP.
 Q = A3 ? SAB : SAT, so a read 1 of either half gives Q = 1 (checked in col_sense, below).
 
-## One column's load on the controller's lines (col_loads.sp)
+## The other fifteen columns in the column benches (rk_slice1)
 
-The column benches (split, disturb, write) run one column under the macro's controller rk_ctrl; the
-other fifteen columns' loads on the controller's lines are lumped capacitors, fifteen times one
-column's load (benches/gen/gen_benches.py, `COL_LOAD_FF`). One column's load was measured by
-`benches/blocks/col_loads.sp`: each block alone, its control pin driven by an ideal source through a
-0 V ammeter with 100 ps edges, its other pins at their levels in an access (bit lines, latch nodes
-and SA rails at VDD/2, VDW at VDD, D and A3 low); the charge over each edge divided by the swing
-(VPP for PRE, ISO, SAE; VDD for the rest). Schematic, `scripts/spsim benches/blocks/col_loads.sp ss`
-and `... ff`, this commit's circuit, 2026-12-25. fF, rise / fall:
+The column benches (split, disturb, write) run one column under the macro's controller rk_ctrl. The
+other fifteen columns are one copy of the column in rk_slice1 (cells/gen/gen_levels.py, `slice1`):
+rk_slice's sixteen cells, rk_wdrv, rk_preq, rk_sa and rk_sad, a rk_dlat and a rk_dout, each leaf with
+the multiplier m = 15 (under its own name, NAME_m: doc/failures.md, 86), on the same word lines, half
+rails, control lines and write header, with their own data pin DX (driven as D0) and output QX
+(15 x 10 fF); their wire loads are fifteen times a slice's. So every line the controller drives, and
+the header's VDW, carries the sixteen columns' real devices, and the word lines and half rails carry
+the other columns' real cells in place of the earlier estimates (54 fF a word line, 495 fF a rail).
 
-| Line (block) | ss 0.75 V 0 C | ff 0.85 V 85 C | In the benches (x 15) |
-|---|---|---|---|
-| PRE (rk_preq) | 1.25 / 1.25 | 1.35 / 1.35 | 1.25: 18.8 |
-| ISO (rk_sa) | 0.84 / 0.83 | 0.90 / 0.90 | 0.84: 12.6 |
-| SAE (rk_sad) | 4.10 / 3.84 | 4.45 / 4.34 | 4.10: 61.5 |
-| WEN (rk_wdrv) | 15.27 / 13.84 | 16.54 / 16.32 | 15.27: 229.0 |
-| A3 (rk_wdrv) | 4.95 / 4.77 | 6.03 / 5.95 | with rk_dout's: 8.09: 121.3 on AL3 |
-| OLE (rk_dout) | 5.82 / 5.14 | 6.54 / 7.38 | 5.82: 87.3 |
-| A3 (rk_dout) | 3.14 / 3.05 | 3.85 / 3.83 | (in AL3 above) |
-| LCK (rk_dlat) | 3.73 / 3.55 | 4.19 / 4.08 | 3.73: 56.0 |
+Lumped capacitors were tried first and dropped (doc/failures.md, 85): one column's load on each line
+was measured by `benches/blocks/col_loads.sp` (each block alone, its control pin driven by an ideal
+source through a 0 V ammeter with 100 ps edges, its other pins at their levels in an access: bit
+lines, latch nodes and SA rails at VDD/2, VDW at VDD, D and A3 low; the charge over each edge divided
+by the swing, VPP for PRE, ISO, SAE and VDD for the rest). Schematic, `scripts/spsim
+benches/blocks/col_loads.sp ss` and `... ff`, commit 6551f14's cells, 2026-12-25. fF, rise / fall:
 
-The benches take the ss values (the corner whose control edges set write_t90 and bl_split); at ff
-0.85 V 85 C the blocks load their lines 7-27 % more (OLE and A3 the most). The sixteen pitches of
-Metal3 on each line (9.6 fF) are in rk_slice1 already. The controller's own notes assumed less on
-AL3 and LCK: AL3 "about 90 fF" and LCK "about 45 fF" (rk_ctrl.spice); with these figures AL3 carries
-16 x 8.09 + 9.6 = 139 fF beside the decoder's gates and LCK 16 x 3.73 + 9.6 = 69 fF beside the
-controller's own seven latches.
+| Line (block) | ss 0.75 V 0 C | ff 0.85 V 85 C |
+|---|---|---|
+| PRE (rk_preq) | 1.25 / 1.25 | 1.35 / 1.35 |
+| ISO (rk_sa) | 0.84 / 0.83 | 0.90 / 0.90 |
+| SAE (rk_sad) | 4.10 / 3.84 | 4.45 / 4.34 |
+| WEN (rk_wdrv) | 15.27 / 13.84 | 16.54 / 16.32 |
+| A3 (rk_wdrv) | 4.95 / 4.77 | 6.03 / 5.95 |
+| OLE (rk_dout) | 5.82 / 5.14 | 6.54 / 7.38 |
+| A3 (rk_dout) | 3.14 / 3.05 | 3.85 / 3.83 |
+| LCK (rk_dlat) | 3.73 / 3.55 | 4.19 / 4.08 |
+
+Fifteen times the ss values (PRE 18.8, ISO 12.6, SAE 61.5, WEN 229.0, OLE 87.3, AL3 121.3, LCK
+56.0 fF) made AL3 fall 0.56 ns after CLK in the read of row 0 after the write of row 8 at ss 0.75 V
+0 C, against 0.43 ns in the macro, and a second word line (WL8) rose; with the copy AL3 falls
+0.42 ns after CLK and no second line rises (figures in failures 85). The table stays as the record of
+each block's load: the controller's notes assumed less on AL3 ("about 90 fF") and LCK ("about
+45 fF"); by these figures AL3 carries 16 x 8.09 + 9.6 = 139 fF beside the decoder's gates and LCK
+16 x 3.73 + 9.6 = 69 fF beside the controller's own seven latches, at ss.
 
 ## Benches (benches/blocks/)
 
@@ -217,6 +225,10 @@ controller's own seven latches.
   crossing VSL + VDD/2; absent = no flip), the cell's N1 at 6.5 ns, and the precharge settle. Every
   measure has a from/to window. (The first version used one WEN buffer for all four copies: at ss its
   edge took 1 ns, which is a bench artefact, not the block.)
+- `col_loads.sp`: one copy each of rk_preq, rk_sa, rk_sad, rk_wdrv (twice: WEN, A3), rk_dout (twice:
+  OLE, A3) and rk_dlat, each control pin driven by an ideal PWL source through a 0 V ammeter (100 ps
+  edges at 2 and 6 ns); prints each pin's charge over the rise and the fall divided by its swing
+  (`c_PIN_rise_ff`, `c_PIN_fall_ff`). Section "The other fifteen columns in the column benches".
 - `col_hold.sp`: idle column at ff 0.85 V 85 C, each block on its own supply source, average current
   over the last 10 ns of a 40 ns transient. D and A3 are constant from t = 0 (an input edge at 1 ns left
   floating stack nodes charging through nA currents for microseconds, which the first version counted as
