@@ -562,8 +562,14 @@ def split_deck():
                                         "v(xm.wl8)"], tmax=TMAX_COL))
     s.append(".control\nrun\n" + completed(seq.end()) + "let vh = v(vdd)[length(v(vdd))-1]/2\n"
              "let wlh = v(vpp)[length(v(vpp))-1]/2\n")
-    for tag, k, sel, ref, wl in (("read1", 2, "xs0.blt", "xs0.blb", "wl0"), ("read0", 3, "xs0.blb", "xs0.blt", "wl8")):
+    for tag, k, sel, ref, wl, wlo in (("read1", 2, "xs0.blt", "xs0.blb", "wl0", "wl8"),
+                                      ("read0", 3, "xs0.blb", "xs0.blt", "wl8", "wl0")):
         t0, t1 = seq.edge(k), seq.edge(k + 1)
+        # the other half's word line of the same row address (row 8 in the read of row 0, which follows
+        # the write of row 8: A3 alone changes; row 0 in the read of row 8): a level near VPP is a
+        # second word line in the read (doc/failures.md, 87), which moves the reference line
+        s.append(f"meas tran wlo_{tag} max v(xm.{wlo}) from={t0:.4g} to={t1:.4g}\n"
+                 f'echo "other_half_wl_max_{tag}_v = $&wlo_{tag}"\n')
         # R15: both lines just before the word line rises: as the controller's WLEN rises (the decoder
         # then takes 0.5-0.9 ns to raise the word line)
         s.append(f"meas tran twlen_{tag} when v(wlen)=vh rise=1 from={t0:.4g} to={t1:.4g}\n")
@@ -600,12 +606,17 @@ Rp1 vprobe xm.xs0.xc0.n1 1e12
 Rp0 vprobe xm.xs0.xc8.n1 1e12
 """)
     s.append(tran(seq, SAVE_SUPPLIES + [f"v({n})" for n in VNODE.values()]
-                  + ["v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)", "v(xm.xs0.xc0.n2)", "v(xm.xs0.xc8.n2)"],
+                  + ["v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)", "v(xm.xs0.xc0.n2)", "v(xm.xs0.xc8.n2)",
+                     "v(xm.wl0)", "v(xm.wl8)"],
                   tmax=TMAX_COL))
     s.append(".control\nrun\n" + completed(seq.end()) + "let vh = v(vdd)[length(v(vdd))-1]/2\n")
     k1, k0 = 2, 3
     s.append(f"meas tran n1min min v(xm.xs0.xc0.n1) from={seq.edge(k1):.4g} to={seq.edge(k1 + 1):.4g}\n")
     s.append(f"meas tran n0max max v(xm.xs0.xc8.n1) from={seq.edge(k0):.4g} to={seq.edge(k0 + 1):.4g}\n")
+    # the other half's word line in each read (a second word line: doc/failures.md, 87)
+    s.append(f"meas tran wlo_read1 max v(xm.wl8) from={seq.edge(k1):.4g} to={seq.edge(k1 + 1):.4g}\n"
+             f"meas tran wlo_read0 max v(xm.wl0) from={seq.edge(k0):.4g} to={seq.edge(k0 + 1):.4g}\n"
+             'echo "other_half_wl_max_read1_v = $&wlo_read1"\necho "other_half_wl_max_read0_v = $&wlo_read0"\n')
     s.append("""let vdh_ = v(vdh)[length(v(vdh))-1]
 let vsl_ = v(vsl)[length(v(vsl))-1]
 let mid = (vdh_ + vsl_)/2
@@ -723,6 +734,10 @@ let ret_lvl = vdh_ - 0.03
                  f"  let rtw_{tag} = (tret_{tag} - twl_{tag})*1e9\n"
                  f'  echo "rail_return_{tag}_ns = $&rt_{tag}"\n  echo "rail_returned_after_wl_{tag}_ns = $&rtw_{tag}"\n'
                  f'else\n  echo "rail_return_{tag}_missing = 1"\nend\n')
+        # the other half's word line of the same row address (a second word line in the write: doc/failures.md, 87)
+        wlo = "wl8" if wl == "wl0" else "wl0"
+        s.append(f"meas tran wlo_{tag} max v(xm.{wlo}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
+                 f'echo "other_half_wl_max_{tag}_v = $&wlo_{tag}"\n')
         # another row of the written half: N1 through the write cycle, and its value kept
         s.append(f"meas tran omin_{tag} min v({other}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
                  f"meas tran omax_{tag} max v({other}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
