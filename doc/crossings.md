@@ -227,3 +227,37 @@ against the 100 mV that read_disturb asks at ff 85 C (a nominal run at ss 0 C 0.
 the ff 85 C row itself gave 139.5 mV worst on CI's seeds). The written 1 passes 90 % up to 2.115 ns
 after the word line at sf 0 C, with the bench's fixed WA edge (R17). The read of 0 splits 56.4 mV
 in the worst draw at sf 0 C. Listed in signoff/pending (crossings-column).
+
+## Column benches with the controller's edges at three crossings (nominal)
+
+What was run: `scripts/spsim benches/write.sp CORNER VDD TEMP` and the same for `benches/split.sp`,
+no mismatch, schematic, 2026-12-25, at ss 0.75 V 85 C, sf 0.85 V 0 C and ff 0.75 V 0 C: the decks of
+commit b729e14 (one column run by the macro's controller rk_ctrl from its pins, the other fifteen
+columns as a copy with m = 15) beside the decks of d880808 (the bench's fixed control times), each
+run by its own commit's cells and `scripts/spsim`. Times after the word line's 50 % rise, in ns;
+WA's fall at the rail switch's input; the row limits bind at their own corners, not here.
+
+| Figure | ss 0.75 V 85 C: fixed / controller | sf 0.85 V 0 C: fixed / controller | ff 0.75 V 0 C: fixed / controller |
+|---|---|---|---|
+| t90, write of 1 | 1.937 / **1.673** | 2.161 / **0.993** | 2.411 / **1.016** |
+| t90, write of 0 | 0.402 / 0.063 | 0.149 / 0.074 | 0.185 / 0.028 |
+| WA's fall, write of 1 | 1.591 / 1.387 | 1.946 / 0.792 | 1.964 / 0.811 |
+| flip of a 1 | 0.504 / 0.487 | 0.508 / 0.512 | 0.201 / 0.195 |
+| rails back within 30 mV of VDH, write of 1 | - / 1.687 | - / 1.024 | - / 1.014 |
+| word line up, write of 1 | 2.165 / 2.119 | 2.380 / 1.300 | 2.304 / 1.231 |
+| split at SE, read of 1 (mV) | 323.3 / 338.6 | 295.8 / 312.4 | 325.4 / 340.2 |
+| split at SE, read of 0 (mV) | 114.4 / 111.5 | 172.0 / 165.5 | 120.4 / 116.6 |
+| word line to SE, read of 1 / of 0 | 1.298, 1.299 / 1.383, 1.395 | 0.931, 0.933 / 0.987, 1.004 | 0.748, 0.748 / 0.807, 0.807 |
+
+Every written cell flipped and kept its value, and every other row of the written half kept its
+value, in all twelve runs. With the controller, WA falls 0.79-0.81 ns after the word line at sf
+0.85 V 0 C and ff 0.75 V 0 C (its timer runs from the replica word line), where the bench's fixed
+time put it 1.95-1.96 ns after and t90 of a written 1 at 2.16-2.41 ns; the written 1 now passes 90 %
+within 1.02 ns there. At ss 0.75 V 85 C WA falls 1.39 ns after the word line, near the early end of
+the window found at ss 0 C (about 1.35 ns: doc/attempts/write_t90.md) but the cell flips there in
+0.49 ns. The controller's word line to SE is 0.06-0.10 ns longer than the fixed bench's at these
+three points (1.38-1.40 ns at ss 85 C, against the replica's 1.4 ns budget). The read-1 split is
+15-17 mV larger and the read-0 split 3-6 mV smaller with the controller. CPU time of each run (one
+thread, the shared machine): write 39.8-44.1 s with the controller against 24.3-30.8 s, split
+38.4-50.2 s against 22.1-24.1 s. These are nominal runs: mismatch at the crossings was not run
+with the controller's edges (the fixed-edge figures over 40 draws at sf 0 C and ss 85 C are above).

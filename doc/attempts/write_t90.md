@@ -1,8 +1,9 @@
 # write_t90 at ss, 0 C, 0.75 V: attempts
 
 Row: write, both values: storage node past 90% of its VSL-to-VDH swing within 2 ns of word-line
-rise, worst mismatch run, slow corner, 0 C. Status: **met on the schematic with the write assist**
-(attempt 7 below): `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`, benches/write.sp
+rise, worst mismatch run, slow corner, 0 C. Status: **missed with the controller's own edges
+(attempt 8, at the end: 2.032 ns worst, 1 of 40 runs over)**. The met figure of attempt 7 came from
+the bench's fixed WA edge (design review R17), as follows. Attempt 7: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`, benches/write.sp
 on the one-column slice (rk_slice1), schematic, 40 mismatch runs at ss 0.75 V 0 C: t90 1.70-1.86 ns
 for a written 1 (worst sample 16), 0.65-1.07 ns for a written 0; every written cell flipped and every
 other row of the written half kept its value. Not a sign-off (the macro deck with the controller is
@@ -120,3 +121,44 @@ the word line about 2.05 ns after the rise: 0.15 ns from the early bound, 0.14 n
 The controller must time both from the word line's rise (or from a replica of it), not from CLK: at
 ff the bench's fixed times put WA 2.05 ns after the word line and t90 at 2.25 ns (nominal, ff 0.85 V
 85 C), which the row does not judge but a controller timed from CLK would give.
+
+## Attempt 8: the controller's own edges (rk_ctrl in the column deck)
+
+What was run: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 1` (CI's seeds: no
+`--seed`), commit b729e14's circuit and decks, schematic, ss 0.75 V 0 C, 2026-12-25. The write deck
+now runs one column under the macro's controller rk_ctrl, driven at its pins CLK, ME, WE, A0-A3 and
+TSE through kit buffers as the macro decks are, with the other fifteen columns as a copy of the
+column (each leaf with m = 15) on the same lines: the word line's rise and fall, WAT/WAB, WEN, PRE,
+ISO and LCK are the controller's at that corner and mismatch draw. Times after the word line's 50 %
+rise; WA's fall is its 50 % at the rail switch's input.
+
+| Figure, 40 runs | Before (bench's fixed edges, d880808) | After (the controller's edges) |
+|---|---|---|
+| t90, write of 1 | 1.725-1.877 ns | **1.805-2.032 ns (sample 12 over 2 ns)** |
+| t90, write of 0 | 0.395-0.770 ns | 0.060-0.082 ns |
+| WA's fall, write of 1 / of 0 | 1.421-1.582 / 1.409-1.580 ns | 1.528-1.764 / 1.507-1.726 ns |
+| WA's rise, write of 1 | -1.34 to -1.14 ns | -1.64 to -1.08 ns |
+| flip of a 1 (N2 across VSL + VDD/2) | 0.477-1.248 ns | 0.515-1.239 ns |
+| rails back within 30 mV of VDH, write of 1 / of 0 | - | 1.833-2.062 / 1.813-2.025 ns |
+| rails' return after WA's fall, write of 1 | 0.318-0.335 ns | 0.295-0.309 ns |
+| word line up, write of 1 | 1.955-2.155 ns | 2.193-2.586 ns |
+| over the 2 ns limit | 0 of 80 values | 1 of 80 values |
+
+Every timed write started from the opposite value (written_n1_at_edge: 0.20 V before a 1, 0.95 V
+before a 0) and every other row of the written half kept its value. Why it missed: the controller's
+write timer (its 0.3/0.4 um device on RWL, whose mismatch moves WA's fall by 0.24 ns over the 40
+draws) drops WA 1.53-1.76 ns after the word line, later than the bench's 1.41-1.58 ns; t90 of a
+written 1 follows WA's fall by 0.27-0.28 ns (the rails' return), so sample 12's WA at 1.764 ns gives
+2.032 ns. This is the window of the sweep above (WA between about 1.35 and 1.7 ns) and design
+review R23: the row was met only through the bench's earlier edge. The word line now stays up
+2.2-2.6 ns, past the slowest 90 % point (so its fall no longer costs time).
+
+The written 0's t90 is the first crossing of 10 %: with the controller the rails are shifted
+0.30-0.88 ns before the word line rises (WA rises 1.08-1.64 ns before it), so the word line pulls N1
+straight to the shifted VSLX (0 V) and it crosses 10 % within 0.06-0.08 ns; the cell's own flip (N2
+across mid-rail) follows 1.78-1.98 ns after the word line, once the rails are back. The figure
+counts the first crossing, as before.
+
+What is left: a write end timed from the written cells (a write replica on the switched rails,
+with Ma weakened to the worst run: R23's fix) or a timer trimmed into the 1.35-1.7 ns window at ss
+0 and 85 C and sf 0 C 0.85 V.
