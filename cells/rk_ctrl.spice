@@ -1,7 +1,7 @@
 * rk_ctrl: input latches and the self-timed access cycle of the macro
 * Third cut (short control path, fast sense start, lean idle). CLK starts PRE's fall and the word
-* line waits for PRE sensed low; a read ends from SE, a write from a timer on the replica word line
-* RWL. Ports, cycle, hold survey and the sizes tried: doc/blocks/rk_ctrl.md.
+* line waits for PRE sensed low; a read ends from SE, a write from the written half's write replica
+* (rk_wrep: its WDT or WDB ends WA and pulls WX low). Ports, cycle, hold survey and the sizes tried: doc/blocks/rk_ctrl.md.
 *
 * --- named gates of this block (own devices) ---
 * rkc_inv: VDD inverter, sizes per instance; lp: the pMOS length (0.2 where it idles off)
@@ -51,15 +51,28 @@ XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on A
 XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on B
 XNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on C
 .ends rkc_nor3
-* rkc_a21oi: Y = NOT(A.B + C), small (WLOK: SE.read or WEND ends the word line)
-.subckt rkc_a21oi A B C Y VDD VSS wn=0.5u wp=1u wpa=1u
+* rkc_wadrv: a half's WA driver, Y = NOR(A, D): A = the NAND's start (falls), D = the write replica's
+* flip (rises, ends Y in one stage); D's series pMOS small, so D carries little gate
+.subckt rkc_wadrv A D Y VDD VSS wn=4u wnd=4u wp=8u lp=0.25u ngp=4 wpd=12u
+XPD pd D VDD VDD sg13_lv_pmos w={wpd} l=0.13u ng=2  $ series pull-up, D (low until the flip) at the rail; wide and short, so it costs Y's rise little
+XPA Y A pd VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}  $ series pull-up, A (the start) at the output; idles off; as the plain driver's, so A (the NAND) carries no more gate
+XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ pull-down on A (on in idle)
+XND Y D VSS VSS sg13_lv_nmos w={wnd} l=0.13u ng=1  $ pull-down on D: the write's end
+.ends rkc_wadrv
+* rkc_a2111oi: Y = NOT(A.B + C + D + E), small (WLOK: SE.read, WEND or either write replica's flip
+* ends the word line)
+.subckt rkc_a2111oi A B C D E Y VDD VSS wn=0.5u wnd=1u wp=1u wpa=1u
 XNA Y A na VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ A.B term, A (SE) at the output
 XNB na B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ A.B term
 XNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1  $ C term
+XND Y D VSS VSS sg13_lv_nmos w={wnd} l=0.13u ng=1  $ D term (a replica's flip)
+XNE Y E VSS VSS sg13_lv_nmos w={wnd} l=0.13u ng=1  $ E term (the other replica's flip)
 XPA p1 A VDD VDD sg13_lv_pmos w={wpa} l=0.13u ng=1  $ pull-up on A, parallel with B's
 XPB p1 B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ pull-up on B (on in idle: no leakage role)
-XPC Y C p1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up on C (on in idle)
-.ends rkc_a21oi
+XPD p2 D p1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up on D (on in idle)
+XPE p3 E p2 VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up on E (on in idle)
+XPC Y C p3 VDD sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pull-up on C (on in idle)
+.ends rkc_a2111oi
 * rkc_nor2p: Y = NOR(P, B) where P is a VPP-level line (PRE, SAEB_H): the pMOS on P is off (gate above
 * its source) while P is high and conducts only once P is below VDD - |Vtp|: the sensed edge
 .subckt rkc_nor2p P B Y VDD VSS wn=0.3u wnb=0.6u wp=2u
@@ -144,7 +157,7 @@ XI3P1 DL B p31 VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ 2 um each, stacked
 XI3P2 p31 B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ second of the stack
 .ends rkc_dlat
 
-.subckt rk_ctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL VDD VPP VSS
+.subckt rk_ctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL WDT WDB VDD VPP VSS
 * --- latch the inputs, transparent while LCK = 0 (decode and set-up before the edge)
 XLME ME  CLKD MEL  VDD VSS rkc_dlat  $ ME: used only while CLK is high (start and no-op reset), so closed by CLK (CLKD) alone
 XLWE WE  LCK WEL  VDD VSS rkc_dlat  $ WE: read or write for the whole access
@@ -165,7 +178,7 @@ XEN MELB DONEX EN VDD VSS rkc_nor2 wn=1u wp=4u lp=0.2u  $ EN = MEL and not DONE;
 XCKB CLK CLKB VDD VSS rkc_inv wn=0.8u wp=1.2u lp=0.13u  $ CLK's only other load: the pin is driven by a kit buf_1 (1.1 um pMOS), so CLK carries PRE's stack and this
 XCKD CLKB CLKD VDD VSS rkc_inv wn=1.5u wp=3u lp=0.2u  $ CLKD: the ME latch, SETB, LCK and DONE gates (about 12 um), two stages late: none of them is on the path to WLEN
 XPRE CLK EN ACT PRE VPP VSS rkc_hpre wnc=7u wne=12u wna=1u wpa=4u wpe=2u  $ stage 1: PRE (about 50 fF) from CLK itself, 7/0.2 um on CLK (more gate slows the pin's edge); 1 um ACT pairs only hold PRE low
-XWLEN PRE WLB WH WLEN VDD VSS rkc_nor3p wn=0.3u wnb=1u wnh=0.3u wp=7u  $ stage 2: 7 um series pMOS (three) into the decoder's 8 fF and 10 fF of wire; 0.3 um on PRE (only holds WLEN in idle)
+XWLEN PRE WLB WH WLEN VDD VSS rkc_nor3p wn=0.3u wnb=2u wnh=0.3u wp=7u  $ stage 2: 7 um series pMOS (three) into the decoder's 8 fF and 10 fF of wire; 0.3 um on PRE (only holds WLEN in idle); 2 um on WLB, the word line's end
 XWH WELB WEN WH VDD VSS rkc_nor2 wn=1u wp=1u lp=0.2u  $ WH = write and WEN not yet up: a write's word line waits for WEN and the half's rails; a read sees WH low from before the edge
 XSET CLKD EN SETB VDD VSS rkc_nand2 wn=1u wpa=2u wpb=0.6u lp=0.13u  $ sets ACT (not on the path to WLEN); 2 um on CLKD: SETB follows VDD up during the supply ramp, so ACT's pull-up stays off
 XACT SETB ACTN ACT VDD VSS rkc_nand2 wn=2u wpa=4u wpb=0.3u lp=0.2u  $ ACT, about 30 fF (PRE's hold stack, LCK's NOR, the write split, DONE); idles off: L 0.2
@@ -178,10 +191,10 @@ XACL ACT VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1  $ power-up bias: a small al
 XACRW ACT WREND VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a write resets ACT directly from WREND alone (SETB is high by then; WEN has ended about 2 ns before)
 XACRR ACT ENDR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a read, the same; ACT (about 35 fF) falls within 0.2 ns of ENDR at ss
 * --- end the word line: WLB high only while it must end (SE in a read, WEND in a write); low from idle on
-XWLOK SE WELB WEND WLOK VDD VSS rkc_a21oi wn=0.4u wp=1.5u wpa=0.6u  $ WLOK = not (SE.read + WEND); small gates on SE (its load); 1.5 um pull-ups: WLOK recovers within the flush after a write
-XWLB WLOK WLB VDD VSS rkc_inv wn=0.6u wp=2u lp=0.2u  $ WLB into WLEN's NOR; idles low (pMOS off, L 0.2), so WLEN waits for PRE alone
+XWLOK SE WELB WEND WDT WDB WLOK VDD VSS rkc_a2111oi wn=0.4u wnd=2u wp=4u wpa=1.2u  $ WLOK = not (SE.read + WEND + WDT + WDB): a replica's flip starts the word line's end with WA's (WEND, latched, holds it); small gates on SE; 2 um on WDT/WDB; 4 um pull-ups, four in series: WLOK back before a read that follows a write (2 um: that read's word line 0.3 ns later at ss)
+XWLB WLOK WLB VDD VSS rkc_inv wn=1.5u wp=5u lp=0.2u  $ WLB into WLEN's NOR; idles low (pMOS off, L 0.2), so WLEN waits for PRE alone; 5 um: a write's word line ends within about 1 ns of WA
 * --- split ACT into read and write
-XAWB ACT WEL ACTWB VDD VSS rkc_nand2 wn=1.5u wpa=2u wpb=0.6u  $ write access, from ACT (ISO's write fall, the timer, WREND): one stage from ACT's fall at the end
+XAWB ACT WEL ACTWB VDD VSS rkc_nand2 wn=1.5u wpa=2u wpb=0.6u  $ write access, from ACT (ISO's write fall, WREND): one stage from ACT's fall at the end
 XAW ACTWB ACTW VDD VSS rkc_inv wn=2u wp=2u lp=0.35u  $ drives ISO's W stack (the write's ISO fall, not timed); L 0.35 pMOS (idles off)
 XARB PRESL WELB RDACTB VDD VSS rkc_nand2 wn=0.6u wpa=0.6u wpb=0.6u lp=0.2u  $ read access: PRE sensed low and not WE (a level long before SE)
 XAR RDACTB RDACT VDD VSS rkc_inv wn=0.6u wp=1.5u lp=0.35u  $ RDACT: SAEB_H's stack, up about 2.5 ns before SE at ss; L 0.35 pMOS (idles off)
@@ -200,22 +213,25 @@ XE1 SASD E1 VDD VSS rkc_inv wn=0.3u wp=0.3u lp=0.2u  $ fast fall; flushes the ne
 XE2 E1 E2 VDD VSS rkc_inv wn=0.3u wp=0.8u lp=0.6u  $ the OLE width: slow rise through a long pMOS (idles off), fast fall (flush); L 0.6 keeps OLE wide enough for rk_dout's reset
 XE3 E2 ENDRB VDD VSS rkc_inv wn=0.6u wp=1u lp=0.2u  $ ENDRB: ends OLE (the NAND) and drives ENDR
 XE4 ENDRB ENDR VDD VSS rkc_inv wn=1u wp=2u lp=0.2u  $ ENDR: ACT's direct reset (about 6 fF)
-* --- time the write: assist and word-line length from the word line itself (RWL, sensed)
+* --- end the write: the written half's replica flip (WDT or WDB) ends its WA at once and pulls WX low (WX reset while PRE is high)
 XPSL PRE PRESL VDD VSS rkc_inv wn=0.4u wp=2.5u  $ PRE sensed low (pMOS gate at VPP: off while PRE is high), with WLEN; starts WEN, WAT/WAB and the split
-XWTP WX PRESL VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1  $ resets WX while PRE is high; off from PRE sensed low (with WLEN), before RWL rises
-XWTA WX RWL wx1 VSS sg13_lv_nmos w=0.3u l=0.4u ng=1  $ the timing current, RWL at VPP (tracks the cell's access device); 0.3/0.4 um: WA falls about 1.5 ns after the word line's rise at ss 0 C
-XWTB wx1 WEL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ write only (WE latched, a level); wide, so XWTA alone sets the rate
-XWTK WX WEND wx1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ keeper: holds WX low once the word line is down
-XWEI WX WEND VDD VSS rkc_inv wn=0.6u wp=2u lp=0.2u  $ senses WX: WEND ends the word line (WLOK); its trip sets the write pulse (WX falls slowly); L 0.2 pMOS for idle leakage
-XWEB WEND WENDB VDD VSS rkc_inv wn=3u wp=2u lp=0.13u  $ WENDB: ends WAT/WAB (two NAND3) and feeds WREND, about 20 fF
+XWTP WX PRESL VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1  $ resets WX while PRE is high (on in idle: no leakage role); 3 um: WX (about 15 fF) back within about 0.3 ns of PRE at ss, so the next write's WEN is not held; off from PRE sensed low, before RWL rises
+XWXT WX WDT wxt VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ top replica flipped (WDT rises only in a write of the top half): pulls WX (about 10 fF) down within about 0.15 ns at ss
+XWXS wxt WDT VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ second of the stack, also on WDT (idles off with VDD across the pair)
+XWXB WX WDB wxb VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ bottom replica flipped
+XWXC wxb WDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ second of the stack
+XWTB wx1 WEL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ write only (WE latched, a level): the keeper's foot
+XWTK WX WEND wx1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ keeper: holds WX low until PRE rises
+XWEI WX WEND VDD VSS rkc_inv wn=0.6u wp=2u lp=0.2u  $ senses WX: WEND holds WA (WENDB) and the word line (WLOK) ended once the replica is reset; L 0.2 pMOS for idle leakage
+XWEB WEND WENDB VDD VSS rkc_inv wn=3u wp=2u lp=0.13u  $ WENDB: holds WAT/WAB low (two NAND3), ends WEN and feeds WREND, about 20 fF
 XSLT WELB AL3I SELT VDD VSS rkc_nor2 wn=0.3u wp=0.6u lp=0.2u  $ write of the top half (WE and not A3), settled before the edge
 XSLB WELB AL3B SELB VDD VSS rkc_nor2 wn=0.3u wp=0.6u lp=0.2u  $ write of the bottom half
-XWTB1 PRESL SELT WENDB WATB VDD VSS rkc_nand3 wn=4u wp=6u  $ top half: from PRE sensed low (with WLEN) to WEND (WX sensed, through WENDB)
-XWTB2 WATB WAT VDD VSS rkc_inv wn=4u wp=8u lp=0.25u ngn=2 ngp=4  $ WAT: one rk_railsw (40 fF of gate, its GD node's Miller) and 10 fF of wire, up 1.6-1.8 ns before the word line at ss 0 C; L 0.25 pMOS (idles off)
+XWTB1 PRESL SELT WENDB WATB VDD VSS rkc_nand3 wn=4u wp=6u  $ top half: from PRE sensed low (with WLEN); WENDB (WX latched) holds WAT low once WDT has ended it
+XWTB2 WATB WDT WAT VDD VSS rkc_wadrv wn=4u wnd=8u wp=8u lp=0.25u ngp=4 wpd=12u  $ WAT = not WATB and not WDT: the top replica's flip ends WA in one stage (8 um nMOS, about 70 fF), the NAND (WENDB) then holds it low; WATB's pMOS as the plain driver's (8/0.25, idle off), in series with 12/0.13 on WDT
 XWBB1 PRESL SELB WENDB WABB VDD VSS rkc_nand3 wn=4u wp=6u  $ bottom half
-XWBB2 WABB WAB VDD VSS rkc_inv wn=4u wp=8u lp=0.25u ngn=2 ngp=4  $ WAB, the same
+XWBB2 WABB WDB WAB VDD VSS rkc_wadrv wn=4u wnd=8u wp=8u lp=0.25u ngp=4 wpd=12u  $ WAB, the same from the bottom replica
 XWRE WENDB RWL ACTWB WREND VDD VSS rkc_nor3 wn=1u wp=2u  $ write done: WEND and the word line down (RWL's pMOS, gate at VPP, conducts only once RWL is low)
-* --- drive WEN: from PRE low to the timer's end (WENDB), so WEN falls with WAT/WAB, before the word line
+* --- drive WEN: from PRE low to the write's end (WENDB), so WEN falls after WAT/WAB, with the word line
 XWNX PRESL WEL WENDB WENX VPP VSS rkc_hnand3 wna=8u wnb=4u wnc=8u wp=2u  $ WEN gate, idles at VPP (WEN's pull-up off hard); 8 um on PRESL and WENDB, 4 um on WEL (a latch output); 2 um pull-ups on in idle
 XWEN WENX WEN VDD VSS rkc_inv wn=10u wp=24u lp=0.2u ngn=4 ngp=8  $ about 600 fF (16 write drivers): 24/0.2 um pMOS; 10 um nMOS (on in idle): WEN falls within about 0.5 ns at ss, before PRE's precharge
 * --- DONE: one access per CLK edge

@@ -43,7 +43,7 @@ VA3 a3_s 0 PWL(0 0 10.5n 0 10.55n {vdd} 20.5n {vdd} 20.55n {vdd} 30.5n {vdd} 30.
 XBA3 a3_i a3_s vb 0 sg13g2_buf_1
 VD d_s 0 PWL(0 {vdd} 10.5n {vdd} 10.55n 0 20.5n 0 20.55n {vdd})
 XBD d_i d_s vb 0 sg13g2_buf_1
-XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he rwl vddc vppc 0 rk_ctrl
+XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he rwl wdt wdb vddc vppc 0 rk_ctrl
 * HE drives rk_wdhdr's input (two small gates and a 2 um stack) and a short wire
 Che he 0 8f
 XDEC al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddc vppc 0 rk_rowdec
@@ -70,6 +70,11 @@ CLwab wab 0 10f
 * the two write-assist rail switches, each rail with the array half's 0.4 pF
 XRSWT wat vdht vslt vddc vdhc vslc vppc 0 rk_railsw
 XRSWB wab vdhb vslb vddc vdhc vslc vppc 0 rk_railsw
+* each half's write replica on its switched rails (its flip, WDT or WDB, ends WA), and their wires
+XWRT wat rwl pre wdt vdht vslt vddc 0 rk_wrep
+XWRB wab rwl pre wdb vdhb vslb vddc 0 rk_wrep
+CLwdt wdt 0 10f
+CLwdb wdb 0 10f
 CVDHT vdht 0 0.4p
 CVSLT vslt 0 0.4p
 CVDHB vdhb 0 0.4p

@@ -33,7 +33,7 @@ VA3 a3_s 0 PWL(0 {vdd})
 XBA3 a3_i a3_s vb 0 sg13g2_buf_1
 VSE se_s 0 PWL(0 0 5n 0 5.05n {vdd} 12n {vdd} 12.05n 0)
 XBSE se_i se_s vb 0 sg13g2_buf_1
-XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se_i al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he 0 vddc vppc 0 rk_ctrl
+XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se_i al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he 0 wdt wdb vddc vppc 0 rk_ctrl
 * HE drives rk_wdhdr's input (two small gates and a 2 um stack) and a short wire
 Che he 0 8f
 CLpre pre 0 30f
@@ -47,6 +47,11 @@ CLwat wat 0 10f
 CLwab wab 0 10f
 XRSWT wat vdht vslt vddr vdhr vslr vppr 0 rk_railsw
 XRSWB wab vdhb vslb vddr vdhr vslr vppr 0 rk_railsw
+* each half's write replica on its switched rails (its flip, WDT or WDB, ends WA), and their wires
+XWRT wat 0 pre wdt vdht vslt vddr 0 rk_wrep
+XWRB wab 0 pre wdb vdhb vslb vddr 0 rk_wrep
+CLwdt wdt 0 10f
+CLwdb wdb 0 10f
 CVDHT vdht 0 0.4p
 CVSLT vslt 0 0.4p
 CVDHB vdhb 0 0.4p

@@ -27,7 +27,7 @@ XBA1 a1_i a_s vb 0 sg13g2_buf_1
 XBA2 a2_i a_s vb 0 sg13g2_buf_1
 XBA3 a3_i a_s vb 0 sg13g2_buf_1
 XBD d_i a_s vb 0 sg13g2_buf_1
-XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he rwl vddc vppc 0 rk_ctrl
+XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he rwl wdt wdb vddc vppc 0 rk_ctrl
 * HE drives rk_wdhdr's input (two small gates and a 2 um stack) and a short wire
 Che he 0 8f
 XDEC al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddc vppc 0 rk_rowdec
@@ -35,6 +35,11 @@ XREP rwl tsel pre se vddc vdhc vslc vppc 0 rk_replica
 XDL d_i lck dl vddc 0 rk_dlat
 XRSWT wat vdht vslt vddc vdhc vslc vppc 0 rk_railsw
 XRSWB wab vdhb vslb vddc vdhc vslc vppc 0 rk_railsw
+* each half's write replica on its switched rails (its flip, WDT or WDB, ends WA), and their wires
+XWRT wat rwl pre wdt vdht vslt vddc 0 rk_wrep
+XWRB wab rwl pre wdb vdhb vslb vddc 0 rk_wrep
+CLwdt wdt 0 10f
+CLwdb wdb 0 10f
 CVDHT vdht 0 0.4p
 CVSLT vslt 0 0.4p
 CVDHB vdhb 0 0.4p

@@ -534,8 +534,9 @@ Xbuf_sae SAE SEA vppb 0 sg13g2_buf_2
 Vtsel TSEL 0 0
 Vole OLE 0 0
 Cq0 Q0 0 10f
+* WDT, WDB: the write replicas' flips, which end WA in the controller; here the bench's WA edges are fixed
 .include $ROOT/cells/rk_slice1.spice
-Xm LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF 0 rk_slice1
+Xm LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE WDT WDB Q0 VDD VDH VSL VPP VHALF 0 rk_slice1
 .option method=gear reltol=1e-3 klu
 .option chgtol=1e-13
 """)

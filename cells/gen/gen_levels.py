@@ -65,11 +65,19 @@ def slice_():
 WDHDR = ("Xwdhdr HE VDW VDD VPP VSS rk_wdhdr\n"
          + wire("Cvdw", "VDW", "VSS", COLS * CELL_W_UM, f"VDW across {COLS} column pitches, Metal1"))
 
-# the two half-rail switches (write assist): WAT for the top half, WAB for the bottom half
+# the two half-rail switches (write assist): WAT for the top half, WAB for the bottom half; beside
+# each, its half's write replica (on the switched rails, word line RWL), whose flip (WDT, WDB) ends
+# that half's WA in the controller
 RAILSW = ("XrswT WAT VDHT VSLT VDD VDH VSL VPP VSS rk_railsw\n"
           "XrswB WAB VDHB VSLB VDD VDH VSL VPP VSS rk_railsw\n"
           + wire("Cwat", "WAT", "VSS", 50, "WAT from the controller to the top switch, Metal3")
-          + wire("Cwab", "WAB", "VSS", 50, "WAB from the controller to the bottom switch, Metal3"))
+          + wire("Cwab", "WAB", "VSS", 50, "WAB from the controller to the bottom switch, Metal3")
+          + "XwrpT WAT RWL PRE WDT VDHT VSLT VDD VSS rk_wrep\n"
+          "XwrpB WAB RWL PRE WDB VDHB VSLB VDD VSS rk_wrep\n"
+          + wire("Cwdt", "WDT", "VSS", 50, "WDT from the top write replica to the controller, beside WAT, Metal3")
+          + wire("Cwdb", "WDB", "VSS", 50, "WDB from the bottom write replica to the controller, beside WAB, Metal3")
+          + wire("Crwlw", "RWL", "VSS", 40, "RWL from the decoder's end to both write replicas, Metal1")
+          + wire("Cprew", "PRE", "VSS", 40, "PRE from the column periphery to both write replicas, Metal3"))
 
 
 def control_wires(prefix, n_cols):
@@ -93,10 +101,10 @@ def sram16x16():
     wls = " ".join(f"WL{i}" for i in range(2 * ROWS))
     out = [HEAD, "* rk_sram16x16: Rakel-Halfline, 16 words x 16 bits, multi-power 5T cell, open bit lines.\n",
            "* 16 column slices (rk_slice), their data latches (rk_dlat) and output stages (rk_dout), the row\n",
-           "* decoder, the controller, the replica (on the unswitched rails VDH/VSL) and one rail switch per\n",
-           "* half (write assist). Only the wiring outside the slices is here.\n",
+           "* decoder, the controller, the replica (on the unswitched rails VDH/VSL) and one rail switch and one\n",
+           "* write replica per half (write assist). Only the wiring outside the slices is here.\n",
            f".subckt rk_sram16x16 CLK ME WE A0 A1 A2 A3 {d} TSE {q} VDD VDH VSL VPP VHALF VSS\n",
-           "Xctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL "
+           "Xctrl CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL WDT WDB "
            "VDD VPP VSS rk_ctrl\n",
            f"Xdec AL0 AL1 AL2 AL3 WLEN {wls} RWL VDD VPP VSS rk_rowdec\n",
            "Xrep RWL TSEL PRE SE VDD VDH VSL VPP VSS rk_replica\n",
@@ -118,9 +126,10 @@ def slice1():
     c_wl = (COLS - 1) * (C_MA_GATE_FF + CELL_W_UM * C_PER_UM_FF)
     c_rail = (COLS - 1) * (C_RAIL_SLICE_FF + ROWS * C_CELL_RAIL_FF)
     out = [HEAD, "* rk_slice1: one column of the macro for the column benches (split, disturb, write)\n",
-           "* The macro's row decoder, replica, rail switches and write header around one slice; no controller\n",
-           "* (its outputs are ports). The other fifteen slices are estimated loads.\n",
-           ".subckt rk_slice1 LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE Q0 VDD VDH VSL VPP VHALF VSS\n",
+           "* The macro's row decoder, replica, rail switches, write replicas and write header around one slice;\n",
+           "* no controller (its outputs are ports, and so are WDT and WDB, the write replicas' flips). The other\n",
+           "* fifteen slices are estimated loads.\n",
+           ".subckt rk_slice1 LCK D0 AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE WDT WDB Q0 VDD VDH VSL VPP VHALF VSS\n",
            f"Xdec AL0 AL1 AL2 AL3 WLEN {wls} RWL VDD VPP VSS rk_rowdec\n",
            "Xrep RWL TSEL PRE SE VDD VDH VSL VPP VSS rk_replica\n",
            RAILSW,

@@ -325,3 +325,29 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     second sweep's first operating point, the read-0 cell's N1 held at 0.25 V through the 1 ohm probe,
     failed gmin and source stepping and the transient fallback (singular matrix). Fix: the sweeps
     start at 0.1 V in 5 mV steps again, as in every earlier CI run.
+
+## Write replica (rk_wrep) and the write's end
+85. **The word line outlasted WA by 2.4 ns and the next write found no word line**
+    (benches/blocks/wrep_write.sp at ss 0.75 V 0 C, schematic): with WA ended by the replica's flip
+    but the word line still ended from WX through WEND, WLOK, WLB and WLEN, the write ended 9.4-9.9 ns
+    after CLK; the next access started late and a write of the bottom half got no word line. Fix:
+    the replica's flip (WDT, WDB) pulls WLOK low directly, so the word line falls about 1 ns after WA.
+86. **The replica's flip held WX low into the next access** (same deck): its N2 rose again only
+    through the weak Mlb, so WD stayed high about 4 ns after the write and fought WX's reset; the next
+    write's WEN and word line waited. Fix: at PRE's rise XMs lifts N2 and XDr pulls WD low.
+87. **WA rose after the word line** (same deck): (a) WX's pull-down stacks, gated also by the half
+    selects SELT/SELB, loaded their 0.3/0.6 um NOR, which then rose over 3 ns; (b) a WA driver with
+    24 um of pMOS on the NAND's output slowed that output's fall. The rails shifted after the word
+    line, the cells flipped 1.5-1.7 ns after it and t90 read 2.5-2.75 ns. Fix: the stacks on WD
+    alone; the driver's pMOS on the NAND as before (8/0.25), with WD's series pMOS (12/0.13) at the
+    rail.
+88. **Nine bits wrong in the read of word 0 after the write of word 15** (`signoff sim signoff/rakel.toml
+    function --corner ss`, 0.75 V 0 C, schematic, the replica with access 2/0.35 and I2 pull-down
+    1.2/0.18): failure 80's signature. In wrep_write.sp with mismatch (sample 10001 of seed 1, an
+    earlier sizing) the read after a write got both word lines: the address latch passed A3 with
+    the read's WLEN, the write having ended about 0.1-0.15 ns later than with the timer (the
+    write-done latch WX, set from the flip, let WENDB fall only as the word line fell, and the
+    replicas' 4 um access gates slowed RWL). Fix: the replica's devices at twice the cell's width,
+    its access device as the cell's (1/0.35) and I2's pull-down 6/0.18; WA falls 1.43-1.51 ns after
+    the word line and a write ends 7.40-7.46 ns after CLK in ctrl_cycle.sp at ss (the timer's
+    7.48-7.53).

@@ -120,3 +120,38 @@ the word line about 2.05 ns after the rise: 0.15 ns from the early bound, 0.14 n
 The controller must time both from the word line's rise (or from a replica of it), not from CLK: at
 ff the bench's fixed times put WA 2.05 ns after the word line and t90 at 2.25 ns (nominal, ff 0.85 V
 85 C), which the row does not judge but a controller timed from CLK would give.
+
+## Attempt 8: WA ended by a write replica (rk_wrep), the controller's own edges
+
+The timer (rk_ctrl's XWTA on RWL) put WA's fall 1.60-1.69 ns after the word line at ss 0 C, inside
+the 1.35-1.7 ns window above but with the nominal macro's cells past 90 % only 0.1 ns short of the
+limit (R23), and a delay does not follow the cell across corner, supply and temperature. Built: one
+write replica per half (`cells/rk_wrep.spice`, doc/blocks/rk_wrep.md) on the half's switched rails,
+written with a 1 on every write of its half; its flip (WD) ends that half's WA in one gate of rk_ctrl
+and starts the word line's end; WX, the write-done latch, is now pulled low by WD instead of the
+timer. Deck: `benches/blocks/wrep_write.sp` (rk_ctrl driving one column as rk_slice1 builds it, the
+write replicas on its rails; writes of 0 and 1 in both halves and reads back), schematic, `scripts/spsim`,
+2026-12-25. Times after the word line's 50 % rise.
+
+- 8a. A replica weakened to the worst run (access 0.5/0.35) with the timer's own path from WX (WEND,
+  WENDB, the NAND, the driver): the replica flipped 2.0 ns after the word line and WA fell at
+  4.7 ns; the write ran past the next edge. Why it missed: at ss 0 C each VDD stage costs 0.3-0.4 ns
+  (Vtn + |Vtp| > VDD), and a falling input reaches a pMOS's threshold only near 0.2 V.
+- 8b. WA ended by the replica's flip in one gate (rkc_wadrv), the replica at the cell's access width
+  (1.0/0.35): replica flip 1.25 ns, WA 2.14 ns, t90 of the nominal cell 2.42 ns. Why it missed: the
+  detection from N2 to WA takes about 0.7 ns at ss even in two stages, more than the room between the
+  slowest run's flip (1.26 ns, 40 runs of the column bench) and WA's latest fall (1.7 ns).
+- 8c (kept). The replica flips with a nominal cell and the detection is the margin: Md, Ml and Mlb
+  at twice the cell's width, the access device as the cell's (1/0.35), I2's pull-down 6/0.18 (N2
+  also carries the sense pMOS's 5 um). ss 0.75 V 0 C, no mismatch, five writes: WA falls 1.43-1.51 ns
+  after the word line, the replica flips 0.80-0.88 ns, the written cells' 90 % point 1.73-1.76 ns
+  (nominal; with the timer in the same deck 1.94-1.95 ns), the word line falls 2.45-2.51 ns. With an
+  access device of 2 or 4 um (I2's pull-down 3.6/0.18) WA fell 1.39-1.43 ns, but the replicas'
+  gates on RWL put the read's SE 0.16 ns later at ss (ctrl_cycle.sp) and the write ended later.
+  Other corners and mismatch runs: doc/blocks/rk_wrep.md.
+
+Not kept along the way (all in wrep_write.sp at ss): the word line ended from WX through WEND after
+WA (it fell 2.4-2.5 ns after WA, the write ended 9.4-9.9 ns after CLK and the next write found no
+word line); WX's pull-down gated by the half selects SELT/SELB (their NOR then rose over 3 ns and WA
+rose after the word line); a WA driver with 24 um of pMOS on the NAND's output (WA rose 0.2 ns before
+to 0.35 ns after the word line, the cells flipped 1.5-1.7 ns after it and t90 read 2.5-2.75 ns).

@@ -441,3 +441,27 @@ those first drawn for rk_dlat:
   go of the lines before PRE's precharge (6 um took about 1.5 ns and PRE rose into driven lines: a
   read after a write at ss found them unequalized). WH's race with the WE latch that this opens is
   closed at XIWE.
+
+## The write's end from the write replicas (after the sections above)
+
+Ports: `... LCK HE RWL WDT WDB VDD VPP VSS` (WDT, WDB new, after RWL: the write replicas' flips, one
+per half, VDD level, from rk_wrep). The timer's XWTA (RWL discharging WX through 0.3/0.4 um) is gone.
+
+- WAT = NOR(WATB, WDT) (rkc_wadrv, WAB the same with WDB): the replica of the written half flips on
+  the shifted rails and ends its WA in one gate, 8 um of nMOS on WD; WATB's pMOS is the plain
+  driver's (8/0.25, 4 fingers) with WD's pMOS (12/0.13) in series at the rail.
+- WX, the write-done latch, is pulled low by a stack of two 2 um nMOS on WDT (and one on WDB) and
+  held low by the keeper until PRE rises; WEND, WENDB then hold WA low (the NANDs on WENDB as
+  before), end WEN and reset ACT through WREND. XWTP 3 um (was 1.5): WX back within about 0.3 ns of
+  PRE at ss.
+- WLOK = NOT(SE.read + WEND + WDT + WDB) (rkc_a2111oi, 2 um on WDT and WDB, four 4 um pull-ups in
+  series): the word line's end starts from the flip with WA's, so it falls about 1 ns after WA at ss
+  (from WEND alone it fell 2.4 ns after it). XWLB 1.5/5 um (was 0.6/2), WLEN's pull-down on WLB 2 um
+  (was 1): the word line's end about 0.2 ns sooner.
+
+ctrl_cycle.sp at ss 0.75 V 0 C, schematic (`scripts/spsim`), before (main's circuit, the timer) and
+after (this circuit; the replicas on the deck's 0.4 pF rails without cells), figures in the table
+of doc/blocks/rk_wrep.md. Hold (ctrl_hold_long.sp, ff 0.85 V 85 C, ME = 0, settled): VDD 111.1 nA,
+VPP 24.0 nA (before 100.5 and 23.6 nA, main's circuit in the same deck): WLOK's two 2 um nMOS on
+WDT/WDB (off with VDD across them in idle) and XWLB's wider pMOS; the replicas there sit on the rail
+switches' supplies (not counted).

@@ -127,3 +127,10 @@ These stood as comments in `cells/rk_railsw.spice`; the netlist keeps a one-line
   at 0.2-0.4 V of overdrive. Wells on their source side (MPD on VDHX, MPH on VDH): no back-bias while
   they move the rail, and every junction reverse-biased. MPD 80/0.18 moves 0.4 pF in about 0.1 ns
   once GD is low (railsw_step).
+
+## The write replica beside it
+
+Each switch has its half's write replica rk_wrep on its rails VDHX/VSLX (doc/blocks/rk_wrep.md): a
+cell written with a 1 on every write of the half, whose flip ends WA in rk_ctrl (it was a timer on
+RWL). It adds one cell's devices and two reset devices to each rail (about 2 fF against 0.5 pF), and
+its access device's drain to WA.

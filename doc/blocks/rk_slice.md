@@ -27,7 +27,9 @@ output stage (6 um each). Once the slice is extracted, its netlist replaces all 
 ## The column benches and the slice bench
 
 - `rk_slice1` (typed by the same script) is one slice with its latch and output stage, the macro's
-  row decoder, replica, rail switches and write header; the other fifteen slices are estimated loads
+  row decoder, replica, rail switches, write replicas (rk_wrep; their flips WDT and WDB are ports,
+  left open in the column benches, whose WA edges are the bench's) and write header; the other
+  fifteen slices are estimated loads
   (on each word line 15 access gates of 3.0 fF and their wire, on each half rail 15 slices' share and
   their 120 cells' devices at about 1 fF a cell: 495 fF). The column benches split, disturb and write
   (benches/gen/gen_benches.py) run on it, the controller's lines driven by the bench.
@@ -56,11 +58,15 @@ These stood in the headers that cells/gen/gen_levels.py wrote into `cells/rk_sli
   extraction will replace: the bit lines, the SA nodes, and the slice's share of each word line and
   each half rail.
 - rk_sram16x16: sixteen slices, their data latches and output stages, the row decoder, the
-  controller, the replica (on the unswitched rails VDH/VSL) and one rail switch per half (write
-  assist); only the wiring outside the slices is there.
+  controller, the replica (on the unswitched rails VDH/VSL) and one rail switch and one write
+  replica rk_wrep per half (write assist; the replica's flip WDT or WDB ends WA in rk_ctrl); only the
+  wiring outside the slices is there (WDT, WDB 50 um each; RWL and PRE 40 um more each to the
+  write replicas).
 - rk_slice1: one column of the macro with its row decoder, replica and the two rail switches, for
   the column benches (split, disturb, write). No controller: its outputs (AL0..AL3, WLEN, TSEL, PRE,
-  ISO, SAE, WEN, OLE, WAT, WAB, HE) are ports, driven by the bench; SE (the replica's) is a port too.
+  ISO, SAE, WEN, OLE, WAT, WAB, HE) are ports, driven by the bench; SE (the replica's) and WDT, WDB
+  (the write replicas', after SE) are ports too. RWL is not a port: a deck with rk_ctrl on this
+  level needs it (benches/blocks/wrep_write.sp writes the level out instead).
   Decoder, replica, rail switches, slice, data latch, output stage and write header are those of
   rk_sram16x16. The other fifteen slices are estimated loads: on each word line their access gates
   (3.0 fF a cell) and word-line wire; on each half rail their share and their cells' devices (about
