@@ -446,7 +446,7 @@ def power_deck():
 # pin DX, driven as D0), so every control line carries the sixteen columns' real devices: with lumped
 # capacitors (fifteen times one column's charge, benches/blocks/col_loads.sp) AL3 fell 0.12 ns later
 # than in the macro at ss and a second word line rose in the read after a write (doc/failures.md,
-# 85). The slice bench (slicerw, signoff/slice.toml) keeps fixed times (the constants below, ColSeq).
+# 89). The slice bench (slicerw, signoff/slice.toml) keeps fixed times (the constants below, ColSeq).
 COL_T = 10e-9
 COL_IDLE = 0              # cycles with ME = 0 before the first access: none. The controller comes up idle
                           # from the supply ramp with CLK low (ACT's sink, ctrl_powerup.sp) and ME, high from
@@ -541,13 +541,13 @@ def col_harness(seq, title):
         s.append(f"Xbuf_{p.lower()} {p} {p.lower()}_src vddb 0 sg13g2_buf_1\n")
     s.append(f"* the other fifteen columns' data pin, driven as D0\nXbuf_dx DX d0_src vddb 0 sg13g2_buf_1 m={COLS - 1}\n")
     s.append("* --- the macro's controller\n"
-             "Xc CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL "
+             "Xc CLK ME WE A0 A1 A2 A3 TSE SE AL0 AL1 AL2 AL3 TSEL WLEN PRE ISO SAE WEN OLE WAT WAB LCK HE RWL WDT WDB "
              "VDD VPP 0 rk_ctrl\n")
     s.append(f"""* Q0 carries 10 fF, the other fifteen outputs {COLS - 1} x 10 fF
 Cq0 Q0 0 10f
 Cqx QX 0 {(COLS - 1) * 10}f
 .include $ROOT/cells/rk_slice1.spice
-Xm LCK D0 DX AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE RWL Q0 QX VDD VDH VSL VPP VHALF 0 rk_slice1
+Xm LCK D0 DX AL0 AL1 AL2 AL3 WLEN TSEL PRE ISO SAE WEN OLE WAT WAB HE SE RWL WDT WDB Q0 QX VDD VDH VSL VPP VHALF 0 rk_slice1
 .option method=gear reltol=1e-3 klu
 .option chgtol=1e-13
 """)
@@ -567,7 +567,7 @@ def split_deck():
         t0, t1 = seq.edge(k), seq.edge(k + 1)
         # the other half's word line of the same row address (row 8 in the read of row 0, which follows
         # the write of row 8: A3 alone changes; row 0 in the read of row 8): a level near VPP is a
-        # second word line in the read (doc/failures.md, 87), which moves the reference line
+        # second word line in the read (doc/failures.md, 91), which moves the reference line
         s.append(f"meas tran wlo_{tag} max v(xm.{wlo}) from={t0:.4g} to={t1:.4g}\n"
                  f'echo "other_half_wl_max_{tag}_v = $&wlo_{tag}"\n')
         # R15: both lines just before the word line rises: as the controller's WLEN rises (the decoder
@@ -613,7 +613,7 @@ Rp0 vprobe xm.xs0.xc8.n1 1e12
     k1, k0 = 2, 3
     s.append(f"meas tran n1min min v(xm.xs0.xc0.n1) from={seq.edge(k1):.4g} to={seq.edge(k1 + 1):.4g}\n")
     s.append(f"meas tran n0max max v(xm.xs0.xc8.n1) from={seq.edge(k0):.4g} to={seq.edge(k0 + 1):.4g}\n")
-    # the other half's word line in each read (a second word line: doc/failures.md, 87)
+    # the other half's word line in each read (a second word line: doc/failures.md, 91)
     s.append(f"meas tran wlo_read1 max v(xm.wl8) from={seq.edge(k1):.4g} to={seq.edge(k1 + 1):.4g}\n"
              f"meas tran wlo_read0 max v(xm.wl0) from={seq.edge(k0):.4g} to={seq.edge(k0 + 1):.4g}\n"
              'echo "other_half_wl_max_read1_v = $&wlo_read1"\necho "other_half_wl_max_read0_v = $&wlo_read0"\n')
@@ -734,7 +734,7 @@ let ret_lvl = vdh_ - 0.03
                  f"  let rtw_{tag} = (tret_{tag} - twl_{tag})*1e9\n"
                  f'  echo "rail_return_{tag}_ns = $&rt_{tag}"\n  echo "rail_returned_after_wl_{tag}_ns = $&rtw_{tag}"\n'
                  f'else\n  echo "rail_return_{tag}_missing = 1"\nend\n')
-        # the other half's word line of the same row address (a second word line in the write: doc/failures.md, 87)
+        # the other half's word line of the same row address (a second word line in the write: doc/failures.md, 91)
         wlo = "wl8" if wl == "wl0" else "wl0"
         s.append(f"meas tran wlo_{tag} max v(xm.{wlo}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
                  f'echo "other_half_wl_max_{tag}_v = $&wlo_{tag}"\n')

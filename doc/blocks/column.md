@@ -173,13 +173,13 @@ Q = A3 ? SAB : SAT, so a read 1 of either half gives Q = 1 (checked in col_sense
 The column benches (split, disturb, write) run one column under the macro's controller rk_ctrl. The
 other fifteen columns are one copy of the column in rk_slice1 (cells/gen/gen_levels.py, `slice1`):
 rk_slice's sixteen cells, rk_wdrv, rk_preq, rk_sa and rk_sad, a rk_dlat and a rk_dout, each leaf with
-the multiplier m = 15 (under its own name, NAME_m: doc/failures.md, 86), on the same word lines, half
+the multiplier m = 15 (under its own name, NAME_m: doc/failures.md, 90), on the same word lines, half
 rails, control lines and write header, with their own data pin DX (driven as D0) and output QX
 (15 x 10 fF); their wire loads are fifteen times a slice's. So every line the controller drives, and
 the header's VDW, carries the sixteen columns' real devices, and the word lines and half rails carry
 the other columns' real cells in place of the earlier estimates (54 fF a word line, 495 fF a rail).
 
-Lumped capacitors were tried first and dropped (doc/failures.md, 85): one column's load on each line
+Lumped capacitors were tried first and dropped (doc/failures.md, 89): one column's load on each line
 was measured by `benches/blocks/col_loads.sp` (each block alone, its control pin driven by an ideal
 source through a 0 V ammeter with 100 ps edges, its other pins at their levels in an access: bit
 lines, latch nodes and SA rails at VDD/2, VDW at VDD, D and A3 low; the charge over each edge divided
@@ -200,7 +200,7 @@ benches/blocks/col_loads.sp ss` and `... ff`, commit 6551f14's cells, 2026-12-25
 Fifteen times the ss values (PRE 18.8, ISO 12.6, SAE 61.5, WEN 229.0, OLE 87.3, AL3 121.3, LCK
 56.0 fF) made AL3 fall 0.56 ns after CLK in the read of row 0 after the write of row 8 at ss 0.75 V
 0 C, against 0.43 ns in the macro, and a second word line (WL8) rose; with the copy AL3 falls
-0.42 ns after CLK and no second line rises (figures in failures 85). The table stays as the record of
+0.42 ns after CLK and no second line rises (figures in failures 89). The table stays as the record of
 each block's load: the controller's notes assumed less on AL3 ("about 90 fF") and LCK ("about
 45 fF"); by these figures AL3 carries 16 x 8.09 + 9.6 = 139 fF beside the decoder's gates and LCK
 16 x 3.73 + 9.6 = 69 fF beside the controller's own seven latches, at ss.
