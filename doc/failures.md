@@ -376,3 +376,19 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     leaf as a parameter (rk_dout, defined once, took m). Fix: rk_slice1 carries each leaf of the copy
     under its own name (NAME_m, read from the leaf's file by cells/gen/gen_levels.py), defined once,
     so that m multiplies the kit devices inside.
+91. **A second word line in the read after a write of the other half, in 12 of 40 mismatch draws at
+    ss** (`signoff sim signoff/rakel.toml split --corner ss --samples 40`, CI's seeds, commit 5afd878's
+    circuit: rk_ctrl with the RWL timer, the column under the controller with the other fifteen
+    columns' copy; schematic, ss 0.75 V 0 C, 2026-12-25): in the read of row 0 right after the write
+    of row 8 (A3 alone changes) WL8 rose to 1.21-1.22 V beside WL0 in draws 1, 4, 6, 8, 9, 12, 19, 23,
+    25, 27, 38 and 40 (below 1 mV in the other 28, and below 1 mV in every read of row 8, which
+    follows a read). Draw 6 rerun with the lines saved: AL3 fell 0.57 ns after CLK and WLEN rose
+    0.34 ns later (nominal: 0.42 and 0.50 ns). The read of 1 then splits 259-400 mV against 285-331
+    mV in the other draws: the row's figure, the read of 0, is not moved. No write was disturbed: in
+    the write deck's writes (the write of row 0 also follows a write of row 8) the other half's
+    word line stayed low and every written cell started from the opposite value, since a write's
+    word line waits for WEN. The same cause as failure 80 and wend's 88: the address latches reopen
+    only when the write's ACT falls (7.65 ns after CLK at ss), and AL3, through its latch and its
+    driver into about 140 fF, settles only 0.4-0.5 ns before the next read's WLEN. Open: an earlier
+    reopening of the address latches, a faster AL3 path, or WLEN held until the predecode has
+    settled; the column decks print `other_half_wl_max_TAG_v` for each access.

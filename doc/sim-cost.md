@@ -251,3 +251,34 @@ BENCH --corner C`, this commit's circuit), all 40 draws ran whole: read_disturb 
 ss 85 C 0.75 V (a private runner with the kit's mismatch libraries, one thread a run, not kept):
 all 240 runs (three decks, two settings, 40 draws) ran whole; their figures are in doc/crossings.md
 (the read-1 disturb margin falls to 8.8 mV at sf 0 C). The CPU time of the three column benches before and after the 50 ps limit is in the README's run-time table.
+
+## 9. The column decks with the controller and the other columns' copy
+
+The column decks now run one column under the macro's controller rk_ctrl (275 transistors), with the
+other fifteen columns as one copy of the column whose leaves carry m = 15 (164 transistors, each
+evaluated once), beside the slice, decoder, replica, rail switches and header (about 415 transistors);
+the deck runs 48 ns as before (no idle cycle: `COL_IDLE = 0`; each 10 ns costs about 200 time points
+under the 50 ps limit). CPU time a run, one ngspice thread, on the shared machine, 2026-12-25, CI's
+seeds (`signoff sim signoff/rakel.toml BENCH --corner C --samples 40`); before: commit d880808's decks
+(fixed control times), user time of the whole bench over 40; after: commit b729e14's decks (5afd878
+for the second split run), wall time of a one-run-at-a-time bench over 40 (for the one-at-a-time
+benches before, wall and user time agreed within 0.5 %) or user time where it was recorded:
+
+| Bench, corner | Before (s a run) | After (s a run) | 40 runs, CPU-minutes before / after |
+|---|---|---|---|
+| write, ss 0 C | 22.2 (user 888 s) | 37.6 (wall 1,503 s) | 14.8 / 25.1 |
+| split, ss | 21.1 (user 844 s) | 40.0 (user 1,599 s; 36.5 by wall in the first run) | 14.1 / 26.7 |
+| disturb, ff 85 C | 33.8 (user 1,351 s) | 60.8 (user 2,434 s) | 22.5 / 40.6 |
+| the three | 77.1 | 138.4 | 51.4 / 92.4 |
+
+So the change adds about 41 CPU-minutes to CI (the three column benches at 40 runs each), about 80 %
+of their cost, to a CI already at about 180 against its budget of 150. Where it goes: a nominal write
+deck at ss took 4,142 Newton iterations with the controller and lumped loads against 4,337 with the
+fixed times (the iteration count barely moves); the time an iteration grows with the transistors
+evaluated (about 515 before, 854 after). The cheaper ways tried and dropped: the other columns as
+lumped capacitors (25.9 s against 19.7 s for the fixed-time deck in back-to-back nominal runs, about
++30 %) put a second word line into the read after a write at ss that the macro does not have
+(doc/failures.md, 89); edges taken from a nominal macro run would cost nothing in CI but carry none
+of the controller's own mismatch, which sets WA's fall. Still open: the copy's cells (80 of the 164)
+as lumped loads on the word lines and half rails again, with the periphery's copy kept, would save
+about a tenth; not run.

@@ -40,3 +40,17 @@ after the word line had begun to fall; run 15: the preparing write of 1 into row
 write of 0 found nothing to flip); elsewhere flips of 1 took up to 1.22 ns (0.53-1.26 ns with Md
 0.15). Not taken, for the same reason as attempt 3: the assisted write of 1 at ss 0 C has no room
 for a stronger Md. The split was not rerun (attempt 3 gave 65.8 mV worst with this Md).
+
+## Record: the split with the controller's own edges (not a change of the cell or the replica)
+
+`signoff sim signoff/rakel.toml split --corner ss --samples 40` (CI's seeds), schematic, ss 0.75 V
+0 C, 2026-12-25. Before: commit d880808's deck (the bench's fixed control times); after: commit
+b729e14's deck (one column under the macro's controller rk_ctrl, with the RWL timer, the other
+fifteen columns as a copy with m = 15), rerun on 5afd878 with the other half's word line printed
+(the same figures). Read of 0 (the row's figure): before 57.3-124.1 mV, 6 of 40 under 80 mV (draws
+1, 18, 20, 23, 30, 39); after **59.7-119.4 mV, 7 of 40 under 80 mV** (draws 15, 16, 17, 20, 21, 23,
+24). Word line to SE, read of 0: before 1.09-1.31 ns, after 1.20-1.41 ns. Read of 1: before
+292.5-318.5 mV; after 259.0-399.8 mV, where 12 draws had a second word line (WL8) in that read
+(doc/failures.md, 91) and the other 28 split 284.7-331.4 mV. Still missed, for attempt 1's reason
+(the cell's read-0 current through Md); the controller's longer word line to SE (up to 1.41 ns)
+does not make up for it.
