@@ -257,7 +257,7 @@ within 1.02 ns there. At ss 0.75 V 85 C WA falls 1.39 ns after the word line, ne
 the window found at ss 0 C (about 1.35 ns: doc/attempts/write_t90.md) but the cell flips there in
 0.49 ns. The controller's word line to SE is 0.06-0.10 ns longer than the fixed bench's at these
 three points (1.38-1.40 ns at ss 85 C, against the replica's 1.4 ns budget). The read-1 split is
-15-17 mV larger and the read-0 split 3-6 mV smaller with the controller. CPU time of each run (one
+15-17 mV larger and the read-0 split 3-6 mV smaller with the controller (these runs predate the decks' print of the other half's word line, so a second word line, doc/failures.md 91, is not ruled out in them; at ss 0 C nominal the copy of the columns gave the macro's own read-1 split within 1.3 mV). CPU time of each run (one
 thread, the shared machine): write 39.8-44.1 s with the controller against 24.3-30.8 s, split
 38.4-50.2 s against 22.1-24.1 s. These are nominal runs: mismatch at the crossings was not run
 with the controller's edges (the fixed-edge figures over 40 draws at sf 0 C and ss 85 C are above).
