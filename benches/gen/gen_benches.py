@@ -521,13 +521,16 @@ COL_PINS = ["CLK", "ME", "WE", "A0", "A1", "A2", "A3", "TSE", "D0"]
 
 def col_harness(seq, title):
     s = [f"{title}\n", GEN, seq.about]
+    idle_text = (f"{COL_IDLE} cycle(s) with ME = 0 after power-up," if COL_IDLE
+                 else "No idle cycle after power-up (the controller comes up idle with CLK low):")
     s.append(f"""* One column (rk_slice1: one rk_slice with its data latch and output stage, the macro's row decoder,
-* replica, rail switches and write header) run by the macro's controller rk_ctrl: every control edge
-* (PRE, WLEN and so the word lines, WEN, WAT/WAB, ISO, SAE, OLE, LCK closing the column's latch, the
-* write header's HE) is the controller's at this corner and mismatch draw; SE is the replica's.
+* replica, rail switches, write replicas and write header) run by the macro's controller rk_ctrl: every
+* control edge (PRE, WLEN and so the word lines, WEN, WAT/WAB, ISO, SAE, OLE, LCK closing the column's
+* latch, the write header's HE) is the controller's at this corner and mismatch draw; SE is the
+* replica's, WDT and WDB (which end WA) the write replicas'.
 * The controller's pins CLK, ME, WE, A0..A3, TSE and the column's D0 come from PWL sources through kit
-* buffers on the bench supply; 10 ns cycles, CLK high for the first half, {COL_IDLE} cycle(s) with ME = 0 after
-* power-up, then the cycle list's accesses from {(T_START + COL_IDLE * COL_T) * 1e9:.0f} ns and one edge with ME = 0;
+* buffers on the bench supply; 10 ns cycles, CLK high for the first half.
+* {idle_text} the cycle list's accesses from {(T_START + COL_IDLE * COL_T) * 1e9:.0f} ns, then one edge with ME = 0;
 * each input changes as CLK falls (5 ns of set-up; the first access's inputs from 0.1 ns, in the ramp).
 * The other fifteen columns are one copy of the column (slice, latch, output stage) in rk_slice1, each
 * leaf with the multiplier m = 15, on the same word lines, half rails, control lines and write header;
