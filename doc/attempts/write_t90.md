@@ -2,7 +2,7 @@
 
 Row: write, both values: storage node past 90% of its VSL-to-VDH swing within 2 ns of word-line
 rise, worst mismatch run, slow corner, 0 C. Status: **missed with the controller's own edges
-(attempt 9, at the end: 2.032 ns worst, 1 of 40 runs over, with the controller's timer)**. The met figure of attempt 7 came from
+(attempts 9 and 10, at the end: with the controller's timer 2.032 ns worst, 1 of 40 runs over; with the write replica 2.157 ns worst, 4 of 40 over)**. The met figure of attempt 7 came from
 the bench's fixed WA edge (design review R17), as follows. Attempt 7: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`, benches/write.sp
 on the one-column slice (rk_slice1), schematic, 40 mismatch runs at ss 0.75 V 0 C: t90 1.70-1.86 ns
 for a written 1 (worst sample 16), 0.65-1.07 ns for a written 0; every written cell flipped and every
@@ -197,3 +197,30 @@ counts the first crossing, as before.
 What is left: a write end timed from the written cells (a write replica on the switched rails,
 with Ma weakened to the worst run: R23's fix) or a timer trimmed into the 1.35-1.7 ns window at ss
 0 and 85 C and sf 0 C 0.85 V.
+
+## Attempt 10: the controller's own edges in the column bench, with the write replica
+
+What was run: the same command (`signoff sim signoff/rakel.toml write --corner ss --samples 40
+-j 2`, CI's seeds), commit 074088c's circuit and decks (the merge of attempt 8's write replica,
+rk_wrep, into the column decks of attempt 9: WA ended by the replica's flip, the RWL timer gone),
+schematic, ss 0.75 V 0 C, 2026-12-25. Times after the word line's 50 % rise.
+
+| Figure, 40 runs | Timer (attempt 9) | Write replica (this attempt) |
+|---|---|---|
+| t90, write of 1 | 1.805-2.032 ns, 1 over 2 ns | **1.688-2.157 ns, 4 over 2 ns** (draws 19: 2.157, 9: 2.026, 32: 2.013, 4: 2.012) |
+| t90, write of 0 | 0.060-0.082 ns | 0.075-0.111 ns |
+| WA's rise, write of 1 | 1.08-1.64 ns before the word line | 0.24-1.07 ns before |
+| WA's fall, write of 1 / of 0 | 1.528-1.764 / 1.507-1.726 ns | 1.425-1.894 / 1.490-1.846 ns |
+| flip of a 1 | 0.515-1.239 ns | 0.677-1.532 ns |
+| rails back within 30 mV of VDH, write of 1 | 1.833-2.062 ns | 1.712-2.181 ns |
+| word line up, write of 1 | 2.193-2.586 ns | 2.416-2.871 ns |
+
+Every timed write started from the opposite value, every other row of the written half kept its
+value, and the other half's word line stayed below 5 mV in every write. Why it missed: the replica
+follows the draw's rails, so its flip and WA's fall come later where the rails shift late; in draw
+19 WA rose only 0.24 ns before the word line, the cell flipped 1.30 ns after it, the replica later
+still, WA fell 1.894 ns after the word line and the written 1 passed 90 % at 2.157 ns. The spread
+of WA's fall over the draws is 0.47 ns against the timer's 0.24 ns: the replica's own mismatch and
+the late rise of WA add to it. What is left: WA's rise well before the word line in every draw (the
+shift then no longer delays the cell and the replica), and the replica's flip detected nearer the
+slowest cell's (its sizing, attempt 8c), each tried in this bench over 40 draws.
