@@ -210,6 +210,7 @@ schematic, ss 0.75 V 0 C, 2026-12-25. Times after the word line's 50 % rise.
 | t90, write of 1 | 1.805-2.032 ns, 1 over 2 ns | **1.688-2.157 ns, 4 over 2 ns** (draws 19: 2.157, 9: 2.026, 32: 2.013, 4: 2.012) |
 | t90, write of 0 | 0.060-0.082 ns | 0.075-0.111 ns |
 | WA's rise, write of 1 | 1.08-1.64 ns before the word line | 0.24-1.07 ns before |
+| rails shifted (VDHX within 30 mV of VDD), write of 1 | 0.30-0.88 ns before | 0.12 ns before to 0.75 ns after |
 | WA's fall, write of 1 / of 0 | 1.528-1.764 / 1.507-1.726 ns | 1.425-1.894 / 1.490-1.846 ns |
 | flip of a 1 | 0.515-1.239 ns | 0.677-1.532 ns |
 | rails back within 30 mV of VDH, write of 1 | 1.833-2.062 ns | 1.712-2.181 ns |
@@ -218,7 +219,7 @@ schematic, ss 0.75 V 0 C, 2026-12-25. Times after the word line's 50 % rise.
 Every timed write started from the opposite value, every other row of the written half kept its
 value, and the other half's word line stayed below 5 mV in every write. Why it missed: the replica
 follows the draw's rails, so its flip and WA's fall come later where the rails shift late; in draw
-19 WA rose only 0.24 ns before the word line, the cell flipped 1.30 ns after it, the replica later
+19 WA rose only 0.24 ns before the word line and the rails shifted 0.75 ns after it, the cell flipped 1.30 ns after it, the replica later
 still, WA fell 1.894 ns after the word line and the written 1 passed 90 % at 2.157 ns. The spread
 of WA's fall over the draws is 0.47 ns against the timer's 0.24 ns: the replica's own mismatch and
 the late rise of WA add to it. What is left: WA's rise well before the word line in every draw (the
