@@ -12,7 +12,7 @@ rk_ctrl cycle bench: write, read, write (other half), no-op, driving the real rk
 *  PRE 30 fF (3 x 0.3 um preq gates a column), ISO 40 fF (2 x 0.3 um isolation gates and their
 *  overlap to the bit lines), SAE 55 fF (rk_sad input 2.2 um of gate a column), WEN 260 fF (rk_wdrv,
 *  16 fF a column), OLE 100 fF (16 rk_dout and 48 um of wire, as in the macro), AL3 60 fF on top of
-*  the decoder's own gates (rk_wdrv and rk_dout A3 inverters), LCK: one real rk_dlat plus 20 fF for
+*  the decoder's own gates (rk_wdrv and rk_dout A3 inverters), LCKN: one real rk_dlat plus 20 fF for
 *  the other 15, WL 30 fF each, RWL 10 fF. WAT and WAB each drive a real rk_railsw (about 40 fF of
 *  gate) with 0.4 pF on each of its rails VDHX and VSLX (128 cells, n-well, wire), plus 10 fF of wire.
 .option method=gear reltol=1e-3 klu
@@ -40,12 +40,12 @@ VA3 a3_s 0 PWL(0 0 10.5n 0 10.55n {vdd} 20.5n {vdd} 20.55n {vdd} 30.5n {vdd} 30.
 XBA3 a3_i a3_s vb 0 sg13g2_buf_1
 VD d_s 0 PWL(0 {vdd} 10.5n {vdd} 10.55n 0 20.5n 0 20.55n {vdd})
 XBD d_i d_s vb 0 sg13g2_buf_1
-XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lck he rwl vddc vppc 0 rk_ctrl
+XC clk_i me_i we_i a0_i a1_i a2_i a3_i tse_i se al0 al1 al2 al3 tsel wlen pre iso sae wen ole wat wab lckn he rwl wdt wdb vddc vppc 0 rk_ctrl
 * HE drives rk_wdhdr's input (two small gates and a 2 um stack) and a short wire
 Che he 0 8f
 XDEC al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddc vppc 0 rk_rowdec
 XREP rwl tsel pre se vddc vdhc vslc vppc 0 rk_replica
-XDL d_i lck dl vddc 0 rk_dlat
+XDL d_i lckn dl vddc 0 rk_dlat
 CLdl dl 0 10f
 CLpre pre 0 30f
 CLiso iso 0 40f
@@ -58,11 +58,16 @@ CLwab wab 0 10f
 * the two write-assist rail switches, each rail with the array half's 0.4 pF
 XRSWT wat vdht vslt vddc vdhc vslc vppc 0 rk_railsw
 XRSWB wab vdhb vslb vddc vdhc vslc vppc 0 rk_railsw
+* each half's write replica on its switched rails (its flip, WDT or WDB, ends WA), and their wires
+XWRT wat rwl pre wdt vdht vslt vddc 0 rk_wrep
+XWRB wab rwl pre wdb vdhb vslb vddc 0 rk_wrep
+CLwdt wdt 0 10f
+CLwdb wdb 0 10f
 CVDHT vdht 0 0.4p
 CVSLT vslt 0 0.4p
 CVDHB vdhb 0 0.4p
 CVSLB vslb 0 0.4p
-CLlck lck 0 20f
+CLlck lckn 0 20f
 CLse se 0 10f
 CLrwl rwl 0 10f
 CW0 wl0 0 30f
@@ -81,7 +86,7 @@ CW12 wl12 0 30f
 CW13 wl13 0 30f
 CW14 wl14 0 30f
 CW15 wl15 0 30f
-.save v(rwl) v(vdht) v(vslt) v(vdhb) v(vslb) v(xc.saebh) v(clk_i) v(pre) v(wlen) v(se) v(sae) v(iso) v(wen) v(ole) v(wat) v(wab) v(wl5) v(wl10) v(wl12) v(lck) v(dl) v(vddc) v(vppc) v(xc.act)
+.save v(rwl) v(vdht) v(vslt) v(vdhb) v(vslb) v(xc.saebh) v(clk_i) v(pre) v(wlen) v(se) v(sae) v(iso) v(wen) v(ole) v(wat) v(wab) v(wl5) v(wl10) v(wl12) v(lckn) v(dl) v(vddc) v(vppc) v(xc.act)
 .tran 10p 45n 0 100p
 .control
 run
@@ -231,7 +236,7 @@ meas tran noop_pre_min min v(pre) from=35n to=45n
 meas tran noop_sae_max max v(sae) from=35n to=45n
 meas tran noop_wen_max max v(wen) from=35n to=45n
 meas tran noop_ole_max max v(ole) from=35n to=45n
-* the column data latch: D changes at 10.5 ns (after CLK falls); it must hold while LCK is high
+* the column data latch: D changes at 10.5 ns (after CLK falls); it must hold while LCKN is low (closed)
 meas tran dl_at_8n find v(dl) at=8n
 meas tran dl_at_14n find v(dl) at=14n
 meas tran dl_at_24n find v(dl) at=24n

@@ -325,7 +325,76 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     second sweep's first operating point, the read-0 cell's N1 held at 0.25 V through the 1 ohm probe,
     failed gmin and source stepping and the transient fallback (singular matrix). Fix: the sweeps
     start at 0.1 V in 5 mV steps again, as in every earlier CI run.
-85. **The input latches held their inputs only from about 3 ns after CLK at ss** (design review R16;
+
+## Write replica (rk_wrep) and the write's end
+85. **The word line outlasted WA by 2.4 ns and the next write found no word line**
+    (benches/blocks/wrep_write.sp at ss 0.75 V 0 C, schematic): with WA ended by the replica's flip
+    but the word line still ended from WX through WEND, WLOK, WLB and WLEN, the write ended 9.4-9.9 ns
+    after CLK; the next access started late and a write of the bottom half got no word line. Fix:
+    the replica's flip (WDT, WDB) pulls WLOK low directly, so the word line falls about 1 ns after WA.
+86. **The replica's flip held WX low into the next access** (same deck): its N2 rose again only
+    through the weak Mlb, so WD stayed high about 4 ns after the write and fought WX's reset; the next
+    write's WEN and word line waited. Fix: at PRE's rise XMs lifts N2 and XDr pulls WD low.
+87. **WA rose after the word line** (same deck): (a) WX's pull-down stacks, gated also by the half
+    selects SELT/SELB, loaded their 0.3/0.6 um NOR, which then rose over 3 ns; (b) a WA driver with
+    24 um of pMOS on the NAND's output slowed that output's fall. The rails shifted after the word
+    line, the cells flipped 1.5-1.7 ns after it and t90 read 2.5-2.75 ns. Fix: the stacks on WD
+    alone; the driver's pMOS on the NAND as before (8/0.25), with WD's series pMOS (12/0.13) at the
+    rail.
+88. **Nine bits wrong in the read of word 0 after the write of word 15** (`signoff sim signoff/rakel.toml
+    function --corner ss`, 0.75 V 0 C, schematic, the replica with access 2/0.35 and I2 pull-down
+    1.2/0.18): failure 80's signature. In wrep_write.sp with mismatch (sample 10001 of seed 1, an
+    earlier sizing) the read after a write got both word lines: the address latch passed A3 with
+    the read's WLEN, the write having ended about 0.1-0.15 ns later than with the timer (the
+    write-done latch WX, set from the flip, let WENDB fall only as the word line fell, and the
+    replicas' 4 um access gates slowed RWL). Fix: the replica's devices at twice the cell's width,
+    its access device as the cell's (1/0.35) and I2's pull-down 6/0.18; WA falls 1.43-1.51 ns after
+    the word line and a write ends 7.40-7.46 ns after CLK in ctrl_cycle.sp at ss (the timer's
+    7.48-7.53).
+
+## Column decks run by the controller
+89. **Lumped loads on the controller's lines raised a second word line** (`benches/split.sp` with
+    rk_ctrl in the deck and the other fifteen columns as capacitors, fifteen times one column's charge
+    from `benches/blocks/col_loads.sp`; ss 0.75 V 0 C, no mismatch, 2026-12-25): in the read of row 0
+    right after the write of row 8 (A3 alone changes), AL3 fell 0.56 ns after CLK and WLEN rose
+    0.38 ns later, and WL8 rose to 1.22 V beside WL0 (the read-1 split read 356.8 mV, WL to SE 0.89 ns).
+    The macro itself, typed through `harness` with the cycles idle, idle, write 0, write 8, read 0,
+    read 8 at the same corner, dropped AL3 0.43 ns after CLK and raised no second line (WL8 0.7 mV;
+    WL to SE 1.056 ns, split 309.6 mV; 0 bits wrong). With 50 fF on AL3 and 10 fF on LCK the
+    column deck raised no second line either: the charge-equivalent capacitors made AL3 about 0.12 ns
+    slower than the real gates. Fix: the other fifteen columns are one copy of the column with the
+    multiplier m = 15 in rk_slice1 (every control line carries the real devices): AL3 0.42 ns after CLK,
+    WLEN 0.93 ns, the write's ACT reset 7.65 ns after its edge (the macro: 0.43, 0.92, 7.66), WL8
+    0.7 mV, WL to SE 1.060 ns, split 310.9 mV. The margin itself is thin: in the macro AL3 settles
+    0.50 ns before WLEN rises in a read after a write at ss 0 C, and 0.38 ns was not enough.
+90. **A multiplier on a subcircuit whose leaves do not declare it stopped ngspice** ('Mismatch: 0
+    formal but 1 actual params'). First `rk_slice ... m=15` (under `scripts/spsim`): m reached rk_slice's
+    own instances of rk_cell5t, rk_wdrv and the rest as a parameter they do not declare. Then the
+    leaves themselves with m = 15 ran under `scripts/spsim` but stopped every run of `signoff sim`:
+    signoff's cells file holds rk_cell5t, rk_wdrv, rk_preq, rk_sa, rk_sad and rk_dlat twice (each leaf,
+    and again under the level that uses it), the second definition is ignored, and m again reached the
+    leaf as a parameter (rk_dout, defined once, took m). Fix: rk_slice1 carries each leaf of the copy
+    under its own name (NAME_m, read from the leaf's file by cells/gen/gen_levels.py), defined once,
+    so that m multiplies the kit devices inside.
+91. **A second word line in the read after a write of the other half, in 12 of 40 mismatch draws at
+    ss** (`signoff sim signoff/rakel.toml split --corner ss --samples 40`, CI's seeds, commit 5afd878's
+    circuit: rk_ctrl with the RWL timer, the column under the controller with the other fifteen
+    columns' copy; schematic, ss 0.75 V 0 C, 2026-12-25): in the read of row 0 right after the write
+    of row 8 (A3 alone changes) WL8 rose to 1.21-1.22 V beside WL0 in draws 1, 4, 6, 8, 9, 12, 19, 23,
+    25, 27, 38 and 40 (below 1 mV in the other 28, and below 1 mV in every read of row 8, which
+    follows a read). Draw 6 rerun with the lines saved: AL3 fell 0.57 ns after CLK and WLEN rose
+    0.34 ns later (nominal: 0.42 and 0.50 ns). The read of 1 then splits 259-400 mV against 285-331
+    mV in the other draws: the row's figure, the read of 0, is not moved. No write was disturbed: in
+    the write deck's writes (the write of row 0 also follows a write of row 8) the other half's
+    word line stayed low and every written cell started from the opposite value, since a write's
+    word line waits for WEN. The same cause as failures 80 and 88: the address latches reopen
+    only when the write's ACT falls (7.65 ns after CLK at ss), and AL3, through its latch and its
+    driver into about 140 fF, settles only 0.4-0.5 ns before the next read's WLEN. Open: an earlier
+    reopening of the address latches, a faster AL3 path, or WLEN held until the predecode has
+    settled; the column decks print `other_half_wl_max_TAG_v` for each access.
+
+## Input latches closed from the first stage after CLK (timing at the pins)
+92. **The input latches held their inputs only from about 3 ns after CLK at ss** (design review R16;
     scripts/pins on commit 06bfcde's circuit, whole macro at ss 0.75 V 0 C: every hold trial up to
     2.80 ns at the pins failed, 48-56 bits; at ff 0.85 V 85 C hold 0 failed, 64 bits). LCK = CLKD or
     ACT came four stages after the pin through a 0.6 um NOR pull-down and a stacked L 0.2 pull-up into
@@ -333,12 +402,12 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     clock line; LCKA = NOR(CLK, ACT), the first stage after the pin, closes the controller's latches,
     LCKN two inverters later the column latches, each input reaching its gating through matched
     inverters (doc/pins.md).
-86. **One latch clock for all 23 latches reopened too slowly** (scripts/pins_block at ss 0.75 V 0 C,
+93. **One latch clock for all 23 latches reopened too slowly** (scripts/pins_block at ss 0.75 V 0 C,
     first cut of the fix): LCKN = NOR(CLK, ACT) on about 50 fF, pulled up through a 0.6 um CLK pMOS in
     series, rose from 0.16 to 0.58 V in the 3 ns after the power-up reset, and the column latches had
     not taken their data by the edge. Fix: the controller's latches on a light LCKA, the column
     latches on LCKN buffered from it (doc/attempts/pins.md, attempts 1-2).
-87. **A read after a write gave 0xFFFF at ss with the inputs changing after the edge** (scripts/pins
+94. **A read after a write gave 0xFFFF at ss with the inputs changing after the edge** (scripts/pins
     hold trial 0.1 ns, ss 0.75 V 0 C, 3db473a's circuit with the latches' leakage sizes: read c4, the
     first read after a write, 8 bits wrong; on 3db473a itself every read gave 0x0000, 56 bits, with
     every access latching its address, WE and data right: that run saved no controller node and its

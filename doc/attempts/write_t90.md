@@ -1,8 +1,9 @@
 # write_t90 at ss, 0 C, 0.75 V: attempts
 
 Row: write, both values: storage node past 90% of its VSL-to-VDH swing within 2 ns of word-line
-rise, worst mismatch run, slow corner, 0 C. Status: **met on the schematic with the write assist**
-(attempt 7 below): `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`, benches/write.sp
+rise, worst mismatch run, slow corner, 0 C. Status: **missed with the controller's own edges
+(attempts 9 and 10, at the end: with the controller's timer 2.032 ns worst, 1 of 40 runs over; with the write replica 2.157 ns worst, 4 of 40 over)**. The met figure of attempt 7 came from
+the bench's fixed WA edge (design review R17), as follows. Attempt 7: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`, benches/write.sp
 on the one-column slice (rk_slice1), schematic, 40 mismatch runs at ss 0.75 V 0 C: t90 1.70-1.86 ns
 for a written 1 (worst sample 16), 0.65-1.07 ns for a written 0; every written cell flipped and every
 other row of the written half kept its value. Not a sign-off (the macro deck with the controller is
@@ -120,3 +121,107 @@ the word line about 2.05 ns after the rise: 0.15 ns from the early bound, 0.14 n
 The controller must time both from the word line's rise (or from a replica of it), not from CLK: at
 ff the bench's fixed times put WA 2.05 ns after the word line and t90 at 2.25 ns (nominal, ff 0.85 V
 85 C), which the row does not judge but a controller timed from CLK would give.
+
+## Attempt 8: WA ended by a write replica (rk_wrep), the controller's own edges
+
+The timer (rk_ctrl's XWTA on RWL) put WA's fall 1.60-1.69 ns after the word line at ss 0 C, inside
+the 1.35-1.7 ns window above but with the nominal macro's cells past 90 % only 0.1 ns short of the
+limit (R23), and a delay does not follow the cell across corner, supply and temperature. Built: one
+write replica per half (`cells/rk_wrep.spice`, doc/blocks/rk_wrep.md) on the half's switched rails,
+written with a 1 on every write of its half; its flip (WD) ends that half's WA in one gate of rk_ctrl
+and starts the word line's end; WX, the write-done latch, is now pulled low by WD instead of the
+timer. Deck: `benches/blocks/wrep_write.sp` (rk_ctrl driving one column as rk_slice1 builds it, the
+write replicas on its rails; writes of 0 and 1 in both halves and reads back), schematic, `scripts/spsim`,
+2026-12-25. Times after the word line's 50 % rise.
+
+- 8a. A replica weakened to the worst run (access 0.5/0.35) with the timer's own path from WX (WEND,
+  WENDB, the NAND, the driver): the replica flipped 2.0 ns after the word line and WA fell at
+  4.7 ns; the write ran past the next edge. Why it missed: at ss 0 C each VDD stage costs 0.3-0.4 ns
+  (Vtn + |Vtp| > VDD), and a falling input reaches a pMOS's threshold only near 0.2 V.
+- 8b. WA ended by the replica's flip in one gate (rkc_wadrv), the replica at the cell's access width
+  (1.0/0.35): replica flip 1.25 ns, WA 2.14 ns, t90 of the nominal cell 2.42 ns. Why it missed: the
+  detection from N2 to WA takes about 0.7 ns at ss even in two stages, more than the room between the
+  slowest run's flip (1.26 ns, 40 runs of the column bench) and WA's latest fall (1.7 ns).
+- 8c (kept). The replica flips with a nominal cell and the detection is the margin: Md, Ml and Mlb
+  at twice the cell's width, the access device as the cell's (1/0.35), I2's pull-down 6/0.18 (N2
+  also carries the sense pMOS's 5 um). ss 0.75 V 0 C, no mismatch, five writes: WA falls 1.43-1.51 ns
+  after the word line, the replica flips 0.80-0.88 ns, the written cells' 90 % point 1.73-1.76 ns
+  (nominal; with the timer in the same deck 1.94-1.95 ns), the word line falls 2.45-2.51 ns. With an
+  access device of 2 or 4 um (I2's pull-down 3.6/0.18) WA fell 1.39-1.43 ns, but the replicas'
+  gates on RWL put the read's SE 0.16 ns later at ss (ctrl_cycle.sp) and the write ended later.
+  Other corners and mismatch runs: doc/blocks/rk_wrep.md.
+
+Not kept along the way (all in wrep_write.sp at ss): the word line ended from WX through WEND after
+WA (it fell 2.4-2.5 ns after WA, the write ended 9.4-9.9 ns after CLK and the next write found no
+word line); WX's pull-down gated by the half selects SELT/SELB (their NOR then rose over 3 ns and WA
+rose after the word line); a WA driver with 24 um of pMOS on the NAND's output (WA rose 0.2 ns before
+to 0.35 ns after the word line, the cells flipped 1.5-1.7 ns after it and t90 read 2.5-2.75 ns).
+
+## Attempt 9: the controller's own edges in the column bench, with the timer (rk_ctrl in the deck)
+
+What was run: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 1` (CI's seeds: no
+`--seed`), commit b729e14's circuit and decks, schematic, ss 0.75 V 0 C, 2026-12-25. The write deck
+now runs one column under the macro's controller rk_ctrl, driven at its pins CLK, ME, WE, A0-A3 and
+TSE through kit buffers as the macro decks are, with the other fifteen columns as a copy of the
+column (each leaf with m = 15) on the same lines: the word line's rise and fall, WAT/WAB, WEN, PRE,
+ISO and LCK are the controller's at that corner and mismatch draw. Times after the word line's 50 %
+rise; WA's fall is its 50 % at the rail switch's input.
+
+| Figure, 40 runs | Before (bench's fixed edges, d880808) | After (the controller's edges) |
+|---|---|---|
+| t90, write of 1 | 1.725-1.877 ns | **1.805-2.032 ns (sample 12 over 2 ns)** |
+| t90, write of 0 | 0.395-0.770 ns | 0.060-0.082 ns |
+| WA's fall, write of 1 / of 0 | 1.421-1.582 / 1.409-1.580 ns | 1.528-1.764 / 1.507-1.726 ns |
+| WA's rise, write of 1 | -1.34 to -1.14 ns | -1.64 to -1.08 ns |
+| flip of a 1 (N2 across VSL + VDD/2) | 0.477-1.248 ns | 0.515-1.239 ns |
+| rails back within 30 mV of VDH, write of 1 / of 0 | - | 1.833-2.062 / 1.813-2.025 ns |
+| rails' return after WA's fall, write of 1 | 0.318-0.335 ns | 0.295-0.309 ns |
+| word line up, write of 1 | 1.955-2.155 ns | 2.193-2.586 ns |
+| over the 2 ns limit | 0 of 80 values | 1 of 80 values |
+
+Every timed write started from the opposite value (written_n1_at_edge: 0.20 V before a 1, 0.95 V
+before a 0) and every other row of the written half kept its value. Why it missed: the controller's
+write timer (its 0.3/0.4 um device on RWL, whose mismatch moves WA's fall by 0.24 ns over the 40
+draws) drops WA 1.53-1.76 ns after the word line, later than the bench's 1.41-1.58 ns; t90 of a
+written 1 follows WA's fall by 0.27-0.28 ns (the rails' return), so sample 12's WA at 1.764 ns gives
+2.032 ns. This is the window of the sweep above (WA between about 1.35 and 1.7 ns) and design
+review R23: the row was met only through the bench's earlier edge. The word line now stays up
+2.2-2.6 ns, past the slowest 90 % point (so its fall no longer costs time).
+
+The written 0's t90 is the first crossing of 10 %: with the controller the rails are shifted
+0.30-0.88 ns before the word line rises (WA rises 1.08-1.64 ns before it), so the word line pulls N1
+straight to the shifted VSLX (0 V) and it crosses 10 % within 0.06-0.08 ns; the cell's own flip (N2
+across mid-rail) follows 1.78-1.98 ns after the word line, once the rails are back. The figure
+counts the first crossing, as before.
+
+What is left: a write end timed from the written cells (a write replica on the switched rails,
+with Ma weakened to the worst run: R23's fix) or a timer trimmed into the 1.35-1.7 ns window at ss
+0 and 85 C and sf 0 C 0.85 V.
+
+## Attempt 10: the controller's own edges in the column bench, with the write replica
+
+What was run: the same command (`signoff sim signoff/rakel.toml write --corner ss --samples 40
+-j 2`, CI's seeds), commit 074088c's circuit and decks (the merge of attempt 8's write replica,
+rk_wrep, into the column decks of attempt 9: WA ended by the replica's flip, the RWL timer gone),
+schematic, ss 0.75 V 0 C, 2026-12-25. Times after the word line's 50 % rise.
+
+| Figure, 40 runs | Timer (attempt 9) | Write replica (this attempt) |
+|---|---|---|
+| t90, write of 1 | 1.805-2.032 ns, 1 over 2 ns | **1.688-2.157 ns, 4 over 2 ns** (draws 19: 2.157, 9: 2.026, 32: 2.013, 4: 2.012) |
+| t90, write of 0 | 0.060-0.082 ns | 0.075-0.111 ns |
+| WA's rise, write of 1 | 1.08-1.64 ns before the word line | 0.24-1.07 ns before |
+| rails shifted (VDHX within 30 mV of VDD), write of 1 | 0.30-0.88 ns before | 0.12 ns before to 0.75 ns after |
+| WA's fall, write of 1 / of 0 | 1.528-1.764 / 1.507-1.726 ns | 1.425-1.894 / 1.490-1.846 ns |
+| flip of a 1 | 0.515-1.239 ns | 0.677-1.532 ns |
+| rails back within 30 mV of VDH, write of 1 | 1.833-2.062 ns | 1.712-2.181 ns |
+| word line up, write of 1 | 2.193-2.586 ns | 2.416-2.871 ns |
+
+Every timed write started from the opposite value, every other row of the written half kept its
+value, and the other half's word line stayed below 5 mV in every write. Why it missed: the replica
+follows the draw's rails, so its flip and WA's fall come later where the rails shift late; in draw
+19 WA rose only 0.24 ns before the word line and the rails shifted 0.75 ns after it, the cell flipped 1.30 ns after it, the replica later
+still, WA fell 1.894 ns after the word line and the written 1 passed 90 % at 2.157 ns. The spread
+of WA's fall over the draws is 0.47 ns against the timer's 0.24 ns: the replica's own mismatch and
+the late rise of WA add to it. What is left: WA's rise well before the word line in every draw (the
+shift then no longer delays the cell and the replica), and the replica's flip detected nearer the
+slowest cell's (its sizing, attempt 8c), each tried in this bench over 40 draws.
