@@ -188,7 +188,7 @@ XHE MELB ACTN HE VDD VSS rkc_nand2 wn=0.3u wpa=0.6u wpb=0.6u lp=0.2u  $ HE = MEL
 XACRC ACT CLK acr VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ no-op edge (CLK with MEL = 0, also the power-up reset): pulls ACT down directly from CLK
 XACRM acr MELB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1  $ second of the stack: MELB, a level settled while CLK is low
 XACL ACT VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1  $ power-up bias: a small always-on sink (under 1 uA) that tips an ACT left at mid-level by the supply ramp to 0
-XACRW ACT WREND VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a write resets ACT directly from WREND alone (SETB is high by then; WEN has ended about 2 ns before)
+XACRW ACT WREND VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ end of a write resets ACT directly from WREND alone (SETB is high by then; WEN has ended about 2 ns before)
 XACRR ACT ENDR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ end of a read, the same; ACT (about 35 fF) falls within 0.2 ns of ENDR at ss
 * --- end the word line: WLB high only while it must end (SE in a read, WEND in a write); low from idle on
 XWLOK SE WELB WEND WDT WDB WLOK VDD VSS rkc_a2111oi wn=0.4u wnd=2u wp=4u wpa=1.2u  $ WLOK = not (SE.read + WEND + WDT + WDB): a replica's flip starts the word line's end with WA's (WEND, latched, holds it); small gates on SE; 2 um on WDT/WDB; 4 um pull-ups, four in series: WLOK back before a read that follows a write (2 um: that read's word line 0.3 ns later at ss)
@@ -230,7 +230,7 @@ XWTB1 PRESL SELT WENDB WATB VDD VSS rkc_nand3 wn=4u wp=6u  $ top half: from PRE 
 XWTB2 WATB WDT WAT VDD VSS rkc_wadrv wn=4u wnd=8u wp=8u lp=0.25u ngp=4 wpd=12u  $ WAT = not WATB and not WDT: the top replica's flip ends WA in one stage (8 um nMOS, about 70 fF), the NAND (WENDB) then holds it low; WATB's pMOS as the plain driver's (8/0.25, idle off), in series with 12/0.13 on WDT
 XWBB1 PRESL SELB WENDB WABB VDD VSS rkc_nand3 wn=4u wp=6u  $ bottom half
 XWBB2 WABB WDB WAB VDD VSS rkc_wadrv wn=4u wnd=8u wp=8u lp=0.25u ngp=4 wpd=12u  $ WAB, the same from the bottom replica
-XWRE WENDB RWL ACTWB WREND VDD VSS rkc_nor3 wn=1u wp=2u  $ write done: WEND and the word line down (RWL's pMOS, gate at VPP, conducts only once RWL is low)
+XWRE WENDB RWL ACTWB WREND VDD VSS rkc_nor3 wn=1u wp=4u  $ write done: WEND and the word line down (RWL's pMOS, gate at VPP, conducts only once RWL is low); 4 um series pMOS: ACT falls about 0.1 ns sooner after the word line than with 2 um
 * --- drive WEN: from PRE low to the write's end (WENDB), so WEN falls after WAT/WAB, with the word line
 XWNX PRESL WEL WENDB WENX VPP VSS rkc_hnand3 wna=8u wnb=4u wnc=8u wp=2u  $ WEN gate, idles at VPP (WEN's pull-up off hard); 8 um on PRESL and WENDB, 4 um on WEL (a latch output); 2 um pull-ups on in idle
 XWEN WENX WEN VDD VSS rkc_inv wn=10u wp=24u lp=0.2u ngn=4 ngp=8  $ about 600 fF (16 write drivers): 24/0.2 um pMOS; 10 um nMOS (on in idle): WEN falls within about 0.5 ns at ss, before PRE's precharge

@@ -347,7 +347,8 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     earlier sizing) the read after a write got both word lines: the address latch passed A3 with
     the read's WLEN, the write having ended about 0.1-0.15 ns later than with the timer (the
     write-done latch WX, set from the flip, let WENDB fall only as the word line fell, and the
-    replicas' 4 um access gates slowed RWL). Fix: the replica's devices at twice the cell's width,
-    its access device as the cell's (1/0.35) and I2's pull-down 6/0.18; WA falls 1.43-1.51 ns after
-    the word line and a write ends 7.40-7.46 ns after CLK in ctrl_cycle.sp at ss (the timer's
-    7.48-7.53).
+    replicas' 4 um access gates slowed RWL). First fix, not enough: the replica's devices at twice
+    the cell's width, its access device as the cell's (1/0.35), I2's pull-down 6/0.18 (write done
+    7.82-7.84 ns after CLK in wrep_write.sp at ss against the timer's 7.72-7.78 in the same deck):
+    the function deck at ss still read word 0 with 9 bits wrong. Fix: WREND's series pMOS 4 um and
+    ACT's write reset 6 um: the write ends 7.67-7.70 ns after CLK in wrep_write.sp at ss.

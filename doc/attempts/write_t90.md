@@ -143,9 +143,10 @@ write replicas on its rails; writes of 0 and 1 in both halves and reads back), s
   slowest run's flip (1.26 ns, 40 runs of the column bench) and WA's latest fall (1.7 ns).
 - 8c (kept). The replica flips with a nominal cell and the detection is the margin: Md, Ml and Mlb
   at twice the cell's width, the access device as the cell's (1/0.35), I2's pull-down 6/0.18 (N2
-  also carries the sense pMOS's 5 um). ss 0.75 V 0 C, no mismatch, five writes: WA falls 1.43-1.51 ns
-  after the word line, the replica flips 0.80-0.88 ns, the written cells' 90 % point 1.73-1.76 ns
-  (nominal; with the timer in the same deck 1.94-1.95 ns), the word line falls 2.45-2.51 ns. With an
+  also carries the sense pMOS's 5 um); WREND's pull-up and ACT's write reset stronger (failure 88).
+  ss 0.75 V 0 C, no mismatch, five writes: WA falls 1.46-1.50 ns after the word line, the replica
+  flips 0.83-0.87 ns, the written cells' 90 % point 1.73-1.76 ns (nominal; with the timer in the
+  same deck 1.94-1.95 ns), the word line falls 2.48-2.50 ns. With an
   access device of 2 or 4 um (I2's pull-down 3.6/0.18) WA fell 1.39-1.43 ns, but the replicas'
   gates on RWL put the read's SE 0.16 ns later at ss (ctrl_cycle.sp) and the write ended later.
   Other corners and mismatch runs: doc/blocks/rk_wrep.md.

@@ -458,10 +458,15 @@ per half, VDD level, from rk_wrep). The timer's XWTA (RWL discharging WX through
   series): the word line's end starts from the flip with WA's, so it falls about 1 ns after WA at ss
   (from WEND alone it fell 2.4 ns after it). XWLB 1.5/5 um (was 0.6/2), WLEN's pull-down on WLB 2 um
   (was 1): the word line's end about 0.2 ns sooner.
+- WREND's series pMOS 4 um (was 2) and ACT's write reset XACRW 6 um (was 3): ACT falls about 0.15 ns
+  sooner after the word line; with the replica the word line falls about 0.05 ns later than with the
+  timer and RWL carries the replicas' gates, and the macro's read after a write got two word lines
+  at ss (doc/failures.md 88).
 
 ctrl_cycle.sp at ss 0.75 V 0 C, schematic (`scripts/spsim`), before (main's circuit, the timer) and
 after (this circuit; the replicas on the deck's 0.4 pF rails without cells), figures in the table
-of doc/blocks/rk_wrep.md. Hold (ctrl_hold_long.sp, ff 0.85 V 85 C, ME = 0, settled): VDD 111.1 nA,
+of doc/blocks/rk_wrep.md. Hold (ctrl_hold_long.sp, ff 0.85 V 85 C, ME = 0, settled; the controller of
+commit 227ad7e, before the WREND change below): VDD 111.1 nA,
 VPP 24.0 nA (before 100.5 and 23.6 nA, main's circuit in the same deck): WLOK's two 2 um nMOS on
 WDT/WDB (off with VDD across them in idle) and XWLB's wider pMOS; the replicas there sit on the rail
 switches' supplies (not counted).

@@ -52,14 +52,19 @@ the cell's flip over the two writes of 1.
 
 | Corner | WA falls | replica flips | rails back | cell flips | t90 (1) | word line falls | write done (after CLK) | reads |
 |---|---|---|---|---|---|---|---|---|
-| ss 0.75 V 0 C | 1.43-1.51 | 0.80-0.88 | 1.72-1.82 | 0.81-0.82 | 1.73-1.76 | 2.45-2.51 | 7.82-7.84 | right |
+| ss 0.75 V 0 C | 1.46-1.50 | 0.83-0.87 | 1.76-1.81 | 0.82-0.83 | 1.73-1.76 | 2.48-2.50 | 7.67-7.70 | right |
+| sf 0.75 V 0 C | 0.99-1.00 | 0.60-0.61 | 1.23-1.25 | 0.49 | 1.21 | 1.73-1.77 | 5.31-5.34 | right |
+| sf 0.85 V 0 C | 0.93-0.94 | 0.65-0.67 | 1.17-1.18 | 0.56 | 1.13 | 1.57-1.60 | 3.96-3.99 | right |
+| ss 0.75 V 85 C | 1.18-1.19 | 0.68-0.69 | 1.48-1.50 | 0.56 | 1.49 | 2.13-2.17 | 6.51-6.54 | right |
+| ff 0.85 V 85 C | 0.56 | 0.37-0.38 | 0.77-0.78 | 0.22 | 0.75 | 1.09-1.11 | 2.93-2.94 | right |
 
-WA rises 0.82-1.83 ns before the word line at ss (0.82 in a write that follows a write of the other
+WA rises 1.04-1.83 ns before the word line at ss (1.04 in a write that follows a write of the other
 half: its select gate waits for the address latch).
 `benches/blocks/ctrl_cycle.sp` at ss 0.75 V 0 C (the replicas on the deck's 0.4 pF rails, no cells),
-this circuit against main's (the timer), same deck: WA falls 1.32 ns after the word line (1.69),
-a write's end 7.40-7.46 ns after CLK (7.48-7.53), the read after a write CLK to RWL 1.80 ns (1.79),
-CLK to SE 3.30 ns (3.22), read done 6.57 ns (6.47).
+this circuit against main's (the timer), same deck: WA falls 1.35-1.36 ns after the word line
+(1.69), write word line 2.32-2.34 ns (2.41-2.44), a write's end 7.26-7.29 ns after CLK (7.48-7.53),
+the read after a write CLK to RWL 1.83 ns (1.79), CLK to SE 3.31 ns (3.22: RWL carries the two
+replicas' access gates and 8 fF more wire), read done 6.58 ns (6.47).
 In wrep_write.sp with main's controller (the timer; the deck without the write replicas) at ss: WA
 falls 1.65-1.69 ns after the word line, t90 of the nominal cell 1.94-1.95 ns, the write ends
 7.72-7.78 ns after CLK.
