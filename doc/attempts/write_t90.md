@@ -149,7 +149,9 @@ write replicas on its rails; writes of 0 and 1 in both halves and reads back), s
   same deck 1.94-1.95 ns), the word line falls 2.48-2.50 ns. With an
   access device of 2 or 4 um (I2's pull-down 3.6/0.18) WA fell 1.39-1.43 ns, but the replicas'
   gates on RWL put the read's SE 0.16 ns later at ss (ctrl_cycle.sp) and the write ended later.
-  Other corners and mismatch runs: doc/blocks/rk_wrep.md.
+  8 mismatch runs with the controller in the loop (ss 0.75 V 0 C, seed 1): t90 of a written 1
+  1.66-1.90 ns, WA 1.39-1.63 ns after the word line, every cell written; the 40-run sweep was not
+  run. Other corners: doc/blocks/rk_wrep.md.
 
 Not kept along the way (all in wrep_write.sp at ss): the word line ended from WX through WEND after
 WA (it fell 2.4-2.5 ns after WA, the write ended 9.4-9.9 ns after CLK and the next write found no
