@@ -69,8 +69,8 @@ In wrep_write.sp with main's controller (the timer; the deck without the write r
 falls 1.65-1.69 ns after the word line, t90 of the nominal cell 1.94-1.95 ns, the write ends
 7.72-7.78 ns after CLK.
 
-Mismatch (wrep_write.sp as the write row's bench in a configuration kept under build/, `signoff sim
-... write --corner ss --samples 8 --seed 1`, samples 10001-10008, ss 0.75 V 0 C, this circuit): in
+Mismatch (wrep_write.sp as the write row's bench in a configuration written under build/, not
+committed; `signoff sim ... write --corner ss --samples 8 --seed 1`, samples 10001-10008, ss 0.75 V 0 C, this circuit): in
 all 8 runs every write (40) and read (24) right; WA falls 1.39-1.63 ns after the word line, the
 replica flips 0.76-0.99 ns, the rails are back 1.69-1.94 ns, the written 1s flip 0.65-1.41 ns and
 pass 90 % 1.66-1.90 ns (worst sample 10006, WA there 1.63 ns), the word line falls 2.36-2.65 ns, a
@@ -81,6 +81,9 @@ The macro's function deck (`signoff sim signoff/rakel.toml function --corner COR
 227ad7e's circuit, before WREND's and ACT's stronger write reset); with the first sizing (access
 2/0.35, I2 pull-down 1.2/0.18) and again with 227ad7e's circuit, 9 bits wrong at ss in the read of
 word 0 after the write of word 15 (doc/failures.md 88).
+
+Power-up (`benches/blocks/ctrl_powerup.sp`, with both replicas, this circuit): all idle at ss and
+ff after two ME = 0 edges; RWL below 1.6 mV from 1.2 ns on.
 
 ## Sizes tried (all at ss 0.75 V 0 C in wrep_write.sp, schematic, 2026-12-25)
 
