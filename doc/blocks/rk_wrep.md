@@ -77,8 +77,9 @@ pass 90 % 1.66-1.90 ns (worst sample 10006, WA there 1.63 ns), the word line fal
 write ends 7.57-7.84 ns after CLK. The 40-run sweep was not run.
 
 The macro's function deck (`signoff sim signoff/rakel.toml function --corner CORNER`, schematic,
-2026-12-25): 0 bits wrong at ss 0.75 V 0 C (commit 55c4bbd's circuit); 0 bits at sf and ff (commit
-227ad7e's circuit, before WREND's and ACT's stronger write reset); with the first sizing (access
+2026-12-25): 0 bits wrong at ss 0.75 V 0 C and ff 0.85 V 85 C (commit 55c4bbd's circuit, this one);
+0 bits at sf 0.75 V 0 C and ff (commit 227ad7e's circuit, before WREND's and ACT's stronger write
+reset); with the first sizing (access
 2/0.35, I2 pull-down 1.2/0.18) and again with 227ad7e's circuit, 9 bits wrong at ss in the read of
 word 0 after the write of word 15 (doc/failures.md 88).
 
