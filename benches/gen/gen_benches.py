@@ -473,11 +473,12 @@ def power_deck():
 # than in the macro at ss and a second word line rose in the read after a write (doc/failures.md,
 # 89). The slice bench (slicerw, signoff/slice.toml) keeps fixed times (the constants below, ColSeq).
 COL_T = 10e-9
-COL_IDLE = 0              # cycles with ME = 0 before the first access: none. The controller comes up idle
-                          # from the supply ramp with CLK low (ACT's sink, ctrl_powerup.sp) and ME, high from
-                          # 0.1 ns, passes its open latch during the ramp, so the first edge (5 ns) starts the
-                          # first access; the cycle list's first accesses only set the cells up. Each 10 ns
-                          # under the 50 ps step limit costs about 200 time points (a sixth of a deck)
+COL_IDLE = 1              # one cycle with ME = 0 before the first access: its edge resets ACT directly (the
+                          # no-op reset), so the input latches are open and resolved by the first access's
+                          # edge. With none, the supply ramp left ACT near 0.3 V at the first edge in 19 of 40
+                          # draws at ss 0 C, the WE latch held about 0.44 V and no word line rose
+                          # (doc/failures.md 95); the macro decks give two such cycles (the power-up of the
+                          # architecture). Each 10 ns under the 50 ps step limit costs about 200 time points
 # the slice bench's fixed times in each 10 ns cycle (slicerw_deck)
 T_PRE_OFF = 0.2e-9        # PRE falls: precharge off
 T_WLEN_ON = 0.5e-9        # WEN (a write) and a read's word line start 0.3 ns after PRE began to fall

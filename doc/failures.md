@@ -418,3 +418,17 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     the word line rose 1.3 ns after WLEN while the replica's SE came on time: too little split.
     Fix: LCKA's series pull-up 6 + 2 um (ctrl_cycle.sp at ss: CLK to RWL of the read after a write
     1.87 ns, from 1.99 ns; 1.79 ns before the change of latches).
+
+## The column decks' power-up with the new input latches
+95. **No word line in 19 of 40 write runs at ss 0 C** (`signoff sim signoff/rakel.toml write --corner ss
+    --samples 40`, CI's seeds, this commit's circuit after the column decks under the controller met
+    the gated set-reset input latches; schematic, 2026-12-25): the column decks started their first
+    access at the first edge after the supply ramp, with no ME = 0 cycle. Draw 2, rerun with the
+    controller's nodes saved: ACT came out of the ramp near 0.3-0.5 V and was still 0.26 V at the
+    first edge (5 ns), so LCKA = NOR(CLK, ACT) had sat at a mid level and the WE latch's NAND pair
+    held WEL at 0.38-0.45 V through the whole run; ACT then set, PRE fell, but the write's WEN and
+    word line never came in the first writes, and in the checked write WA rose and the rails shifted
+    with no word line (the written N1 went to 0 V with VSLX). The macro decks give two ME = 0 cycles
+    after power-up (the architecture's power-up), whose first edge resets ACT directly (the no-op
+    reset). Fix: the column decks give one ME = 0 cycle before the first access (COL_IDLE = 1 in
+    benches/gen/gen_benches.py); the datasheet's power-up keeps two.
