@@ -146,9 +146,9 @@ XPC Y C pa VDD sg13_lv_pmos w={wpc} l=0.13u ng=1  $ series pull-up, CLK at the o
 .subckt rkc_dlat D LCKN DL VDD VSS
 * --- delay and split D: DB (reset side, one stage), DD (set side, two stages): the input's matched delay
 XIBN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ 0.3 um: the reset side's delay, slower than LCKN's fall at every corner
-XIBP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1  $ 0.6 um: DB rises within a stage at ss (the set-up); L 0.2 (off with D = 1: 0.9 nA at ff, L 0.13 2.3)
+XIBP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DB rises within a stage at ss; L 0.13 for the 2 ns set-up at ss (off with D = 1: 2.3 nA at ff, 0.9 at L 0.2)
 XIDN DD DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ set side's second stage
-XIDP DD DB VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1  $ 0.6 um: DD rises within a stage at ss; L 0.2
+XIDP DD DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 0.6 um: DD rises within a stage at ss; L 0.13, the set-up
 * --- gate the set and reset with LCKN (SN = not(DD.LCKN), RN = not(DB.LCKN)); LCKN's device at the output
 XSN1 SN LCKN sn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ LCKN, 0.6 um: the device the close turns off
 XSN2 sn1 DD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ data, stacked
@@ -161,11 +161,11 @@ XRP2 RN DB VDD VDD sg13_lv_pmos w=0.4u l=0.2u ng=1  $ releases RN when D rises; 
 * --- keep: NAND pair DL = not(SN.DLB), DLB = not(RN.DL); DL drives the decoder's predecode gates (about 10 fF)
 XQN1 DL SN q1 VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ stack 1 um: DL (10 fF) falls within about 0.3 ns at ss
 XQN2 q1 DLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ second of the stack
-XQP1 DL SN VDD VDD sg13_lv_pmos w=1.2u l=0.2u ng=1  $ sets DL: 1.2 um into 10 fF; L 0.2 (off while DL is low: 1.7 nA at ff, L 0.13 4.6)
+XQP1 DL SN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ sets DL: 1.2 um into 10 fF; L 0.13, the set-up (off while DL is low: 4.6 nA at ff, 1.7 at L 0.2)
 XQP2 DL DLB VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ keeps DL high, minimum, L 0.35 (off while DL is low)
 XBN1 DLB RN b1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ DLB stack: DLB falls within a stage of RN's rise
 XBN2 b1 DL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ second of the stack
-XBP1 DLB RN VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1  $ resets: DLB rises when RN falls, then DL falls; L 0.2
+XBP1 DLB RN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  $ resets: DLB rises when RN falls, then DL falls; L 0.13, the set-up
 XBP2 DLB DL VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1  $ keeps DLB high, minimum, L 0.35
 .ends rkc_dlat
 * rkc_dlatm: ME's latch, rkc_dlat with its reset side (ME falling: no access) behind two more

@@ -259,21 +259,30 @@ cost.
      - Every input changing 0.25 ns after CLK's rise: 130 bits wrong at ss 0.75 V 0 C (the address
        latches take the next address) and 117 at ff 0.85 V 85 C (function deck, run for R16).
      - high
-     - Not built: hold at most 0.1 ns at the pins at every corner (latches closed from the first
-       stage after CLK, inputs delayed by a matched chain, or edge-triggered registers); set-up at
-       most 2 ns at ss.
-     - Not built: a bench that moves the input change toward the edge from each side at ss 0 C and
-       ff 85 C, printing hold and set-up; the datasheet states both. **open**.
+     - Built: gated set-reset input latches on one clock line; LCKA = NOR(CLK, ACT), the first stage
+       after the CLK pin, closes the controller's latches, ME's closes on CLKB, LCKN two inverters later
+       the column latches, each input reaching its gating through matched inverters (doc/pins.md: a
+       delay chain alone would have needed about 3 ns on each input, edge-triggered registers 1.3-1.4 ns more on CLK to WL).
+       The macro decks now change every input 0.32 ns after the edge (a kit flip-flop's clock-to-Q at
+       ff), the read deck 2 ns before it.
+     - ``scripts/pins`` (``make pins``), whole macro. **closed**: every trial with the inputs 0.1 ns
+       after the edge passed at ss 0 C, ff 85 C and the five crossings, at most 0.017 ns of hold left
+       at the pins (ff 0.85 V 85 C); set-up 1.984 ns at the pins at ss 0.75 V 0 C with the controller's
+       latches' pMOS at L 0.13 (1.983 ns failed before it; doc/pins.md, doc/attempts/pins.md attempt
+       8). function_all, pattern_075 and tcq with the new input timing: README.md, Results.
 
    * - R17: the column write bench sets the figure it judges
      - Write bench at sf 0 C 0.85 V, 40 runs: flips 0.37-0.69 ns after the word line, yet t90
        2.18 ns in all 40, set by the bench's fixed WA fall (run for R17); at ss the bench's WA
        1.40-1.57 ns after the word line makes the row's 1.859 ns.
      - medium
-     - Not built: every control edge that sets a column figure taken from the controller at that
-       corner (rk_ctrl in the column deck, or the macro's edges printed beside the figure).
-     - write_t90 at ss 0 C over 40 runs and the write bench at the crossings, with WA's fall and the
-       rails' return printed. **open**: the bench's WA is still fixed (``benches/write.sp``).
+     - Built: the column decks (split, disturb, write) run one column under the macro's controller
+       rk_ctrl, driven at its pins through kit buffers, the other fifteen columns' devices in place (one
+       copy with m = 15 in rk_slice1; lumped loads made AL3 0.12 ns slow, doc/failures.md 89).
+     - write_t90 at ss 0 C over 40 runs with WA's fall, the flip and the rails' return printed: 1.887 ns
+       worst, WA 1.43-1.62 ns after the word line (signoff sim on 37cb174, doc/attempts/write_t90.md
+       attempt 11); the write and split benches at three crossings, nominal (doc/crossings.md).
+       **closed**; mismatch at the crossings under the controller's edges not run.
 
    * - R18: the read of 0 sets the split, and its time goes to the controller
      - bl_split at ss: read of 0 58.5-130 mV, 5 of 40 runs under 80 mV, read of 1 290-319 mV; WL to
@@ -327,12 +336,14 @@ cost.
        doc/blocks/rk_ctrl.md); the write bench with WA at 1.55-1.72 ns gave t90 1.90-2.22 ns, 10 of
        40 runs over 2 ns (doc/attempts/write_t90.md).
      - high
-     - Not built: WA ended from a write replica (a cell on the switched rails with Ma weakened to the
-       worst run), or a timer trimmed into the 1.35-1.7 ns window and shown at ss 0 and 85 C and sf
-       0 C 0.85 V.
-     - write_t90 with the controller's edges, printing WA's fall, the flip and t90 of every run.
-       **open**: the macro's function deck at ss 0 C, no mismatch: WA 1.60-1.64 ns, t90 1.88-1.92 ns
-       after the word line (run for R23).
+     - Built: a write replica per half (rk_wrep: a cell on the half's switched rails on RWL, reset
+       while PRE is high, written with a 1 on every write of its half); its flip ends that half's WA in
+       one gate and starts the word line's end; the RWL timer removed. Not weakened to the worst run:
+       the flip-to-WA path (about 0.7 ns at ss 0 C) is itself the margin (doc/blocks/rk_wrep.md).
+     - write_t90 with the controller's edges, every run printing WA's fall, the flip and t90:
+       1.887 ns worst of 40 at ss 0 C, 0.11 ns inside the limit (attempt 11); wrep_write.sp nominal at
+       five corners, t90 0.75-1.76 ns. **closed at ss 0 C**; the replica's margin under mismatch at sf
+       0 C 0.85 V and ss 85 C is not yet run (signoff/pending, dr-open).
 
    * - R24: cutting the rail switches' supply in retention shorts VDH to VDD
      - ff 0.85 V 85 C: as a cut VPP sags, GD falls and MPD turns on beside MPH, on the order of 1 mA

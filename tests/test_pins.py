@@ -127,20 +127,22 @@ def test_bad_logs_fail(name):
         pins.parse_log(os.path.join(CASES, name), READS)
 
 
-def test_log_missing_a_read_fails(tmp_path):
-    text = open(os.path.join(CASES, "pins_pass.log")).read()
+def edited_log_fails(tmp_path, case, old, new):
+    """A known log with one edit must not be read as a whole result."""
+    text = open(os.path.join(CASES, case)).read()
+    assert old in text
     p = tmp_path / "run.log"
-    p.write_text(text.replace("read_12_word = 50010\nread_12_want = 50010\n", ""))
+    p.write_text(text.replace(old, new))
     with pytest.raises(pins.LogError):
         pins.parse_log(str(p), READS)
+
+
+def test_log_missing_a_read_fails(tmp_path):
+    edited_log_fails(tmp_path, "pins_pass.log", "read_12_word = 50010\nread_12_want = 50010\n", "")
 
 
 def test_count_and_words_disagree_fails(tmp_path):
-    text = open(os.path.join(CASES, "pins_wrong_bit.log")).read()
-    p = tmp_path / "run.log"
-    p.write_text(text.replace("errors = 1", "errors = 0"))
-    with pytest.raises(pins.LogError):
-        pins.parse_log(str(p), READS)
+    edited_log_fails(tmp_path, "pins_wrong_bit.log", "errors = 1", "errors = 0")
 
 
 # ---- a run and the search ----

@@ -9,9 +9,11 @@ VDD 0.75 V at every corner, 0 to 85 C.
 
 Every block is a hand-written or script-typed ngspice netlist on sg13_lv devices, simulated as a whole
 macro. This cut is sixteen column slices (`rk_slice`, the tile to be drawn) with the write assist in
-the macro (one rail switch per half), the third-cut controller (input latches closed by LCK, CLK to
-WLEN in two stages, the write's word line after WEN and the rails), the replica that fires at
-mid-swing from VPP, and the lean column periphery (a shared write header). See Results and
+the macro (one rail switch and one write replica per half: the write's assist ends when a cell on the
+switched rails has flipped), the third-cut controller (input latches closed from the first stage
+after the CLK pin, so the pins need no hold; CLK to WLEN in two stages; the write's word line after
+WEN and the rails), the replica that fires at mid-swing from VPP, and the lean column periphery (a
+shared write header). See Results and
 `signoff/pending` for what it meets and what not yet. Nothing is drawn yet.
 
 ## Block diagram
@@ -23,13 +25,14 @@ mid-swing from VPP, and the lean column periphery (a shared write header). See R
    ISO(VPP) --> rk_sa ------- isolation gates, then a latch on SAT_j/SAB_j
    SAE(VPP) --> rk_sad ------ SPL: VHALF -> VPP, then SNL: VHALF -> VSS
    WEN,DL_j,A3 --> rk_wdrv -- BLT_j = D xor A3, BLB_j = not that; pull-ups on VDW (rk_wdhdr, one header, on from HE)
-   outside the slices: rk_dlat (D_j -> DL_j, closed by LCK), rk_dout (SAT/SAB, OLE, A3 -> Q_j)
+   outside the slices: rk_dlat (D_j -> DL_j, closed by LCKN), rk_dout (SAT/SAB, OLE, A3 -> Q_j)
 
- CLK ME WE A[3:0] TSE --> rk_ctrl (latches on LCK = CLK or an access) --WLEN--> rk_rowdec (predecode,
+ CLK ME WE A[3:0] TSE --> rk_ctrl (latches closed by NOR(CLK, ACT)) --WLEN--> rk_rowdec (predecode,
                           |      8 level shifters, NAND2 + driver at VPP) --> WL0..15, RWL
-                          |   +--PRE, ISO, SAE, WEN, OLE, LCK --> slices; HE --> rk_wdhdr; RWL --> rk_ctrl (write timer)
+                          |   +--PRE, ISO, SAE, WEN, OLE --> slices; LCKN --> rk_dlat; HE --> rk_wdhdr
                           |   +--WAT --> rk_railsw (top half: VDHT/VSLT to VDD/VSS while writing)
                           |   +--WAB --> rk_railsw (bottom half: VDHB/VSLB)
+                          |   +-- WDT, WDB <-- rk_wrep x2 (a cell on each half's switched rails, written on RWL: its flip ends WA)
                           +-- SE <-- rk_replica (dummy line on VDH/VSL, detector on VPP; TSE adds a weaker path)
 ```
 
@@ -44,12 +47,14 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 | `cells/rk_ctrl.spice` | the controller, hand-written from named gates (doc/blocks/rk_ctrl.md) |
 | `cells/rk_rowdec.spice` | decoder, typed by `cells/gen/gen_rowdec.py` |
 | `cells/rk_railsw.spice` | the write-assist rail switch, one per half (hand-written; doc/blocks/rk_railsw.md) |
+| `cells/rk_wrep.spice` | the write replica, one per half on its switched rails: its flip ends the write assist (hand-written; doc/blocks/rk_wrep.md) |
 | `cells/rk_slice.spice` | the column tile: 16 cells, precharge, sense amplifier and drivers, write driver, with its bit-line wires and its share of the word lines and half rails (typed by `cells/gen/gen_levels.py`; doc/blocks/rk_slice.md) |
-| `cells/rk_sram16x16`, `rk_slice1` | levels above, with the wiring outside the slices, typed by `cells/gen/gen_levels.py` (`rk_slice1`: one slice with the decoder, replica and rail switches, no controller, the other fifteen slices as loads, for the column benches) |
+| `cells/rk_sram16x16`, `rk_slice1` | levels above, with the wiring outside the slices, typed by `cells/gen/gen_levels.py` (`rk_slice1`: one column with the decoder, replica, rail switches and write replicas, no controller, the other fifteen columns as one copy of their devices with m = 15, for the column benches) |
 | `benches/*.sp` | the sign-off benches, typed by `benches/gen/gen_benches.py` from the cycle lists in `tests/cases/cycles/`; `benches/blocks/` block benches (hand-written, or typed by `benches/blocks/gen/`); `benches/devices.sp` device survey; `benches/cell/onecell.sp` one-cell sizing bench |
 | `signoff/rakel.toml` | the macro's sign-off configuration; `signoff/slice.toml` the column slice alone (bench `slicerw`); `signoff/*.limits.toml` the locked limits; `signoff/pending` what is open |
 | `doc/` | device survey, cell design, block notes (`doc/blocks/`), the design-review table (`doc/design_review.rst`, DR1-DR9 and R1-R28), the crossings (`doc/crossings.md`), the simulation cost (`doc/sim-cost.md`), failures, attempts |
 | `scripts/spsim`, `scripts/crossings` | one deck at one corner outside signoff; each block's bench at the five crossings of the ranges (`make crossings`) |
+| `scripts/pins`, `scripts/pins_block` | hold and set-up at the input pins on the whole macro (`make pins`, record in doc/pins.md) and its block-level stand-in |
 
 ## Results
 
@@ -138,3 +143,6 @@ While designing: `make bench BENCH=write CORNER=ss` runs one sign-off bench at o
 `signoff sim`; `scripts/spsim DECK CORNER [VDD] [TEMP]` runs any deck (block benches) with the
 corner's models; `make crossings` runs each block's bench at the five crossings of the
 specification's ranges (outside CI, about 5 minutes on 3 cores; record in doc/crossings.md).
+`make pins` moves every input's change toward the CLK edge from each side on the whole macro at ss
+0.75 V 0 C and ff 0.85 V 85 C and prints the smallest hold and set-up that write and read every word
+(outside CI, about 7 minutes of one core a trial; record in doc/pins.md).

@@ -173,3 +173,22 @@ pending row controller-speed).
   its limit (hold_leak).
 - Devices: rk_ctrl 324 transistors (275 before), rk_dlat 30 (15), so the macro has 289 more. The
   whole-macro pins trials took 397-463 s each against 330-429 s before, on a shared machine.
+
+## Set-up at ss met: the controller's latches' pMOS at L 0.13
+
+The set-up missed above (1.98-2.24 ns at ss 0.75 V 0 C) came from the address latches' set and reset
+paths, four stages with their pMOS at L 0.2 for hold current. With those four pMOS of rkc_dlat (WE,
+A0..A3) at L 0.13, `scripts/pins` on the whole macro (2026-12-25, the work tree of commit 37cb174
+with this change; the write replica is in both runs):
+
+| Trial | 37cb174 | with the change |
+|---|---|---|
+| ss 0.75 V 0 C, set-up 1.75 ns at the sources | 8 bits wrong (1.983 ns at the pins; read c9 gave 0xFFFF) | **0 bits** (1.984 ns at the pins) |
+| ff 0.85 V 85 C, set-up 1.75 ns | - | 0 bits (1.835 ns at the pins) |
+| ss 0.75 V 0 C, hold 0.1 ns | - | 0 bits (-0.174 ns at the pins) |
+| ff 0.85 V 85 C, hold 0.1 ns | - | 0 bits (0.015 ns at the pins) |
+
+For the datasheet: set-up 1.99 ns at ss 0.75 V 0 C, hold 0.02 ns at ff 0.85 V 85 C, both at the pins,
+schematic, this change (doc/attempts/pins.md, attempt 8); the crossings were run on 4d8fcf6's circuit
+(above) and not again. The price is about 20 nA more hold current at ff 85 C over the five latches
+(hold_leak, over its limit already: the README gives the CI figure).

@@ -282,3 +282,8 @@ lumped capacitors (25.9 s against 19.7 s for the fixed-time deck in back-to-back
 of the controller's own mismatch, which sets WA's fall. Still open: the copy's cells (80 of the 164)
 as lumped loads on the word lines and half rails again, with the periphery's copy kept, would save
 about a tenth; not run.
+
+Since then (commit 37cb174): the column decks give one ME = 0 cycle before the first access
+(doc/failures.md 95), 58 ns instead of 48 ns, about a fifth more time points; the controller carries
+the gated set-reset input latches (324 transistors) and the write replicas add 20. The CPU time of
+the whole CI run on that commit, with each bench's time, is in the README's run-time table.

@@ -107,3 +107,23 @@ latch passes D in four stages (the set side) against the transmission-gate latch
 pMOS are at L 0.2 for hold current. Not tried for lack of time: rkc_dlat's set path at L 0.13
 (about 2.3 nA more a latch at ff), a stronger AL3 driver, or the replica word line waiting for the
 decoded row.
+
+## Attempt 8 (kept): the controller's latches' pMOS at L 0.13
+
+rkc_dlat (WE, A0..A3; ME's rkc_dlatm and the column latches unchanged): the four pMOS on the set
+and reset paths (the two delay inverters', DL's set and DLB's reset) from L 0.2 to L 0.13, so D
+passes the latch about one stage's worth sooner at ss. scripts/pins, whole macro, 2026-12-25, from
+the work tree of commit 37cb174 with this change (the write replica and the column decks' changes
+since 4d8fcf6 are in both runs below):
+
+| Run | ss 0.75 V 0 C | ff 0.85 V 85 C |
+|---|---|---|
+| 37cb174 unchanged, set-up trial 1.75 ns (1.983 ns at the pins) | 8 bits wrong: read c9 (A = 5, after the read of A = 10) gave 0xFFFF | - |
+| this change, set-up trial 1.75 ns | **0 bits** (1.984 ns at the pins) | 0 bits (1.835 ns at the pins) |
+| this change, hold trial 0.1 ns | 0 bits (-0.174 ns at the pins) | 0 bits (0.015 ns at the pins) |
+
+So the set-up at ss 0.75 V 0 C is at most 1.984 ns at the pins (met, with no margin shown below
+it: 1.75 ns at the sources was the shortest trial run), and the hold stays under 0.02 ns. The price
+is hold current: the off pMOS of each latch leak 2.3 and 4.6 nA at ff 85 C at L 0.13 against 0.9
+and 1.7 at L 0.2 (the figures beside the devices), roughly 4 nA more a latch, about 20 nA over the
+five latches, on a hold_leak already over its limit (signoff/pending).

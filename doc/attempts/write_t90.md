@@ -1,8 +1,7 @@
 # write_t90 at ss, 0 C, 0.75 V: attempts
 
 Row: write, both values: storage node past 90% of its VSL-to-VDH swing within 2 ns of word-line
-rise, worst mismatch run, slow corner, 0 C. Status: **missed with the controller's own edges
-(attempts 9 and 10, at the end: with the controller's timer 2.032 ns worst, 1 of 40 runs over; with the write replica 2.157 ns worst, 4 of 40 over)**. The met figure of attempt 7 came from
+rise, worst mismatch run, slow corner, 0 C. Status: **met with the controller's own edges and the write replica (attempt 11, at the end: 1.887 ns worst of 40 runs at ss 0 C)**; with the controller's timer 2.032 ns worst, 1 of 40 runs over (attempt 9), and with the write replica before the write-end fix and the power-up cycle 2.157 ns, 4 of 40 over (attempt 10). The met figure of attempt 7 came from
 the bench's fixed WA edge (design review R17), as follows. Attempt 7: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`, benches/write.sp
 on the one-column slice (rk_slice1), schematic, 40 mismatch runs at ss 0.75 V 0 C: t90 1.70-1.86 ns
 for a written 1 (worst sample 16), 0.65-1.07 ns for a written 0; every written cell flipped and every
@@ -228,3 +227,32 @@ of WA's fall over the draws is 0.47 ns against the timer's 0.24 ns: the replica'
 the late rise of WA add to it. What is left: WA's rise well before the word line in every draw (the
 shift then no longer delays the cell and the replica), and the replica's flip detected nearer the
 slowest cell's (its sizing, attempt 8c), each tried in this bench over 40 draws.
+
+## Attempt 11 (kept): the write replica after the write-end fix, with one ME = 0 cycle first
+
+What was run: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 5` (CI's seeds),
+commit 37cb174's circuit and decks: attempt 10's write replica with the controller's faster write
+reset (WREND's series pMOS 4 um, ACT's write reset 6 um; doc/failures.md 88), the input latches
+closed from the first stage after CLK (doc/pins.md), and the column decks giving one ME = 0 cycle
+before the first access (doc/failures.md 95: without it, 19 of 40 draws of this circuit left the WE
+latch at a mid level from the supply ramp and no word line rose). Schematic, ss 0.75 V 0 C,
+2026-12-25. Times after the word line's 50 % rise.
+
+| Figure, 40 runs | This attempt |
+|---|---|
+| t90, write of 1 | **at most 1.887 ns** (draw 20); 80 values (both writes) 0.064-1.887 ns |
+| WA's rise, write of 1 | 1.16-1.51 ns before the word line |
+| rails shifted (VDHX within 30 mV of VDD), write of 1 | 0.21-0.56 ns before the word line |
+| flip of a 1 | 0.67-1.34 ns |
+| WA's fall, write of 1 | 1.435-1.619 ns |
+| rails back within 30 mV of VDH, write of 1 | 1.721-1.910 ns |
+| word-line pulse, write of 1 | 2.40-2.64 ns |
+
+Every other row of the written half kept its value and the other half's word line stayed below
+5 mV. Met, by 0.11 ns. Against attempt 10: WA now rises well before the word line in every draw
+(there, with the former input latches, the earlier write reset and no ME = 0 cycle after the supply
+ramp, WA rose as late as 0.24 ns before it in one draw; which of the three changes moved it was not
+run apart), so the rails have shifted before the cells are opened and the replica's flip, WA's fall
+and the rails' return spread over 0.19 ns instead of 0.47 ns. Not yet run with these edges: the
+crossings under mismatch (sf 0 C 0.85 V, ss 85 C 0.75 V), where the replica's margin over the
+slowest cell is narrower (doc/blocks/rk_wrep.md).

@@ -299,6 +299,10 @@ stages after the pin through a 0.6 um NOR pull-down and a stacked pull-up sized 
   L 0.13 / 0.2 / 0.35) and 1.16 / 0.43 / 0.21 nA (pMOS); two nMOS in series 0.12 nA. So idle-off
   pMOS are long, idle-off nMOS stacked where the edge has slack. dlat_hold.sp at ff 0.85 V 85 C: rk_dlat
   1.86 / 1.90 nA (D = 0 / 1; 1.45 / 0.73 before), rkc_dlat 4.00 / 3.75 nA (3.26 / 4.04 before).
+- Set-up: rkc_dlat's four pMOS on its set and reset paths (XIBP, XIDP, XQP1, XBP1) went from L 0.2
+  to L 0.13 after the whole macro missed a 2 ns set-up at ss 0 C (doc/pins.md, last section;
+  doc/attempts/pins.md, attempt 8): set-up 1.984 ns at the pins, about 4 nA more a latch at ff
+  85 C (the dlat_hold.sp figures above are for L 0.2 and were not rerun).
 
 Figures (schematic; scripts/pins_block, the blocks around the latches with the edge at 8 ns, commit
 4d8fcf6's cells unless noted; the whole macro in doc/pins.md):
