@@ -432,3 +432,14 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     after power-up (the architecture's power-up), whose first edge resets ACT directly (the no-op
     reset). Fix: the column decks give one ME = 0 cycle before the first access (COL_IDLE = 1 in
     benches/gen/gen_benches.py); the datasheet's power-up keeps two.
+
+## tcq over its limit after the write replica and the new input latches
+96. **tcq 6.139 ns at ss 0.75 V 0 C against 6 ns** (`signoff sim signoff/rakel.toml read --corner ss`,
+    commit b16b56d's circuit, schematic, 2026-12-25; 6.141 ns on 37cb174's in the CI run of that
+    commit, stopped before its end): CLK at 55.57 ns, SAE at 59.32 ns, the sense amplifier resolved at
+    59.87 ns and Q rose at 61.71 ns; 5.584 ns at 85 C. The same deck gave 5.890 ns on 4d8fcf6 (the input
+    latches closed from the first stage after CLK, before the write replica) and the CI run of c25a4cf
+    5.83 ns. Known since: the write replicas' access gates on RWL put SE about 0.09 ns later at ss
+    (doc/blocks/rk_wrep.md). The rest (about 0.16 ns) was not traced to a change. Open (signoff/pending,
+    tcq): the replica word line's load (the write replicas driven from their own copy of the row
+    driver), and the 1.84 ns from the resolve to Q against the architecture's 0.7 ns for OLE to Q.
