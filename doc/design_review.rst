@@ -39,9 +39,9 @@ cost.
      - Cell sizing alone could not open the window (three one-cell attempts, doc/attempts/write_t90.md);
        taken: the write assist, the written half's rails shifted to VDD/VSS while its word line is up
        (rk_railsw, R1).
-     - Rows write_t90 and read_disturb. **closed**: write_t90 met, 1.859 ns worst of 40 runs at ss
-       0 C; read_disturb met, 147.3 mV worst at ff 85 C (CI run of c25a4cf). The t90 figure rests on
-       the column bench's own WA edge: R17 and R23 question it.
+     - Rows write_t90 and read_disturb. **closed**: write_t90 met, 1.886 ns worst of 40 runs at ss
+       0 C; read_disturb met, 140.7 mV worst at ff 85 C (the CI run of 7ec3523), both with the controller's own
+       edges (R17, R23).
 
    * - DR3: latch on the bit lines cannot regenerate in budget at ss
      - ss 0 C: latch gates at VDD/2 against a 0.58 V threshold, 2τ about 2.6 ns against 0.8 ns, tcq
@@ -69,8 +69,9 @@ cost.
      - Replica re-timed (detector on VPP, WL to SE under 1.4 ns); the nominal 140 mV for the read of 0
        is not reached: Md at 0.3 um gave 65.8 mV worst but failed the assisted write of 1 in 2-7 of
        40 runs (doc/attempts/bl_split.md, four attempts). Next step: R18.
-     - Row bl_split (``benches/split.sp``, both polarities). **open**: read of 0 58.5-130 mV, 5 of 40
-       runs under 80 mV; read of 1 290-319 mV; WL to SE 1.07-1.32 ns (CI run of c25a4cf). Nominal
+     - Row bl_split (``benches/split.sp``, both polarities, under the controller). **open**: read of 0
+       26.7-133.3 mV, 5 of 40 runs under 80 mV; read of 1 323.3-347.6 mV (the CI run of 7ec3523; the worst draw, 26.7 mV,
+       has WL to SE 1.53 ns, not traced). Nominal
        read of 0 at ss 0.75 V: 101 mV at 0 C, 117 mV at 85 C (replica_track.sp, doc/crossings.md).
 
    * - DR6: hold leakage of the periphery over its share; the budget table did not add up
@@ -80,8 +81,8 @@ cost.
      - Taken: predecoded level shifters (8, not 16 rows), stacks off in hold, own latches, bench
        drivers on their own supplies, budget re-split; three attempts since
        (doc/attempts/hold_leak.md). The rest needs a hold state that cuts the periphery (R19).
-     - Row hold_leak (``benches/hold.sp``, each supply and the split). **open**: 2.27 nA/bit against
-       1.5; periphery 402 nA against about 205 left by the cells' 179 nA (CI run of c25a4cf).
+     - Row hold_leak (``benches/hold.sp``, each supply and the split). **open**: 2.61 nA/bit
+       against 1.5 (the CI run of 7ec3523; 2.27 in the CI run of c25a4cf, before the input latches of R16).
 
    * - DR7: write pulse from a VDD delay chain shortest where a write is slowest
      - ff/sf at 0.85 V: a VDD chain runs about 25 % shorter while I2's trip rises with VDD (estimate
@@ -100,15 +101,17 @@ cost.
      - The plan's ceilings (macro decks of 3 minutes, column decks of 20 s) are not reached: decks
        of 3 minutes need fewer transistors a step or a cheaper model (doc/attempts/sim-cost.md,
        three attempts; R4).
-     - CI's run time (README.md, Run times). **open**: 330 core-minutes of summed wall time, 2,977 s
-       on 8 cores, against 150 (CI run of c25a4cf). CPU figure: see README, Run times.
+     - CI's run time (README.md, Run times). **open**: 179.4 CPU core-minutes (user time of
+       ``.ci/run``) in the clean-clone CI of 89ea5aa, against 150; the run of 7ec3523, with the
+       costlier column decks, was not timed to its end.
 
    * - DR9: no locked row ran the function at the fast corners' own supply
      - pattern_075 forces 0.75 V at every corner, so nothing wrote and read at 0.85 V 85 C, where the
        read-1 headroom is smallest.
      - medium
      - The locked row function_all: every corner at its own VDD (signoff/rakel.limits.toml).
-     - **closed**: function_all met, 0 bits at tt, ss, ff, sf and fs (CI run of c25a4cf).
+     - **closed**: function_all met, 0 bits at tt, ss, ff, sf and fs (the CI run of 7ec3523, the inputs changing
+       0.32 ns after each edge).
 
    * - R1: a written 1 does not flip at ss or sf, 0 C
      - One-cell bench at ss: N1 stalls at 0.58-0.67 V (three sizings); column bench at ss 0 C: the
@@ -116,10 +119,10 @@ cost.
      - high
      - Write assist: one rk_railsw per half shifts the written half's rails to VDD/VSS while its word
        line is up (WAT/WAB from rk_ctrl).
-     - Row write_t90 (``benches/write.sp``, both switches and the other fifteen slices' rail load).
-       **closed**: 1.859 ns worst of 40 runs at ss 0 C (CI run of c25a4cf); t90 under 2 ns at every
-       crossing, one nominal run each, 0.66 ns at sf 0.85 V 0 C (wa_write.sp, doc/crossings.md). R17 and R23 question the
-       bench's WA edge.
+     - Row write_t90 (``benches/write.sp``: one column under the macro's controller, both switches,
+       the write replicas and the other fifteen columns' devices). **closed**: 1.886 ns worst of 40
+       runs at ss 0 C (the CI run of 7ec3523), with the controller's own WA edge; nominal t90 under 2 ns at three
+       crossings under the controller (doc/crossings.md).
 
    * - R2: the controller's path is about 40 minimum-size stages
      - ss 0.75 V 0 C: the word line rose 5.0 ns after CLK and a read was not done by the next edge,
@@ -149,9 +152,8 @@ cost.
      - Tried: options, step limits, the cause of the 100 ps stop (a Newton divergence at the sense
        amplifiers' start), the planted fault on a short row (doc/attempts/sim-cost.md,
        doc/sim-cost.md); the bit-count decks are back on gear under 50 ps (doc/failures.md 83).
-     - README.md, Run times. **open**: 330 core-minutes (summed wall time) in 2,977 s on 8 cores
-       against 150 (CI run of c25a4cf); about three hours on 2 cores. CPU figure: see README, Run
-       times (R20).
+     - README.md, Run times. **open**: 179.4 CPU core-minutes (user time of ``.ci/run``) in 1,831 s
+       on 8 cores against 150 (clean-clone CI of 89ea5aa); more since (the column decks, R17) (R20).
 
    * - R5: a diagnostic measure voided the row it sat beside
      - function_all at ss and sf and speed_200 printed "voided: an SE time not measured", so the
@@ -193,11 +195,11 @@ cost.
      - ss 0 C, worst run: with the rails shifted N1 reaches only VDD, so t90 is about the word-line
        pulse plus the return, 1.9-2.2 ns (estimate from the first cut).
      - high
-     - Rails return once the slowest cell has flipped (WA about 1.5 ns after the word line), the word
-       line kept up about 2.05 ns; a write replica to time WA is not built (R23).
-     - ``benches/write.sp`` prints flip, WA, the rails' shift and return, t90. **closed on the column
-       bench**: t90 1.859 ns worst (CI run of c25a4cf), rails back 0.30-0.31 ns after WA
-       (doc/attempts/write_t90.md); with the controller's own WA edge it is R23, open.
+     - Rails return once the cells have flipped: WA ended by the half's write replica (rk_wrep, R23),
+       1.43-1.62 ns after the word line at ss 0 C over 40 runs; the word line falls after the rails.
+     - ``benches/write.sp`` prints flip, WA, the rails' shift and return, t90. **closed**: t90
+       1.886 ns worst (the CI run of 7ec3523), rails back 0.28-0.30 ns after WA (doc/attempts/write_t90.md,
+       attempt 11).
 
    * - R10: input latches reopen while an access still uses them
      - A read at ss 100 MHz outlasting CLK's high phase, and every access at 200 MHz: A, WE, A3 and D
@@ -223,8 +225,9 @@ cost.
      - medium
      - Budget re-split (CLK to WL 1.5, WL to SE 1.4, SE to SAE 0.3, resolve 0.7, OLE to Q 0.7); VPP
        lines pulled low by VDD-gated nMOS; ISO off and SAE from SE in parallel.
-     - Row tcq and the stage times. **open**: tcq met, 5.83 ns (0 C) and 5.25 ns (85 C) against 6
-       (CI run of c25a4cf), over the target; at ss SE to SAE 0.57 ns (0 C) and 0.50 ns (85 C), CLK to
+     - Row tcq and the stage times. **open**: tcq 6.139 ns (0 C) and 5.584 ns (85 C) against 6
+       (the CI run of 7ec3523; unmet at 0 C since the write replica and the new input latches, doc/failures.md 96;
+       5.83 and 5.25 ns in the CI run of c25a4cf); earlier stage figures: at ss SE to SAE 0.57 ns (0 C) and 0.50 ns (85 C), CLK to
        WL 1.91 and 1.52 ns (ctrl_cycle.sp), OLE to Q rise 0.79-0.80 ns at 0 C (col_sense.sp;
        doc/crossings.md).
 
@@ -309,7 +312,8 @@ cost.
      - low
      - ``.ci/run`` prints the user and system CPU time of ``make ci`` beside its wall time; keep it
        at most 150 CPU core-minutes as the layout, model and flow arrive.
-     - README.md's run-time table from that run. **built**: CPU figure: see README, Run times.
+     - README.md's run-time table from that run. **built; budget open**: 179.4 CPU core-minutes in
+       the clean-clone CI of 89ea5aa against 150 (more since: the column decks under the controller) (signoff/pending, sim-cost).
 
    * - R21: the review table was not where the specification puts it; two rows stale
      - doc/review.md had no severity, and its DR2 and DR5 rows gave the first cut's figures (DR2: "a
@@ -318,7 +322,7 @@ cost.
      - This file, doc/design_review.rst: one table for DR1-DR9 and R1-R28 with failing case,
        severity, fix and test, each row naming its run; doc/review.md removed.
      - ``python3 -m docutils doc/design_review.rst`` parses it without a warning. **closed**; rows
-       current to the CI run of c25a4cf and doc/crossings.md.
+       current to the CI run of 7ec3523, doc/pins.md and doc/crossings.md.
 
    * - R22: netlists carry their history
      - ``cells/rk_ctrl.spice`` opens with 50 lines of ports, cycle and leakage notes before its first

@@ -60,67 +60,84 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 
 All figures below are from the **schematic** (no block is drawn or extracted yet), ngspice 45 with the
 IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C, fs 0.85 V 85 C.
-They come from **CI c25a4cf**: `bash .ci/run` of commit c25a4cf (this commit's circuit and benches;
-the commit after it wrote only these figures) on a clean clone, which ended `SIGNOFF OPEN` for both
-configurations (every failing row on `signoff/pending`) in 2,977 s. Details of each run:
-build/signoff/rakel/spec/BENCH/CORNER/run.log after a run. The column benches (split, disturb,
-write) drive one slice with the macro's decoder, replica and rail switches from the bench, with
-fixed times in each cycle (no controller; `benches/split.sp` opens with them).
+They come from **the CI run of 7ec3523**: `bash .ci/run` of commit 7ec3523 (this commit's circuit and benches;
+the commits after it wrote only these figures and records) on a clean clone, which ended `SIGNOFF
+OPEN` for both configurations (every failing item on `signoff/pending`) in its first part; when this was written it had not yet ended (pattern_070, the planted fault and the slice still running), so its last line and its time are not recorded here. Details of each
+run: build/signoff/rakel/spec/BENCH/CORNER/run.log after a run.
 
-| Row | Limit | Figure (schematic, CI c25a4cf) | Status |
+How the benches drive the macro: the whole-macro decks change every input (ME, WE, A, D, TSE) 0.32 ns
+after the CLK edge, as a processor's flip-flops would (a kit flip-flop's clock-to-Q at ff 0.85 V
+85 C), so each access's inputs arrive 9.68 ns before its edge; the read deck changes them 2 ns before
+the edge, the stated set-up, so tcq is measured with the inputs arriving at the set-up time. The
+column benches (split, disturb, write) run one column under the macro's controller rk_ctrl, driven
+at its pins through kit buffers, with the decoder, replica, rail switches, write replicas and the
+other fifteen columns' devices in place: every edge that sets a figure is the controller's, in each
+mismatch draw.
+
+| Row | Limit | Figure (schematic, the CI run of 7ec3523) | Status |
 |---|---|---|---|
 | function_tt | 0 bits wrong, 100 MHz, tt | **0 bits** | met |
-| function_all | 0 bits, every corner at its supply | **0 bits at tt, ss, ff, sf, fs**; SE 1.85-3.56 ns after CLK in the timed reads | met |
+| function_all | 0 bits, every corner at its supply | **0 bits at tt, ss, ff, sf, fs** | met |
 | pattern_075 | 0 bits at 0.75 V, every corner | **0 bits at tt, ss, ff, sf, fs** | met |
-| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | **5.83 ns** (0 C), 5.25 ns (85 C) | met |
-| bl_split | at least 80 mV, 40 runs, ss | read of 0: 58.5-130 mV (5 of 40 runs under 80 mV); read of 1: 290-319 mV (every first write after power-up now written); WL to SE 1.07-1.32 ns | unmet |
-| read_disturb | at least 100 mV, 40 runs, ff 85 C | **147.3 mV** worst (80 values 147-280 mV) | met |
-| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.859 ns** worst (80 values from 0.40 ns) | met |
-| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.27 nA/bit: VDD 212.1 nA, VPP 189.6 nA, VDH 178.7 nA (the cells), VSL absorbs 155.2 nA; periphery 402 nA | unmet |
-| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.220 mW** (VDD 100.8 uW, VPP 106.5 uW, VDH 12.2 uW, VSL 0.9 uW); 0.278 mW in the CI run of 3f9879f, when the write's end shorted the driven pair (doc/failures.md 78) | met |
+| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | 6.139 ns (0 C), 5.584 ns (85 C); 5.83 ns at 0 C before the write replica and the new input latches (doc/failures.md 96) | unmet (0 C) |
+| bl_split | at least 80 mV, 40 runs, ss | read of 0: 26.7-133.3 mV (5 of 40 runs under 80 mV); read of 1: 323.3-347.6 mV | unmet |
+| read_disturb | at least 100 mV, 40 runs, ff 85 C | **140.7 mV** worst | met |
+| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.886 ns** worst, WA ended by the write replica (1.877 ns with the bench's fixed WA edge before, doc/attempts/write_t90.md) | met |
+| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.61 nA/bit (2.27 before the input latches closed from the first stage after CLK) | unmet |
+| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.244 mW** | met (0.220 mW before the write replica and the new input latches) |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
-| speed_200 (stretch) | 0 bits at 200 MHz, tt | 9 bits wrong: two word lines in the read after a write (doc/failures.md 79) | stretch, unmet |
-| pattern_070 (stretch) | 0 bits at 0.7 V | 128 bits at ss, 32 at sf, 0 at tt, ff, fs | stretch, unmet |
+| speed_200 (stretch) | 0 bits at 200 MHz, tt | 59 bits wrong | stretch, unmet |
+| pattern_070 (stretch) | 0 bits at 0.7 V | not yet finished in that run when this was written (128 bits at ss in the CI run of c25a4cf) | stretch, unmet before |
 
-The column slice alone (`signoff run signoff/slice.toml`, bench `slicerw`): slice_rw met on the
-schematic at tt, ss, ff, sf, fs (0 bits); its row on the extracted netlist waits for the layout.
+Timing at the pins (`make pins`, whole macro, outside CI; doc/pins.md): hold at most 0.02 ns at the
+pins at ss 0.75 V 0 C, ff 0.85 V 85 C and the five crossings (every trial with the inputs 0.1 ns
+after the edge passed), set-up 1.984 ns at ss 0.75 V 0 C (1.835 ns passed at ff 0.85 V 85 C);
+commit b16b56d's circuit (this one), schematic.
+
+The column slice alone (`signoff run signoff/slice.toml`, bench `slicerw`): not yet run in that run when this was written (met at every corner in the CI run of c25a4cf); its row on the
+extracted netlist waits for the layout.
 
 Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's two select devices
-take each other's gate) must turn tcq from met to failed; it did in CI c25a4cf (the read bench's
-timed Q edges are not found).
+take each other's gate) aims at tcq; since tcq misses without it, the check that it turns a passing row to failing cannot pass (signoff/pending, rakel:faults); not yet run in that run when this was written.
 
 What holds it back, in order (doc/failures.md, doc/attempts/, doc/blocks/):
-1. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum) limits the read-0
-   current; a wider Md fails the assisted write of 1 at ss 0 C in 2 of 40 runs (four attempts).
-2. Hold leakage: the periphery (402 nA) is twice what the cells leave it; the rest needs a hold mode
-   that cuts the periphery's supplies (three attempts, doc/attempts/hold_leak.md).
-3. The controller's slow-corner budgets (CLK to WL, SE to SAE, a write's end; the input latches
-   reopen only at the access's end) and, from that, 200 MHz and 0.7 V (stretch).
-4. The simulation cost (below).
+1. tcq at ss 0 C, 0.14 ns over its limit since the write replica and the new input latches (the
+   replica word line's load and a slow resolve-to-Q; doc/failures.md 96).
+2. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum) limits the read-0
+   current; a wider Md fails the assisted write of 1 at ss 0 C (four attempts); one draw now splits
+   only 26.7 mV with a 1.53 ns word line to SE, not traced.
+3. Hold leakage: the periphery is twice what the cells leave it; the rest needs a hold mode that
+   cuts the periphery's supplies (three attempts, doc/attempts/hold_leak.md).
+4. The controller's slow-corner budgets (CLK to WL, SE to SAE), the read after a write of the other
+   half (a second word line in 12 of 40 mismatch draws at ss in the split bench, doc/failures.md 91)
+   and, from these, 200 MHz and 0.7 V (stretch).
+5. The simulation cost (below).
 
 ## Run times
 
-From the run folders of CI c25a4cf (from each run's deck being written to its log's last write; 8
-cores, one ngspice thread per run, all runs sharing the cores); the long whole-macro decks run
-under a 50 ps step limit (doc/sim-cost.md, section 4):
+From the run folders of the CI run of 7ec3523 (from each run's deck being written to its log's last write; 8
+cores, one ngspice thread per run, all runs sharing the cores) and the `time` of the whole `.ci/run`
+that it prints at its end:
 
-| Bench | Runs | Each (s) | Core-minutes |
+| Bench | Runs | Each (s) | Summed (min) |
 |---|---|---|---|
-| function (whole macro, 350 ns) | 5 | 943-1080 | 83.6 |
-| pattern (whole macro, 350 ns) | 10 | 830-1066 | 155.9 |
-| speed200 (whole macro, 178 ns) | 1 | 710 | 11.8 |
-| power (whole macro, 150 ns) | 1 | 487 | 8.1 |
-| read (whole macro, 80 ns, 100 ps) | 2 | 165-190 | 5.9 |
-| hold (whole macro, 3.2 us, 1 ns step limit) | 1 | 693 | 11.5 |
-| split, disturb, write (one slice, 48 ns) | 40 each | 15-24, 24-42, 15-26 | 12.9, 21.8, 13.6 |
-| faults (the read bench, patched) | 2 | 124-129 | 4.2 |
-| slicerw (the slice alone) | 5 | 8-10 | 0.8 |
+| function (whole macro, 350 ns) | 5 | 886-1005 | 78.4 |
+| pattern_075 (whole macro, 350 ns) | 5 | 836-993 | 77.9 |
+| speed200 (whole macro, 178 ns) | 1 | 656 | 10.9 |
+| power (whole macro, 150 ns) | 1 | 420 | 7.0 |
+| read (whole macro, 80 ns) | 2 | 164-207 | 6.2 |
+| hold (whole macro, 3.2 us) | 1 | 644 | 10.7 |
+| split, disturb, write (one column under the controller, 58 ns) | 40 each | 42-63, 56-86, 41-58 | 32.5, 41.7, 30.3 |
+| pattern_070, the planted fault, slicerw | - | still running when this was written | - |
 
-In all **330 core-minutes** (2,977 s, about 50 minutes, on 8 cores), against the budget of 150 (351
-in the CI run of 3f9879f, when the planted fault ran the function deck). On a 2-core machine it
-would take about three hours, over its 120-minute limit: open (signoff/pending, sim-cost; three
-attempts and why in doc/attempts/sim-cost.md: nineteen whole-macro decks at 15-20 minutes each
-are about 320 core-minutes alone, and an iteration's cost is three quarters in the sixteen columns).
+**CPU time of the whole CI: not measured for 7ec3523**: its `.ci/run` had not ended when this was
+written. The benches it had finished sum to about 296 minutes of run time (8 runs sharing 8 cores,
+so above their CPU time), before pattern_070's five runs; the budget is 150 CPU core-minutes and
+the last whole measurement, the clean-clone CI of 89ea5aa, gave 179.4 CPU core-minutes (user
+10,766 s) in 1,831 s: open (signoff/pending, sim-cost; four attempts in doc/attempts/sim-cost.md, the
+costs in doc/sim-cost.md). The column benches under the controller (with the other fifteen columns'
+devices) cost about 80 % more than with fixed edges, and their one ME = 0 cycle a fifth more again
+(doc/sim-cost.md, section 9).
 
 ## Use
 

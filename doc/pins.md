@@ -190,5 +190,5 @@ with this change; the write replica is in both runs):
 
 For the datasheet: set-up 1.99 ns at ss 0.75 V 0 C, hold 0.02 ns at ff 0.85 V 85 C, both at the pins,
 schematic, this change (doc/attempts/pins.md, attempt 8); the crossings were run on 4d8fcf6's circuit
-(above) and not again. The price is about 20 nA more hold current at ff 85 C over the five latches
+(above) and not again. The price is hold current: an estimate of about 20 nA at ff 85 C over the five latches; the CI run of 7ec3523 gave 2.61 nA/bit with the write replica as well (2.39 before both)
 (hold_leak, over its limit already: the README gives the CI figure).

@@ -127,3 +127,7 @@ it: 1.75 ns at the sources was the shortest trial run), and the hold stays under
 is hold current: the off pMOS of each latch leak 2.3 and 4.6 nA at ff 85 C at L 0.13 against 0.9
 and 1.7 at L 0.2 (the figures beside the devices), roughly 4 nA more a latch, about 20 nA over the
 five latches, on a hold_leak already over its limit (signoff/pending).
+
+The whole macro's hold deck in the CI run of 7ec3523 (this change with the write replica) gave
+2.61 nA/bit at ff 0.85 V 85 C against 2.39 on 4d8fcf6 (before the write replica and this change):
+about 56 nA more, more than the estimate above; how it splits between the two changes was not run.
