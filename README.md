@@ -61,8 +61,10 @@ rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q
 All figures below are from the **schematic** (no block is drawn or extracted yet), ngspice 45 with the
 IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C, fs 0.85 V 85 C.
 They come from **the CI run of 7ec3523**: `bash .ci/run` of commit 7ec3523 (this commit's circuit and benches;
-the commits after it wrote only these figures and records) on a clean clone, which ended `SIGNOFF
-OPEN` for both configurations (every failing item on `signoff/pending`) in its first part; when this was written it had not yet ended (pattern_070, the planted fault and the slice still running), so its last line and its time are not recorded here. Details of each
+the commits after it wrote only these figures and records) on a clean clone. When this was written
+that run had not ended (pattern_070, the planted fault and the slice were still running): its last
+line, and so whether it ends `SIGNOFF OPEN` with every failing item on `signoff/pending`, is not
+recorded here. Details of each
 run: build/signoff/rakel/spec/BENCH/CORNER/run.log after a run.
 
 How the benches drive the macro: the whole-macro decks change every input (ME, WE, A, D, TSE) 0.32 ns
