@@ -93,6 +93,15 @@ def macro_seq(name, period):
     return seq, reads
 
 
+def processor_seq(name, period):
+    """macro_seq with every input changing CHANGE_FF after the edge before the one that takes it, as a
+    processor's flip-flops drive the pins (the function, speed200, pattern, hold and power decks)."""
+    seq, reads = macro_seq(name, period)
+    seq.change = CHANGE_FF
+    seq.why = WHY_FF
+    return seq, reads
+
+
 def pwl(points, hi="{vdd}"):
     """PWL text from (time, level) steps, each step with a 50 ps edge; level 1 is `hi`."""
     out = ["0 0"]
@@ -327,9 +336,7 @@ def count_end(seq):
 
 
 def function_deck(period, name, title):
-    seq, reads = macro_seq("function", period)
-    seq.change = CHANGE_FF
-    seq.why = WHY_FF
+    seq, reads = processor_seq("function", period)
     s = harness(seq, title=title, options=OPTIONS_MACRO)
     s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"], t_end=count_end(seq), tmax=TMAX_LONG))
     s.append(".control\nrun\n" + completed(count_end(seq)))
@@ -340,9 +347,7 @@ def function_deck(period, name, title):
 
 
 def pattern_deck():
-    seq, reads = macro_seq("pattern", 10e-9)
-    seq.change = CHANGE_FF
-    seq.why = WHY_FF
+    seq, reads = processor_seq("pattern", 10e-9)
     s = harness(seq, title="Checkerboard and its inverse on four rows per half, 100 MHz", options=OPTIONS_MACRO)
     s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q, t_end=count_end(seq), tmax=TMAX_LONG))
     s.append(".control\nrun\n" + completed(count_end(seq)))
@@ -414,9 +419,7 @@ def supply_power(t0, t1, tag):
 
 
 def hold_deck():
-    seq, _ = macro_seq("hold", 10e-9)
-    seq.change = CHANGE_FF
-    seq.why = WHY_FF
+    seq, _ = processor_seq("hold", 10e-9)
     n = len(seq.cycles)
     # the stacked devices' inner nodes take about a microsecond to settle: hold for 3 us and
     # average over the last 1 us (a shorter window reads their discharge as leakage)
@@ -440,9 +443,7 @@ def hold_deck():
 
 
 def power_deck():
-    seq, _ = macro_seq("power", 10e-9)
-    seq.change = CHANGE_FF
-    seq.why = WHY_FF
+    seq, _ = processor_seq("power", 10e-9)
     last = len(seq.cycles)
     first = last - 8                 # the measured cycles: the last eight of the list
     s = harness(seq, title="Power at 100 MHz, alternating read and write, whole cycles", options=OPTIONS_MACRO)
@@ -464,8 +465,8 @@ def power_deck():
 # buffers on the bench supply, as the macro decks are (harness): every control edge that sets a
 # column figure (the word line's rise and fall, WA's edges, SE, SAE, ISO, PRE, WEN, LCKN) is the
 # controller's at the deck's corner and mismatch draw. Chosen over edges taken from a macro run at the
-# same corner: the controller's own mismatch moves its edges from draw to draw (its write timer's
-# 0.3/0.4 um device sets WA's fall), which a nominal macro run cannot give, and the column's figure
+# same corner: the controller's own mismatch moves its edges from draw to draw (and the write
+# replica's sets WA's fall), which a nominal macro run cannot give, and the column's figure
 # then rests on the same draw's edges; the cost is in doc/sim-cost.md, section 9. The other fifteen
 # columns are one copy of the column in rk_slice1, each leaf with the multiplier m = 15 (their own data
 # pin DX, driven as D0), so every control line carries the sixteen columns' real devices: with lumped
