@@ -38,6 +38,8 @@ shared write header). See Results and
 
 Top cell `rk_sram16x16`, ports `CLK ME WE A0..A3 D0..D15 TSE Q0..Q15 VDD VDH VSL VPP VHALF VSS`. On the
 rising CLK edge with ME=1, WE=1 writes D to word A and WE=0 reads word A to Q; Q holds the last read.
+Each Q drives at most one sg13g2_buf_1 input and 10 fF of wire. A heavier load, such as a sg13g2_buf_4
+input and 15 fF, fails reads at ss 0.75 V 0 C under mismatch.
 
 | File | What |
 |---|---|
@@ -86,7 +88,7 @@ mismatch draw.
 | read_disturb | at least 100 mV, 40 runs, ff 85 C | **140.7 mV** worst | met |
 | write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.886 ns** worst, WA ended by the write replica (1.877 ns with the bench's fixed WA edge before, doc/attempts/write_t90.md) | met |
 | hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.61 nA/bit (2.27 before the input latches closed from the first stage after CLK) | unmet |
-| power | at most 0.25 mW, tt 0.8 V, R/W alternating | **0.244 mW** | met (0.220 mW before the write replica and the new input latches) |
+| power | at most 0.25 mW, tt 0.8 V, alternating writes and reads of random data | **0.244 mW** | met (0.220 mW before the write replica and the new input latches); fails when every bit toggles on each access |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
 | speed_200 (stretch) | 0 bits at 200 MHz, tt | 59 bits wrong | stretch, unmet |
 | pattern_070 (stretch) | 0 bits at 0.7 V | not yet finished in that run when this was written (128 bits at ss in the CI run of c25a4cf) | stretch, unmet before |

@@ -228,6 +228,12 @@ the ff 85 C row itself gave 139.5 mV worst on CI's seeds). The written 1 passes 
 after the word line at sf 0 C, with the bench's fixed WA edge (R17). The read of 0 splits 56.4 mV
 in the worst draw at sf 0 C. Listed in signoff/pending (crossings-column).
 
+These margins are from the fixed edges, where the word line falls before PRE rises. Under the
+macro's own controller the read of 1 fails the 100 mV margin under mismatch at ss 0.75 V 85 C and at
+ff 0.75 V 85 C, although the data is kept: in a read the word line falls only after PRE has risen
+again, not from SE, so N1 dips past I2's trip when PRE returns (the pair equalized toward VHALF) with
+the word line still up. Listed in signoff/pending (crossings-column).
+
 ## Column benches with the controller's edges at three crossings (nominal)
 
 What was run: `scripts/spsim benches/write.sp CORNER VDD TEMP` and the same for `benches/split.sp`,

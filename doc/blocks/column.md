@@ -419,8 +419,9 @@ device.
 
 ### rk_preq
 
-- PRE is 0..VPP = 1.2 V. PRE falls before the word line rises and rises again after WLEN and WEN have
-  fallen.
+- PRE is 0..VPP = 1.2 V. PRE falls before the word line rises. It rises again after WLEN and WEN have
+  fallen only in a write; in a read PRE rises first and the word line falls after it, so the pair
+  is equalized while the read cell's access device is still open (doc/blocks/rk_ctrl.md).
 - A write leaves the pair at VDD/0, a read at VHALF + split/VHALF: XMEQ shares the charge at once,
   XMPT/XMPB then pull the common level to VHALF. At ss 0.75 V 0 C the gate-source is about 0.8 V but
   the overdrive only about 0.2 V (body effect at source 0.375 V); 0.3 um gives about 11 kOhm each,

@@ -36,7 +36,11 @@ replaces that part.
 - Read: SE drives one stack only: SAEB_H = VPP NAND(SE, RDACT), the SE device 4/0.2 um (an L 0.2
   nMOS has a lower threshold and 40% more current at 0.75 V, so it conducts earlier on SE's slow
   rise). SAE = VPP inverter of SAEB_H; ISO falls from SAE (1.2 V on its stack). WLEN falls from SE
-  (WLOK, WLB). SAS (SAEB_H sensed) and NAND(SAS, ENDRB) give OLE through its driver; ENDRB, SAS
+  (WLOK, WLB) before PRE rises only in a write (there from the write replica's flip and WEND): in a
+  read SE's path through WLOK and WLB is slower than its path to PRE's return, so WLEN falls with PRE
+  (WLEN = NOR(PRE, WLB)) and the word line only after PRE has risen again (`scripts/spsim
+  benches/blocks/ctrl_cycle.sp ff 0.75 85`, schematic: SE 17.23 ns, PRE up 18.62 ns, WLEN down
+  18.77 ns, the word line down 19.09 ns). SAS (SAEB_H sensed) and NAND(SAS, ENDRB) give OLE through its driver; ENDRB, SAS
   through a pair whose rise is slow (E2, 0.8/0.2 um pMOS), ends OLE; ENDR pulls ACT down directly:
   PRE rises, then RDACT, SAE and ISO return.
 - Write: ISO falls with ACTW (ACT and WE). WAT (AL3 = 0) or WAB (AL3 = 1) rises from PRESL; the half
