@@ -44,10 +44,10 @@ XMS1 K1 A3B VSS VSS sg13_lv_nmos w=1.5u l=0.18u ng=1
 * select K2-(A3)-VSS
 XMS2 K2 A3 VSS VSS sg13_lv_nmos w=1.5u l=0.18u ng=1
 * --- pull the written line up from VDW
-* BLT pull-up 5/0.13 in two fingers, about 1.4 kOhm at ss: the line within about 40 mV of VDW against the cell
-XMUT BLT PT VDW VDW sg13_lv_pmos w=5u l=0.13u ng=2
+* BLT pull-up 10/0.13 in four fingers, about 0.7 kOhm at ss, against a cell still fighting the write of 1: at 5 um the line sat 50-60 mV under VDD and the array's slowest written 1 passed 90 % 0.17 ns later; 20 um pulled VDW down and slowed every write
+XMUT BLT PT VDW VDW sg13_lv_pmos w=10u l=0.13u ng=4
 * BLB pull-up, as XMUT
-XMUB BLB PB VDW VDW sg13_lv_pmos w=5u l=0.13u ng=2
+XMUB BLB PB VDW VDW sg13_lv_pmos w=10u l=0.13u ng=4
 * --- pull a line down only once the other node has fallen (BLT on NB = not PB, BLB on NT = not PT)
 * NB pull-up 1/0.35: charges NB (about 6 fF) in about 0.2 ns at ss once PB has fallen; L 0.35 for leakage (off in idle)
 XMNBP NB PB VDD VDD sg13_lv_pmos w=1u l=0.35u ng=1

@@ -52,3 +52,28 @@ def test_slicerw_list_writes_and_reads_both_values_in_both_halves():
         elif op[0] == "r":
             seen.add((op[1] >= 8, mem[op[1]]))
     assert seen == {(False, 0), (False, 1), (True, 0), (True, 1)}
+
+
+def test_write_list_judges_every_cell_of_each_value_in_both_halves():
+    """The write bench judges, in each write to a word written before, every bit that changes: the
+    committed list must give sixteen writes of each value, eight of each in each half, and cover all
+    sixteen columns in each half."""
+    judged = g.timed_writes(g.cycle_list("write"))
+    cells = set()
+    for _, row, old, new in judged:
+        for j in range(16):
+            if (old ^ new) >> j & 1:
+                cells.add((row >= 8, j, new >> j & 1))
+    for half in (False, True):
+        for b in (0, 1):
+            assert sum(1 for c in cells if c[0] == half and c[2] == b) == 8
+        assert {c[1] for c in cells if c[0] == half} == set(range(16))
+
+
+def test_timed_writes_known_list(tmp_path, monkeypatch):
+    """A first write is not judged (the word's content before it is not known), a rewrite is, with the
+    bits that change; an unchanged rewrite judges nothing; the order of the writes is kept."""
+    (tmp_path / "w.txt").write_text("idle\nwrite 3 0x00F0\nwrite 9 0x1\nwrite 3 0x0F0F\nwrite 9 0x1\nwrite 9 0x3\n")
+    monkeypatch.setattr(g, "CYCLES", str(tmp_path))
+    judged = g.timed_writes(g.cycle_list("w"))
+    assert judged == [(3, 3, 0x00F0, 0x0F0F), (5, 9, 0x1, 0x3)]

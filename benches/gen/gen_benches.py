@@ -692,21 +692,47 @@ echo "n1_max_read0_v = $n0max_v"
     return "".join(s)
 
 
+def timed_writes(ops):
+    """The judged writes of a macro cycle list: each write to a word written before in the list, with
+    the bits that change in it. Returns (cycle, row, old data, new data) for each."""
+    mem, out = {}, []
+    k = 0
+    for op in ops:
+        if op[0] == "w":
+            if op[1] in mem and mem[op[1]] != op[2]:
+                out.append((k, op[1], mem[op[1]], op[2]))
+            mem[op[1]] = op[2]
+        k += 1
+    return out
+
+
 def write_deck():
-    """Write time: WL rise to N1 past 90% of its VSL-to-VDH swing, writing 1 (row 0) and 0 (row 8).
-    Also, per value: the flip time (the written cell's N2 across VSL + VDD/2 after the word line's
-    rise), the half's rail shift (VDHX within 30 mV of VDD after WA's rise) and return (back within
-    30 mV of VDH after WA's fall), the word-line pulse, and N1 of a cell of another row of the written
-    half (row 1 for row 0, row 9 for row 8): its lowest and highest level through the write cycle and
-    whether it kept its value. The crossings (tflip_, tshift_, tret_, twaf_, twar_) are diagnostics
-    that may fail (the bench's may_fail); none feeds t90."""
-    seq = ColCtlSeq("write")
-    s = col_harness(seq, "Write time t90, one column, both values, and the word-line pulse")
-    s.append(tran(seq, SAVE_SUPPLIES + ["v(xm.wl0)", "v(xm.wl8)", "v(xm.xs0.xc0.n1)", "v(xm.xs0.xc8.n1)",
-                                        "v(xm.xs0.xc0.n2)", "v(xm.xs0.xc8.n2)", "v(xm.xs0.xc1.n1)",
-                                        "v(xm.xs0.xc9.n1)", "v(wat)", "v(wab)", "v(xm.vdht)", "v(xm.vdhb)"],
-                  tmax=TMAX_COL))
-    s.append(".control\nrun\n" + completed(seq.end()))
+    """Write time on the whole macro: every cell that a judged write flips (timed_writes), in all
+    sixteen columns and both halves, each with its own devices and mismatch draw. For each such cell:
+    t90 (the word line's 50 % rise to N1 past 90 % of its VSL-to-VDH swing, the way of the written
+    value) and whether it holds the written value 0.1 ns before the next edge (lost_bits counts those
+    that do not). A cell whose N1 does not pass 90 % before the next edge prints, as its t90, that
+    bound (the node took longer), which can only fail the row. Diagnostics per write (each may fail,
+    the bench's may_fail, and none feeds a judged figure): each cell's flip (N2 across VSL + VDD/2),
+    the half's WA edges and the rails' shift and return after the word line's rise, the word-line
+    pulse, the other half's word line, and the cells of one other row of the written half (row 1 or
+    row 14), which must keep their values."""
+    seq, _ = processor_seq("write", 10e-9)
+    judged = timed_writes(cycle_list("write"))
+    t_end = count_end(seq)
+    s = harness(seq, title="Write time t90 and written cells kept, whole macro, every flipped cell of each write",
+                options=OPTIONS_MACRO)
+    save = SAVE_SUPPLIES + ["v(xm.wat)", "v(xm.wab)", "v(xm.vdht)", "v(xm.vdhb)"]
+    for k, row, old, new in judged:
+        other = 1 if row < 8 else 14
+        save += [f"v(xm.wl{row})", f"v(xm.wl{row ^ 8})"]
+        for j in range(COLS):
+            save += [f"v(xm.xs{j}.xc{other}.n1)"]
+            if (old ^ new) >> j & 1:
+                save += [f"v(xm.xs{j}.xc{row}.n1)", f"v(xm.xs{j}.xc{row}.n2)"]
+    save = list(dict.fromkeys(save))
+    s.append(tran(seq, save, t_end=t_end, tmax=TMAX_LONG))
+    s.append(".control\nrun\n" + completed(t_end))
     s.append("""let vdd_ = v(vdd)[length(v(vdd))-1]
 let vdh_ = v(vdh)[length(v(vdh))-1]
 let vsl_ = v(vsl)[length(v(vsl))-1]
@@ -719,69 +745,59 @@ let mid2 = vsl_ + vdd_/2
 let mid1 = (vsl_ + vdh_)/2
 let shift_lvl = vdd_ + 0.03
 let ret_lvl = vdh_ - 0.03
+let lost_bits = 0
+let other_changed_bits = 0
 """)
-    for tag, k, wl, node, lvl, edge, n2, n2edge, wa, vdhx, other in (
-            ("write1", 2, "wl0", "xm.xs0.xc0.n1", "hi90", "rise", "xm.xs0.xc0.n2", "fall", "wat", "xm.vdht",
-             "xm.xs0.xc1.n1"),
-            ("write0", 3, "wl8", "xm.xs0.xc8.n1", "lo90", "fall", "xm.xs0.xc8.n2", "rise", "wab", "xm.vdhb",
-             "xm.xs0.xc9.n1")):
-        # the word line's rise is searched in its own cycle; its fall and the node's 90% point up to
-        # the end of the next cycle (the next write is to the other half), so that a node that is
-        # slow to settle still prints its figure (and fails the 2 ns limit plainly).
-        t0, t1 = seq.edge(k), min(seq.edge(k + 2), seq.end())
-        s.append(f"meas tran twl_{tag} when v(xm.{wl})=wlh rise=1 from={t0:.4g} to={seq.edge(k + 1):.4g}\n")
-        s.append(f"let twlf_{tag} = -1\nlet tn_{tag} = -1\n")
-        s.append(f"meas tran twlf_{tag} when v(xm.{wl})=wlh fall=1 from={t0:.4g} to={t1:.4g}\n")
-        s.append(f"meas tran tn_{tag} when v({node})={lvl} {edge}=1 from={t0:.4g} to={t1:.4g}\n")
-        # not passed by the window's end: the figure printed is that bound (the node took longer),
-        # which can only fail the limit; t90_TAG_missing says so
-        s.append(f"if tn_{tag} > 0\n  let t90_{tag} = (tn_{tag} - twl_{tag})*1e9\n"
-                 f"else\n  let t90_{tag} = ({t1:.4g} - twl_{tag})*1e9\n"
-                 f'  echo "t90_{tag}_missing = 1"\nend\necho "t90_ns = $&t90_{tag}"\n')
-        s.append(f"if twlf_{tag} > 0\n  let pw_{tag} = (twlf_{tag} - twl_{tag})*1e9\n"
-                 f'  echo "wl_pulse_{tag}_ns = $&pw_{tag}"\nend\n')
-        # diagnostics (may fail): flip, the rails' shift and return, WA's edges after the word line
-        s.append(f"let tflip_{tag} = -1\nlet twar_{tag} = -1\nlet twaf_{tag} = -1\n"
-                 f"let tshift_{tag} = -1\nlet tret_{tag} = -1\n")
-        s.append(f"meas tran tflip_{tag} when v({n2})=mid2 {n2edge}=1 from={t0:.4g} to={t1:.4g}\n")
-        s.append(f"meas tran twar_{tag} when v({wa})=wah rise=1 from={t0:.4g} to={seq.edge(k + 1):.4g}\n")
-        s.append(f"meas tran twaf_{tag} when v({wa})=wah fall=1 from={t0:.4g} to={seq.edge(k + 1):.4g}\n")
-        s.append(f"if tflip_{tag} > 0\n  let fl_{tag} = (tflip_{tag} - twl_{tag})*1e9\n"
-                 f'  echo "flip_{tag}_ns = $&fl_{tag}"\nelse\n  echo "flip_{tag}_missing = 1"\nend\n')
-        s.append(f"if twar_{tag} > 0\n"
-                 f"  meas tran tshift_{tag} when v({vdhx})=shift_lvl fall=1 from=twar_{tag} to={seq.edge(k + 1):.4g}\n"
-                 f"  let wr_{tag} = (twar_{tag} - twl_{tag})*1e9\n"
-                 f'  echo "wa_rise_after_wl_{tag}_ns = $&wr_{tag}"\nend\n')
-        s.append(f"if tshift_{tag} > 0\n  let sh_{tag} = (tshift_{tag} - twar_{tag})*1e9\n"
-                 f"  let shw_{tag} = (tshift_{tag} - twl_{tag})*1e9\n"
-                 f'  echo "rail_shift_{tag}_ns = $&sh_{tag}"\n  echo "rail_shifted_after_wl_{tag}_ns = $&shw_{tag}"\n'
-                 f'else\n  echo "rail_shift_{tag}_missing = 1"\nend\n')
-        s.append(f"if twaf_{tag} > 0\n"
-                 f"  meas tran tret_{tag} when v({vdhx})=ret_lvl rise=1 from=twaf_{tag} to={seq.edge(k + 1):.4g}\n"
-                 f"  let wf_{tag} = (twaf_{tag} - twl_{tag})*1e9\n"
-                 f'  echo "wa_fall_after_wl_{tag}_ns = $&wf_{tag}"\nend\n')
-        s.append(f"if tret_{tag} > 0\n  let rt_{tag} = (tret_{tag} - twaf_{tag})*1e9\n"
-                 f"  let rtw_{tag} = (tret_{tag} - twl_{tag})*1e9\n"
-                 f'  echo "rail_return_{tag}_ns = $&rt_{tag}"\n  echo "rail_returned_after_wl_{tag}_ns = $&rtw_{tag}"\n'
-                 f'else\n  echo "rail_return_{tag}_missing = 1"\nend\n')
-        # the other half's word line of the same row address (a second word line in the write: doc/failures.md, 91)
-        wlo = "wl8" if wl == "wl0" else "wl0"
-        s.append(f"meas tran wlo_{tag} max v(xm.{wlo}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
-                 f'echo "other_half_wl_max_{tag}_v = $&wlo_{tag}"\n')
-        # another row of the written half: N1 through the write cycle, and its value kept
-        s.append(f"meas tran omin_{tag} min v({other}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
-                 f"meas tran omax_{tag} max v({other}) from={t0:.4g} to={seq.edge(k + 1):.4g}\n"
-                 f"meas tran obef_{tag} find v({other}) at={t0:.4g}\n"
-                 f"meas tran oaft_{tag} find v({other}) at={seq.edge(k + 1) - 0.1e-9:.4g}\n"
-                 f"let okept_{tag} = 0\nif (obef_{tag} - mid1)*(oaft_{tag} - mid1) > 0\n  let okept_{tag} = 1\nend\n"
-                 f'echo "other_row_n1_min_{tag}_v = $&omin_{tag}"\necho "other_row_n1_max_{tag}_v = $&omax_{tag}"\n'
-                 f'echo "other_row_n1_before_{tag}_v = $&obef_{tag}"\necho "other_row_kept_{tag} = $&okept_{tag}"\n')
-        # the written cell's N1 at its cycle's edge (it must hold the opposite value, or the write times
-        # no flip) and at the end of its cycle (the value stays written)
-        s.append(f"meas tran nbef_{tag} find v({node}) at={t0:.4g}\n"
-                 f'echo "written_n1_at_edge_{tag}_v = $&nbef_{tag}"\n')
-        s.append(f"meas tran nend_{tag} find v({node}) at={seq.edge(k + 1) - 0.1e-9:.4g}\n"
-                 f'echo "written_n1_end_{tag}_v = $&nend_{tag}"\n')
+    for k, row, old, new in judged:
+        t0, t1 = seq.edge(k), seq.edge(k + 1)
+        w = f"w{k}"
+        half, wa, vdhx = ("top", "xm.wat", "xm.vdht") if row < 8 else ("bottom", "xm.wab", "xm.vdhb")
+        other = 1 if row < 8 else 14
+        wlo = row ^ 8              # the other half's word line of the same row address
+        s.append(f"* --- write of 0x{new:04X} to row {row} ({half} half), edge at {t0 * 1e9:.2f} ns; the cells "
+                 f"whose bit changes are judged\n")
+        s.append(f"meas tran twl_{w} when v(xm.wl{row})=wlh rise=1 from={t0:.4g} to={t1:.4g}\n")
+        # per-cell crossings share the names tn and tfl (each set to -1 first: a failed measure keeps
+        # its old value); both are the bench's may_fail
+        for j in range(COLS):
+            if not (old ^ new) >> j & 1:
+                continue
+            b = new >> j & 1
+            n1, n2 = f"xm.xs{j}.xc{row}.n1", f"xm.xs{j}.xc{row}.n2"
+            lvl, edge, n2edge = ("hi90", "rise", "fall") if b else ("lo90", "fall", "rise")
+            c = f"{w}_row{row}_col{j}_d{b}"
+            s.append(f"let tn = -1\nmeas tran tn when v({n1})={lvl} {edge}=1 from={t0:.4g} to={t1 - 0.1e-9:.4g}\n"
+                     f"if tn > 0\n  let t90_c = (tn - twl_{w})*1e9\nelse\n"
+                     f"  let t90_c = ({t1 - 0.1e-9:.4g} - twl_{w})*1e9\n  echo \"t90_{c}_missing = 1\"\nend\n"
+                     f'echo "t90_ns = $&t90_c"\necho "t90_{c}_ns = $&t90_c"\n')
+            s.append(f"let tfl = -1\nmeas tran tfl when v({n2})=mid2 {n2edge}=1 from={t0:.4g} to={t1 - 0.1e-9:.4g}\n"
+                     f"if tfl > 0\n  let fl_c = (tfl - twl_{w})*1e9\n  echo \"flip_{c}_ns = $&fl_c\"\nelse\n"
+                     f'  echo "flip_{c}_missing = 1"\nend\n')
+            # kept: N1 on the written value's side of mid-rail 0.1 ns before the next edge
+            s.append(f"meas tran ne_c find v({n1}) at={t1 - 0.1e-9:.4g}\n"
+                     f"if ne_c {'<' if b else '>'} mid1\n  let lost_bits = lost_bits + 1\n"
+                     f'  echo "lost_{c} = 1"\nend\n')
+        # diagnostics of the write (may fail): WA's edges, the rails' shift and return, the word line's fall
+        s.append(f"let twlf = -1\nlet twar = -1\nlet twaf = -1\nlet tsh = -1\nlet trt = -1\n"
+                 f"meas tran twlf when v(xm.wl{row})=wlh fall=1 from={t0:.4g} to={t1:.4g}\n"
+                 f"meas tran twar when v({wa})=wah rise=1 from={t0:.4g} to={t1:.4g}\n"
+                 f"meas tran twaf when v({wa})=wah fall=1 from={t0:.4g} to={t1:.4g}\n")
+        s.append(f"if twlf > 0\n  let pw = (twlf - twl_{w})*1e9\n  echo \"wl_pulse_{w}_ns = $&pw\"\nend\n"
+                 f"if twar > 0\n  let wr = (twar - twl_{w})*1e9\n  echo \"wa_rise_after_wl_{w}_ns = $&wr\"\n"
+                 f"  meas tran tsh when v({vdhx})=shift_lvl fall=1 from=twar to={t1:.4g}\nend\n"
+                 f"if tsh > 0\n  let sh = (tsh - twl_{w})*1e9\n  echo \"rail_shifted_after_wl_{w}_ns = $&sh\"\nend\n"
+                 f"if twaf > 0\n  let wf = (twaf - twl_{w})*1e9\n  echo \"wa_fall_after_wl_{w}_ns = $&wf\"\n"
+                 f"  meas tran trt when v({vdhx})=ret_lvl rise=1 from=twaf to={t1:.4g}\nend\n"
+                 f"if trt > 0\n  let rt = (trt - twl_{w})*1e9\n  echo \"rail_returned_after_wl_{w}_ns = $&rt\"\nend\n")
+        s.append(f"meas tran wlo_{w} max v(xm.wl{wlo}) from={t0:.4g} to={t1:.4g}\n"
+                 f'echo "other_half_wl_max_{w}_v = $&wlo_{w}"\n')
+        # another row of the written half keeps its values (whatever the power-up left there)
+        for j in range(COLS):
+            o = f"xm.xs{j}.xc{other}.n1"
+            s.append(f"meas tran ob_c find v({o}) at={t0:.4g}\nmeas tran oa_c find v({o}) at={t1 - 0.1e-9:.4g}\n"
+                     f"if (ob_c - mid1)*(oa_c - mid1) < 0\n  let other_changed_bits = other_changed_bits + 1\n"
+                     f'  echo "other_row{other}_col{j}_changed_{w} = 1"\nend\n')
+    s.append('echo "lost_bits = $&lost_bits"\necho "other_row_changed_bits = $&other_changed_bits"\n')
     s.append(".endc\n.end\n")
     return "".join(s)
 

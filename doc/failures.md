@@ -443,3 +443,22 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     (doc/blocks/rk_wrep.md). The rest (about 0.16 ns) was not traced to a change. Open (signoff/pending,
     tcq): the replica word line's load (the write replicas driven from their own copy of the row
     driver), and the 1.84 ns from the resolve to Q against the architecture's 0.7 ns for OLE to Q.
+
+## The write judged over the array's cells
+97. **A written 1 passed 90 % 2.057 ns after its word line at ss 0.75 V 0 C** (`signoff sim
+    signoff/rakel.toml write --corner ss --samples 40`, CI's seeds, the write bench on the whole macro
+    judging every flipped cell, commit a923dc7's circuit, schematic, 2026-12-26; 1 of 1,276 values
+    over 2 ns): the column bench had judged one written cell a draw (row 0 of column 0, the other
+    fifteen columns one copy with m = 15), so its 40 draws sampled 40 cells; over the array's cells
+    (16 written 1s a draw) the slowest flipped up to 1.59 ns after the word line, after the write
+    replica had ended WA (draw 23: WA at 1.502 ns, column 13 of row 0 flipped at 1.588 ns and passed
+    90 % at 2.057 ns). Cause: the write replica flips with a nominal cell and WA
+    falls one detection (about 0.7 ns) later, while the slowest cells of 128 a half flip up to 0.7 ns
+    after a nominal one; and such a cell fights the write driver's pull-up, which left the written
+    line 50-60 mV under VDD (5/0.13 um, about 1.4 kOhm at ss), so once the rails had returned its N1
+    rose to 90 % slowly (0.47 ns after the flip). Fixes: the write bench now runs the whole macro and
+    judges every cell a write flips (benches/write.sp; the row write_lands counts those that do not
+    hold the value); the write driver's pull-ups 10/0.13 um (half the resistance against the cell):
+    the same 40 draws then give t90 at most 1.976 ns and every cell written, though in 2 of 80
+    writes the slowest cell still flips after WA's fall (by 0.030 and 0.003 ns) and lands on the
+    returning rails (doc/attempts/write_t90.md, attempts 12-15; signoff/pending, wrep-margin).

@@ -1,7 +1,7 @@
 # write_t90 at ss, 0 C, 0.75 V: attempts
 
 Row: write, both values: storage node past 90% of its VSL-to-VDH swing within 2 ns of word-line
-rise, worst mismatch run, slow corner, 0 C. Status: **met with the controller's own edges and the write replica (attempt 11, at the end: 1.887 ns worst of 40 runs at ss 0 C)**; with the controller's timer 2.032 ns worst, 1 of 40 runs over (attempt 9), and with the write replica before the write-end fix and the power-up cycle 2.157 ns, 4 of 40 over (attempt 10). The met figure of attempt 7 came from
+rise, worst mismatch run, slow corner, 0 C. Status: **met over the array's cells (attempt 15: 1.976 ns worst of 1,276 values, 40 draws of the whole macro at ss 0 C, every cell written)**; the bench judged one cell a draw up to attempt 11 (1.887 ns there), and over the array the circuit of attempt 11 gave 2.057 ns (attempt 12). The met figure of attempt 7 came from
 the bench's fixed WA edge (design review R17), as follows. Attempt 7: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 2`, benches/write.sp
 on the one-column slice (rk_slice1), schematic, 40 mismatch runs at ss 0.75 V 0 C: t90 1.70-1.86 ns
 for a written 1 (worst sample 16), 0.65-1.07 ns for a written 0; every written cell flipped and every
@@ -256,3 +256,85 @@ run apart), so the rails have shifted before the cells are opened and the replic
 and the rails' return spread over 0.19 ns instead of 0.47 ns. Not yet run with these edges: the
 crossings under mismatch (sf 0 C 0.85 V, ss 85 C 0.75 V), where the replica's margin over the
 slowest cell is narrower (doc/blocks/rk_wrep.md).
+
+## Attempt 12: the bench over the array's cells (the circuit of attempt 11)
+
+What was run: `signoff sim signoff/rakel.toml write --corner ss --samples 40 -j 8` (CI's seeds),
+benches/write.sp now on the whole macro rk_sram16x16: two ME = 0 cycles, row 0 written 0x5555 and
+row 15 0xAAAA, then row 0 0xAAAA and row 15 0x5555, every input changing 0.32 ns after the edge (the
+macro decks' processor timing); every cell whose bit changes is judged (16 written 1s and 16 written
+0s a draw, all sixteen columns in both halves). Commit a923dc7's circuit, schematic, 2026-12-26.
+Times after the word line's 50 % rise.
+
+| Figure, 40 draws (80 timed writes) | This attempt |
+|---|---|
+| t90, written 1s (640 values) | 1.724-**2.057 ns** (draw 23, column 13 of row 0; 1 value over 2 ns) |
+| t90, written 0s | at most 0.092 ns |
+| WA's fall | 1.460-1.698 ns |
+| slowest flip of a 1 in a write | 0.876-1.588 ns; after WA's fall in 2 of 80 writes (draws 23, 31) |
+| written cells not holding their value | 0 |
+
+Why it missed: the write replica flips with a nominal cell and WA follows one detection later
+(WD 0.37-0.41 ns after the replica's N2 crosses mid-rail, WA 0.30-0.32 ns after WD, in four draws
+rerun with those nodes saved); the array's slowest cells flip up to 0.7 ns after a nominal one, and
+the replica's own spread (its flip 0.79-0.97 ns after the word line in those four draws) moves WA by
+as much. Normal cells pass 90 % 0.265-0.27 ns after WA's fall, so WA may fall no later than about
+1.73 ns; the tail needs it after about 1.6 ns. Draw 23's column 13 flipped 0.086 ns after WA and then
+took 0.47 ns to 90 %, fighting its written line, which sat 50-60 mV under VDD.
+
+## Attempt 13: one change at a time on single draws (not kept)
+
+Each rerun of a draw's own deck (the run folder of attempt 12 with its seed) with the sizes of one
+block changed; device count and order unchanged, so each draw keeps its mismatch. ngspice alone,
+schematic, ss 0.75 V 0 C. Figures: the slowest written 1's t90 in the write named, WA's fall.
+
+| Change | draw 23, top (2.057 / WA 1.502) | draw 20, top (1.972 / WA 1.698) | other draws |
+|---|---|---|---|
+| write-driver pull-ups 10/0.13 (from 5/0.13) | **1.890** / 1.518 | 1.976 / 1.704 | draw 31 bottom 1.872 (from 1.919) |
+| pull-ups 20/0.13 | 2.943 / 1.543 (VDW pulled down; written 0s to 10 % in 0.71 ns) | - | draw 29 top 1.964 |
+| word-line drivers and their header twice as wide | 2.184 / 1.456 | - | - |
+| word-line pull-ups half as wide | 4.660 / 1.424 | - | draw 29 top 1.844 |
+| rail switch's hold-side devices twice as wide | 2.083 / 1.506 | - | - |
+| the return's gate chain twice as strong, with 10 um pull-ups | 1.860 / 1.596 | 2.001 / 1.817 | the rails back 0.20 ns after WA (0.30), but WA 0.1 ns later (its gate load) |
+| write replica's I2 pull-down 3 um (from 6) | 1.914 / 1.576 | - | - |
+| write replica's devices four times as wide (on RWL) | 2.168 / 1.880 | 2.119 / 1.830 | RWL slower: everything later |
+
+## Attempt 14: a stronger, less spread write replica on its own word line (not kept)
+
+Tried: the write replicas' access gates on WWL, a two-stage VPP buffer of RWL (so that RWL lost
+their load and the replica's word line its driver's spread), the replica's devices at twice the
+cell's width (half its mismatch in area terms), its access 1.3/0.35 (0.65 of twice the cell's, to
+place WA later), with the 10 um pull-ups. Single draws first: with the access at 2 um WA fell
+1.29-1.44 ns after the word line (12 writes of six draws) and draw 23's column 13 passed 90 % only
+4.25 ns after it; at 1.6 / 1.4 / 1.2 um WA moved to 1.36-1.46 / 1.42-1.56 / 1.52-1.71 ns. The 40 draws
+(`signoff sim ... write --corner ss --samples 40`, the buffer's devices typed last so that every
+other device kept its draw), access 1.3 um: **t90 at most 2.080 ns, 16 of 1,276 values over 2 ns**;
+WA 1.413-1.794 ns (median 1.535, against 1.526 in attempt 12): the replica's spread grew instead of
+shrinking (a narrower access makes its race slower and more sensitive), and the late draws (WA 1.794
+ns in draw 15) put every written 1 of that half past 2 ns. Why it missed: the window for WA (after
+the tail's flip, about 1.55 ns, and before about 1.70 ns for the normal cells' 90 % point) is
+narrower than the replica's own spread.
+
+## Attempt 15 (kept): the write driver's pull-ups 10/0.13
+
+What was run: the same command as attempt 12 (CI's seeds), this commit's circuit: attempt 12's with
+the write driver's two pull-ups 10/0.13 um in four fingers (from 5/0.13). Schematic, ss 0.75 V 0 C,
+2026-12-26.
+
+| Figure, 40 draws (80 timed writes) | Attempt 12 | This attempt |
+|---|---|---|
+| t90, written 1s | 1.724-2.057 ns, 1 over | **1.727-1.976 ns** (draw 20: WA at 1.704 ns) |
+| t90, written 0s | at most 0.092 ns | at most 0.213 ns |
+| WA's fall | 1.460-1.698 ns | 1.463-1.704 ns |
+| slowest flip of a 1 in a write | 0.876-1.588 ns | 0.882-1.548 ns |
+| writes whose slowest cell flips after WA's fall | 2 of 80 | 2 of 80 (draw 23 by 0.030 ns, draw 31 by 0.003 ns; both land, t90 1.890 and 1.872 ns) |
+| written cells not holding their value | 0 | 0 |
+| cells of another row of the written half that changed | 0 | 0 |
+
+Met by 0.024 ns, set by the draw whose replica is slowest (WA at 1.704 ns, its half's cells all at
+1.97 ns), not by the tail. The same run's split bench: read of 0 25.9-133.6 mV (26.7-133.3 before;
+the larger pull-ups' drains on the lines), read of 1 309.3-335.6 mV; read_disturb 138.7 mV worst at
+ff 85 C (140.7 before). What is left: WA after the slowest cell's flip in every draw needs the
+replica's spread below the 0.15 ns window (a replica averaged over several cells, or its flip
+detected in fewer stages); the two writes where it is not are on signoff/pending (wrep-margin).
+

@@ -161,7 +161,7 @@ stacks under PT/PB; in rk_dout the Q pull-up (about 1.3 nA while Q = 0) and the 
 | rk_preq | BLT BLB PRE VHALF VSS | 3 nMOS 0.3/0.13 on PRE (VPP): BLT-VHALF, BLB-VHALF, BLT-BLB |
 | rk_sa | BLT BLB ISO SAT SAB SPL SNL VPP VSS | ISO nMOS 0.3/0.13; latch pMOS 0.8/0.13 (SPL, bulk VPP), nMOS 0.6/0.13 (SNL) |
 | rk_sad | SAE SPL SNL VPP VHALF VSS | VPP inverters SAE->SAEB->SAED; stacked pMOS pull SPL to VPP on SAEB, stacked nMOS pull SNL to VSS on SAED (two inverter delays later); nMOS holds to VHALF on SAEB |
-| rk_wdrv | D A3 WEN BLT BLB VDW VDD VSS | fourth cut, 28 devices: DB, A3B inverters; dynamic PT = not(WEN and X), PB = not(WEN and not X) (X = D xor A3), held at VDD by pMOS on WEN, discharged through a stack of two WEN nMOS over a D/DB-A3B/A3 crossbar (crossbar at L 0.18); per line a pull-up pMOS 5/0.13 from VDW (gate PT or PB) and a pull-down of a WEN nMOS over a data nMOS on NB = not PB (BLT) or NT = not PT (BLB), 3/0.13 each |
+| rk_wdrv | D A3 WEN BLT BLB VDW VDD VSS | fourth cut, 28 devices: DB, A3B inverters; dynamic PT = not(WEN and X), PB = not(WEN and not X) (X = D xor A3), held at VDD by pMOS on WEN, discharged through a stack of two WEN nMOS over a D/DB-A3B/A3 crossbar (crossbar at L 0.18); per line a pull-up pMOS 10/0.13 from VDW (gate PT or PB) and a pull-down of a WEN nMOS over a data nMOS on NB = not PB (BLT) or NT = not PT (BLB), 3/0.13 each |
 | rk_wdhdr | WEN VDW VDD VPP VSS | one per macro, 14 devices: shared pMOS header 128/0.13 from VDD to VDW, gate G at VPP in hold and 0 while WEN is high (WENB inverter, cross-coupled VDD->VPP shifter with its WEN stack at L 0.18, two VPP inverters), 1 pF MIM reservoir on VDW |
 | rk_dout | SAT SAB A3 OLE Q VDD VSS | third cut, 19 devices: SB held at VDD by a pMOS on OLE; a stack of two OLE nMOS pulls SB (set) and another pulls Q itself (reset) through a SAT/SAB-A3B/A3 crossbar; Q up by pMOS 2/0.25 on SB; weak keeper (inverter and stacked feedback) holds Q |
 
@@ -487,9 +487,14 @@ device.
   rising; these devices are not the off ones in idle (the WEN pair is), so the longer channel's
   higher off-current costs no hold current. The WEN pair at L 0.18 too cost 0.8 nA of hold current
   at ff and moved the write of 1 by 20 ps: left at 0.13.
-- Pull-ups 5/0.13 in two fingers, about 1.4 kOhm at ss: the written line within about 40 mV of VDW
-  against the selected cell's Ma (3.5 um: 50-60 mV; the flip at ss, which waits on N1's level, gained
-  10 ps from it); L 0.13 because their off-state leakage is cut off by the header.
+- Pull-ups 10/0.13 in four fingers, about 0.7 kOhm at ss, against the selected cell's Ma while a
+  written 1 is still fighting its Md. At 5/0.13 the written line sat 50-60 mV under VDD in the whole
+  macro at ss 0 C, and the array's slowest written 1 (40 draws of the write bench, 16 written 1s a
+  draw) passed 90 % at 2.057 ns, 0.47 ns after its flip; at 10 um 1.976 ns worst (doc/attempts/
+  write_t90.md, attempts 12 and 15). 20 um pulled VDW down with sixteen lines pulled up at once and
+  slowed every write (attempt 13). The larger drains cost the read of 0 about 1 mV of split at ss
+  (25.9 against 26.7 mV worst of 40). L 0.13 because their off-state leakage is cut off by the
+  header.
 - Line pull-downs: the earlier pull-down on WEN, WEN and PT was on from WEN's rise until PT had
   fallen, and the written line first dipped from 0.36 to 0.15 V at ss. In idle and read NB = NT = 0
   and WEN = 0: a stack of two off nMOS per line. NB/NT inverters: pMOS 1/0.35 (off in idle with PB at

@@ -31,7 +31,7 @@ the cell's flip across corners (doc/attempts/write_t90.md, R23).
 |---|---|---|
 | XMa (access) | 1/0.35, as the cell | one more cell's gate on RWL; at 2 um (and 4 um) the replicas' gates slowed RWL and the read's SE came 0.16 ns later than with the timer at ss (ctrl_cycle.sp), 0.08 ns at 1 um |
 | XMd, XMl, XMlb | the cell's at twice the width (0.3/0.13, 0.8/0.35, 0.3/1) | the cell's ratios, with about 0.7 times the cell's mismatch spread |
-| XMdb | 6/0.18, 2 fingers (cell 0.3) | N2 carries XDp's 5 um of gate: a strong I2 pull-down makes the replica flip with a nominal cell, so WA falls one detection (about 0.7 ns at ss 0 C) after it, past the slowest mismatch run's flip (1.26 ns at ss, 40 runs of the column bench) |
+| XMdb | 6/0.18, 2 fingers (cell 0.3) | N2 carries XDp's 5 um of gate: a strong I2 pull-down makes the replica flip with a nominal cell, so WA falls one detection (about 0.7 ns at ss 0 C) after it; over the array's cells that is past the slowest written 1's flip in 78 of 80 writes (below, "Open") |
 | XMr | 0.3/0.13, gate PRE | 1.0-1.2 V of gate drive against Ml: the reset wins at once |
 | XMs | 0.3/0.13, gate PRE, VDHX to N2 | lifts N2 to about 0.7 V at PRE's rise; through Mlb alone N2 took 3-4 ns and WD held WX low into the next access |
 | XDp | 5/0.13 | WD carries about 45 fF (10 fF of wire, rkc_wadrv's 12 um pMOS and 8 um nMOS, WX's stack, WLOK's gate): up within about 0.25 ns of N2's fall at ss; idles with its gate 0.2 V above its source |
@@ -111,11 +111,27 @@ ff after two ME = 0 edges; RWL below 1.6 mV from 1.2 ns on.
 9. Ma 1.2 / 1.5 / 2.0 um (Mdb 1.2, XDp 4 um): WA 1.55-1.69 / 1.51-1.66 / 1.49-1.57 ns, t90 of the
    nominal cell 1.81-1.94 / 1.81-1.86 / 1.78-1.83 ns: 2.0 kept.
 
+## Over the array's cells (the write bench)
+
+`signoff sim signoff/rakel.toml write --corner ss --samples 40` (CI's seeds; benches/write.sp: the
+whole macro, every cell that a write flips judged, 16 written 1s a draw), this circuit with the
+write driver's 10 um pull-ups, schematic, ss 0.75 V 0 C, 2026-12-26. Times after the word line's
+50 % rise, 80 timed writes: WA falls 1.463-1.704 ns; the slowest written 1 of a write flips
+0.882-1.548 ns; the written 1s pass 90 % 1.727-1.976 ns (the latest where WA falls latest: each
+half's cells pass 90 % 0.26-0.27 ns after WA's fall); every cell written. In 2 of the 80 writes
+the slowest cell flips after WA's fall (draw 23 by 0.030 ns, draw 31 by 0.003 ns) and lands on the
+returning rails (90 % at 1.890 and 1.872 ns). In four draws rerun with the replica's nodes saved,
+WD rose 0.37-0.41 ns after the replica's N2 crossed mid-rail and WA fell 0.30-0.32 ns after WD; the
+replica's flip itself came 0.79-0.97 ns after the word line: its own spread, not the detection's,
+moves WA.
+
 ## Open
 
-- The replica is not weaker than the written cells: the detection at ss (N2 to WD to WA, about
-  0.7 ns) is longer than the room between the slowest run's flip (about 1.26 ns) and WA's latest
-  fall (about 1.7 ns), so the replica flips with a nominal cell and the detection is the margin.
+- The replica is not later than the array's slowest cell in every draw: WA must fall after the
+  tail's flip (up to about 1.55 ns) and before about 1.73 ns (the normal cells' 90 % point then
+  reaches 2 ns), a window narrower than the replica's own spread (WA 1.463-1.704 ns over 40 draws).
+  A replica at twice the width on a buffered word line with a narrower access spread WA more, not
+  less (doc/attempts/write_t90.md, attempt 14); signoff/pending, wrep-margin.
 - No timeout: a replica that never flips would hold the write (and the word line) up. At every
   corner above it flips 0.34-0.84 ns after the word line.
 - Hold current of the replicas and the controller's new devices not measured at ff 85 C.
