@@ -2,7 +2,7 @@ Design review of Rakel-Halfline: findings, fixes and status
 ============================================================
 
 This is the project's design-review table: one row per finding, DR1-DR9 from the review of the plan,
-R1-R15 from the review of the first cut and R16-R28 from the review of the corners cut, each with its
+R1-R15 from the review of the first cut, R16-R28 from the review of the corners cut and R29 found since, each with its
 failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it.
 Every figure is from the schematic unless the row says otherwise, and each names the run that made it
 (for example "CI run of c25a4cf", the run whose figures README.md gives under Results, or
@@ -39,9 +39,9 @@ cost.
      - Cell sizing alone could not open the window (three one-cell attempts, doc/attempts/write_t90.md);
        taken: the write assist, the written half's rails shifted to VDD/VSS while its word line is up
        (rk_railsw, R1).
-     - Rows write_t90 and read_disturb. **closed**: write_t90 met, 1.886 ns worst of 40 runs at ss
-       0 C; read_disturb met, 140.7 mV worst at ff 85 C (the CI run of 7ec3523), both with the controller's own
-       edges (R17, R23).
+     - Rows write_t90 and read_disturb. **closed**: write_t90 met, 1.976 ns worst over every written
+       cell of 40 draws of the whole macro at ss 0 C; read_disturb met, 138.7 mV worst at ff 85 C (the
+       CI run of 7b75c11), both with the controller's own edges (R17, R23).
 
    * - DR3: latch on the bit lines cannot regenerate in budget at ss
      - ss 0 C: latch gates at VDD/2 against a 0.58 V threshold, 2τ about 2.6 ns against 0.8 ns, tcq
@@ -119,10 +119,10 @@ cost.
      - high
      - Write assist: one rk_railsw per half shifts the written half's rails to VDD/VSS while its word
        line is up (WAT/WAB from rk_ctrl).
-     - Row write_t90 (``benches/write.sp``: one column under the macro's controller, both switches,
-       the write replicas and the other fifteen columns' devices). **closed**: 1.886 ns worst of 40
-       runs at ss 0 C (the CI run of 7ec3523), with the controller's own WA edge; nominal t90 under 2 ns at three
-       crossings under the controller (doc/crossings.md).
+     - Rows write_t90 and write_lands (``benches/write.sp``: the whole macro, every cell that a timed
+       write flips judged). **closed**: 1.976 ns worst over 40 draws at ss 0 C, every cell written (the
+       CI run of 7b75c11); nominal t90 under 2 ns at three crossings under the controller
+       (doc/crossings.md).
 
    * - R2: the controller's path is about 40 minimum-size stages
      - ss 0.75 V 0 C: the word line rose 5.0 ns after CLK and a read was not done by the next edge,
@@ -196,10 +196,10 @@ cost.
        pulse plus the return, 1.9-2.2 ns (estimate from the first cut).
      - high
      - Rails return once the cells have flipped: WA ended by the half's write replica (rk_wrep, R23),
-       1.43-1.62 ns after the word line at ss 0 C over 40 runs; the word line falls after the rails.
-     - ``benches/write.sp`` prints flip, WA, the rails' shift and return, t90. **closed**: t90
-       1.886 ns worst (the CI run of 7ec3523), rails back 0.28-0.30 ns after WA (doc/attempts/write_t90.md,
-       attempt 11).
+       1.463-1.704 ns after the word line at ss 0 C over 40 draws; the word line falls after the rails.
+     - ``benches/write.sp`` prints each cell's flip and t90, WA and the rails' shift and return.
+       **closed**: t90 1.976 ns worst, each half's cells at 90 % 0.26-0.27 ns after WA's fall (the CI
+       run of 7b75c11; doc/attempts/write_t90.md, attempt 15).
 
    * - R10: input latches reopen while an access still uses them
      - A read at ss 100 MHz outlasting CLK's high phase, and every access at 200 MHz: A, WE, A3 and D
@@ -279,13 +279,14 @@ cost.
        2.18 ns in all 40, set by the bench's fixed WA fall (run for R17); at ss the bench's WA
        1.40-1.57 ns after the word line makes the row's 1.859 ns.
      - medium
-     - Built: the column decks (split, disturb, write) run one column under the macro's controller
-       rk_ctrl, driven at its pins through kit buffers, the other fifteen columns' devices in place (one
-       copy with m = 15 in rk_slice1; lumped loads made AL3 0.12 ns slow, doc/failures.md 89).
-     - write_t90 at ss 0 C over 40 runs with WA's fall, the flip and the rails' return printed: 1.887 ns
-       worst, WA 1.43-1.62 ns after the word line (signoff sim on 37cb174, doc/attempts/write_t90.md
-       attempt 11); the write and split benches at three crossings, nominal (doc/crossings.md).
-       **closed**; mismatch at the crossings under the controller's edges not run.
+     - Built: the column decks (split, disturb) run one column under the macro's controller rk_ctrl,
+       driven at its pins through kit buffers, the other fifteen columns' devices in place (one copy
+       with m = 15 in rk_slice1; lumped loads made AL3 0.12 ns slow, doc/failures.md 89); the write
+       bench runs the whole macro.
+     - write_t90 at ss 0 C over 40 draws with WA's fall, each cell's flip and the rails' return
+       printed: 1.976 ns worst, WA 1.463-1.704 ns after the word line (the CI run of 7b75c11,
+       doc/attempts/write_t90.md attempt 15); the write and split benches at three crossings, nominal
+       (doc/crossings.md). **closed**; mismatch at the crossings under the controller's edges not run.
 
    * - R18: the read of 0 sets the split, and its time goes to the controller
      - bl_split at ss: read of 0 58.5-130 mV, 5 of 40 runs under 80 mV, read of 1 290-319 mV; WL to
@@ -344,10 +345,11 @@ cost.
        while PRE is high, written with a 1 on every write of its half); its flip ends that half's WA in
        one gate and starts the word line's end; the RWL timer removed. Not weakened to the worst run:
        the flip-to-WA path (about 0.7 ns at ss 0 C) is itself the margin (doc/blocks/rk_wrep.md).
-     - write_t90 with the controller's edges, every run printing WA's fall, the flip and t90:
-       1.887 ns worst of 40 at ss 0 C, 0.11 ns inside the limit (attempt 11); wrep_write.sp nominal at
-       five corners, t90 0.75-1.76 ns. **closed at ss 0 C**; the replica's margin under mismatch at sf
-       0 C 0.85 V and ss 85 C is not yet run (signoff/pending, dr-open).
+     - write_t90 over every flipped cell of the whole macro, every draw printing WA's fall, each
+       cell's flip and t90: 1.976 ns worst of 40 draws at ss 0 C (the CI run of 7b75c11); the slowest
+       cell flips after WA's fall in 2 of 80 writes and lands (signoff/pending, wrep-margin);
+       wrep_write.sp nominal at five corners, t90 0.75-1.76 ns. **closed at ss 0 C**; the replica's
+       margin under mismatch at sf 0 C 0.85 V and ss 85 C is not yet run (signoff/pending, dr-open).
 
    * - R24: cutting the rail switches' supply in retention shorts VDH to VDD
      - ff 0.85 V 85 C: as a cut VPP sags, GD falls and MPD turns on beside MPH, on the order of 1 mA
@@ -400,3 +402,9 @@ cost.
        one thread a run: all 240 runs whole (doc/crossings.md, "Column benches at two crossings").
        **closed**; the figures of those runs that fall short of a row's limit at a corner the row does
        not name are on signoff/pending (crossings-column).
+
+   * - R29: the write bench judged one cell a draw
+     - 40 whole-macro draws, ss 0 C: a written 1 reached 90 % at 2.057 ns.
+     - high
+     - Every flipped cell judged; pull-ups 10 um.
+     - write_t90 1.976 ns (CI run of 7b75c11). **closed**; wrep-margin open.

@@ -207,6 +207,12 @@ def ramp(value):
 # under its 1 ns limit the larger steps stopped it at 69 ns (ff) (doc/sim-cost.md).
 OPTIONS = ".option method=gear reltol=1e-3 klu\n"
 OPTIONS_MACRO = OPTIONS + ".option chgtol=1e-13\n"
+# The function and speed200 decks add vntol 10 uV (default 1 uV): with the write driver's 10 um pull-ups
+# the function deck at ff stopped at 317 ns ('timestep too small', node vdd, a read's sense amplifier
+# starting) under reltol 1e-3 and chgtol 1e-13 and ran whole with vntol 1e-5, reltol 2e-3, abstol 1e-11
+# or a 40 ps limit (itl4 100 stopped at the same point); 10 uV is far under every figure's resolution
+# (doc/failures.md, 99)
+OPTIONS_FUNCTION = OPTIONS_MACRO + ".option vntol=1e-5\n"
 
 
 SUPPLIES_TEXT = f"""* --- supplies: corner values, 0.5 ohm and 100 pF each, ramped from 0 V in 1 ns (the transient
@@ -337,7 +343,7 @@ def count_end(seq):
 
 def function_deck(period, name, title):
     seq, reads = processor_seq("function", period)
-    s = harness(seq, title=title, options=OPTIONS_MACRO)
+    s = harness(seq, title=title, options=OPTIONS_FUNCTION)
     s.append(tran(seq, SAVE_SUPPLIES + SAVE_Q + ["v(xm.se)"], t_end=count_end(seq), tmax=TMAX_LONG))
     s.append(".control\nrun\n" + completed(count_end(seq)))
     s.append(check_reads(seq, reads))

@@ -73,10 +73,13 @@ How the benches drive the macro: the whole-macro decks change every input (ME, W
 after the CLK edge, as a processor's flip-flops would (a kit flip-flop's clock-to-Q at ff 0.85 V
 85 C), so each access's inputs arrive 9.68 ns before its edge; the read deck changes them 2 ns before
 the edge, the stated set-up, so tcq is measured with the inputs arriving at the set-up time. The
-column benches (split, disturb, write) run one column under the macro's controller rk_ctrl, driven
-at its pins through kit buffers, with the decoder, replica, rail switches, write replicas and the
-other fifteen columns' devices in place: every edge that sets a figure is the controller's, in each
-mismatch draw.
+write bench runs the whole macro and judges every cell that a timed write flips (sixteen written 1s
+and sixteen written 0s a draw, all sixteen columns in both halves, each with its own devices and
+mismatch): t90 (write_t90) and whether each holds its value at the end of its cycle (write_lands, a
+row of the project's own in `signoff/rakel.toml`). The column benches (split, disturb) run one column
+under the macro's controller rk_ctrl, driven at its pins through kit buffers, with the decoder,
+replica, rail switches, write replicas and the other fifteen columns' devices in place: every edge
+that sets a figure is the controller's, in each mismatch draw.
 
 | Row | Limit | Figure (schematic, the CI run of 7ec3523) | Status |
 |---|---|---|---|

@@ -205,7 +205,7 @@ the ramp's mid-level settling at 1.2 ns, as rk_ctrl.md describes.
 
 ## Column benches at two crossings, 40 mismatch draws each
 
-The sign-off column decks (`benches/split.sp`, `disturb.sp`, `write.sp`: one slice with the macro's
+The sign-off column decks of then (`benches/split.sp`, `disturb.sp`, `write.sp`: one slice with the macro's
 decoder, replica and rail switches, controls at the bench's fixed times) under their 50 ps limit,
 at sf 0 C 0.75 V and ss 85 C 0.75 V, with the kit's mismatch libraries and seeds 101-140 (CI uses
 1-40), one ngspice thread a run, through a private runner (not kept), on 2026-12-25 with commit

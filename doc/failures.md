@@ -462,3 +462,20 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     the same 40 draws then give t90 at most 1.976 ns and every cell written, though in 2 of 80
     writes the slowest cell still flips after WA's fall (by 0.030 and 0.003 ns) and lands on the
     returning rails (doc/attempts/write_t90.md, attempts 12-15; signoff/pending, wrep-margin).
+
+## Found in the CI run of 7b75c11
+98. **The planted fault's patch did not apply** (CI run of 7b75c11: `patch exited with 1: 1 out of 1
+    hunk FAILED`, cells/rk_dout.spice): since commit 750ed9d rewrote the netlists in the house style,
+    the patch's context (its line numbers and the comment lines around the two select devices) no
+    longer matched, so the patched read bench had not been run; signoff listed it as open under
+    rakel:faults. Fix: the patch made again against today's rk_dout.spice, the same two device lines
+    swapped (tests/faults/dout_half_select_swapped.patch; `patch -p1 --dry-run` applies it to a
+    clean clone).
+99. **The function deck at ff stopped at 317 ns** (CI run of 7b75c11, function at ff 0.85 V 85 C:
+    'timestep too small', node vdd, in a read as the sense amplifiers start; the bench printed no
+    count and function_all failed): the write driver's 10 um pull-ups changed the deck's step
+    sequence, and a Newton attempt diverged where the earlier circuit's had not (kit notes: the same
+    stop, met before under 100 ps). Rerun of that run's own deck with one option changed: itl4 100
+    stopped at the same time; vntol 1e-5, reltol 2e-3, abstol 1e-11 or a 40 ps limit each ran whole
+    with 0 bits wrong. Fix: the function and speed200 decks take vntol 10 uV (OPTIONS_FUNCTION in
+    benches/gen/gen_benches.py), far under any figure's resolution.

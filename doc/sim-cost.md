@@ -287,3 +287,18 @@ Since then (commit 37cb174): the column decks give one ME = 0 cycle before the f
 (doc/failures.md 95), 58 ns instead of 48 ns, about a fifth more time points; the controller carries
 the gated set-reset input latches (324 transistors) and the write replicas add 20. The CPU time of
 the whole CI run on that commit, with each bench's time, is in the README's run-time table.
+
+## 10. The write bench on the whole macro
+
+The write bench judges every cell that a timed write flips, all sixteen columns with their own
+devices (doc/attempts/write_t90.md, attempt 12), so it runs the whole macro: two ME = 0 cycles and
+four writes, 65 ns under the macro decks' 50 ps limit, where the column deck it replaces ran 58 ns
+with one column and a copy (m = 15) of the other fifteen. CPU time, one ngspice thread a run, CI's
+40 seeds at ss 0 C, `signoff sim signoff/rakel.toml write --corner ss --samples 40`, 2026-12-26:
+7,726 s of user time over 40 runs (193 s a run) with eight runs sharing the eight cores on commit
+a923dc7's circuit, and 7,241 s (181 s a run) on this commit's, four write runs beside four runs of
+the split and disturb benches. Against about 30 CPU-minutes for the column deck (section 9 and its
+idle cycle), the write bench adds about 95 CPU-minutes to CI. Cheaper forms not taken: one ME = 0
+cycle instead of two (10 ns less, about 15 %; the macro's power-up is two); the timed writes
+without the two writes that set each word first (their cells' values before the timed writes would
+then be the supply ramp's, unknown); fewer draws (the locked row asks for 40).

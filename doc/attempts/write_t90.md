@@ -338,3 +338,19 @@ ff 85 C (140.7 before). What is left: WA after the slowest cell's flip in every 
 replica's spread below the 0.15 ns window (a replica averaged over several cells, or its flip
 detected in fewer stages); the two writes where it is not are on signoff/pending (wrep-margin).
 
+## Attempt 16: a four-times replica on its own word line, single draws (not kept)
+
+Tried on attempt 15's circuit: the write replicas' devices at four times their width, the access
+too (4/0.35, the replica's ratios kept, a quarter of its mismatch in area terms), their word line WWL
+from a two-stage VPP buffer of RWL (as in attempt 14), rerun on the draws with the earliest and the
+latest WA of attempt 15 and the two tail draws (draws 13, 20, 23, 26, 29; each draw's own deck, the
+buffer's devices typed last, so every other device kept its draw). WA over those ten writes
+1.427-1.571 ns, against 1.463-1.704 ns for the same writes in attempt 15: the spread fell from 0.24
+to 0.14 ns, and the two halves of one draw still differ by up to 0.11 ns (draw 23: 1.540 and
+1.427 ns). Each half's cells passed 90 % about 0.30 ns after WA's fall (the larger access drain on
+WA). Why it was not kept: WA must fall after the tail's flip (up to 1.55 ns) and, for the normal
+cells' 90 % point, by about 1.67 ns, a window of 0.12 ns, still under the replica's spread; placing
+the replica's flip in it also needs a delay on WWL of about 0.1 ns. What it leaves: a faster return
+after WA (the rails and the cells at 90 % within about 0.15 ns of WA's fall) to widen the window,
+with a replica of at least this size; not run.
+
