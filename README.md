@@ -54,7 +54,7 @@ input and 15 fF, fails reads at ss 0.75 V 0 C under mismatch.
 | `cells/rk_sram16x16`, `rk_slice1` | levels above, with the wiring outside the slices, typed by `cells/gen/gen_levels.py` (`rk_slice1`: one column with the decoder, replica, rail switches and write replicas, no controller, the other fifteen columns as one copy of their devices with m = 15, for the column benches) |
 | `benches/*.sp` | the sign-off benches, typed by `benches/gen/gen_benches.py` from the cycle lists in `tests/cases/cycles/`; `benches/blocks/` block benches (hand-written, or typed by `benches/blocks/gen/`); `benches/devices.sp` device survey; `benches/cell/onecell.sp` one-cell sizing bench |
 | `signoff/rakel.toml` | the macro's sign-off configuration; `signoff/slice.toml` the column slice alone (bench `slicerw`); `signoff/*.limits.toml` the locked limits; `signoff/pending` what is open |
-| `doc/` | device survey, cell design, block notes (`doc/blocks/`), the design-review table (`doc/design_review.rst`, DR1-DR9 and R1-R28), the crossings (`doc/crossings.md`), the simulation cost (`doc/sim-cost.md`), failures, attempts |
+| `doc/` | device survey, cell design, block notes (`doc/blocks/`), the design-review table (`doc/design_review.rst`, DR1-DR9 and R1-R29), the crossings (`doc/crossings.md`), the simulation cost (`doc/sim-cost.md`), failures, attempts |
 | `scripts/spsim`, `scripts/crossings` | one deck at one corner outside signoff; each block's bench at the five crossings of the ranges (`make crossings`) |
 | `scripts/pins`, `scripts/pins_block` | hold and set-up at the input pins on the whole macro (`make pins`, record in doc/pins.md) and its block-level stand-in |
 
@@ -62,12 +62,10 @@ input and 15 fF, fails reads at ss 0.75 V 0 C under mismatch.
 
 All figures below are from the **schematic** (no block is drawn or extracted yet), ngspice 45 with the
 IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C, fs 0.85 V 85 C.
-They come from **the CI run of 7ec3523**: `bash .ci/run` of commit 7ec3523 (this commit's circuit and benches;
-the commits after it wrote only these figures and records) on a clean clone. When this was written
-that run had not ended (pattern_070, the planted fault and the slice were still running): its last
-line, and so whether it ends `SIGNOFF OPEN` with every failing item on `signoff/pending`, is not
-recorded here. Details of each
-run: build/signoff/rakel/spec/BENCH/CORNER/run.log after a run.
+They come from **the CI run of ee4e6fe**: `bash .ci/run` of commit ee4e6fe (this commit's circuit and
+benches; the commits after it wrote only these figures and records) on a clean clone with an empty
+HOME; its last line for the macro is given below under "CI". Details of each run:
+build/signoff/rakel/spec/BENCH/CORNER/run.log after a run.
 
 How the benches drive the macro: the whole-macro decks change every input (ME, WE, A, D, TSE) 0.32 ns
 after the CLK edge, as a processor's flip-flops would (a kit flip-flop's clock-to-Q at ff 0.85 V
@@ -81,70 +79,80 @@ under the macro's controller rk_ctrl, driven at its pins through kit buffers, wi
 replica, rail switches, write replicas and the other fifteen columns' devices in place: every edge
 that sets a figure is the controller's, in each mismatch draw.
 
-| Row | Limit | Figure (schematic, the CI run of 7ec3523) | Status |
+| Row | Limit | Figure (schematic, the CI run of ee4e6fe) | Status |
 |---|---|---|---|
 | function_tt | 0 bits wrong, 100 MHz, tt | **0 bits** | met |
 | function_all | 0 bits, every corner at its supply | **0 bits at tt, ss, ff, sf, fs** | met |
 | pattern_075 | 0 bits at 0.75 V, every corner | **0 bits at tt, ss, ff, sf, fs** | met |
-| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | 6.139 ns (0 C), 5.584 ns (85 C); 5.83 ns at 0 C before the write replica and the new input latches (doc/failures.md 96) | unmet (0 C) |
-| bl_split | at least 80 mV, 40 runs, ss | read of 0: 26.7-133.3 mV (5 of 40 runs under 80 mV); read of 1: 323.3-347.6 mV | unmet |
-| read_disturb | at least 100 mV, 40 runs, ff 85 C | **140.7 mV** worst | met |
-| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.886 ns** worst, WA ended by the write replica (1.877 ns with the bench's fixed WA edge before, doc/attempts/write_t90.md) | met |
-| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.61 nA/bit (2.27 before the input latches closed from the first stage after CLK) | unmet |
-| power | at most 0.25 mW, tt 0.8 V, alternating writes and reads of random data | **0.244 mW** | met (0.220 mW before the write replica and the new input latches); fails when every bit toggles on each access |
+| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | 6.140 ns (0 C), 5.585 ns (85 C) (doc/failures.md 96) | unmet (0 C) |
+| bl_split | at least 80 mV, 40 runs, ss | read of 0: 25.9-133.6 mV (6 of 40 runs under 80 mV); read of 1: 309.3-335.6 mV | unmet |
+| read_disturb | at least 100 mV, 40 runs, ff 85 C | **138.7 mV** worst | met |
+| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.976 ns** worst over every written cell (640 written 1s, 640 written 0s) | met |
+| write_lands (the project's own row) | 0 written cells not holding their value, 40 runs, ss 0 C | **0** | met |
+| hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.62 nA/bit | unmet |
+| power | at most 0.25 mW, tt 0.8 V, alternating writes and reads of random data | **0.247 mW** | met; fails when every bit toggles on each access |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
 | speed_200 (stretch) | 0 bits at 200 MHz, tt | 59 bits wrong | stretch, unmet |
-| pattern_070 (stretch) | 0 bits at 0.7 V | not yet finished in that run when this was written (128 bits at ss in the CI run of c25a4cf) | stretch, unmet before |
+| pattern_070 (stretch) | 0 bits at 0.7 V | 128 bits at ss; 0 at tt, ff, sf, fs | stretch, unmet |
 
 Timing at the pins (`make pins`, whole macro, outside CI; doc/pins.md): hold at most 0.02 ns at the
 pins at ss 0.75 V 0 C, ff 0.85 V 85 C and the five crossings (every trial with the inputs 0.1 ns
 after the edge passed), set-up 1.984 ns at ss 0.75 V 0 C (1.835 ns passed at ff 0.85 V 85 C);
-commit b16b56d's circuit (this one), schematic.
+commit b16b56d's circuit (the write driver's pull-ups were 5 um then; not run since), schematic.
 
-The column slice alone (`signoff run signoff/slice.toml`, bench `slicerw`): not yet run in that run when this was written (met at every corner in the CI run of c25a4cf); its row on the
-extracted netlist waits for the layout.
+The column slice alone (`signoff run signoff/slice.toml`, bench `slicerw`): met at every corner on the
+schematic in the same run; its row on the extracted netlist waits for the layout.
 
 Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's two select devices
-take each other's gate) aims at tcq; since tcq misses without it, the check that it turns a passing row to failing cannot pass (signoff/pending, rakel:faults); not yet run in that run when this was written.
+take each other's gate) aims at tcq: in the same run the patched read bench found none of the timed
+Q edges in their cycles (16 bits missing each way, tcq printed as its bound, 9.53 ns); since tcq
+misses without it too, the check that the fault turns a passing row to failing cannot pass
+(signoff/pending, rakel:faults).
+
+CI: the run's last lines are `SIGNOFF OPEN rakel` and `SIGNOFF OPEN slice` (every failing item is on
+`signoff/pending`), and `.ci/run` exited 0.
 
 What holds it back, in order (doc/failures.md, doc/attempts/, doc/blocks/):
 1. tcq at ss 0 C, 0.14 ns over its limit since the write replica and the new input latches (the
    replica word line's load and a slow resolve-to-Q; doc/failures.md 96).
 2. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum) limits the read-0
    current; a wider Md fails the assisted write of 1 at ss 0 C (four attempts); one draw now splits
-   only 26.7 mV with a 1.53 ns word line to SE, not traced.
-3. Hold leakage: the periphery is twice what the cells leave it; the rest needs a hold mode that
+   only 25.9 mV with a 1.53 ns word line to SE, not traced.
+3. The write replica's margin: over the array's cells the slowest written 1 flips after WA's fall
+   in 2 of 80 timed writes at ss 0 C (it lands on the returning rails; write_t90 met by 0.024 ns,
+   set by the latest WA): WA's window is narrower than the replica's own spread (signoff/pending,
+   wrep-margin; doc/attempts/write_t90.md, attempts 12-16).
+4. Hold leakage: the periphery is twice what the cells leave it; the rest needs a hold mode that
    cuts the periphery's supplies (three attempts, doc/attempts/hold_leak.md).
-4. The controller's slow-corner budgets (CLK to WL, SE to SAE), the read after a write of the other
+5. The controller's slow-corner budgets (CLK to WL, SE to SAE), the read after a write of the other
    half (a second word line in 12 of 40 mismatch draws at ss in the split bench, doc/failures.md 91)
    and, from these, 200 MHz and 0.7 V (stretch).
-5. The simulation cost (below).
+6. The simulation cost (below).
 
 ## Run times
 
-From the run folders of the CI run of 7ec3523 (from each run's deck being written to its log's last write; 8
-cores, one ngspice thread per run, all runs sharing the cores) and the `time` of the whole `.ci/run`
-that it prints at its end:
+From the run folders of the CI run of ee4e6fe (from each run's deck being written to its log's last
+write; 8 cores, one ngspice thread per run, all runs sharing the cores) and the `time` of the whole
+`.ci/run` that it prints at its end:
 
 | Bench | Runs | Each (s) | Summed (min) |
 |---|---|---|---|
-| function (whole macro, 350 ns) | 5 | 886-1005 | 78.4 |
-| pattern_075 (whole macro, 350 ns) | 5 | 836-993 | 77.9 |
-| speed200 (whole macro, 178 ns) | 1 | 656 | 10.9 |
-| power (whole macro, 150 ns) | 1 | 420 | 7.0 |
-| read (whole macro, 80 ns) | 2 | 164-207 | 6.2 |
-| hold (whole macro, 3.2 us) | 1 | 644 | 10.7 |
-| split, disturb, write (one column under the controller, 58 ns) | 40 each | 42-63, 56-86, 41-58 | 32.5, 41.7, 30.3 |
-| pattern_070, the planted fault, slicerw | - | still running when this was written | - |
+| function (whole macro, 345 ns) | 5 | 716-774 | 62.6 |
+| pattern_075 and pattern_070 (whole macro) | 10 | 665-829 | 123.5 |
+| speed200 (whole macro) | 1 | 449 | 7.5 |
+| power (whole macro) | 1 | 340 | 5.7 |
+| read (whole macro, 80 ns) | 2 | 125-127 | 4.2 |
+| hold (whole macro, 3.2 us) | 1 | 532 | 8.9 |
+| write (whole macro, 65 ns) | 40 | 141-182 | 104.9 |
+| split, disturb (one column under the controller, 58 ns) | 40 each | 29-52, 41-64 | 26.2, 33.1 |
+| the planted fault (the read bench at ss, 0 and 85 C) | 2 | 103 s for both | - |
 
-**CPU time of the whole CI: not measured for 7ec3523**: its `.ci/run` had not ended when this was
-written. The benches it had finished sum to about 296 minutes of run time (8 runs sharing 8 cores,
-so above their CPU time), before pattern_070's five runs; the budget is 150 CPU core-minutes and
-the last whole measurement, the clean-clone CI of 89ea5aa, gave 179.4 CPU core-minutes (user
-10,766 s) in 1,831 s: open (signoff/pending, sim-cost; four attempts in doc/attempts/sim-cost.md, the
-costs in doc/sim-cost.md). The column benches under the controller (with the other fifteen columns'
-devices) cost about 80 % more than with fixed edges, and their one ME = 0 cycle a fifth more again
-(doc/sim-cost.md, section 9).
+**CPU time of the whole CI: 378.7 CPU core-minutes** (user 22,725 s, system 49 s) in 3,270 s of wall
+time on 8 cores, against the budget of 150 CPU core-minutes: open (signoff/pending, sim-cost; four
+attempts in doc/attempts/sim-cost.md, the costs in doc/sim-cost.md). The write bench on the whole
+macro, which judges every written cell, is about 100 CPU-minutes of it (doc/sim-cost.md, section 10);
+the column benches under the controller (with the other fifteen columns' devices) cost about 80 %
+more than with fixed edges (section 9).
 
 ## Use
 

@@ -302,3 +302,6 @@ idle cycle), the write bench adds about 95 CPU-minutes to CI. Cheaper forms not 
 cycle instead of two (10 ns less, about 15 %; the macro's power-up is two); the timed writes
 without the two writes that set each word first (their cells' values before the timed writes would
 then be the supply ramp's, unknown); fewer draws (the locked row asks for 40).
+In the clean-clone CI run of ee4e6fe its 40 runs took 141-182 s each (104.9 minutes summed, eight
+runs sharing the eight cores), and the whole CI took 378.7 CPU core-minutes (user 22,725 s) in
+3,270 s (README.md, Run times).
