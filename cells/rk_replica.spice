@@ -5,14 +5,14 @@
 .subckt rk_replica RWL TSEL PRE SE VDD VDH VSL VPP VSS
 * --- discharge DBL: the dummy path (K = 1)
 * Ma1 as the cell's Ma: same drain junction on DBL and same gate load on RWL as a selected cell
-XMa1 DBL RWL X1  VSS sg13_lv_nmos w=1u l=0.35u
+XMa1 DBL RWL X1  VSS sg13_lv_nmos w=1.2u l=0.35u
 * Md1: the timing device, gate on RWL, source on VSL; L = 0.5 um sets WL -> SE about 1.3 ns at ss 0 C
 XMd1 X1  RWL VSL VSS sg13_lv_nmos w=0.15u l=0.5u
 * X1 reset to VSL while PRE is high: RWL's fall kicks X1 below VSL, and the next access must not start from there
 XMr1 X1  PRE VSL VSS sg13_lv_nmos w=0.15u l=0.13u
 * --- step SE earlier for test: a weaker second path, enabled by TSEL (VDD level)
 * Ma4 as Ma1 (one more access drain on DBL)
-XMa4 DBL RWL X4  VSS sg13_lv_nmos w=1u l=0.35u
+XMa4 DBL RWL X4  VSS sg13_lv_nmos w=1.2u l=0.35u
 * Md4: three times Md1's length: about a fifth more current, SE about 20% earlier
 XMd4 X4  RWL Y4  VSS sg13_lv_nmos w=0.15u l=1.5u
 * X4 reset to VSL while PRE is high, as X1 (also keeps Ma4 at -0.2 V gate-source in hold)

@@ -5,7 +5,7 @@
 * one gate and the word line in four and the decoder. Sizes tried and figures: doc/blocks/rk_wrep.md.
 .subckt rk_wrep WA RWL PRE WD VDHX VSLX VDD VSS
 * --- flip: rk_cell5t's devices on the half's rails, Md, Ml, Mlb at twice the cell's width, Mdb stronger still
-XMa  N1 RWL WA  VSS  sg13_lv_nmos w=1u    l=0.35u ng=1  $ access as the cell's, 1/0.35: one more cell's gate on RWL (2 um here put SE 0.08 ns later in a read at ss)
+XMa  N1 RWL WA  VSS  sg13_lv_nmos w=1.2u  l=0.35u ng=1  $ access as the cell's, 1.2/0.35: one more cell's gate on RWL (2 um here put SE 0.08 ns later in a read at ss)
 XMd  N1 N2  VSLX VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ the cell's Md at twice its width (the replica's own mismatch halved in area terms)
 XMl  N1 N2  VDHX VDHX sg13_lv_pmos w=0.8u  l=0.35u ng=1  $ the cell's Ml at twice its width
 XMdb N2 N1  VSLX VSS  sg13_lv_nmos w=6u    l=0.18u ng=2  $ I2 pull-down 6/0.18 (cell 0.3): N2 carries the sense pMOS, so the replica flips with a nominal cell and WA falls one detection (about 0.7 ns at ss) after it, past the slowest mismatch run

@@ -9,7 +9,7 @@ bit lines rest at VDD/2 and a read is sensed against the other half's line at VD
 
 | Device | Role | Size | Why |
 |---|---|---|---|
-| Ma | access | 1.0/0.35 | write of 1: lifts N1 past I2's trip against Md; L 0.35 for a lower threshold under 0.6 V of back-bias |
+| Ma | access | 1.2/0.35 | write of 1: lifts N1 past I2's trip against Md, soon enough in the array's slowest cells; L 0.35 for a lower threshold under 0.6 V of back-bias |
 | Md | I1 pull-down | 0.15/0.13 | weakest and least leaky nMOS: fights the write of 1 |
 | Ml | I1 pull-up | 0.4/0.35 | holds N1 against Ma in a read of 1; long for leakage |
 | Mdb | I2 pull-down | 2 x 0.15/0.18 | lower threshold: I2 turns N2 over sooner in a write |
@@ -95,9 +95,15 @@ These stood as comments in `cells/rk_cell5t.spice`; the netlist keeps a one-line
     stronger (lower Vth) but leakier, so Md stays minimum and Ma is wide at a moderate L.
   - every off device in hold sees the full VDD: the devices that are off in a stored state are kept
     near minimum width, the pMOS long (a longer pMOS here leaks less, unlike the nMOS).
-- Ma 1.0/0.35: about 2.5x Md's W/L; a written 1 gets N1 past I2's trip at tt, ff and fs; L 0.35 um
-  lowers Vth (reverse short-channel effect) for write-1 headroom with 0.6 V of source-bulk bias;
-  wider lifts N1 little more and kicks N1 harder when the word line rises (read-0 disturb).
+- Ma 1.2/0.35: about 3x Md's W/L; L 0.35 um lowers Vth (reverse short-channel effect) for write-1
+  headroom with 0.6 V of source-bulk bias. At 1.0/0.35 a written 1 got N1 past I2's trip at every
+  corner, but over the whole macro's cells at ss 0.75 V 0 C (the write bench, 40 draws, 16 written
+  1s each) the slowest flipped up to 1.55 ns after the word line, 0.7 ns behind a nominal cell and
+  after the write replica had ended the assist in 2 of 80 writes; at 1.2 um the slowest flips in
+  time (doc/attempts/write_t90.md, attempt 20). The cost: a harder kick on N1 when the word line
+  rises and a stronger pull toward the line in a read of 1 (read_disturb 132.4 mV worst at ff 85 C,
+  138.7 mV at 1.0 um; `signoff sim` of that row, 40 draws) and the access device's share of the hold
+  current (hold_leak, README Results).
 - Md 0.15/0.13: off in a stored 1, about 0.2 nA at ff, 85 C with the 0.2 V back-bias.
 - Ml 0.4/0.35: holds N1 against Ma during a read of a 1 (Ma at Vgs about 0.8 V); L 0.35 um cuts its
   off-current (stored 0) about 5x against L 0.13 um.

@@ -354,3 +354,71 @@ the replica's flip in it also needs a delay on WWL of about 0.1 ns. What it leav
 after WA (the rails and the cells at 90 % within about 0.15 ns of WA's fall) to widen the window,
 with a replica of at least this size; not run.
 
+
+## Attempt 17: a faster return of the rails (single draws, not kept)
+
+Tried on attempt 15's circuit, each draw's own deck rerun with the sizes of the return's path
+changed (device count and order unchanged, so each draw keeps its mismatch): the rail switch's GD
+pull-up 32/0.18 and GH pull-down 32/0.13 (from 16), the GH pull-down alone at 32, GD pull-up 32 with
+GH pull-down 48, MPH 90/0.18 (from 60), the controller's WA pull-down on WD 16 um (from 8) and the
+write replica's WD pull-up 8/0.13 (from 5). Draws 6, 11, 18, 20, 23, 26, 29, 31 (the latest WA and
+every tail of attempt 15), schematic, ss 0.75 V 0 C, times after the word line. With the GD pull-up
+and GH pull-down at 32 um every slowest flip came before WA's fall (margin at least 0.059 ns) but
+draw 20's written 1s passed 90 % at 2.001 ns. The nodes saved in draws 20 and 23 show why: the wider
+GD pull-up loads WA, whose 50 % point comes 0.08-0.11 ns later, while the rails leave VDD (VDHT
+10 mV above it) only 0.02-0.05 ns later; from that point to the written cells' 90 % the return took
+0.25-0.26 ns on attempt 15's circuit and 0.20-0.24 ns with every change above together. Why it was
+not kept: the return's own duration drops by at most 0.05 ns, and the margin it shows at WA's 50 %
+point is mostly WA's slower edge.
+
+## Attempt 18: the four-times replica with the faster return (single draws, not kept)
+
+Attempt 16's replica (four times the width on a buffered word line WWL) with attempt 17's faster
+return, the same eight draws: WA fell 1.26-1.47 ns after the word line and in 7 of 16 writes the
+slowest cell flipped after it (lost bits in draws 23, 29, 31). Saved nodes in four draws: RWL rises
+0.08-0.20 ns after the word line (the decoder's replica row against each row's own driver, a spread
+that any RWL-based timing carries), WWL 0.27 ns after RWL, the replica's N2 0.41-0.54 ns after WWL
+(the rails still moving: with the wider GD pull-up on WA they came within 30 mV of VDD 0.03 ns
+before to 0.12 ns after the word line), WD 0.27-0.28 ns after N2 and WA 0.21-0.22 ns after WD. Why it
+missed: WA's spread (0.20 ns over 16 writes) is set before the detection, by RWL's offset and the
+rails' shift, not by the replica's own devices.
+
+## Attempt 19: a minimum length for the assist (single draws, not kept)
+
+Tried: WD gated by a timer from RWL (a VDD inverter chain whose output powers the replica's WD
+pull-up through an 8 um header and releases a 1 um pull-down on WD), so that WA falls at the later of
+the replica's flip and the timer, on attempt 15's circuit, draws 20, 23, 29, 31. With a three- or
+five-stage chain (0.5 um devices, one long pMOS) the timer's output fell 0.94-1.13 ns after RWL, WD
+rose 0.45-0.55 ns after it through the series header and WA fell 2.06-2.29 ns after the word line:
+t90 2.34-2.54 ns. The longer write also held the next write's WA: it rose 0.4-1.0 ns before the word
+line (1.2-1.5 ns before on attempt 15's circuit), and that write's cells flipped later. Why it
+missed: the header puts a second slow stage after the timer, and the chain of small devices spreads
+by 0.2 ns under mismatch at ss 0 C.
+
+## Attempt 20 (kept): the cell's access 1.2/0.35, the replicas' with it
+
+What was changed: rk_cell5t's access Ma 1.2/0.35 um (from 1.0/0.35); the write replica's access and
+the read replica's two access devices follow it (1.2/0.35: each is "as the cell's"); nothing else.
+Single draws first (attempt 17's eight draws, each its own deck, widths only changed so every draw
+kept its mismatch): with the cell's access alone, the slowest flip of a written 1 came 0.82-1.29 ns
+after the word line (0.88-1.55 ns on attempt 15's circuit), WA's fall unchanged (1.46-1.71 ns), so
+the least margin between them was 0.25 ns, and t90 at most 1.980 ns; with the replicas' access
+devices at 1.2 um too, WA fell 1.42-1.62 ns, the least margin 0.19 ns, t90 at most 1.897 ns.
+
+The 40 draws (`signoff sim signoff/rakel.toml write --corner ss --at temp=0 --samples 40`, CI's
+seeds; schematic, ss 0.75 V 0 C, 2026-12-26), this commit's circuit:
+
+| Figure, 40 draws (80 timed writes) | Attempt 15 | This attempt |
+|---|---|---|
+| t90, written 1s | 1.727-1.976 ns | **at most 1.897 ns** (draw 20, WA at 1.623 ns) |
+| t90, written 0s | at most 0.213 ns | at most 0.209 ns |
+| WA's fall | 1.463-1.704 ns | 1.421-1.623 ns |
+| slowest flip of a 1 in a write | 0.882-1.548 ns | 0.820-1.290 ns |
+| least time from a write's slowest flip to WA's fall | -0.030 ns (2 writes negative) | **0.191 ns** (draw 23), none negative |
+| written cells' 90 % after WA's fall | 0.26-0.37 ns | 0.27-0.29 ns |
+| written cells not holding their value; other rows changed | 0; 0 | 0; 0 |
+
+Met, with every write's slowest cell flipped before WA falls. The other rows with the same change
+(`signoff sim`, 40 draws each): read_disturb 132.4 mV worst at ff 85 C (138.7 before; limit 100);
+the split at ss: read of 0 19.1-133.6 mV (25.9-133.6 before, every draw 5-6 mV lower: the wider
+access's overlap kicks the line up as the word line rises), read of 1 316.3-343.8 mV.
