@@ -39,9 +39,9 @@ cost.
      - Cell sizing alone could not open the window (three one-cell attempts, doc/attempts/write_t90.md);
        taken: the write assist, the written half's rails shifted to VDD/VSS while its word line is up
        (rk_railsw, R1).
-     - Rows write_t90 and read_disturb. **closed**: write_t90 met, 1.976 ns worst over every written
-       cell of 40 draws of the whole macro at ss 0 C; read_disturb met, 138.7 mV worst at ff 85 C (the
-       CI run of ee4e6fe), both with the controller's own edges (R17, R23).
+     - Rows write_t90 and read_disturb. **closed**: write_t90 met, 1.897 ns worst over every written
+       cell of 40 draws of the whole macro at ss 0 C; read_disturb met, 132.4 mV worst at ff 85 C (the
+       CI run of 58187f3), both with the controller's own edges (R17, R23).
 
    * - DR3: latch on the bit lines cannot regenerate in budget at ss
      - ss 0 C: latch gates at VDD/2 against a 0.58 V threshold, 2τ about 2.6 ns against 0.8 ns, tcq
@@ -101,8 +101,8 @@ cost.
      - The plan's ceilings (macro decks of 3 minutes, column decks of 20 s) are not reached: decks
        of 3 minutes need fewer transistors a step or a cheaper model (doc/attempts/sim-cost.md,
        three attempts; R4).
-     - CI's run time (README.md, Run times). **open**: 378.7 CPU core-minutes (user time of
-       ``.ci/run``) in 3,270 s in the clean-clone CI of ee4e6fe, against 150.
+     - CI's run time (README.md, Run times). **open**: 368.4 CPU core-minutes (user time of
+       ``.ci/run``) in 3,317 s in the clean-clone CI of 58187f3, against 150.
 
    * - DR9: no locked row ran the function at the fast corners' own supply
      - pattern_075 forces 0.75 V at every corner, so nothing wrote and read at 0.85 V 85 C, where the
@@ -119,8 +119,8 @@ cost.
      - Write assist: one rk_railsw per half shifts the written half's rails to VDD/VSS while its word
        line is up (WAT/WAB from rk_ctrl).
      - Rows write_t90 and write_lands (``benches/write.sp``: the whole macro, every cell that a timed
-       write flips judged). **closed**: 1.976 ns worst over 40 draws at ss 0 C, every cell written (the
-       CI run of ee4e6fe); nominal t90 under 2 ns at three crossings under the controller
+       write flips judged). **closed**: 1.897 ns worst over 40 draws at ss 0 C, every cell written (the
+       CI run of 58187f3); nominal t90 under 2 ns at three crossings under the controller
        (doc/crossings.md).
 
    * - R2: the controller's path is about 40 minimum-size stages
@@ -151,8 +151,8 @@ cost.
      - Tried: options, step limits, the cause of the 100 ps stop (a Newton divergence at the sense
        amplifiers' start), the planted fault on a short row (doc/attempts/sim-cost.md,
        doc/sim-cost.md); the bit-count decks are back on gear under 50 ps (doc/failures.md 83).
-     - README.md, Run times. **open**: 378.7 CPU core-minutes (user time of ``.ci/run``) in 3,270 s
-       on 8 cores against 150 (clean-clone CI of ee4e6fe; the write bench on the whole macro about
+     - README.md, Run times. **open**: 368.4 CPU core-minutes (user time of ``.ci/run``) in 3,317 s
+       on 8 cores against 150 (clean-clone CI of 58187f3; the write bench on the whole macro about
        100 of them, the column decks under the controller R17) (R20).
 
    * - R5: a diagnostic measure voided the row it sat beside
@@ -196,10 +196,10 @@ cost.
        pulse plus the return, 1.9-2.2 ns (estimate from the first cut).
      - high
      - Rails return once the cells have flipped: WA ended by the half's write replica (rk_wrep, R23),
-       1.463-1.704 ns after the word line at ss 0 C over 40 draws; the word line falls after the rails.
+       1.421-1.623 ns after the word line at ss 0 C over 40 draws; the word line falls after the rails.
      - ``benches/write.sp`` prints each cell's flip and t90, WA and the rails' shift and return.
-       **closed**: t90 1.976 ns worst, each half's cells at 90 % 0.26-0.27 ns after WA's fall (the CI
-       run of ee4e6fe; doc/attempts/write_t90.md, attempt 15).
+       **closed**: t90 1.897 ns worst, each half's cells at 90 % 0.27-0.29 ns after WA's fall (the CI
+       run of 58187f3; doc/attempts/write_t90.md, attempt 20).
 
    * - R10: input latches reopen while an access still uses them
      - A read at ss 100 MHz outlasting CLK's high phase, and every access at 200 MHz: A, WE, A3 and D
@@ -284,8 +284,8 @@ cost.
        with m = 15 in rk_slice1; lumped loads made AL3 0.12 ns slow, doc/failures.md 89); the write
        bench runs the whole macro.
      - write_t90 at ss 0 C over 40 draws with WA's fall, each cell's flip and the rails' return
-       printed: 1.976 ns worst, WA 1.463-1.704 ns after the word line (the CI run of ee4e6fe,
-       doc/attempts/write_t90.md attempt 15); the write and split benches at three crossings, nominal
+       printed: 1.897 ns worst, WA 1.421-1.623 ns after the word line (the CI run of 58187f3,
+       doc/attempts/write_t90.md attempt 20); the write and split benches at three crossings, nominal
        (doc/crossings.md). **closed**; mismatch at the crossings under the controller's edges not run.
 
    * - R18: the read of 0 sets the split, and its time goes to the controller
@@ -313,8 +313,8 @@ cost.
      - low
      - ``.ci/run`` prints the user and system CPU time of ``make ci`` beside its wall time; keep it
        at most 150 CPU core-minutes as the layout, model and flow arrive.
-     - README.md's run-time table from that run. **built; budget open**: 378.7 CPU core-minutes in
-       the clean-clone CI of ee4e6fe against 150 (signoff/pending, sim-cost).
+     - README.md's run-time table from that run. **built; budget open**: 368.4 CPU core-minutes in
+       the clean-clone CI of 58187f3 against 150 (signoff/pending, sim-cost).
 
    * - R21: the review table was not where the specification puts it; two rows stale
      - doc/review.md had no severity, and its DR2 and DR5 rows gave the first cut's figures (DR2: "a
@@ -346,8 +346,8 @@ cost.
        one gate and starts the word line's end; the RWL timer removed. Not weakened to the worst run:
        the flip-to-WA path (about 0.7 ns at ss 0 C) is itself the margin (doc/blocks/rk_wrep.md).
      - write_t90 over every flipped cell of the whole macro, every draw printing WA's fall, each
-       cell's flip and t90: 1.976 ns worst of 40 draws at ss 0 C (the CI run of ee4e6fe); the slowest
-       cell flips after WA's fall in 2 of 80 writes and lands (signoff/pending, wrep-margin);
+       cell's flip and t90: 1.897 ns worst of 40 draws at ss 0 C (the CI run of 58187f3); every
+       write's slowest cell flips at least 0.191 ns before WA's fall (the cell's access 1.2 um);
        wrep_write.sp nominal at five corners, t90 0.75-1.76 ns. **closed at ss 0 C**; the replica's
        margin under mismatch at sf 0 C 0.85 V and ss 85 C is not yet run (signoff/pending, dr-open).
 
@@ -406,5 +406,5 @@ cost.
    * - R29: the write bench judged one cell a draw
      - 40 whole-macro draws, ss 0 C: a written 1 reached 90 % at 2.057 ns.
      - high
-     - Every flipped cell judged; pull-ups 10 um.
-     - write_t90 1.976 ns (CI run of ee4e6fe). **closed**; wrep-margin open.
+     - Every flipped cell judged; pull-ups 10 um; cell access 1.2 um.
+     - write_t90 1.897 ns, each slowest flip before WA (CI run of 58187f3). **closed**

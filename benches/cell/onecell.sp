@@ -6,7 +6,7 @@ One-cell bench: write 1, write 0, read 1 and read 0 of rk_cell5t's topology with
 * Prints: t90 of a written 1 and 0 (from t = 0; the word line rises at 1.0-1.2 ns), N1 and N2 near
 * the end of the write pulse, N1's dip in a read 1 and bump in a read 0, and the bit lines 1 ns and
 * 1.5 ns after the word line.
-.param wa=1u la=0.35u wd=0.15u ld=0.13u wl=0.4u lL=0.35u wlb=0.15u llb=1u wdb=0.3u ldb=0.18u ngdb=2
+.param wa=1.2u la=0.35u wd=0.15u ld=0.13u wl=0.4u lL=0.35u wlb=0.15u llb=1u wdb=0.3u ldb=0.18u ngdb=2
 .subckt xcell BL WL VDH VSL VSS
 XMl n1 n2 VDH VDH sg13_lv_pmos w={wl} l={lL}
 XMd n1 n2 VSL VSS sg13_lv_nmos w={wd} l={ld}

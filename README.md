@@ -62,7 +62,7 @@ input and 15 fF, fails reads at ss 0.75 V 0 C under mismatch.
 
 All figures below are from the **schematic** (no block is drawn or extracted yet), ngspice 45 with the
 IHP SG13G2 models; corners tt 0.80 V 27 C, ss 0.75 V 0 C, ff 0.85 V 85 C, sf 0.75 V 0 C, fs 0.85 V 85 C.
-They come from **the CI run of ee4e6fe**: `bash .ci/run` of commit ee4e6fe (this commit's circuit and
+They come from **the CI run of 58187f3**: `bash .ci/run` of commit 58187f3 (this commit's circuit and
 benches; the commits after it wrote only these figures and records) on a clean clone with an empty
 HOME; its last line for the macro is given below under "CI". Details of each run:
 build/signoff/rakel/spec/BENCH/CORNER/run.log after a run.
@@ -79,20 +79,20 @@ under the macro's controller rk_ctrl, driven at its pins through kit buffers, wi
 replica, rail switches, write replicas and the other fifteen columns' devices in place: every edge
 that sets a figure is the controller's, in each mismatch draw.
 
-| Row | Limit | Figure (schematic, the CI run of ee4e6fe) | Status |
+| Row | Limit | Figure (schematic, the CI run of 58187f3) | Status |
 |---|---|---|---|
 | function_tt | 0 bits wrong, 100 MHz, tt | **0 bits** | met |
 | function_all | 0 bits, every corner at its supply | **0 bits at tt, ss, ff, sf, fs** | met |
 | pattern_075 | 0 bits at 0.75 V, every corner | **0 bits at tt, ss, ff, sf, fs** | met |
-| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | 6.140 ns (0 C), 5.585 ns (85 C) (doc/failures.md 96) | unmet (0 C) |
-| bl_split | at least 80 mV, 40 runs, ss | read of 0: 25.9-133.6 mV (6 of 40 runs under 80 mV); read of 1: 309.3-335.6 mV | unmet |
-| read_disturb | at least 100 mV, 40 runs, ff 85 C | **138.7 mV** worst | met |
-| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.976 ns** worst over every written cell (640 written 1s, 640 written 0s) | met |
+| tcq | at most 6 ns, ss 0.75 V, 0 and 85 C | 6.216 ns (0 C), 5.681 ns (85 C) (doc/failures.md 96) | unmet (0 C) |
+| bl_split | at least 80 mV, 40 runs, ss | read of 0: 19.1-133.6 mV (7 of 40 runs under 80 mV); read of 1: 316.3-343.8 mV | unmet |
+| read_disturb | at least 100 mV, 40 runs, ff 85 C | **132.4 mV** worst | met |
+| write_t90 | at most 2 ns, 40 runs, ss 0 C | **1.897 ns** worst over every written cell (640 written 1s, 640 written 0s); each write's slowest written 1 flips at least 0.191 ns before its half's assist ends | met |
 | write_lands (the project's own row) | 0 written cells not holding their value, 40 runs, ss 0 C | **0** | met |
 | hold_leak | at most 1.5 nA/bit, ff 0.85 V 85 C | 2.62 nA/bit | unmet |
-| power | at most 0.25 mW, tt 0.8 V, alternating writes and reads of random data | **0.247 mW** | met; fails when every bit toggles on each access |
+| power | at most 0.25 mW, tt 0.8 V, alternating writes and reads of random data | **0.249 mW** | met; fails when every bit toggles on each access |
 | model_access, bist_*, flow_* | see the lock | not built yet | pending |
-| speed_200 (stretch) | 0 bits at 200 MHz, tt | 59 bits wrong | stretch, unmet |
+| speed_200 (stretch) | 0 bits at 200 MHz, tt | 66 bits wrong | stretch, unmet |
 | pattern_070 (stretch) | 0 bits at 0.7 V | 128 bits at ss; 0 at tt, ff, sf, fs | stretch, unmet |
 
 Timing at the pins (`make pins`, whole macro, outside CI; doc/pins.md): hold at most 0.02 ns at the
@@ -105,7 +105,7 @@ schematic in the same run; its row on the extracted netlist waits for the layout
 
 Planted fault: `tests/faults/dout_half_select_swapped.patch` (the output stage's two select devices
 take each other's gate) aims at tcq: in the same run the patched read bench found none of the timed
-Q edges in their cycles (16 bits missing each way, tcq printed as its bound, 9.53 ns); since tcq
+Q edges in their cycles (16 bits missing each way, tcq printed as its bound, 9.43 ns); since tcq
 misses without it too, the check that the fault turns a passing row to failing cannot pass
 (signoff/pending, rakel:faults).
 
@@ -113,41 +113,38 @@ CI: the run's last lines are `SIGNOFF OPEN rakel` and `SIGNOFF OPEN slice` (ever
 `signoff/pending`), and `.ci/run` exited 0.
 
 What holds it back, in order (doc/failures.md, doc/attempts/, doc/blocks/):
-1. tcq at ss 0 C, 0.14 ns over its limit since the write replica and the new input latches (the
-   replica word line's load and a slow resolve-to-Q; doc/failures.md 96).
+1. tcq at ss 0 C, 0.22 ns over its limit since the write replica, the new input latches and the
+   cell's wider access (the replica word line's load, the bit lines' and the replica line's added
+   drains, and a slow resolve-to-Q; doc/failures.md 96).
 2. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum) limits the read-0
    current; a wider Md fails the assisted write of 1 at ss 0 C (four attempts); one draw now splits
-   only 25.9 mV with a 1.53 ns word line to SE, not traced.
-3. The write replica's margin: over the array's cells the slowest written 1 flips after WA's fall
-   in 2 of 80 timed writes at ss 0 C (it lands on the returning rails; write_t90 met by 0.024 ns,
-   set by the latest WA): WA's window is narrower than the replica's own spread (signoff/pending,
-   wrep-margin; doc/attempts/write_t90.md, attempts 12-16).
-4. Hold leakage: the periphery is twice what the cells leave it; the rest needs a hold mode that
+   only 19.1 mV with a 1.53 ns word line to SE, not traced.
+3. Hold leakage: the periphery is twice what the cells leave it; the rest needs a hold mode that
    cuts the periphery's supplies (three attempts, doc/attempts/hold_leak.md).
-5. The controller's slow-corner budgets (CLK to WL, SE to SAE), the read after a write of the other
+4. The controller's slow-corner budgets (CLK to WL, SE to SAE), the read after a write of the other
    half (a second word line in 12 of 40 mismatch draws at ss in the split bench, doc/failures.md 91)
    and, from these, 200 MHz and 0.7 V (stretch).
-6. The simulation cost (below).
+5. The simulation cost (below).
 
 ## Run times
 
-From the run folders of the CI run of ee4e6fe (from each run's deck being written to its log's last
+From the run folders of the CI run of 58187f3 (from each run's deck being written to its log's last
 write; 8 cores, one ngspice thread per run, all runs sharing the cores) and the `time` of the whole
 `.ci/run` that it prints at its end:
 
 | Bench | Runs | Each (s) | Summed (min) |
 |---|---|---|---|
-| function (whole macro, 345 ns) | 5 | 716-774 | 62.6 |
-| pattern_075 and pattern_070 (whole macro) | 10 | 665-829 | 123.5 |
-| speed200 (whole macro) | 1 | 449 | 7.5 |
-| power (whole macro) | 1 | 340 | 5.7 |
-| read (whole macro, 80 ns) | 2 | 125-127 | 4.2 |
-| hold (whole macro, 3.2 us) | 1 | 532 | 8.9 |
-| write (whole macro, 65 ns) | 40 | 141-182 | 104.9 |
-| split, disturb (one column under the controller, 58 ns) | 40 each | 29-52, 41-64 | 26.2, 33.1 |
-| the planted fault (the read bench at ss, 0 and 85 C) | 2 | 103 s for both | - |
+| function (whole macro, 345 ns) | 5 | 779-830 | 66.7 |
+| pattern_075 and pattern_070 (whole macro) | 10 | 686-810 | 123.2 |
+| speed200 (whole macro) | 1 | 501 | 8.4 |
+| power (whole macro) | 1 | 356 | 5.9 |
+| read (whole macro, 80 ns) | 2 | 121-122 | 4.0 |
+| hold (whole macro, 3.2 us) | 1 | 556 | 9.3 |
+| write (whole macro, 65 ns) | 40 | 137-156 | 95.5 |
+| split, disturb (one column under the controller, 58 ns) | 40 each | 28-41, 39-69 | 21.8, 29.8 |
+| the planted fault (the read bench at ss, 0 and 85 C) | 2 | 137 s for both | - |
 
-**CPU time of the whole CI: 378.7 CPU core-minutes** (user 22,725 s, system 49 s) in 3,270 s of wall
+**CPU time of the whole CI: 368.4 CPU core-minutes** (user 22,105 s, system 43 s) in 3,317 s of wall
 time on 8 cores, against the budget of 150 CPU core-minutes: open (signoff/pending, sim-cost; four
 attempts in doc/attempts/sim-cost.md, the costs in doc/sim-cost.md). The write bench on the whole
 macro, which judges every written cell, is about 100 CPU-minutes of it (doc/sim-cost.md, section 10);

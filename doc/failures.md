@@ -479,3 +479,16 @@ of ctrlf_cycle_se14 at ss (cause not found); SAE falls 2.5 ns after OLE at tt; i
     stopped at the same time; vntol 1e-5, reltol 2e-3, abstol 1e-11 or a 40 ps limit each ran whole
     with 0 bits wrong. Fix: the function and speed200 decks take vntol 10 uV (OPTIONS_FUNCTION in
     benches/gen/gen_benches.py), far under any figure's resolution.
+
+## Found in the write bench over the array's cells (after failure 97's fix)
+100. **The slowest written 1 still flipped after the write replica ended the assist** (`signoff sim
+    signoff/rakel.toml write --corner ss --samples 40`, CI's seeds, ss 0.75 V 0 C, the circuit of
+    failure 97's fix): in 2 of 80 writes the slowest cell flipped after WA's fall (draw 23 by
+    0.030 ns, draw 31 by 0.003 ns) and landed only on the returning rails. Cause: with the cell's
+    access at 1.0/0.35 the array's slowest written 1s flipped up to 0.7 ns behind a nominal cell
+    (1.55 ns after the word line), and WA's window between that tail and the normal cells' 90 %
+    point at 2 ns was narrower than the write replica's own spread (WA 1.46-1.70 ns). A faster rail
+    return, a four-times replica and a minimum-length timer each failed to widen it
+    (doc/attempts/write_t90.md, attempts 17-19). Fix: the cell's access 1.2/0.35, the write and read
+    replicas' access with it: the slowest flip 1.29 ns, at least 0.191 ns before WA's fall in every
+    write, t90 1.897 ns (attempt 20).

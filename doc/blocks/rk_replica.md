@@ -11,8 +11,8 @@ Cell: `cells/rk_replica.spice`. Ports, in order: `RWL TSEL PRE SE VDD VDH VSL VP
 
 ## What it does
 
-A dummy bit line DBL, loaded like a real bit line (seven 1/0.35 um access drains, 5 fF of wire
-and junctions), is precharged to VDD by a pMOS while PRE is high. When RWL rises, one dummy path
+A dummy bit line DBL, loaded like a real bit line (seven access drains: two 1.2/0.35 um as the
+cell's, five 1/0.35 um; 5 fF of wire and junctions), is precharged to VDD by a pMOS while PRE is high. When RWL rises, one dummy path
 pulls DBL toward VSL. That path is Ma1 (the cell's access device) in series with Md1, a 0.15/0.5 um
 nMOS whose gate is also on RWL and whose source is on VSL. The detector's first stage runs from
 VPP: a header pMOS (gate PRE, off in idle), an input pMOS (gate DBL) and an nMOS (gate DBL). It
@@ -26,12 +26,12 @@ Device count: 23 MOS and one capacitor (the wire estimate).
 
 | Device | Size W/L um | Why |
 |---|---|---|
-| Ma1, Ma4 | 1/0.35 | the cell's Ma: same drain junction on DBL and same gate load on RWL |
+| Ma1, Ma4 | 1.2/0.35 | the cell's Ma: same drain junction on DBL and same gate load on RWL |
 | Md1 | 0.15/0.5, gate RWL, source VSL | sets the line's speed. It has 1.0-1.2 V of gate drive at every corner and supply, so WL -> SE hardly depends on VDD or on the corner. L = 0.5 gives about 1.3 ns at ss, 0.75 V, 0 C. With its source on VSL, the off pair (Ma1, Md1) has -0.2 V gate-source in hold and leaks 0.01 nA at ff, 85 C; the same pair to VSS leaked 2.9 nA |
 | XMr1, XMr4 | 0.15/0.13, gate PRE, to VSL | reset X1 and X4 to VSL while PRE is high. When RWL falls it kicks X1 to -0.32 V, and without the reset the next access started from wherever X1 had recovered to: at ss, 0.75 V, WL -> SE was 1.32 ns for the first access and 1.23 ns for the next, 14 ns later. With the reset it is 1.31 / 1.28 ns. The slow recovery also showed as 6-10 nA of VDD current for tens of ns after each access. The reset also holds Ma4 at -0.2 V gate-source in hold with TSE = 1 |
 | Md4 | 0.15/1.5, gate RWL | three times Md1's length: a weaker path for the test step (19-28% earlier SE) |
 | Mt4 | 1/0.13, gate TSEL, to VSS | the test enable. To VSS it has the whole VDD of drive; it is wide so that Md4, not the enable, sets the step |
-| XMo1..5 | 1/0.35, gate VSS, source VSL | idle access drains: the rest of a real line's load |
+| XMo1..5 | 1/0.35, gate VSS, source VSL | idle access drains: the rest of a real line's load; 0.2 um narrower than the cell's access (1.2 um), so DBL carries well under 1 fF less junction than a real line (estimate) |
 | CDBL | 5 fF | Metal2 over eight cell heights plus the periphery's junctions. An estimate, to be set from the extracted bit line (R11) |
 | XMpre | p 1/0.13 | precharge: brings DBL back to VDD within about 1 ns at ss |
 | PRE inverter | p 0.3, n 0.3 | drives XMpre's gate at VDD. Its pMOS is off while PRE sits at VPP |

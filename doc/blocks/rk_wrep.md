@@ -29,9 +29,9 @@ the cell's flip across corners (doc/attempts/write_t90.md, R23).
 
 | Device | Size | Why |
 |---|---|---|
-| XMa (access) | 1/0.35, as the cell | one more cell's gate on RWL; at 2 um (and 4 um) the replicas' gates slowed RWL and the read's SE came 0.16 ns later than with the timer at ss (ctrl_cycle.sp), 0.08 ns at 1 um |
+| XMa (access) | 1.2/0.35, as the cell | one more cell's gate on RWL; at 2 um (and 4 um) the replicas' gates slowed RWL and the read's SE came 0.16 ns later than with the timer at ss (ctrl_cycle.sp), 0.08 ns at 1 um |
 | XMd, XMl, XMlb | the cell's at twice the width (0.3/0.13, 0.8/0.35, 0.3/1) | the cell's ratios, with about 0.7 times the cell's mismatch spread |
-| XMdb | 6/0.18, 2 fingers (cell 0.3) | N2 carries XDp's 5 um of gate: a strong I2 pull-down makes the replica flip with a nominal cell, so WA falls one detection (about 0.7 ns at ss 0 C) after it; over the array's cells that is past the slowest written 1's flip in 78 of 80 writes (below, "Open") |
+| XMdb | 6/0.18, 2 fingers (cell 0.3) | N2 carries XDp's 5 um of gate: a strong I2 pull-down makes the replica flip with a nominal cell, so WA falls one detection (about 0.7 ns at ss 0 C) after it; over the array's cells that is at least 0.19 ns past the slowest written 1's flip in every write (below) |
 | XMr | 0.3/0.13, gate PRE | 1.0-1.2 V of gate drive against Ml: the reset wins at once |
 | XMs | 0.3/0.13, gate PRE, VDHX to N2 | lifts N2 to about 0.7 V at PRE's rise; through Mlb alone N2 took 3-4 ns and WD held WX low into the next access |
 | XDp | 5/0.13 | WD carries about 45 fF (10 fF of wire, rkc_wadrv's 12 um pMOS and 8 um nMOS, WX's stack, WLOK's gate): up within about 0.25 ns of N2's fall at ss; idles with its gate 0.2 V above its source |
@@ -43,7 +43,10 @@ width and XMs/XMr's junctions (a few fF against 0.5 pF); on RWL two access gates
 40 um of Metal1 (8 fF), on PRE three gates and 40 um of Metal3, on WA the access device's drain; WDT
 and WDB 50 um of Metal3 each (10 fF).
 
-## Figures (schematic, `scripts/spsim benches/blocks/wrep_write.sp CORNER`, 2026-12-25, this circuit)
+## Figures (schematic, `scripts/spsim benches/blocks/wrep_write.sp CORNER`, 2026-12-25)
+
+These runs had the cell's and this replica's access at 1.0/0.35 and the write driver's pull-ups at
+5/0.13 (both changed since; not rerun).
 
 The deck drives one column (rk_slice1's blocks written out so that the controller's RWL reaches it)
 from rk_ctrl: writes of 0 to rows 0 and 8, of 1 to rows 0 and 8, a read, a write of 0, two reads,
@@ -61,7 +64,7 @@ the cell's flip over the two writes of 1.
 WA rises 1.04-1.83 ns before the word line at ss (1.04 in a write that follows a write of the other
 half: its select gate waits for the address latch).
 `benches/blocks/ctrl_cycle.sp` at ss 0.75 V 0 C (the replicas on the deck's 0.4 pF rails, no cells),
-this circuit against main's (the timer), same deck: WA falls 1.35-1.36 ns after the word line
+that circuit against main's (the timer), same deck: WA falls 1.35-1.36 ns after the word line
 (1.69), write word line 2.32-2.34 ns (2.41-2.44), a write's end 7.26-7.29 ns after CLK (7.48-7.53),
 the read after a write CLK to RWL 1.83 ns (1.79), CLK to SE 3.31 ns (3.22: RWL carries the two
 replicas' access gates and 8 fF more wire), read done 6.58 ns (6.47).
@@ -70,20 +73,20 @@ falls 1.65-1.69 ns after the word line, t90 of the nominal cell 1.94-1.95 ns, th
 7.72-7.78 ns after CLK.
 
 Mismatch (wrep_write.sp as the write row's bench in a configuration written under build/, not
-committed; `signoff sim ... write --corner ss --samples 8 --seed 1`, samples 10001-10008, ss 0.75 V 0 C, this circuit): in
+committed; `signoff sim ... write --corner ss --samples 8 --seed 1`, samples 10001-10008, ss 0.75 V 0 C, that circuit): in
 all 8 runs every write (40) and read (24) right; WA falls 1.39-1.63 ns after the word line, the
 replica flips 0.76-0.99 ns, the rails are back 1.69-1.94 ns, the written 1s flip 0.65-1.41 ns and
 pass 90 % 1.66-1.90 ns (worst sample 10006, WA there 1.63 ns), the word line falls 2.36-2.65 ns, a
 write ends 7.57-7.84 ns after CLK. The 40-run sweep was not run.
 
 The macro's function deck (`signoff sim signoff/rakel.toml function --corner CORNER`, schematic,
-2026-12-25): 0 bits wrong at ss 0.75 V 0 C and ff 0.85 V 85 C (commit 55c4bbd's circuit, this one);
+2026-12-25): 0 bits wrong at ss 0.75 V 0 C and ff 0.85 V 85 C (commit 55c4bbd's circuit);
 0 bits at sf 0.75 V 0 C and ff (commit 227ad7e's circuit, before WREND's and ACT's stronger write
 reset); with the first sizing (access
 2/0.35, I2 pull-down 1.2/0.18) and again with 227ad7e's circuit, 9 bits wrong at ss in the read of
 word 0 after the write of word 15 (doc/failures.md 88).
 
-Power-up (`benches/blocks/ctrl_powerup.sp`, with both replicas, this circuit): all idle at ss and
+Power-up (`benches/blocks/ctrl_powerup.sp`, with both replicas, that circuit): all idle at ss and
 ff after two ME = 0 edges; RWL below 1.6 mV from 1.2 ns on.
 
 ## Sizes tried (all at ss 0.75 V 0 C in wrep_write.sp, schematic, 2026-12-25)
@@ -113,25 +116,22 @@ ff after two ME = 0 edges; RWL below 1.6 mV from 1.2 ns on.
 
 ## Over the array's cells (the write bench)
 
-`signoff sim signoff/rakel.toml write --corner ss --samples 40` (CI's seeds; benches/write.sp: the
-whole macro, every cell that a write flips judged, 16 written 1s a draw), this circuit with the
-write driver's 10 um pull-ups, schematic, ss 0.75 V 0 C, 2026-12-26. Times after the word line's
-50 % rise, 80 timed writes: WA falls 1.463-1.704 ns; the slowest written 1 of a write flips
-0.882-1.548 ns; the written 1s pass 90 % 1.727-1.976 ns (the latest where WA falls latest: each
-half's cells pass 90 % 0.26-0.27 ns after WA's fall); every cell written. In 2 of the 80 writes
-the slowest cell flips after WA's fall (draw 23 by 0.030 ns, draw 31 by 0.003 ns) and lands on the
-returning rails (90 % at 1.890 and 1.872 ns). In four draws rerun with the replica's nodes saved,
-WD rose 0.37-0.41 ns after the replica's N2 crossed mid-rail and WA fell 0.30-0.32 ns after WD; the
-replica's flip itself came 0.79-0.97 ns after the word line: its own spread, not the detection's,
-moves WA.
+`signoff sim signoff/rakel.toml write --corner ss --at temp=0 --samples 40` (CI's seeds;
+benches/write.sp: the whole macro, every cell that a write flips judged, 16 written 1s a draw), this
+circuit (the cell's and the replicas' access 1.2/0.35, the write driver's 10 um pull-ups), schematic,
+ss 0.75 V 0 C, 2026-12-26. Times after the word line's 50 % rise, 80 timed writes: WA falls
+1.421-1.623 ns; the slowest written 1 of a write flips 0.820-1.290 ns, at least 0.191 ns before its
+half's WA falls (draw 23); the written 1s pass 90 % at most 1.897 ns after the word line (draw 20,
+where WA falls latest: each half's cells pass 90 % 0.27-0.29 ns after WA's fall); every cell written
+and no other row changed. WA's spread is the replica's own (its flip, and RWL's offset from the
+word line), not the detection's: WD rises 0.37-0.41 ns after the replica's N2 crosses mid-rail and
+WA falls 0.30-0.32 ns after WD (four draws with those nodes saved, on the circuit with the 1.0 um
+access; doc/attempts/write_t90.md, attempts 12-20).
 
 ## Open
 
-- The replica is not later than the array's slowest cell in every draw: WA must fall after the
-  tail's flip (up to about 1.55 ns) and before about 1.73 ns (the normal cells' 90 % point then
-  reaches 2 ns), a window narrower than the replica's own spread (WA 1.463-1.704 ns over 40 draws).
-  A replica at twice the width on a buffered word line with a narrower access spread WA more, not
-  less (doc/attempts/write_t90.md, attempt 14); signoff/pending, wrep-margin.
+- The replica's margin over the array's slowest cell under mismatch is run only at ss 0.75 V 0 C;
+  at the crossings (sf 0 C, ss 85 C) it is not run with the whole macro.
 - No timeout: a replica that never flips would hold the write (and the word line) up. At every
   corner above it flips 0.34-0.84 ns after the word line.
 - Hold current of the replicas and the controller's new devices not measured at ff 85 C.
