@@ -114,11 +114,11 @@ CI: the run's last lines are `SIGNOFF OPEN rakel` and `SIGNOFF OPEN slice` (ever
 
 What holds it back, in order (doc/failures.md, doc/attempts/, doc/blocks/):
 1. tcq at ss 0 C, 0.22 ns over its limit since the write replica, the new input latches and the
-   cell's wider access (the replica word line's load, the bit lines' and the replica line's added
-   drains, and a slow resolve-to-Q; doc/failures.md 96).
+   cell's wider access (the replica word line's load and a slow resolve-to-Q, doc/failures.md 96;
+   the 1.2 um access added 0.08 ns, not traced).
 2. The read of 0 at ss in the worst runs: the cell's pull-down Md (minimum) limits the read-0
    current; a wider Md fails the assisted write of 1 at ss 0 C (four attempts); one draw now splits
-   only 19.1 mV with a 1.53 ns word line to SE, not traced.
+   only 19.1 mV with a 1.61 ns word line to SE, not traced.
 3. Hold leakage: the periphery is twice what the cells leave it; the rest needs a hold mode that
    cuts the periphery's supplies (three attempts, doc/attempts/hold_leak.md).
 4. The controller's slow-corner budgets (CLK to WL, SE to SAE), the read after a write of the other

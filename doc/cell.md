@@ -102,8 +102,8 @@ These stood as comments in `cells/rk_cell5t.spice`; the netlist keeps a one-line
   after the write replica had ended the assist in 2 of 80 writes; at 1.2 um the slowest flips in
   time (doc/attempts/write_t90.md, attempt 20). The cost: a harder kick on N1 when the word line
   rises and a stronger pull toward the line in a read of 1 (read_disturb 132.4 mV worst at ff 85 C,
-  138.7 mV at 1.0 um), a read-0 split 5-6 mV smaller in every draw (the access's overlap kicks the
-  line up), and tcq 0.08 ns longer at ss 0 C (6.216 ns); hold_leak stays 2.62 nA/bit (the CI runs of
+  138.7 mV at 1.0 um), a read-0 split smaller in 36 of 40 draws (by 2.0-6.9 mV in the draws under
+  100 mV; cause not traced, likely the access's overlap kicking the line up), and tcq 0.08 ns longer at ss 0 C (6.216 ns); hold_leak stays 2.62 nA/bit (the CI runs of
   58187f3 and, at 1.0 um, ee4e6fe).
 - Md 0.15/0.13: off in a stored 1, about 0.2 nA at ff, 85 C with the 0.2 V back-bias.
 - Ml 0.4/0.35: holds N1 against Ma during a read of a 1 (Ma at Vgs about 0.8 V); L 0.35 um cuts its

@@ -420,5 +420,6 @@ seeds; schematic, ss 0.75 V 0 C, 2026-12-26), this commit's circuit:
 
 Met, with every write's slowest cell flipped before WA falls. The other rows with the same change
 (`signoff sim`, 40 draws each): read_disturb 132.4 mV worst at ff 85 C (138.7 before; limit 100);
-the split at ss: read of 0 19.1-133.6 mV (25.9-133.6 before, every draw 5-6 mV lower: the wider
-access's overlap kicks the line up as the word line rises), read of 1 316.3-343.8 mV.
+the split at ss: read of 0 19.1-133.6 mV (25.9-133.6 before; lower in 36 of 40 draws, by 2.0-6.9 mV in
+the 14 under 100 mV; cause not traced, likely the wider access's overlap kicking the line up as the
+word line rises), read of 1 316.3-343.8 mV.

@@ -123,8 +123,8 @@ ss 0.75 V 0 C, 2026-12-26. Times after the word line's 50 % rise, 80 timed write
 1.421-1.623 ns; the slowest written 1 of a write flips 0.820-1.290 ns, at least 0.191 ns before its
 half's WA falls (draw 23); the written 1s pass 90 % at most 1.897 ns after the word line (draw 20,
 where WA falls latest: each half's cells pass 90 % 0.27-0.29 ns after WA's fall); every cell written
-and no other row changed. WA's spread is the replica's own (its flip, and RWL's offset from the
-word line), not the detection's: WD rises 0.37-0.41 ns after the replica's N2 crosses mid-rail and
+and no other row changed. WA's spread is set before the detection (the replica's flip; RWL's
+offset from the word line, 0.08-0.20 ns on attempt 18's circuit), not by it: WD rises 0.37-0.41 ns after the replica's N2 crosses mid-rail and
 WA falls 0.30-0.32 ns after WD (four draws with those nodes saved, on the circuit with the 1.0 um
 access; doc/attempts/write_t90.md, attempts 12-20).
 
